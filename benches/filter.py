@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Filter response after the trim search: edge, ripple, attenuation, section B fit, conveyor peak currents."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from invel import bench, measure  # noqa: E402
+
+NOMINAL_EDGE_HZ = 20.6e6
+INPUT_PEAK_A = 40e-6
+RESET_CODE = 0
+SECTIONS = {"a": "biquad_lq", "b": "biquad_hq"}
+RESISTORS = ["r1", "r2", "r16", "rt", "r12"]
+# nodes around each section: summing node in, summing node out
+PORTS = {"a": ("iin", "xdut.sab"), "b": ("xdut.sab", "xdut.sbo")}
+
+
+def geometry(cell, name):
+    text = (bench.ROOT / "cells" / f"{cell}.spice").read_text()
+    match = re.search(rf"^x{name}\s+\S+\s+\S+\s+\S+\s+rppd\s+(w=\S+\s+l=\S+)", text, re.M | re.I)
+    if not match:
+        sys.exit(f"filter: no rppd x{name} in cells/{cell}.spice")
+    return match.group(1)
+
+
+def copies():
+    """DC copies of every section resistor, to read its value at this corner."""
+    lines = []
+    for key, cell in SECTIONS.items():
+        for name in RESISTORS:
+            lines.append(f"vcopy_{key}{name} copy_{key}{name} 0 1\n"
+                         f"xcopy_{key}{name} copy_{key}{name} 0 0 rppd {geometry(cell, name)} b=0")
+    return "\n".join(lines)
+
+
+def main():
+    corner = bench.Corner()
+    nodes = ["iout", "iin", "xdut.sab", "xdut.sbo", "xdut.vret_a", "xdut.vret_b"]
+    for key in SECTIONS:
+        nodes += [f"xdut.x{key}.{n}" for n in ("x0", "xt", "t", "x1", "x2")]
+    saves = [f"v({n})" for n in nodes] + ["v(cmp)", "v(xdut.ramp)"]
+    currents = [f"i(vcopy_{key}{name})" for key in SECTIONS for name in RESISTORS]
+    ac_file = corner.dir / "filter_ac.txt"
+    uncal_file = corner.dir / "filter_uncal.txt"
+    control = (bench.calibrate(corner)
+               + "op\n"
+               + "".join(f'echo "resistor {c} $&{c}"\n' for c in currents)
+               + "ac dec 80 100k 400meg\n"
+               + f"wrdata {ac_file} {' '.join(saves[:len(nodes)])}\n"
+               + "".join(f"alter vd{i} dc = {corner.vdd * ((RESET_CODE >> i) & 1):g}\n" for i in range(5))
+               + "ac dec 80 100k 400meg\n"
+               + f"wrdata {uncal_file} v(iout) v(iin)\n")
+    stimulus = "iac inret iin dc 0 ac 1\n" + copies()
+    deck = bench.top_deck(corner, "filter response after calibration", stimulus, control,
+                          saves + currents)
+    text = bench.run(corner, deck, "filter")
+    code = bench.code_of(text)
+
+    ohms = {}
+    for line in text.splitlines():
+        match = re.match(r"resistor i\(vcopy_(\w+)\)\s+([-+0-9.eE]+)", line)
+        if match:
+            ohms[match.group(1)] = 1 / abs(float(match.group(2)))
+    if len(ohms) != len(currents):
+        sys.exit(f"filter: {len(ohms)} resistor readings, {len(currents)} expected")
+
+    data = bench.read_columns(ac_file, 3 * len(nodes))
+    freqs = data[:, 0]
+    v = {n: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, n in enumerate(nodes)}
+    i_in = 1 - v["iin"] / bench.SOURCE_OHM
+    response = -v["iout"] / bench.LOAD_OHM / i_in
+
+    edge = measure.edge(freqs, response)
+    bench.say("code", code)
+    bench.say("edge_mhz", edge / 1e6)
+    bench.say("ripple_db", measure.ripple(freqs, response))
+    bench.say("atten_db", measure.attenuation(freqs, response))
+
+    uncal = bench.read_columns(uncal_file, 6)
+    uncal_response = -(uncal[:, 1] + 1j * uncal[:, 2]) / bench.LOAD_OHM / (
+        1 - (uncal[:, 4] + 1j * uncal[:, 5]) / bench.SOURCE_OHM)
+    bench.say("edge_uncal_pct", 100 * (measure.edge(freqs, uncal_response) / NOMINAL_EDGE_HZ - 1))
+
+    # currents out of each section into the next summing node
+    out = {}
+    x_current = {}
+    for key in SECTIONS:
+        node_in, node_out = PORTS[key]
+        pre = f"xdut.x{key}."
+        out[key] = ((v[pre + "x0"] - v[node_out]) / ohms[key + "r16"]
+                    + (v[pre + "xt"] - v[node_out]) / ohms[key + "r12"])
+        x_current[key + "_s"] = (v[pre + "t"] - v[f"xdut.vret_{key}"]) / ohms[key + "rt"]
+        x_current[key + "_1"] = (v[pre + "x1"] - v[node_in]) / ohms[key + "r1"]
+        x_current[key + "_2"] = (v[pre + "x2"] - v[node_in]) / ohms[key + "r2"]
+        x_current[key + "_0"] = (v[pre + "x0"] - v[node_out]) / ohms[key + "r16"]
+        x_current[key + "_t"] = (v[pre + "xt"] - v[node_out]) / ohms[key + "r12"]
+    x_current["out"] = out["b"]
+    x_current["ret_a"] = x_current["a_s"]
+    x_current["ret_b"] = x_current["b_s"]
+
+    fit = measure.fit_biquad(freqs[(freqs > 2e6) & (freqs < 100e6)],
+                             (out["b"] / out["a"])[(freqs > 2e6) & (freqs < 100e6)])
+    bench.say("b_f0_mhz", fit["f0"] / 1e6)
+    bench.say("b_q", fit["q"])
+    bench.say("b_zero_mhz", fit["fz"] / 1e6)
+    for name, current in x_current.items():
+        bench.say(f"ix_{name}_ua", np.max(np.abs(current / i_in)) * INPUT_PEAK_A * 1e6)
+
+
+if __name__ == "__main__":
+    main()

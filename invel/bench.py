@@ -1,0 +1,114 @@
+"""Deck assembly and ngspice runs for the command benches, inside a signoff run."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trimsearch
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["replica", "biquad_lq", "biquad_hq", "invel"]    # cells above the leaf cells
+VCM_FRACTION = 0.530
+IREF_A = 20e-6
+SOURCE_OHM = 20e3        # input Norton source
+LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class Corner:
+    """The corner and sample that signoff set for this run."""
+
+    def __init__(self):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+        missing = [n for n in names if not os.environ.get(n)]
+        if missing:
+            sys.exit(f"bench: {', '.join(missing)} not set; run it through signoff")
+        self.dir = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vcm = VCM_FRACTION * self.vdd
+
+
+def top_deck(corner, title, stimulus, control, saves, quiet_bench=False):
+    """invel with the controller's signals from sources, bench supplies, Norton input and a 5 kohm load.
+
+    quiet_bench makes the source and load resistors noiseless, since their noise is not the filter's.
+    """
+    noisy = " noisy=0" if quiet_bench else ""
+    includes = "".join(f".include {ROOT / 'cells' / (level + '.spice')}\n" for level in LEVELS)
+    return (f"{title}\n"
+            f".include {corner.header}\n"
+            f".include {corner.netlist}\n"
+            f"{includes}"
+            f"vdda vdda 0 {{vdd}}\n"
+            f"vddd vddd 0 {{vddd}}\n"
+            f"iref vdda iref {IREF_A:g}\n"
+            f"rref vdda iref 1meg\n"
+            f"{trimsearch.controller_sources()}"
+            f"vinret inret 0 {corner.vcm:.4f}\n"
+            f"rin inret iin {SOURCE_OHM:g}{noisy}\n"
+            f"{stimulus}\n"
+            f"vload loadret 0 {corner.vcm:.4f}\n"
+            f"rload loadret iout {LOAD_OHM:g}{noisy}\n"
+            f"xdut iin iout iref clk rst_cyc int_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
+            f".control\n"
+            f"set num_threads=1\n"
+            f"save {' '.join(saves)}\n"
+            f"{control}"
+            f".endc\n"
+            f".end\n")
+
+
+def calibrate(corner, stop_ns=None):
+    """The trim search on the top cell's replica and comparator, then the controller's idle state.
+
+    With stop_ns the transient stays paused after the search, for the caller to resume.
+    """
+    return (trimsearch.search("cmp", corner.vdd / 2, corner.vdd, ramp_node="xdut.ramp", stop_ns=stop_ns)
+            + "alter vbusy dc = 0\n")
+
+
+def run(corner, deck, name, minutes=10):
+    path = corner.dir / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"bench: ngspice on {path} ran past {minutes} minutes")
+    (corner.dir / f"{name}.log").write_text(result.stdout + result.stderr)
+    fatal = [line for line in (result.stdout + result.stderr).splitlines()
+             if "error" in line.lower() and "warning" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        sys.exit(f"bench: ngspice failed on {path}: {'; '.join(fatal[:5]) or 'exit ' + str(result.returncode)}")
+    return result.stdout
+
+
+def read_columns(path, columns):
+    """wrdata output: pairs of (scale, value) columns; complex vectors give two value columns."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        sys.exit(f"bench: {path} is missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        sys.exit(f"bench: {path} is garbled ({err})")
+    if data.shape[1] != columns:
+        sys.exit(f"bench: {path} has {data.shape[1]} columns, {columns} expected")
+    return data
+
+
+def code_of(text):
+    match = re.search(r"search: final code\s+([-+0-9.eE]+)", text)
+    if not match:
+        sys.exit("bench: the trim search printed no final code")
+    return int(round(float(match.group(1))))
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")

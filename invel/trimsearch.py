@@ -1,0 +1,138 @@
+"""The calibration controller's SAR search, run on the transistor replica and comparator in one ngspice session.
+
+The search is one transient, timed as the controller times it: an idle cycle, then for each bit MSB first a
+reset cycle and an integrate cycle. The transient pauses at the end of each integrate cycle, the comparator
+is read, the bit is kept when the ramp ended above the reference, the next trial bit is set with alter, and
+the transient resumes. Circuit and mismatch sample stay the same all through.
+"""
+
+BITS = 5
+PERIOD_NS = 25.0          # 40 MHz reference clock
+EDGE_PS = 50
+SOURCE_OHM = 100          # driver output resistance of every timing source
+DELAY_NS = 0.1            # register clock-to-output
+
+
+def reset_start(trial):
+    return PERIOD_NS * (1 + 2 * trial)
+
+
+def integrate_start(trial):
+    return PERIOD_NS * (2 + 2 * trial)
+
+
+def strobe_time(trial):
+    return integrate_start(trial) + PERIOD_NS / 2
+
+
+def decision_time(trial):
+    return integrate_start(trial) + PERIOD_NS - DELAY_NS
+
+
+END_NS = decision_time(BITS - 1) + DELAY_NS
+
+
+def _windows(name, node, starts, width, level):
+    edge = EDGE_PS * 1e-3
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:g}n 0", f"{start + edge:g}n {{{level}}}",
+                   f"{start + width:g}n {{{level}}}", f"{start + width + edge:g}n 0"]
+    return f"v{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} {SOURCE_OHM}\n"
+
+
+def _clock(node, level):
+    edge = EDGE_PS * 1e-3
+    high = PERIOD_NS / 2 - edge
+    return (f"vclk {node}_src 0 pulse(0 {{{level}}} 0 {edge:g}n {edge:g}n {high:g}n {PERIOD_NS:g}n)\n"
+            f"rclk {node}_src {node} {SOURCE_OHM}\n")
+
+
+def _code(prefix, level):
+    # the first trial code, MSB set
+    return "".join(f"v{prefix}{i} {prefix}{i}_src 0 dc {{{level if i == BITS - 1 else 0}}}\n"
+                   f"r{prefix}{i} {prefix}{i}_src {prefix}{i} {SOURCE_OHM}\n" for i in range(BITS))
+
+
+def controller_sources(level="vddd"):
+    """clk, rst_cyc, int_cyc, busy and d0..d4 as the controller drives them into the top cell."""
+    trials = range(BITS)
+    return (_clock("clk", level)
+            + _windows("rst", "rst_cyc", [reset_start(t) + DELAY_NS for t in trials], PERIOD_NS, level)
+            + _windows("int", "int_cyc", [integrate_start(t) + DELAY_NS for t in trials], PERIOD_NS, level)
+            + f"vbusy busy_src 0 dc {{{level}}}\nrbusy busy_src busy {SOURCE_OHM}\n"
+            + _code("d", level))
+
+
+def phase_sources(level="vddd"):
+    """rst_ph, int_ph, strobe and c0..c4 as the switch driver delivers them to the replica and comparator."""
+    trials = range(BITS)
+    half = PERIOD_NS / 2
+    return (_windows("rstph", "rst_ph", [reset_start(t) for t in trials], half, level)
+            + _windows("intph", "int_ph", [integrate_start(t) for t in trials], half, level)
+            + _windows("strobe", "strobe", [strobe_time(t) for t in trials], half, level)
+            + _code("c", level))
+
+
+def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=200, stop_ns=None):
+    """Control lines that run the search and leave the final code on the code sources and in `code`.
+
+    level is the numeric logic high. The transient ends with the search unless stop_ns is given, in which
+    case it stays paused at the last decision and the caller may alter sources and resume. Each trial echoes
+    "search: trial CODE comparator V ramp V" for parse_trials().
+    """
+    lines = []
+    for trial in range(BITS):
+        if ramp_node:
+            lines.append(f"stop when time = {strobe_time(trial) + 0.5:g}n")
+        lines.append(f"stop when time = {decision_time(trial):g}n")
+    lines += ["let code = 0",
+              f"tran {step_ps}p {stop_ns if stop_ns else END_NS:g}n"]
+    for trial, bit in enumerate(reversed(range(BITS))):
+        weight = 1 << bit
+        source = f"v{code_prefix}{bit}"
+        lines.append(f"let trial = code + {weight}")
+        if ramp_node:
+            lines += [f"let ramp_end = v({ramp_node})[length(v({ramp_node})) - 1]", "resume"]
+        lines.append(f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]")
+        echo = "search: trial $&trial comparator $&decision"
+        lines.append(f'echo "{echo} ramp $&ramp_end"' if ramp_node else f'echo "{echo}"')
+        lines += ["if decision > " + f"{threshold:g}",
+                  f"  let code = code + {weight}",
+                  "else",
+                  f"  alter {source} dc = 0",
+                  "end"]
+        if bit:
+            lines += [f"alter v{code_prefix}{bit - 1} dc = {level:g}", "resume"]
+    if not stop_ns:
+        lines.append("resume")
+    lines.append('echo "search: final code $&code"')
+    return "\n".join(lines) + "\n"
+
+
+def parse_trials(text):
+    """(trial code, comparator volts, ramp volts or None) for each trial the search echoed."""
+    trials = []
+    for line in text.splitlines():
+        if not line.startswith("search: trial"):
+            continue
+        words = line.split()
+        try:
+            code = int(round(float(words[2])))
+            cmp = float(words[4])
+            ramp = float(words[6]) if len(words) > 6 else None
+        except (IndexError, ValueError):
+            raise ValueError(f"trim search: unreadable line {line!r}")
+        trials.append((code, cmp, ramp))
+    if len(trials) != BITS:
+        raise ValueError(f"trim search: {len(trials)} trials found, {BITS} expected")
+    return trials
+
+
+def final_code(trials, threshold):
+    """The code that the search keeps, from its trials."""
+    code = 0
+    for trial, cmp, _ in trials:
+        if cmp > threshold:
+            code = trial
+    return code

@@ -1,0 +1,57 @@
+"""Section values: prototype RC products, capacitors in whole trim arrays, resistors as rppd lengths."""
+import math
+
+# trim array at the code where typical calibrates (size_trim_array, code 13)
+TRIM_PF = 0.4823
+# rppd, w = 1 um, typical: R = SHEET * L + HEADS
+SHEET_OHM_PER_UM = 256.9
+HEADS_OHM = 70.0
+# ccii figures at typical that the resistors absorb (ccii bench)
+RX_OHM = 0.0
+
+# first-cut values with ideal conveyors, edge 20.60 MHz
+PROTOTYPE = {
+    "A": {"R1": 2.5e3, "C1": 2.79e-12, "R2": 2.5e3, "C2": 6.18e-12, "R16": 2.5e3, "RT": 2.5e3, "R12": 78.4e3},
+    "B": {"R1": 5.25e3, "C1": 4.29e-12, "R2": 1.2e3, "C2": 2.03e-12, "R16": 1.23e3, "RT": 2.0e3, "R12": 6.38e3},
+}
+# Q predistortion: R1 times x, R2 and R16 over x
+Q_TRIM = {"A": 1.0, "B": 1.0}
+
+
+def section(name):
+    p = PROTOTYPE[name]
+    n1 = round(p["C1"] / (TRIM_PF * 1e-12))
+    n2 = round(p["C2"] / (TRIM_PF * 1e-12))
+    c1 = n1 * TRIM_PF * 1e-12
+    c2 = n2 * TRIM_PF * 1e-12
+    x = Q_TRIM[name]
+    # keep R1 C1 and R2 C2, so a0, a1, the zero and the DC gain stay
+    values = {"R1": p["R1"] * p["C1"] / c1 * x,
+              "R2": p["R2"] * p["C2"] / c2 / x,
+              "R16": p["R16"] * p["C2"] / c2 / x,
+              "RT": p["RT"],
+              "R12": p["R12"]}
+    # R_X of the driving conveyor is in series with R1, R2, R16 and R12
+    for key in ("R1", "R2", "R16", "R12"):
+        values[key] -= RX_OHM
+    return n1, n2, values
+
+
+def rppd_length(ohms):
+    return (ohms - HEADS_OHM) / SHEET_OHM_PER_UM
+
+
+def devices():
+    rows = []
+    for name in PROTOTYPE:
+        n1, n2, values = section(name)
+        rows.append((f"{name} C1", "cmim", n1, 0, None, None, f"{n1} trim arrays, {n1 * TRIM_PF:.3f} pF"))
+        rows.append((f"{name} C2", "cmim", n2, 0, None, None, f"{n2} trim arrays, {n2 * TRIM_PF:.3f} pF"))
+        for key, ohms in values.items():
+            rows.append((f"{name} {key}", "rppd", 1.0, rppd_length(ohms), None, None, f"{ohms:.0f} ohm"))
+    return rows
+
+
+if __name__ == "__main__":
+    for row in devices():
+        print(row)

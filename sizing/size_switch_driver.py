@@ -1,0 +1,41 @@
+"""Switch driver: phase gates and code-line buffers, static CMOS at minimum length."""
+
+L_MIN = 0.13
+
+# PHASE GATES
+NAND_N = 1.2      # each of the two series NMOS
+NAND_P = 1.4
+PHASE_N = 2.4
+PHASE_P = 4.5
+CLKB_N = 0.6
+CLKB_P = 1.3
+NAND3_N = 1.8     # each of the three series NMOS
+
+# CLOCK DELAY
+DELAY_N = 0.5
+DELAY_P = 1.2
+DELAY_L = 0.5
+
+# CODE LINES
+CODE_IN_N = 1.0
+CODE_IN_P = 2.2
+CODE_OUT_N = 6.0
+CODE_OUT_P = 13.0
+
+
+def devices():
+    return [
+        ("MNA", "nmos", NAND_N, L_MIN, None, None, "NAND2 pull-down, one of two in series"),
+        ("MPA", "pmos", NAND_P, L_MIN, None, None, "NAND2 pull-up, matched to the series pull-down"),
+        ("MNO", "nmos", PHASE_N, L_MIN, None, None, "phase output, about 60 fF of switch gates"),
+        ("MPO", "pmos", PHASE_P, L_MIN, None, None, "phase output, rise matched to fall"),
+        ("MNS", "nmos", NAND3_N, L_MIN, None, None, "NAND3 pull-down for strobe, one of three in series"),
+        ("MND", "nmos", DELAY_N, DELAY_L, None, None, "clock delay stage, long so four give about 0.6 ns"),
+        ("MPD", "pmos", DELAY_P, DELAY_L, None, None, "clock delay stage"),
+        ("MNB", "nmos", CLKB_N, L_MIN, None, None, "clock inverters for strobe"),
+        ("MPB", "pmos", CLKB_P, L_MIN, None, None, "clock inverters for strobe"),
+        ("MNI", "nmos", CODE_IN_N, L_MIN, None, None, "code line first stage"),
+        ("MPI", "pmos", CODE_IN_P, L_MIN, None, None, "code line first stage"),
+        ("MNC", "nmos", CODE_OUT_N, L_MIN, None, None, "code line driver, 0.5 pF in well under 1 ns"),
+        ("MPC", "pmos", CODE_OUT_P, L_MIN, None, None, "code line driver"),
+    ]
