@@ -106,6 +106,8 @@ def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=
             lines += [f"alter v{code_prefix}{bit - 1} dc = {level:g}", "resume"]
     if not stop_ns:
         lines.append("resume")
+    # The stop conditions name the time vector; left set, they break any later analysis.
+    lines.append("delete all")
     lines.append('echo "search: final code $&code"')
     return "\n".join(lines) + "\n"
 
