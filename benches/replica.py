@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 from invel import trimsearch  # noqa: E402
 
 HALF_PERIOD = trimsearch.PERIOD_NS / 2 * 1e-9
-VCM, VRST, VREF, BALANCE = 0.530, 0.300, 0.6177, 0.620   # shares of vdda
+sys.path.insert(0, str(ROOT / "sizing"))
+from size_bias import VCM, VREF, VRST  # noqa: E402  (the bias ladder's taps, shares of vdda)
 TAP_OHM = 1e3
 # Decoupling of the vcm and vref taps as in the bias cell. The reset tap has none, because each reset
 # dumps the ramp's charge into it and a capacitor there would not recover within a cycle.
@@ -180,7 +181,7 @@ def main():
     except ValueError as error:
         sys.exit(str(error))
 
-    ideal = HALF_PERIOD * VCM / (BALANCE - VRST)
+    ideal = HALF_PERIOD * VCM / (VREF - VRST)
     print(f"swing_mv = {swing:.2f}")
     print(f"ramp_peak_v = {peak:.4f}")
     print(f"code = {code}")

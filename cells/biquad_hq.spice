@@ -8,11 +8,11 @@ x0 v2 x0 x0 vdda vdda ib_0 vdda vss ccii    ; DC path through R16
 xt t xt xt vdda vdda ib_t vdda vss ccii     ; zero path through R12
 
 * RESISTORS
-xr1 x1 s vss rppd w=1u l=19.92u b=0      ; size_biquad B R1, 5189 ohm
-xr2 x2 s vss rppd w=1u l=4.64u b=0      ; size_biquad B R2, 1263 ohm
-xr16 x0 out vss rppd w=1u l=4.77u b=0  ; size_biquad B R16, 1294 ohm
-xrt t vret vss rppd w=1u l=7.51u b=0    ; size_biquad B RT, 2000 ohm
-xr12 xt out vss rppd w=1u l=24.56u b=0  ; size_biquad B R12, 6380 ohm
+xr1 x1 s vss rppd w=1u l=16.98u b=0      ; size_biquad B R1, 4433 ohm, predistorted
+xr2 x2 s vss rppd w=1u l=5.29u b=0      ; size_biquad B R2, 1430 ohm, predistorted
+xr16 x0 out vss rppd w=1u l=5.43u b=0  ; size_biquad B R16, 1465 ohm, predistorted
+xrt t vret vss rppd w=1u l=7.60u b=0    ; size_biquad B RT, 2022 ohm, predistorted
+xr12 xt out vss rppd w=1u l=23.49u b=0  ; size_biquad B R12, 6104 ohm, predistorted
 
 * C1, 9 TRIM ARRAYS
 xc1_0 v1 c0 c1 c2 c3 c4 vss trim_array

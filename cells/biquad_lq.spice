@@ -8,11 +8,11 @@ x0 v2 x0 x0 vdda vdda ib_0 vdda vss ccii    ; DC path through R16
 xt t xt xt vdda vdda ib_t vdda vss ccii     ; zero path through R12
 
 * RESISTORS
-xr1 x1 s vss rppd w=1u l=9.11u b=0      ; size_biquad A R1, 2410 ohm
-xr2 x2 s vss rppd w=1u l=9.32u b=0      ; size_biquad A R2, 2464 ohm
-xr16 x0 out vss rppd w=1u l=9.32u b=0  ; size_biquad A R16, 2464 ohm
-xrt t vret vss rppd w=1u l=9.46u b=0    ; size_biquad A RT, 2500 ohm
-xr12 xt out vss rppd w=1u l=304.90u b=0  ; size_biquad A R12, 78400 ohm
+xr1 x1 s vss rppd w=1u l=10.40u b=0      ; size_biquad A R1, 2741 ohm, predistorted
+xr2 x2 s vss rppd w=1u l=9.97u b=0      ; size_biquad A R2, 2631 ohm, predistorted
+xr16 x0 out vss rppd w=1u l=9.97u b=0  ; size_biquad A R16, 2631 ohm, predistorted
+xrt t vret vss rppd w=1u l=9.57u b=0    ; size_biquad A RT, 2527 ohm, predistorted
+xr12 xt out vss rppd w=1u l=366.34u b=0  ; size_biquad A R12, 94182 ohm, predistorted
 
 * C1, 6 TRIM ARRAYS
 xc1_0 v1 c0 c1 c2 c3 c4 vss trim_array

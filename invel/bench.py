@@ -11,7 +11,7 @@ from . import trimsearch
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["replica", "biquad_lq", "biquad_hq", "invel"]    # cells above the leaf cells
-VCM_FRACTION = 0.530
+VCM_FRACTION = 12.5 / 23.5     # the bias ladder's vcm tap (sizing/size_bias.py)
 IREF_A = 20e-6
 SOURCE_OHM = 20e3        # input Norton source
 LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
@@ -73,7 +73,7 @@ def calibrate(corner, stop_ns=None):
             + "alter vbusy dc = 0\n")
 
 
-def run(corner, deck, name, minutes=10):
+def run(corner, deck, name, minutes=14):
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     try:

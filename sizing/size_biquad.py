@@ -6,35 +6,44 @@ TRIM_PF = 0.4823
 # rppd, w = 1 um, typical: R = SHEET * L + HEADS
 SHEET_OHM_PER_UM = 256.9
 HEADS_OHM = 70.0
-# ccii figures at typical that the resistors absorb (ccii bench)
-RX_OHM = 0.0
 
 # first-cut values with ideal conveyors, edge 20.60 MHz
 PROTOTYPE = {
     "A": {"R1": 2.5e3, "C1": 2.79e-12, "R2": 2.5e3, "C2": 6.18e-12, "R16": 2.5e3, "RT": 2.5e3, "R12": 78.4e3},
     "B": {"R1": 5.25e3, "C1": 4.29e-12, "R2": 1.2e3, "C2": 2.03e-12, "R16": 1.23e3, "RT": 2.0e3, "R12": 6.38e3},
 }
-# Q predistortion: R1 times x, R2 and R16 over x
-Q_TRIM = {"A": 1.0, "B": 1.0}
+# PREDISTORTION AT TYPICAL
+# The conveyors' excess phase, R_X and the node parasitics shift both sections in ways that the replica
+# does not see. These factors on the prototype values come from damped Gauss-Newton steps of the kind
+# sizing/predistort.py takes, on the prototype's magnitude from 1 to 24 MHz at typical and code 14,
+# and were then all scaled by 1.011 to put the edge on 20.6 MHz. The replica copies the prototype
+# R1 C1, so calibration keeps them.
+PREDISTORTION = {
+    "A": {"R1": 1.1372, "R2": 1.0679, "R16": 1.0679, "RT": 1.011, "R12": 1.2013},
+    "B": {"R1": 0.8543, "R2": 1.1322, "R16": 1.1322, "RT": 1.011, "R12": 0.9567},
+}
 
 
-def section(name):
+def section(name, predistorted=True):
     p = PROTOTYPE[name]
     n1 = round(p["C1"] / (TRIM_PF * 1e-12))
     n2 = round(p["C2"] / (TRIM_PF * 1e-12))
     c1 = n1 * TRIM_PF * 1e-12
     c2 = n2 * TRIM_PF * 1e-12
-    x = Q_TRIM[name]
-    # keep R1 C1 and R2 C2, so a0, a1, the zero and the DC gain stay
-    values = {"R1": p["R1"] * p["C1"] / c1 * x,
-              "R2": p["R2"] * p["C2"] / c2 / x,
-              "R16": p["R16"] * p["C2"] / c2 / x,
+    # R1 C1 and R2 C2 kept on whole arrays, so a0, a1, the zero and the DC gain stay
+    values = {"R1": p["R1"] * p["C1"] / c1,
+              "R2": p["R2"] * p["C2"] / c2,
+              "R16": p["R16"] * p["C2"] / c2,
               "RT": p["RT"],
               "R12": p["R12"]}
-    # R_X of the driving conveyor is in series with R1, R2, R16 and R12
-    for key in ("R1", "R2", "R16", "R12"):
-        values[key] -= RX_OHM
+    if predistorted:
+        values = {key: ohms * PREDISTORTION[name][key] for key, ohms in values.items()}
     return n1, n2, values
+
+
+def prototype_r1(name):
+    """R1 that holds the prototype R1 C1 on whole trim arrays, before any predistortion."""
+    return section(name, predistorted=False)[2]["R1"]
 
 
 def rppd_length(ohms):

@@ -1,43 +1,61 @@
-"""Replica integrator: R1 copy, C1 copy and switches."""
+"""Replica integrator: R1 copy in section B's unit resistors, C1 copy in trim arrays, and switches.
+
+The replica balances where its ramp, vcm/R1 x (T/2)/C1, ends on the reference tap:
+
+    R1 C1 = (T/2) vcm / (vref - vrst)                      (20.83 ns with the ladder's 0.6)
+
+Section B must then hold its prototype R1 C1, taken half an LSB high, so that the search, which keeps
+a trial bit while the ramp ends above the reference, ends on the code nearest to balance:
+
+    R1_B C1_B (1 + LSB/2) = (R1_B / units_B) n_r x (C1_B / arrays_B) arrays_r / ratio
+
+with n_r unit resistors and arrays_r trim arrays in the replica; the count n_r follows.
+"""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import size_bias  # noqa: E402
 import size_biquad  # noqa: E402
+import size_trim_array  # noqa: E402
 
 HALF_PERIOD = 12.5e-9
-VCM, VRST, BALANCE = 0.530, 0.300, 0.620     # shares of vdda
-ARRAYS = 3                                   # trim arrays on the ramp
-TRIM_PF = size_biquad.TRIM_PF                # one array at code 13
-RAMP_PARASITIC_PF = 0.05                     # z output, reset switch and comparator switch
-SECTION_B_R1 = 5.25e3 * 4.29e-12 / (round(4.29 / TRIM_PF) * TRIM_PF * 1e-12)
-UNITS_PER_R1B = 3
-# The unit is 3.1% short of a third of section B's R1. That moves typical balance from about code 12 to
-# about 14, which leaves 2 LSB at the slow corner (RC 1.2 times typical) and 3 LSB at the fast one.
-CENTRING = 0.969
+ARRAYS = 3                      # trim arrays on the ramp; section B's C1 has 9
+UNITS_PER_R1B = 4               # section B's prototype R1 is four units
 
 
 def product():
-    """R1 C1 at balance, in s."""
-    return HALF_PERIOD * VCM / (BALANCE - VRST)
+    """R1 C1 at the replica's balance, in s."""
+    return HALF_PERIOD * size_bias.VCM / (size_bias.VREF - size_bias.VRST)
+
+
+def section_b():
+    """Section B's prototype R1, its trim-array count on C1, and R1 C1 at the design code."""
+    n1, _, _ = size_biquad.section("B")
+    r1 = size_biquad.prototype_r1("B")
+    return r1, n1, r1 * n1 * size_biquad.TRIM_PF * 1e-12
 
 
 def r1_units():
-    unit = SECTION_B_R1 / UNITS_PER_R1B * CENTRING
-    total = product() / ((ARRAYS * TRIM_PF + RAMP_PARASITIC_PF) * 1e-12)
-    return unit, round(total / unit)
+    """Unit resistance and the number in series."""
+    r1, n1, rc = section_b()
+    target = rc * (1 + size_trim_array.LSB / 2)
+    unit = r1 / UNITS_PER_R1B
+    count = product() / target * UNITS_PER_R1B * n1 / ARRAYS
+    return unit, round(count), count
 
 
 def devices():
-    unit, count = r1_units()
+    unit, count, exact = r1_units()
     length = size_biquad.rppd_length(unit)
     r1 = unit * count
-    current = VCM * 1.2 / r1
+    current = size_bias.VCM * 1.2 / r1
     switch_ohm = 0.002 * r1
     return [
         ("RU", "rppd", 1.0, length, None, None,
-         f"{unit:.0f} ohm; {count} in series make R1 = {r1 / 1e3:.2f} kohm"),
+         f"{unit:.0f} ohm, a quarter of section B's R1; {count} in series ({exact:.3f} exact) "
+         f"make R1 = {r1 / 1e3:.2f} kohm"),
         ("C1", "cmim", ARRAYS, 0.0, None, None, f"{ARRAYS} trim arrays on the ramp"),
         ("MI", "nmos", 40.0, 0.13, None, current, f"integrate switch, below {switch_ohm:.0f} ohm"),
         ("MR", "nmos", 8.0, 0.13, None, None, "reset switch, well below the 1 kohm tap"),
