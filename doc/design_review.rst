@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work, in three passes: ordinary operation, limits and corners,
+and budgets. A second reading of the plan against the specification added four cases. The table keeps
+each finding with its failing case, the fix we made, and the bench that covers it now, with the figure
+of its latest run. Figures are from the schematic at the typical corner unless a corner is named. The
+runs are named as ``signoff sim`` (one bench, one corner, no mismatch samples) or ``signoff run`` (the
+whole configuration).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure now
+   * - 1
+     - CCII 2 drove R2 and R16 together and carried up to 109 uA peak in section B, against a conveyor
+       sized for 50 uA.
+     - serious
+     - A fifth conveyor per section (CCII 0) drives R16. One ccii is sized for 70 uA peak.
+     - filter bench, peak X current of each instance from .ac: largest is B's CCII 2 (see the
+       datasheet). hd3 bench: -51.7 dBc (``signoff sim`` hd3, typical).
+   * - 2
+     - z output resistance of 200 kohm lowered section B's Q from 3.04 to 2.48, which the replica
+       cannot see.
+     - serious
+     - Cascoded z copies, and the typical residue taken into the section resistors.
+     - ccii bench prints r_out of each z at the window's ends: 0.1 to 0.29 Mohm at typical, short of
+       the 1 Mohm aim. The residue is predistorted at typical. Listed in signoff/pending for the
+       corners.
+   * - 3
+     - A replica ramp starting a fixed 150 mV below vcm followed only half of the rppd spread.
+     - serious
+     - Ratio-metric replica. vcm, the reset tap and the reference tap come from one rppd ladder and
+       the integration current is vcm/R1.
+     - replica bench at every corner of ``signoff run``: rc_error_pct, the calibrated R1 C1 against
+       its target, is 0.48% at typical.
+   * - 4
+     - Q predistortion in R1 alone moved f0 and the zero, and a replica copying that R1 undid it.
+     - serious
+     - Predistortion factors on every section resistor. The replica copies the prototype R1 C1.
+     - filter bench, fitted f0, Q and zero of section B, and the edge row.
+   * - 5
+     - The sign of iout was ambiguous.
+     - minor
+     - Currents count into each pin.
+     - whole bench prints phase_deg of iout against iin at 5 MHz beside the prototype's
+       (phase_ideal_deg).
+   * - 6
+     - The planned Y window of 0.34 to 0.74 V cannot work at ss, -20 C.
+     - serious
+     - Nodes within vcm +/- 130 mV, an NMOS input pair, vcm = 0.532 vdda from the ladder, chosen from
+       the headroom table of ``make tables``.
+     - ccii bench sweeps Y over the window and prints R_X and the Y-to-X error at both ends and at
+       vcm, at every corner of ``signoff run``.
+   * - 7
+     - An integration current fixed by iref gave a swing that followed rppd, 273 mV at fast.
+     - serious
+     - As for 3. The swing is a fraction of vdda.
+     - replica bench: swing_mv 372 mV at typical, a row at every corner.
+   * - 8
+     - The Q budget did not close with 1.5 GHz conveyor paths.
+     - serious
+     - Summed loop phase predistorted at typical. Z_X specified at 21.5 MHz.
+     - ccii bench: abs(Z_X) 93 ohm and +85 deg at 21.5 MHz, Y-to-X bandwidth 0.24 GHz, far below the
+       3 GHz aim. The ripple and edge rows show what is left at each corner, and the misses are
+       listed in signoff/pending.
+   * - 9
+     - The edge budget summed systematic and random terms as one root sum square and ignored the
+       SAR's truncation.
+     - serious
+     - Reference tap half an LSB below balance, so the search rounds (see case 3 below).
+     - filter bench, edge row with 8 mismatch samples at every corner.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status and cover
+   * - 1
+     - The edge budget omits the conveyor's X-to-z current mismatch, which the replica copies into
+       R1 C1.
+     - serious
+     - None yet. The edge row's mismatch samples show its effect.
+     - Still open, listed in signoff/pending.
+   * - 2
+     - The whole-circuit rows pass with any final code, because 60 MHz stays well down even at code 0.
+     - serious
+     - The whole bench fits the balance code from the five trial ramps and sets cal_cycles to 999
+       when the final code is more than one LSB from it.
+     - whole bench: code 14 with balance at 14.3 (see the datasheet for the run).
+   * - 3
+     - With the reference tap above balance a normal SAR truncates twice over and ends about 1.5 LSB
+       low.
+     - serious
+     - The replica's R1 is sized so that its balance lies half an LSB above section B's, and the
+       controller keeps a trial bit while the ramp ends above the reference.
+     - replica bench: code 14, with the ramp crossing the tap at 13.9 from its trials.
+   * - 4
+     - iout is promised vcm +/- 200 mV, but the conveyor was tested over +/- 130 mV.
+     - serious
+     - iout is loaded by 5 kohm to vcm in the filter, hd3 and whole benches, so 40 uA peak swings it by
+       200 mV. The ccii bench prints r_out of z1 at +/- 200 mV as well.
+     - hd3 bench: -51.7 dBc at typical into that load. r_out at +200 mV is 0.11 Mohm.
