@@ -102,7 +102,7 @@ Second reading
      - serious
      - The whole bench fits the balance code from the five trial ramps and sets cal_cycles to 999
        when the final code is more than one LSB from it.
-     - whole bench: code 14 with balance at 14.3 (see the datasheet for the run).
+     - whole bench: code 14 with balance at 14.5 (``signoff sim`` whole, typical).
    * - 3
      - With the reference tap above balance a normal SAR truncates twice over and ends about 1.5 LSB
        low.

@@ -1,0 +1,101 @@
+# Invel
+
+Invel is a self-calibrating 20 MHz fourth-order elliptic low-pass filter IP for IHP SG13G2 at 1.2 V.
+It is the anti-alias filter between the line receiver and the ADC of a wireline PHY, and it works on
+currents. Two direct-form-II biquads of second-generation current conveyors (CCII) realize the
+elliptic prototype, and every filter capacitor is a 5-bit trim array on one shared code. At start-up a
+replica integrator, a comparator and a successive-approximation controller set that code so that the
+-0.5 dB edge lands on 20.6 MHz whatever the process.
+
+```
+                 code[4:0]                    code[4:0]
+                     |                            |
+ iin --> [ section A, biquad_lq, Q 0.67 ] --> [ section B, biquad_hq, Q 3.04 ] --> [ output ccii ] --> iout
+
+ iref --> [ bias ] --> 10 uA to every conveyor; rppd ladder for vcm, the reset tap and the reference tap
+ vcm  --> [ ccii buffer A ], [ ccii buffer B ] --> vret_a, vret_b (returns of R_T)
+ clk, rst_n --> [ cal_controller ] <-- cmp -- [ comparator ] <-- ramp -- [ replica ] <-- phases, code
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| iin | input | signal current, into the pin, at vcm |
+| iout | output | filtered current, into the pin, held near vcm by the load (vcm +/- 200 mV) |
+| iref | input | 20 uA reference current, into the pin |
+| clk | input | 40 MHz reference clock |
+| rst_n | input | controller reset, active low; calibration starts when it is released |
+| cal_done | output | high once the code is set |
+| code[4:0] | output | trim code, for readback |
+| vdda, vddd, vss | supply | 1.08 to 1.32 V analog and digital supplies, ground |
+
+The analog top cell is `invel` in cells/invel.spice and the controller is rtl/cal_controller.sv. The
+controller waits 8 clock cycles for the bias, then decides five bits MSB first, two cycles each, and
+raises cal_done after 18 cycles. A trial bit is kept while the replica's ramp ends above the reference
+tap.
+
+## Results
+
+Every figure below is from the schematic (first-cut transistors, junction areas and estimated wire
+loads), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/invel.toml BENCH --corner
+typical --samples 0`. The figures at the slow and fast corners and over mismatch come from
+`signoff run signoff/invel.toml` and are listed with the rows they miss in signoff/pending. The
+datasheet (doc/datasheet.md) has the curves.
+
+| Figure | Specification | Typical | Bench |
+|---|---|---|---|
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.75 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.49 dB | filter |
+| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 38.6 dB | filter |
+| Edge error at the reset code (code 0) | reported | +30.5% | filter |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -51.7 dBc | hd3 |
+| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 282 nA | noise |
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 52.4 dB | whole |
+| Calibration time | at most 48 cycles | 17.5 cycles | whole |
+| Supply current, idle after calibration | at most 8 mA | 5.36 mA | whole |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.7 deg | whole |
+| Code found by the controller | nearest to balance | 14 (balance 14.5) | whole |
+| Replica swing at the calibrated code | at least 300 mV | 372 mV | replica |
+| Trim span, code 0 to 31 | at least 40% | 43.9% | trim |
+| CCII phase margin, heaviest load | at least 45 deg | 68.5 deg | ccii |
+
+The noise figure is an estimate from .noise at the idle operating point, because ngspice has
+no periodic noise analysis.
+
+## Running it
+
+The project needs ngspice 45, Icarus Verilog 13 (for the controller inside ngspice through d_cosim),
+Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under PDK_ROOT, and the
+sign-off command `signoff`, which judges every row against the specification. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+
+On a fresh machine these two commands do all the set-up:
+
+    make sim     # gm/ID tables, then the whole circuit with the controller at the typical corner
+    make test    # tests of the project's own measurement and search code
+
+Other targets are `make tables`, `make size` (prints every device's W, L, gm/ID and current),
+`make corners` (the whole sign-off run, about half an hour on 8 cores) and `make cal` (the replica's
+trim search at the three corners). CI runs .ci/run, which installs what it needs, runs `signoff run`
+on every configuration in signoff/, prints signoff/pending and runs `make test`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block |
+| rtl/ | the calibration controller |
+| sizing/ | gm/ID tables and the sizing scripts that the netlists follow |
+| benches/ | ngspice decks and command benches |
+| invel/ | measurement and trim-search code used by the benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
+| tests/ | tests of the measurement code |
+
+## Not built yet
+
+The Python model, the controller's own testbench and reset test, its pass through the OpenROAD flow,
+the drawn core (section B with its trim arrays), the planted faults and the runs at the crossings of
+the specification's ranges are still to come. Each stands in signoff/pending with the rows that are
+not yet met.
