@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/invel.toml
 CORNERS := typical slow fast
 
-.PHONY: setup tables size sim corners cal test clean
+.PHONY: setup tables size sim corners cal datasheet test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,11 @@ corners: setup tables
 
 cal: setup
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) replica --corner $$corner || exit 1; done
+
+# response plot of the datasheet, from the filter bench at typical
+datasheet: setup
+	$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0
+	$(PYTHON) doc/plots.py build/signoff/invel.sim.filter/spec/filter/typical
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -39,9 +39,10 @@ tap.
 
 Every figure below is from the schematic (first-cut transistors, junction areas and estimated wire
 loads), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/invel.toml BENCH --corner
-typical --samples 0`. The figures at the slow and fast corners and over mismatch come from
-`signoff run signoff/invel.toml` and are listed with the rows they miss in signoff/pending. The
-datasheet (doc/datasheet.md) has the curves.
+typical --samples 0`. The slow and fast corners, from `signoff run signoff/invel.toml`, are in the
+datasheet (doc/datasheet.md). Every row holds at the three nominal corners. The edge row does not yet
+hold over mismatch (8.6 to 24.5 MHz over 24 samples), and it is listed in signoff/pending with the
+parts that are not built.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
