@@ -8,7 +8,7 @@ from invel import bench, measure  # noqa: E402
 
 TONE_HZ = 5e6
 PEAK_A = 40e-6
-TONE_START_US = 0.3      # after the search
+TONE_START_US = 0.1       # after the search transients
 SETTLE_US = 0.5
 STOP_US = 1.3
 
@@ -16,8 +16,8 @@ STOP_US = 1.3
 def main():
     corner = bench.Corner()
     record = corner.dir / "hd3_tran.txt"
-    control = (bench.calibrate(corner, stop_ns=STOP_US * 1e3)
-               + "resume\n"
+    control = (bench.calibrate(corner)
+               + f"tran 0.2n {STOP_US:g}u\n"
                + "linearize v(iout)\n"
                + f"wrdata {record} v(iout)\n")
     stimulus = f"iac inret iin dc 0 sin(0 {PEAK_A:g} {TONE_HZ:g} {TONE_START_US:g}u)\n"

@@ -10,9 +10,10 @@ from invel import bench  # noqa: E402
 
 def main():
     corner = bench.Corner()
+    # the transients' save list would also hold back the noise analysis's own vectors
     control = (bench.calibrate(corner)
+               + "delete all\n"
                + "noise v(iout) iac dec 20 10k 20meg\n"
-               + "setplot noise2\n"
                + 'echo "noise total $&inoise_total"\n')
     stimulus = "iac inret iin dc 0 ac 1\n"
     deck = bench.top_deck(corner, "input noise after calibration", stimulus, control,

@@ -21,40 +21,23 @@ TAP_PF = {"vcm": 1.9, "vref": 1.9}
 MEASURE_HZ = 10e6
 
 
-def set_code(vector, level):
-    """Control lines that put the code held in a const vector on the code sources."""
-    lines = []
-    for bit in range(trimsearch.BITS):
-        weight = 1 << bit
-        lines += [f"let bit = {level:g}*(floor({vector}/{weight}) - 2*floor({vector}/{2 * weight}))",
-                  f"alter vc{bit} dc = $&bit"]
-    return lines
-
-
-def trial_ramps():
-    """Start and end of the ramp in each trial of the search, from its own transient."""
-    lines = []
-    for trial in range(trimsearch.BITS):
-        start = trimsearch.integrate_start(trial) - 0.2
-        end = trimsearch.strobe_time(trial) + 3.0
-        lines += [f"meas tran ramp_start find v(integ) at={start:g}n",
-                  f"meas tran ramp_end find v(integ) at={end:g}n",
-                  f'echo "replica: search {trial} start $&ramp_start end $&ramp_end"']
-    return "\n".join(lines) + "\n"
-
-
-def final_window(level):
-    """One trial window at the code found, for a code that the search never tried (code 0)."""
+def trial_ramp(trial):
+    """Start and end of the ramp in one trial of the search, in that trial's own transient."""
     start = trimsearch.integrate_start(0) - 0.2
     end = trimsearch.strobe_time(0) + 3.0
-    lines = ["delete all", "save v(integ) v(q) i(vmr) i(vmc)",
-             "setplot const", "let bit = 0", "let found = code"]
-    lines += set_code("found", level)
-    lines += [f"tran 100p {end + 0.5:g}n",
-              f"meas tran ramp_start find v(integ) at={start:g}n",
-              f"meas tran ramp_end find v(integ) at={end:g}n",
-              'echo "replica: window $&found start $&ramp_start end $&ramp_end"']
-    return "\n".join(lines) + "\n"
+    return (f"meas tran ramp_start find v(integ) at={start:g}n\n"
+            f"meas tran ramp_end find v(integ) at={end:g}n\n"
+            f'echo "replica: search {trial} start $&ramp_start end $&ramp_end"\n')
+
+
+def final_window():
+    """One more trial window at the code found, for a code that the search never tried (code 0)."""
+    start = trimsearch.integrate_start(0) - 0.2
+    end = trimsearch.strobe_time(0) + 3.0
+    return (f"tran 100p {end + 0.5:g}n\n"
+            f"meas tran ramp_start find v(integ) at={start:g}n\n"
+            f"meas tran ramp_end find v(integ) at={end:g}n\n"
+            'echo "replica: window $code start $&ramp_start end $&ramp_end"\n')
 
 
 def deck(vdd):
@@ -94,8 +77,8 @@ xmc mc c0 c1 c2 c3 c4 0 replica_c1
 .control
 set num_threads=1
 save v(integ) v(q) i(vmr) i(vmc)
-{trimsearch.search("q", threshold, vdd, code_prefix="c")}
-{trial_ramps()}{final_window(vdd)}ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}
+{trimsearch.search("q", threshold, vdd, code_prefix="c", after_trial=trial_ramp)}
+{final_window()}ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}
 let r1_ohm = -real(1/i(vmr))
 let c1_pf = -imag(i(vmc))/(2*pi*{MEASURE_HZ:g})*1e12
 print r1_ohm c1_pf

@@ -64,12 +64,9 @@ def top_deck(corner, title, stimulus, control, saves, quiet_bench=False):
             f".end\n")
 
 
-def calibrate(corner, stop_ns=None):
-    """The trim search on the top cell's replica and comparator, then the controller's idle state.
-
-    With stop_ns the transient stays paused after the search, for the caller to resume.
-    """
-    return (trimsearch.search("cmp", corner.vdd / 2, corner.vdd, ramp_node="xdut.ramp", stop_ns=stop_ns)
+def calibrate(corner):
+    """The trim search on the top cell's replica and comparator, then the controller's idle state."""
+    return (trimsearch.search("cmp", corner.vdd / 2, corner.vdd, ramp_node="xdut.ramp")
             + "alter vbusy dc = 0\n")
 
 

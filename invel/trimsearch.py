@@ -1,9 +1,10 @@
 """The calibration controller's SAR search, run on the transistor replica and comparator in one ngspice session.
 
-The search is one transient, timed as the controller times it: an idle cycle, then for each bit MSB first a
-reset cycle and an integrate cycle. The transient pauses at the end of each integrate cycle, the comparator
-is read, the bit is kept when the ramp ended above the reference, the next trial bit is set with alter, and
-the transient resumes. Circuit and mismatch sample stay the same all through.
+Each trial is one short transient, timed as the controller times a trial: an idle cycle, a reset cycle
+and an integrate cycle, with the comparator read at the end of the integrate cycle. The bit is kept when
+the ramp ended above the reference, and the next trial code is set with alter. The circuit and its
+mismatch sample stay the same all through. ngspice's 'stop when time' pauses were not used, because
+after an alter they were seen to skip the next pause at some time steps.
 """
 
 BITS = 5
@@ -29,7 +30,7 @@ def decision_time(trial):
     return integrate_start(trial) + PERIOD_NS - DELAY_NS
 
 
-END_NS = decision_time(BITS - 1) + DELAY_NS
+END_NS = decision_time(0) + DELAY_NS      # one trial
 
 
 def _windows(name, node, starts, width, level):
@@ -58,57 +59,49 @@ def controller_sources(level="vddd"):
     """clk, rst_cyc, int_cyc, busy and d0..d4 as the controller drives them into the top cell."""
     trials = range(BITS)
     return (_clock("clk", level)
-            + _windows("rst", "rst_cyc", [reset_start(t) + DELAY_NS for t in trials], PERIOD_NS, level)
-            + _windows("int", "int_cyc", [integrate_start(t) + DELAY_NS for t in trials], PERIOD_NS, level)
+            + _windows("rst", "rst_cyc", [reset_start(0) + DELAY_NS], PERIOD_NS, level)
+            + _windows("int", "int_cyc", [integrate_start(0) + DELAY_NS], PERIOD_NS, level)
             + f"vbusy busy_src 0 dc {{{level}}}\nrbusy busy_src busy {SOURCE_OHM}\n"
             + _code("d", level))
 
 
 def phase_sources(level="vddd"):
     """rst_ph, int_ph, strobe and c0..c4 as the switch driver delivers them to the replica and comparator."""
-    trials = range(BITS)
     half = PERIOD_NS / 2
-    return (_windows("rstph", "rst_ph", [reset_start(t) for t in trials], half, level)
-            + _windows("intph", "int_ph", [integrate_start(t) for t in trials], half, level)
-            + _windows("strobe", "strobe", [strobe_time(t) for t in trials], half, level)
+    return (_windows("rstph", "rst_ph", [reset_start(0)], half, level)
+            + _windows("intph", "int_ph", [integrate_start(0)], half, level)
+            + _windows("strobe", "strobe", [strobe_time(0)], half, level)
             + _code("c", level))
 
 
-def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=200, stop_ns=None):
-    """Control lines that run the search and leave the final code on the code sources and in `code`.
+def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=200, after_trial=None):
+    """Control lines that run the search and leave the final code on the code sources.
 
-    level is the numeric logic high. The transient ends with the search unless stop_ns is given, in which
-    case it stays paused at the last decision and the caller may alter sources and resume. Each trial echoes
-    "search: trial CODE comparator V ramp V" for parse_trials().
+    level is the numeric logic high. after_trial(trial) may give more control lines, run in each trial's
+    plot. Each trial echoes "search: trial CODE comparator V ramp V" for parse_trials().
     """
-    lines = []
-    for trial in range(BITS):
-        if ramp_node:
-            lines.append(f"stop when time = {strobe_time(trial) + 0.5:g}n")
-        lines.append(f"stop when time = {decision_time(trial):g}n")
-    lines += ["let code = 0",
-              f"tran {step_ps}p {stop_ns if stop_ns else END_NS:g}n"]
+    lines = ["set code = 0"]
     for trial, bit in enumerate(reversed(range(BITS))):
         weight = 1 << bit
         source = f"v{code_prefix}{bit}"
-        lines.append(f"let trial = code + {weight}")
-        if ramp_node:
-            lines += [f"let ramp_end = v({ramp_node})[length(v({ramp_node})) - 1]", "resume"]
-        lines.append(f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]")
+        if trial:
+            lines.append(f"alter {source} dc = {level:g}")
+        lines += [f"tran {step_ps}p {END_NS:g}n",
+                  f"let trial = $code + {weight}",
+                  f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]"]
         echo = "search: trial $&trial comparator $&decision"
-        lines.append(f'echo "{echo} ramp $&ramp_end"' if ramp_node else f'echo "{echo}"')
+        if ramp_node:
+            lines += [f"meas tran ramp_end find v({ramp_node}) at={strobe_time(0) + 0.5:g}n",
+                      f'echo "{echo} ramp $&ramp_end"']
+        else:
+            lines.append(f'echo "{echo}"')
+        lines += after_trial(trial).splitlines() if after_trial else []
         lines += ["if decision > " + f"{threshold:g}",
-                  f"  let code = code + {weight}",
+                  "  set code = $&trial",
                   "else",
                   f"  alter {source} dc = 0",
                   "end"]
-        if bit:
-            lines += [f"alter v{code_prefix}{bit - 1} dc = {level:g}", "resume"]
-    if not stop_ns:
-        lines.append("resume")
-    # The stop conditions name the time vector; left set, they break any later analysis.
-    lines.append("delete all")
-    lines.append('echo "search: final code $&code"')
+    lines.append('echo "search: final code $code"')
     return "\n".join(lines) + "\n"
 
 
