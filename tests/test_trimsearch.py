@@ -32,12 +32,13 @@ def test_garbled_trial_fails():
         trimsearch.parse_trials(TRIALS.replace("0.58", "nan?"))
 
 
-def run_search(tmp_path, balance, sense=">"):
+def run_search(tmp_path, balance, sense=">", step_ps=200):
     # a stand-in ramp that falls 10 mV per code and crosses the reference at `balance`
     deck = ("search test\n.param vddd=1.2\n" + trimsearch.phase_sources()
             + "bramp ramp 0 v = 0.7 - 0.01*(16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/1.2\n"
             + f"bcmp cmp 0 v = v(ramp) {sense} {0.7 - 0.01 * balance} ? 1.2 : 0\n"
-            + ".control\n" + trimsearch.search("cmp", 0.6, 1.2, code_prefix="c", ramp_node="ramp")
+            + ".control\n" + trimsearch.search("cmp", 0.6, 1.2, code_prefix="c", ramp_node="ramp",
+                                                  step_ps=step_ps)
             + ".endc\n.end\n")
     (tmp_path / "search.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -45,9 +46,11 @@ def run_search(tmp_path, balance, sense=">"):
     return result.stdout
 
 
+# 20 ps and 200 ps steps once lost pauses of a search that ran as one paused transient
+@pytest.mark.parametrize("step_ps", [20, 50, 200])
 @pytest.mark.parametrize("balance, expected", [(13.4, 13), (13.6, 13), (2.2, 2), (30.5, 30)])
-def test_search_in_ngspice_finds_code_below_crossing(tmp_path, balance, expected):
-    text = run_search(tmp_path, balance)
+def test_search_in_ngspice_finds_code_below_crossing(tmp_path, balance, expected, step_ps):
+    text = run_search(tmp_path, balance, step_ps=step_ps)
     assert trimsearch.final_code(trimsearch.parse_trials(text), 0.6) == expected
     assert bench.code_of(text) == expected
 
