@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Filter response after the trim search: edge, ripple, attenuation, section B fit, conveyor peak currents."""
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""HD3 for a 40 uA peak input at 5 MHz after the trim search."""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Input-referred noise current to 20 MHz after the trim search, estimated from .noise."""
 import re
 import sys
 from pathlib import Path

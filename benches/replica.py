@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Trim search on the replica and comparator, then the ramp and R1 C1 at the code found."""
 import os
 import re
 import subprocess

@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the filter bench's .ac record of a signoff run at the typical corner.
-
-Usage: python3 doc/plots.py RUN_DIR   (RUN_DIR holds filter_ac.txt and filter_uncal.txt)
-"""
 import sys
 from pathlib import Path
 
@@ -28,6 +24,8 @@ def relative_db(f, h):
 
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 doc/plots.py RUN_DIR  (a typical-corner run folder of the filter bench)")
     run = Path(sys.argv[1])
     data = bench.read_columns(run / "filter_ac.txt", 3 * NODES)
     uncal = bench.read_columns(run / "filter_uncal.txt", 6)

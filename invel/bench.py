@@ -1,4 +1,3 @@
-"""Deck assembly and ngspice runs for the command benches, inside a signoff run."""
 import os
 import re
 import subprocess

@@ -1,4 +1,3 @@
-"""Figures of the filter response: edge, ripple, attenuation, HD3, section fits and sample statistics."""
 import math
 
 import numpy as np

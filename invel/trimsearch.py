@@ -1,12 +1,3 @@
-"""The calibration controller's SAR search, run on the transistor replica and comparator in one ngspice session.
-
-Each trial is one short transient, timed as the controller times a trial: an idle cycle, a reset cycle
-and an integrate cycle, with the comparator read at the end of the integrate cycle. The bit is kept when
-the ramp ended above the reference, and the next trial code is set with alter. The circuit and its
-mismatch sample stay the same all through. ngspice's 'stop when time' pauses were not used, because
-after an alter they were seen to skip the next pause at some time steps.
-"""
-
 BITS = 5
 PERIOD_NS = 25.0          # 40 MHz reference clock
 EDGE_PS = 50
@@ -74,6 +65,9 @@ def phase_sources(level="vddd"):
             + _code("c", level))
 
 
+# Each trial is a transient of its own (idle, reset and integrate cycles) with the code set by alter in
+# between. One paused transient was not used, because after an alter ngspice 45 skipped later
+# 'stop when time' pauses at some time steps.
 def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=200, after_trial=None):
     """Control lines that run the search and leave the final code on the code sources.
 

@@ -1,4 +1,3 @@
-"""Interpolation in the gm/ID tables that sizing/tables.py builds."""
 import csv
 import math
 from functools import lru_cache

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Fit the section resistors at one corner and a fixed code to the prototype's passband magnitude.
-
-Usage: python3 sizing/predistort.py RUN_DIR CODE ITERATIONS
-
-RUN_DIR is a typical-corner run folder of the filter bench (it holds header.spice and cells.spice, and
-its .spiceinit lies in ../../../spice). The script prints each iteration's residual and figures, and
-the factors on the prototype values that size_biquad.PREDISTORTION takes.
-"""
 import json
 import os
 import re
@@ -79,6 +71,9 @@ def response(values, code, tag):
 
 
 def main():
+    # RUN_DIR is a typical-corner run folder of the filter bench; its .spiceinit lies in ../../../spice
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 sizing/predistort.py RUN_DIR CODE ITERATIONS")
     run_dir, code, iterations = Path(sys.argv[1]).resolve(), int(sys.argv[2]), int(sys.argv[3])
     WORK.mkdir(parents=True, exist_ok=True)
     os.environ.update(SIGNOFF_DIR=str(WORK), SIGNOFF_HEADER=str(run_dir / "header.spice"),

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Print every sized device: W, L, gm/ID and current, from the gm/ID tables."""
 import importlib
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Bias block: cascoded NMOS mirrors from iref, and the rppd tap ladder."""
 import lookup
 
 IREF = 20e-6

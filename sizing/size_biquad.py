@@ -1,4 +1,3 @@
-"""Section values: prototype RC products, capacitors in whole trim arrays, resistors as rppd lengths."""
 import math
 
 # trim array at the code where typical calibrates (size_trim_array, code 13)

@@ -1,4 +1,3 @@
-"""CCII sizing: widths chosen by ratio, gm/ID read back from the typical tables."""
 import numpy as np
 
 import lookup

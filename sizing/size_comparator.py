@@ -1,4 +1,3 @@
-"""Comparator: preamplifier, strobe delay, StrongARM and SR latch."""
 import math
 
 AVT_NMOS = 3.9e-3        # V um, sg13_lv_nmos threshold mismatch of the kit

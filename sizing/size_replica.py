@@ -1,16 +1,3 @@
-"""Replica integrator: R1 copy in section B's unit resistors, C1 copy in trim arrays, and switches.
-
-The replica balances where its ramp, vcm/R1 x (T/2)/C1, ends on the reference tap:
-
-    R1 C1 = (T/2) vcm / (vref - vrst)                      (20.83 ns with the ladder's 0.6)
-
-Section B must then hold its prototype R1 C1, taken half an LSB high, so that the search, which keeps
-a trial bit while the ramp ends above the reference, ends on the code nearest to balance:
-
-    R1_B C1_B (1 + LSB/2) = (R1_B / units_B) n_r x (C1_B / arrays_B) arrays_r / ratio
-
-with n_r unit resistors and arrays_r trim arrays in the replica; the count n_r follows.
-"""
 import sys
 from pathlib import Path
 
@@ -25,6 +12,10 @@ ARRAYS = 3                      # trim arrays on the ramp; section B's C1 has 9
 UNITS_PER_R1B = 4               # section B's prototype R1 is four units
 
 
+# BALANCE
+# The ramp, vcm/R1 x (T/2)/C1, ends on the reference tap where R1 C1 = (T/2) vcm/(vref - vrst), 20.83 ns
+# with the ladder's ratio of 0.6. Section B's prototype R1 C1 is taken half an LSB high there, so that
+# a search that keeps a trial bit while the ramp ends above the reference ends on the nearest code.
 def product():
     """R1 C1 at the replica's balance, in s."""
     return HALF_PERIOD * size_bias.VCM / (size_bias.VREF - size_bias.VRST)

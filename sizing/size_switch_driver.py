@@ -1,5 +1,3 @@
-"""Switch driver: phase gates and code-line buffers, static CMOS at minimum length."""
-
 L_MIN = 0.13
 
 # PHASE GATES

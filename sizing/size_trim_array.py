@@ -1,4 +1,3 @@
-"""Trim array: unit capacitor and bottom-plate switches."""
 import math
 
 CENTRE_PF = 0.500        # capacitance at code 15.5

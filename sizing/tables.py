@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Build sg13_lv gm/ID tables with ngspice from the kit's models."""
 import csv
 import os
 import subprocess

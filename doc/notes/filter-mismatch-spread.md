@@ -11,7 +11,10 @@ Each conveyor copies its X current to z through separate output devices, and the
 z-to-X gain sigma of 4.8% over ten samples. Every coefficient of a direct-form-II section is the
 product of such copies, so the sections' Q and f0 move by several percent, and the peaked response
 turns that into large edge moves. The replica's charging current is also a z copy, so the trim
-search inherits the same error and calibrates the wrong time constant.
+search inherits the same error and calibrates the wrong time constant. The replica also integrates
+the z output's quiescent offset current. On 1.47 pF over 12.5 ns each microampere moves the ramp by
+8.5 mV, or 2.3% of the swing (1.6 codes), so a few microamperes of offset between the push and pull
+copies are enough for the spread of codes that we saw.
 
 ## Fix
 Not made yet. The output devices and z mirrors must match to well under 1%, which conflicts with
