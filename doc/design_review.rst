@@ -26,7 +26,7 @@ First review
      - serious
      - A fifth conveyor per section (CCII 0) drives R16. One ccii is sized for 70 uA peak.
      - filter bench, peak X current of each instance from .ac: largest is B's CCII 2 (see the
-       datasheet). hd3 bench: -51.7 dBc (``signoff sim`` hd3, typical).
+       datasheet). hd3 bench: -57.0 to -53.7 dBc over the corners (``signoff run``).
    * - 2
      - z output resistance of 200 kohm lowered section B's Q from 3.04 to 2.48, which the replica
        cannot see.
@@ -41,7 +41,7 @@ First review
      - Ratio-metric replica. vcm, the reset tap and the reference tap come from one rppd ladder and
        the integration current is vcm/R1.
      - replica bench at every corner of ``signoff run``: rc_error_pct, the calibrated R1 C1 against
-       its target, is 0.48% at typical.
+       its target, is -0.71% to +0.64% over the corners.
    * - 4
      - Q predistortion in R1 alone moved f0 and the zero, and a replica copying that R1 undid it.
      - serious
@@ -64,7 +64,7 @@ First review
      - An integration current fixed by iref gave a swing that followed rppd, 273 mV at fast.
      - serious
      - As for 3. The swing is a fraction of vdda.
-     - replica bench: swing_mv 372 mV at typical, a row at every corner.
+     - replica bench: swing_mv 337 to 409 mV over the corners (``signoff run``).
    * - 8
      - The Q budget did not close with 1.5 GHz conveyor paths.
      - serious
@@ -77,7 +77,8 @@ First review
        SAR's truncation.
      - serious
      - Reference tap half an LSB below balance, so the search rounds (see case 3 below).
-     - filter bench, edge row with 8 mismatch samples at every corner.
+     - filter bench, edge row with 8 mismatch samples at every corner: 23 of 24 samples miss, and
+       the nominal slow corner gives 21.70 MHz. Listed in signoff/pending.
 
 Second reading
 --------------
@@ -109,10 +110,13 @@ Second reading
      - serious
      - The replica's R1 is sized so that its balance lies half an LSB above section B's, and the
        controller keeps a trial bit while the ramp ends above the reference.
-     - replica bench: code 14, with the ramp crossing the tap at 13.9 from its trials.
+     - replica bench: code 14, with the ramp crossing the tap at 14.5 of its trial codes
+       (``signoff run``, typical).
    * - 4
      - iout is promised vcm +/- 200 mV, but the conveyor was tested over +/- 130 mV.
      - serious
      - iout is loaded by 5 kohm to vcm in the filter, hd3 and whole benches, so 40 uA peak swings it by
        200 mV. The ccii bench prints r_out of z1 at +/- 200 mV as well.
-     - hd3 bench: -51.7 dBc at typical into that load. r_out at +200 mV is 0.11 Mohm.
+     - hd3 bench: -57.0 to -53.7 dBc over the corners into that load (``signoff run``). r_out of z1
+       at +200 mV is 0.10 to 0.12 Mohm, which the output stage's redesign must raise. Listed as
+       ccii_rout in signoff/pending.

@@ -38,11 +38,11 @@ tap.
 ## Results
 
 Every figure below is from the schematic (first-cut transistors, junction areas and estimated wire
-loads), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/invel.toml BENCH --corner
-typical --samples 0`. The slow and fast corners, from `signoff run signoff/invel.toml`, are in the
-datasheet (doc/datasheet.md). Every row holds at the three nominal corners. The edge row does not yet
-hold over mismatch (8.6 to 24.5 MHz over 24 samples), and it is listed in signoff/pending with the
-parts that are not built.
+loads), at the typical corner (tt, 1.2 V, 27 C), from the sign-off run that .ci/run made on a clean
+clone on 24 December 2026 (`signoff run signoff/invel.toml`). The slow and fast corners of the same
+run are in the datasheet (doc/datasheet.md). The edge misses at the nominal slow corner (21.70 MHz)
+and over mismatch (7.8 to 24.9 MHz over 24 samples). It is listed in signoff/pending with the parts
+that are not built.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
@@ -50,14 +50,14 @@ parts that are not built.
 | Passband ripple to 18 MHz | at most 0.6 dB | 0.49 dB | filter |
 | Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 38.6 dB | filter |
 | Edge error at the reset code (code 0) | reported | +30.5% | filter |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -51.7 dBc | hd3 |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -57.0 dBc | hd3 |
 | Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 282 nA | noise |
 | Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 52.4 dB | whole |
 | Calibration time | at most 48 cycles | 17.5 cycles | whole |
 | Supply current, idle after calibration | at most 8 mA | 5.36 mA | whole |
 | Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.7 deg | whole |
 | Code found by the controller | nearest to balance | 14 (balance 14.5) | whole |
-| Replica swing at the calibrated code | at least 300 mV | 372 mV | replica |
+| Replica swing at the calibrated code | at least 300 mV | 371 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 43.9% | trim |
 | CCII phase margin, heaviest load | at least 45 deg | 68.5 deg | ccii |
 

@@ -18,26 +18,27 @@ loads on the internal nodes. No layout has been extracted yet.
 
 ## Performance
 
-Nominal corners from the first whole sign-off run of the schematic (`signoff run signoff/invel.toml`
-on 24 December 2026): typical is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C, and fast is ff, 1.32 V,
+Nominal corners from the sign-off run that .ci/run made on a clean clone on 24 December 2026
+(`signoff run signoff/invel.toml`, 21 minutes on 8 cores): typical is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C, and fast is ff, 1.32 V,
 85 C.
 
 | Parameter | Specification | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Trim code found | | 14 | 2 | 29 |
-| -0.5 dB edge | 19.78 to 21.42 MHz | 20.75 MHz | 21.27 MHz | 20.72 MHz |
+| Trim code found (filter bench; whole bench) | | 14; 14 | 1; 2 | 29; 29 |
+| -0.5 dB edge | 19.78 to 21.42 MHz | 20.75 MHz | 21.70 MHz | 20.72 MHz |
 | Edge error at code 0, before calibration | reported | +30.5% | +7.4% | +61.0% |
-| Ripple, DC to 18 MHz | at most 0.6 dB | 0.49 dB | 0.41 dB | 0.44 dB |
+| Ripple, DC to 18 MHz | at most 0.6 dB | 0.49 dB | 0.39 dB | 0.44 dB |
 | Attenuation, 40 to 200 MHz | at least 35 dB (stretch 38) | 38.6 dB | 38.4 dB | 38.8 dB |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -53.4 dBc | -54.1 dBc | -50.3 dBc |
-| Input noise to 20 MHz (.noise estimate) | stretch, at most 50 nA | 277 nA | 235 nA | 330 nA |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -57.0 dBc | -53.7 dBc | -55.1 dBc |
+| Input noise to 20 MHz (.noise estimate) | stretch, at most 50 nA | 277 nA | 232 nA | 330 nA |
 | 60 MHz rejection, whole circuit | at least 34 dB | 52.4 dB | 53.5 dB | 53.8 dB |
 | Calibration time | at most 48 cycles | 17.5 | 17.5 | 17.5 |
 | Idle supply current | at most 8 mA at 1.2 V, typical | 5.36 mA | 4.40 mA | 6.36 mA |
 | Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.7 deg | -37.4 deg | -37.9 deg |
 
-The edge does not hold over mismatch yet. Eight samples at each corner gave edges from 8.6 to
-24.5 MHz, and the codes found spread from 0 to 31. The cause is the conveyor's z-to-X current-gain
+The edge does not hold at the nominal slow corner (21.70 MHz, at code 1, one code from the end of
+the range) nor over mismatch. Eight samples at each corner gave edges from 7.8 to 24.9 MHz, and the
+codes found spread from 0 to 31. The cause is the conveyor's z-to-X current-gain
 mismatch (4.8% sigma), and the row is listed as open in signoff/pending.
 
 ![Response at typical](response.png)
@@ -53,17 +54,17 @@ bench's .ac record (`signoff sim signoff/invel.toml filter --corner typical --sa
 | ccii | phase margin at the heaviest load | 68.5 deg | 63.2 to 70.5 deg |
 | ccii | quiescent current | 389 uA | 325 to 452 uA |
 | ccii | R_X at vcm | 6.1 ohm | 6.1 to 11.4 ohm |
-| ccii | abs(Z_X) at 21.5 MHz | 93 ohm, +85 deg | |
-| ccii | Y-to-X bandwidth | 0.24 GHz | |
+| ccii | abs(Z_X) at 21.5 MHz | 93 ohm, +85 deg | 79 to 119 ohm |
+| ccii | Y-to-X bandwidth | 0.24 GHz | 0.19 to 0.30 GHz |
 | ccii | z r_out at vcm -/+ 130 mV | 0.29 / 0.21 Mohm | 0.17 to 0.38 Mohm |
 | comparator | input offset, sigma of 30 samples | 0.88 mV | |
 | trim_array | span, code 0 to 31 | 43.9% | 43.9% |
 | trim_array | LSB, worst DNL | 1.42%, 0.034 LSB | |
-| replica | swing at the calibrated code | 372 mV | 336 to 409 mV |
+| replica | swing at the calibrated code | 371 mV | 337 to 409 mV |
 | replica | calibrated R1 C1 against its target | +0.48% | -0.71 to +0.64% |
 
-The ccii rows at typical alone come from `signoff sim signoff/invel.toml ccii --corner typical`, the
-others from the sign-off run above.
+The block figures come from the sign-off run above, except the trim array's LSB and DNL, which are
+from `signoff sim signoff/invel.toml trim --corner typical`.
 
 ## Supply current
 

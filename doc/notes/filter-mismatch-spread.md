@@ -2,8 +2,10 @@
 
 ## What we saw
 In the first whole sign-off run of the schematic the nominal corners met every row, with edges of
-20.75, 21.27 and 20.72 MHz. The edge row's eight mismatch samples at each corner did not: 23 of 24
-fell outside 19.78 to 21.42 MHz, from 8.6 to 24.5 MHz. The codes found spread from 0 to 31 at every
+20.75, 21.27 and 20.72 MHz (the slow corner at code 2). The edge row's eight mismatch samples at each
+corner did not: 23 of 24 fell outside 19.78 to 21.42 MHz, from 8.6 to 24.5 MHz. The run that .ci/run
+made later, with the search split into one transient per trial, gave 7.8 to 24.9 MHz over the
+samples, and its slow corner ended on code 1 with an edge of 21.70 MHz, which misses as well. The codes found spread from 0 to 31 at every
 corner, and some samples showed a passband dip or peak of 1 to 4.6 dB.
 
 ## Cause

@@ -15,5 +15,5 @@ by 3.1% to move the typical code, so at balance section B's R1 C1 was 7.4% above
 The replica's R1 is now eleven units of a quarter of section B's prototype R1 (1297 ohm each), with
 three trim arrays against section B's nine. The count follows from the balance equation with the
 target taken half an LSB high, so the search rounds (sizing/size_replica.py). The search now ends on
-code 14 at typical, and the ramp crosses the tap at 13.9 of its trial codes
+code 14 at typical, and the ramp crosses the tap at 14.5 of its trial codes
 (`signoff sim` replica, typical).
