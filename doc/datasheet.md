@@ -19,8 +19,8 @@ loads on the internal nodes. No layout has been extracted yet.
 ## Performance
 
 Nominal corners from the sign-off run that .ci/run made on a clean clone on 24 December 2026
-(`signoff run signoff/invel.toml`, 21 minutes on 8 cores): typical is tt, 1.2 V, 27 C, slow is ss, 1.08 V, -20 C, and fast is ff, 1.32 V,
-85 C.
+(`signoff run signoff/invel.toml`, 21 minutes on 8 cores). Typical is tt, 1.2 V, 27 C, slow is ss,
+1.08 V, -20 C, and fast is ff, 1.32 V, 85 C.
 
 | Parameter | Specification | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -36,10 +36,11 @@ Nominal corners from the sign-off run that .ci/run made on a clean clone on 24 D
 | Idle supply current | at most 8 mA at 1.2 V, typical | 5.36 mA | 4.40 mA | 6.36 mA |
 | Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.7 deg | -37.4 deg | -37.9 deg |
 
-The edge does not hold at the nominal slow corner (21.70 MHz, at code 1, one code from the end of
-the range) nor over mismatch. Eight samples at each corner gave edges from 7.8 to 24.9 MHz, and the
-codes found spread from 0 to 31. The cause is the conveyor's z-to-X current-gain
-mismatch (4.8% sigma), and the row is listed as open in signoff/pending.
+The edge does not hold at the nominal slow corner (21.70 MHz at code 1, one code from the end of
+the range), because the slower conveyors there are not predistorted. Nor does it hold over mismatch.
+Eight samples at each corner gave edges from 7.8 to 24.9 MHz, and the codes found spread from 0 to
+31, because of the conveyor's z-to-X current-gain mismatch (4.8% sigma). The row is listed as open in
+signoff/pending.
 
 ![Response at typical](response.png)
 
