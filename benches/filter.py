@@ -70,7 +70,7 @@ def main():
     freqs = data[:, 0]
     v = {n: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, n in enumerate(nodes)}
     i_in = 1 - v["iin"] / bench.SOURCE_OHM
-    response = -v["iout"] / bench.LOAD_OHM / i_in
+    response = bench.terminal_response(v["iout"], v["iin"])
 
     edge = measure.edge(freqs, response)
     bench.say("code", code)
@@ -78,9 +78,7 @@ def main():
     bench.say("ripple_db", measure.ripple(freqs, response))
     bench.say("atten_db", measure.attenuation(freqs, response))
 
-    uncal = bench.read_columns(uncal_file, 6)
-    uncal_response = -(uncal[:, 1] + 1j * uncal[:, 2]) / bench.LOAD_OHM / (
-        1 - (uncal[:, 4] + 1j * uncal[:, 5]) / bench.SOURCE_OHM)
+    uncal_response = bench.pair_response(bench.read_columns(uncal_file, 6))
     bench.say("edge_uncal_pct", 100 * (measure.edge(freqs, uncal_response) / NOMINAL_EDGE_HZ - 1))
 
     # currents out of each section into the next summing node

@@ -5,22 +5,12 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from invel import bench  # noqa: E402
+from invel import bench, measure  # noqa: E402
 
 NODES = 6 + 2 * 5
-
-
-def prototype(f):
-    u = 1j * f / 19.782e6
-    return 0.01 * (u * u + 18.794) * (u * u + 3.6676) / ((u * u + 1.1520 * u + 0.5996) * (u * u + 0.3570 * u + 1.1765))
-
-
-def relative_db(f, h):
-    return 20 * np.log10(np.abs(h) / np.abs(h[np.argmin(np.abs(f - 1e6))]))
 
 
 def main():
@@ -30,14 +20,14 @@ def main():
     data = bench.read_columns(run / "filter_ac.txt", 3 * NODES)
     uncal = bench.read_columns(run / "filter_uncal.txt", 6)
     f = data[:, 0]
-    response = -(data[:, 1] + 1j * data[:, 2]) / bench.LOAD_OHM / (1 - (data[:, 4] + 1j * data[:, 5]) / bench.SOURCE_OHM)
-    reset = -(uncal[:, 1] + 1j * uncal[:, 2]) / bench.LOAD_OHM / (1 - (uncal[:, 4] + 1j * uncal[:, 5]) / bench.SOURCE_OHM)
+    response = bench.pair_response(data)
+    reset = bench.pair_response(uncal)
 
     figure, (full, band) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     for axis in (full, band):
-        axis.semilogx(f / 1e6, relative_db(f, prototype(f)), "k:", label="prototype")
-        axis.semilogx(f / 1e6, relative_db(f, reset), color="0.6", label="code 0, before calibration")
-        axis.semilogx(f / 1e6, relative_db(f, response), "b", label="after calibration")
+        axis.semilogx(f / 1e6, measure.relative_db(f, measure.prototype(f)), "k:", label="prototype")
+        axis.semilogx(f / 1e6, measure.relative_db(f, reset), color="0.6", label="code 0, before calibration")
+        axis.semilogx(f / 1e6, measure.relative_db(f, response), "b", label="after calibration")
         axis.grid(True, which="both", alpha=0.3)
         axis.set_xlabel("frequency (MHz)")
     full.set_ylabel("gain relative to 1 MHz (dB)")

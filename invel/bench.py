@@ -85,6 +85,16 @@ def run(corner, deck, name, minutes=14):
     return result.stdout
 
 
+def terminal_response(v_out, v_in):
+    """iout over the current into iin, from the voltages across the load and the source resistor."""
+    return -(v_out / LOAD_OHM) / (1 - v_in / SOURCE_OHM)
+
+
+def pair_response(data):
+    """terminal_response of a wrdata record of v(iout) and v(iin)."""
+    return terminal_response(data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
+
+
 def read_columns(path, columns):
     """wrdata output: pairs of (scale, value) columns; complex vectors give two value columns."""
     path = Path(path)

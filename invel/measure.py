@@ -6,6 +6,12 @@ EDGE_DB = -0.5
 REFERENCE_HZ = 1e6
 
 
+def prototype(freqs, unit_hz=19.782e6):
+    """The specification's H(s), with one prototype unit at unit_hz."""
+    u = 1j * np.asarray(freqs, dtype=float) / unit_hz
+    return 0.01 * (u * u + 18.794) * (u * u + 3.6676) / ((u * u + 1.1520 * u + 0.5996) * (u * u + 0.3570 * u + 1.1765))
+
+
 def _checked(freqs, values):
     freqs = np.asarray(freqs, dtype=float)
     values = np.asarray(values)

@@ -48,7 +48,6 @@ def _code(prefix, level):
 
 def controller_sources(level="vddd"):
     """clk, rst_cyc, int_cyc, busy and d0..d4 as the controller drives them into the top cell."""
-    trials = range(BITS)
     return (_clock("clk", level)
             + _windows("rst", "rst_cyc", [reset_start(0) + DELAY_NS], PERIOD_NS, level)
             + _windows("int", "int_cyc", [integrate_start(0) + DELAY_NS], PERIOD_NS, level)

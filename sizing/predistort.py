@@ -22,11 +22,6 @@ STEP = 0.02
 WORK = ROOT / "build" / "predistort"
 
 
-def prototype(f):
-    u = 1j * f / 19.782e6
-    return (u * u + 18.794) * (u * u + 3.6676) / ((u * u + 1.1520 * u + 0.5996) * (u * u + 0.3570 * u + 1.1765))
-
-
 def scaled(values, p):
     new = {key: dict(section) for key, section in values.items()}
     for (key, name), x in zip(KNOBS, p):
@@ -59,13 +54,13 @@ def response(values, code, tag):
     subprocess.run(["ngspice", "-b", f"fit_{tag}.sp"], cwd=WORK, capture_output=True, text=True)
     data = bench.read_columns(ac, 6)
     f = data[:, 0]
-    h = -(data[:, 1] + 1j * data[:, 2]) / bench.LOAD_OHM / (1 - (data[:, 4] + 1j * data[:, 5]) / bench.SOURCE_OHM)
+    h = bench.pair_response(data)
     figures = {"edge": measure.edge(f, h) / 1e6, "ripple": measure.ripple(f, h), "atten": measure.attenuation(f, h)}
 
     # passband magnitude against the prototype, weighted towards the edge, and the edge itself
     band = (f >= 1e6) & (f <= 24e6)
     k = np.argmin(np.abs(f - 1e6))
-    error = (np.log(np.abs(h[band] / h[k])) - np.log(np.abs(prototype(f[band]) / prototype(f[k])))) \
+    error = (np.log(np.abs(h[band] / h[k])) - np.log(np.abs(measure.prototype(f[band]) / measure.prototype(f[k])))) \
         * np.sqrt(f[band] / 10e6)
     return np.append(error, 3.0 * np.log(figures["edge"] / 20.6)), figures
 

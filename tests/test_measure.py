@@ -161,3 +161,11 @@ def test_unordered_frequencies_fail():
 def test_short_record_fails():
     with pytest.raises(ValueError):
         measure.hd3_dbc(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 5e6)
+
+
+def test_prototype_dc_gain_and_notch():
+    dc = 0.01 * 18.794 * 3.6676 / (0.5996 * 1.1765)
+    assert abs(measure.prototype([1.0])[0] - dc) < 1e-6
+    notch_hz = math.sqrt(3.6676) * 19.782e6
+    assert abs(measure.prototype([notch_hz])[0]) < 1e-6 * dc
+    assert abs(measure.prototype([notch_hz * 1.05])[0]) > 1e-3 * dc
