@@ -25,15 +25,15 @@ First review
        sized for 50 uA.
      - serious
      - A fifth conveyor per section (CCII 0) drives R16. One ccii is sized for 70 uA peak.
-     - filter bench, peak X current of each instance from .ac: largest is B's CCII 2 (see the
-       datasheet). hd3 bench: -57.0 to -53.7 dBc over the corners (``signoff run``).
+     - filter bench, peak X current of each instance from .ac: largest is B's CCII 2, 58 uA at
+       typical and 61 uA at slow (``signoff run``). hd3 bench: -57.0 to -53.7 dBc over the corners (``signoff run``).
    * - 2
      - z output resistance of 200 kohm lowered section B's Q from 3.04 to 2.48, which the replica
        cannot see.
      - serious
      - Cascoded z copies, and the typical residue taken into the section resistors.
-     - ccii bench prints r_out of each z at the window's ends: 0.1 to 0.29 Mohm at typical, short of
-       the 1 Mohm aim. The residue is predistorted at typical. Listed in signoff/pending for the
+     - ccii bench prints r_out of each z at the window's ends: 0.21 and 0.29 Mohm at typical
+       (``signoff run``), short of the 1 Mohm aim. The residue is predistorted at typical. Listed in signoff/pending for the
        corners.
    * - 3
      - A replica ramp starting a fixed 150 mV below vcm followed only half of the rppd spread.
@@ -69,8 +69,8 @@ First review
      - The Q budget did not close with 1.5 GHz conveyor paths.
      - serious
      - Summed loop phase predistorted at typical. Z_X specified at 21.5 MHz.
-     - ccii bench: abs(Z_X) 93 ohm and +85 deg at 21.5 MHz, Y-to-X bandwidth 0.24 GHz, far below the
-       3 GHz aim. The ripple and edge rows show what is left at each corner, and the misses are
+     - ccii bench: abs(Z_X) 93 ohm and +85 deg at 21.5 MHz, Y-to-X bandwidth 0.24 GHz at typical
+       (``signoff run``), far below the 3 GHz aim. The ripple and edge rows show what is left at each corner, and the misses are
        listed in signoff/pending.
    * - 9
      - The edge budget summed systematic and random terms as one root sum square and ignored the
