@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/invel.toml
 CORNERS := typical slow fast
 
-.PHONY: setup tables size sim corners cal datasheet test clean
+.PHONY: setup tables size sim corners cal crossings datasheet test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,10 @@ corners: setup tables
 
 cal: setup
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) replica --corner $$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: setup tables
+	$(PYTHON) crossings/run.py
 
 # response plot of the datasheet, from the filter bench at typical
 datasheet: setup

@@ -77,6 +77,8 @@ def main():
     bench.say("edge_mhz", edge / 1e6)
     bench.say("ripple_db", measure.ripple(freqs, response))
     bench.say("atten_db", measure.attenuation(freqs, response))
+    # above the stopband row, where the conveyors' feedthrough takes over and an ADC's aliases land
+    bench.say("atten_hf_db", measure.attenuation(freqs, response, 200e6, 400e6))
 
     uncal_response = bench.pair_response(bench.read_columns(uncal_file, 6))
     bench.say("edge_uncal_pct", 100 * (measure.edge(freqs, uncal_response) / NOMINAL_EDGE_HZ - 1))

@@ -1,8 +1,8 @@
 import math
 
 CENTRE_PF = 0.500        # capacitance at code 15.5
-FIXED = 0.78             # fixed part, share of the centre value
-LSB = 0.0142             # one unit, share of the centre value
+FIXED = 0.715            # fixed part, share of the centre value
+LSB = 0.0184             # one unit, share of the centre value; slow and fast calibrate near codes 4 and 26
 DENSITY = 1.5            # cap_cmim, fF/um2
 FRINGE = 0.017           # cap_cmim edge term seen in the trim bench, fF/um
 OFF_UNIT_FF = 0.25       # unit in series with its open switch's junction

@@ -64,6 +64,18 @@ def test_attenuation_is_positive_and_relative():
     assert measure.attenuation(freqs, response) == pytest.approx(39.8, abs=0.2)
 
 
+def test_attenuation_above_the_stopband():
+    freqs = sweep()
+    # the least attenuation wins, whichever half of the band holds it
+    for low, high in ((-25.0, -30.0), (-30.0, -25.0)):
+        level_db = np.select([freqs < 100e6, freqs < 300e6], [0.0, low], high)
+        response = 10 ** (level_db / 20)
+        assert measure.attenuation(freqs, response, 200e6, 400e6) == pytest.approx(25.0, abs=1e-6)
+        assert measure.attenuation(freqs, response) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.attenuation(freqs[freqs < 350e6], response[freqs < 350e6], 200e6, 400e6)
+
+
 def test_ripple_reference_is_one_megahertz():
     freqs = sweep()
     step = np.where(freqs < 1e6, 2.0, 1.0)      # 6 dB step below the reference
