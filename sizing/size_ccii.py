@@ -3,7 +3,7 @@ import numpy as np
 import lookup
 
 IB = 10e-6            # A, sunk from the ib pin by the bias block
-TAIL = 60e-6          # A, input pair tail
+TAIL = 80e-6          # A, input pair tail
 FOLD = 70e-6          # A, each folding source
 PULL_REF = 60e-6      # A, I0 of the pull drive
 IDLE = 2 * PULL_REF / 3   # A, push and pull devices with X idle
@@ -20,22 +20,25 @@ ROWS = [
     ("MB6", "nmos", 2.4, 0.5, IB, "copy of the tail diode into the PMOS cascode diode"),
     ("MB7", "pmos", 0.6, 0.5, IB, "PMOS cascode diode, narrow for one Vdsat of margin"),
     # INPUT STAGE
-    ("MT", "nmos", 14.4, 0.5, TAIL, "tail, six tail diodes"),
+    ("MT", "nmos", 19.2, 0.5, TAIL, "tail, eight tail diodes"),
     ("M1", "nmos", 8.0, 0.5, TAIL / 2, "input pair, xs side"),
     ("M2", "nmos", 8.0, 0.5, TAIL / 2, "input pair, y side"),
     ("MS1", "pmos", 28.0, 0.5, FOLD, "folding source, seven ib diodes"),
     ("MC1", "pmos", 10.0, 0.2, FOLD - TAIL / 2, "folding cascode"),
     ("MK1", "nmos", 5.0, 0.3, FOLD - TAIL / 2, "mirror cascode"),
     ("MM1", "nmos", 5.0, 0.5, FOLD - TAIL / 2, "wide-swing mirror"),
+    # INPUT STAGE OF THE REPLICA CONVEYOR
+    ("PM1", "nmos", 18.0, 2.0, TAIL / 2, "input pair, 36 um2 for offset"),
+    ("PMM1", "nmos", 4.0, 2.0, FOLD - TAIL / 2, "wide-swing mirror, long and strongly inverted"),
     # PULL DRIVE
-    ("MQ", "pmos", 10.2, 0.13, IDLE, "copy of the push device on its gate"),
+    ("MQ", "pmos", 14.0, 0.2, IDLE, "copy of the push device on its gate"),
     ("MI0", "nmos", 14.4, 0.5, PULL_REF, "pull reference I0, six tail diodes"),
     ("MPD", "pmos", 4.5, 0.13, PULL_DIODE, "remainder diode and its copy"),
-    ("MND", "nmos", 3.2, 0.13, PULL_DIODE, "pull gate diode, half of the pull device"),
-    # OUTPUT STAGE, REPEATED FOR EACH Z
-    ("MP", "pmos", 10.2, 0.13, IDLE, "push device"),
+    ("MND", "nmos", 3.0, 0.5, PULL_DIODE, "pull gate diode, half of the pull device"),
+    # OUTPUT BRANCH, REPEATED FOR X AND EACH Z
+    ("MP", "pmos", 14.0, 0.2, IDLE, "push device"),
     ("MPC", "pmos", 17.0, 0.2, IDLE, "push cascode"),
-    ("MN", "nmos", 6.4, 0.13, IDLE, "pull device"),
+    ("MN", "nmos", 6.0, 0.5, IDLE, "pull device"),
     ("MNC", "nmos", 20.0, 0.5, IDLE, "pull cascode"),
 ]
 

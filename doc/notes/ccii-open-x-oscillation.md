@@ -19,3 +19,10 @@ stable at all three corners. The ccii bench keeps the light case as its own figu
 
 The price is speed. The Y-to-X phase at 21.5 MHz went from -6.6 to -9.6 deg at typical, which the
 section resistors absorb at typical (see the note on predistortion).
+
+## After the split into variants
+The bench now steps Y of each variant that meets an open X in the filter, the follower (CCII T of
+section A drives 78 kohm, the vret buffers) and the replica conveyor, and prints ring_follower_uv and
+ring_replica_uv. The two-copy variant only drives the summing node of a section, so its open-X step
+(ring_ccii_uv) and margin (margin_open_ccii_deg) are printed apart from margin_light_deg. In the
+present cell that variant rings near 0.45 GHz with an open X (see the note on the CCII attempts).
