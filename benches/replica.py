@@ -1,122 +1,106 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
-from invel import trimsearch  # noqa: E402
-
-HALF_PERIOD = trimsearch.PERIOD_NS / 2 * 1e-9
 sys.path.insert(0, str(ROOT / "sizing"))
-from size_bias import VCM, VREF, VRST  # noqa: E402  (the bias ladder's taps, shares of vdda)
-TAP_OHM = 1e3
-# Decoupling of the vcm and vref taps as in the bias cell. The reset tap has none, because each reset
-# dumps the ramp's charge into it and a capacitor there would not recover within a cycle.
-TAP_PF = {"vcm": 1.9, "vref": 1.9}
+
+from invel import bench, calibration, trimsearch  # noqa: E402
+from size_bias import VCM  # noqa: E402  (the bias ladder's vcm tap, share of vdda)
+import size_replica  # noqa: E402
+
 MEASURE_HZ = 10e6
+SENSE = "xcal.xrep.sense"    # the loop's sense node, on top of R1
+RAMP_START_NS = trimsearch.INTEGRATE_NS + 0.3    # after the reset, before the window opens
+# Each ramp is read as it is held just before the strobe, which is what the comparator weighs.
+RAMP_END_NS = trimsearch.STROBE_NS + 0.3
+
+
+def _readings(label):
+    return (f"meas tran ramp_start find v(ramp) at={RAMP_START_NS:g}n\n"
+            f"meas tran ramp_end find v(ramp) at={RAMP_END_NS:g}n\n"
+            f"meas tran reference find v(vref) at={RAMP_END_NS:g}n\n"
+            f"meas tran sense find v({SENSE}) at={RAMP_START_NS:g}n\n"
+            f"meas tran common find v(vcm) at={RAMP_START_NS:g}n\n"
+            f'echo "replica: {label} start $&ramp_start end $&ramp_end reference $&reference '
+            f'sense $&sense vcm $&common"\n')
 
 
 def trial_ramp(trial):
-    """Start and end of the ramp in one trial of the search, in that trial's own transient."""
-    start = trimsearch.integrate_start(0) - 0.2
-    end = trimsearch.strobe_time(0) + 3.0
-    return (f"meas tran ramp_start find v(integ) at={start:g}n\n"
-            f"meas tran ramp_end find v(integ) at={end:g}n\n"
-            f'echo "replica: search {trial} start $&ramp_start end $&ramp_end"\n')
+    """Ramp start and end, reference tap, and sense node against vcm before the first window."""
+    return _readings(f"search {trial}")
 
 
-def final_window():
-    """One more trial window at the code found, for a code that the search never tried (code 0)."""
-    start = trimsearch.integrate_start(0) - 0.2
-    end = trimsearch.strobe_time(0) + 3.0
-    return (f"tran 100p {end + 0.5:g}n\n"
-            f"meas tran ramp_start find v(integ) at={start:g}n\n"
-            f"meas tran ramp_end find v(integ) at={end:g}n\n"
-            'echo "replica: window $code start $&ramp_start end $&ramp_end"\n')
+def after_search():
+    """One more trial at code 0, the only code that the search never tries."""
+    return ("if $code = 0\n"
+            f"tran {trimsearch.STEP_PS}p {RAMP_END_NS + 0.5:g}n\n"
+            + _readings("window $code")
+            + "end\n")
 
 
-def deck(vdd):
-    threshold = 0.5 * vdd
-    return f"""Replica and comparator trim search
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/cells/replica.spice
-* SUPPLIES, LADDER TAPS AND BIAS
-vdda vdda 0 {{vdd}}
-vcm vcm_src 0 {{{VCM}*vdd}}
-rcm vcm_src vcm {TAP_OHM:g}
-ccm vcm 0 {TAP_PF["vcm"]}p
-vrst vrst_src 0 {{{VRST}*vdd}}
-rrst vrst_src vrst {TAP_OHM:g}
-vref vref_src 0 {{{VREF}*vdd}}
-rref vref_src vref {TAP_OHM:g}
-cref vref 0 {TAP_PF["vref"]}p
-iibr ibr 0 10u
-iibc ibc 0 10u
-ven en 0 {{vddd}}
+def copies_deck(corner, code):
+    """Copies of R1 and C1 at the code found, each on a source of its own.
 
-* TIMING AND CODE
-{trimsearch.phase_sources("vddd")}
-xrep integ vcm vrst rst_ph int_ph c0 c1 c2 c3 c4 ibr vdda 0 replica
-xcmp integ vref strobe en ibc q vdda 0 comparator
-cq q 0 10f
-
-* COPIES OF R1 AND C1 FOR THE RC PRODUCT
-* Both copies hang off their own sources, so the search never sees them.
-vmr mr 0 dc 0 ac 1
-xmr mr 0 0 replica_r1
-vmc mc_src 0 dc {{{VCM}*vdd}} ac 1
-rmc mc_src mc 10
-xmc mc c0 c1 c2 c3 c4 0 replica_c1
-
-.control
-set num_threads=1
-save v(integ) v(q) i(vmr) i(vmc)
-{trimsearch.search("q", threshold, vdd, code_prefix="c", after_trial=trial_ramp)}
-{final_window()}ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}
-let r1_ohm = -real(1/i(vmr))
-let c1_pf = -imag(i(vmc))/(2*pi*{MEASURE_HZ:g})*1e12
-print r1_ohm c1_pf
-.endc
-.end
-"""
+    The .ac runs on a deck of its own, because an operating point of the calibration path with its
+    latches does not always converge. Under mismatch each copy is a draw of its own, next to the replica's.
+    """
+    levels = "".join(f"vc{i} c{i} 0 {{{'vddd' if (code >> i) & 1 else 0}}}\n" for i in range(trimsearch.BITS))
+    return (f"Copies of the replica's R1 and C1\n"
+            f".include {corner.header}\n"
+            f".include {corner.netlist}\n"
+            f".include {bench.ROOT / 'cells' / 'replica.spice'}\n"
+            f"{levels}"
+            f"vmr mr 0 dc 0 ac 1\n"
+            f"xmr mr 0 0 replica_r1\n"
+            f"vmc mc_src 0 dc {{{VCM}*vdd}} ac 1\n"
+            f"rmc mc_src mc 10\n"
+            f"xmc mc c0 c1 c2 c3 c4 0 replica_c1\n"
+            f".control\n"
+            f"set num_threads=1\n"
+            f"ac lin 1 {MEASURE_HZ:g} {MEASURE_HZ:g}\n"
+            "let r1_ohm = -real(1/i(vmr))\n"
+            f"let c1_pf = -imag(i(vmc))/(2*pi*{MEASURE_HZ:g})*1e12\n"
+            "print r1_ohm c1_pf\n"
+            ".endc\n"
+            ".end\n")
 
 
 def ramps(text, trials):
-    """(code, start, end) of each search trial, and of the extra window at the code found."""
+    """Readings of each search trial as dicts with its code, and of the extra window at the code found."""
     searched, window = [], None
     for line in text.splitlines():
         if not line.startswith("replica: "):
             continue
         words = line.split()
         try:
-            row = (int(round(float(words[2]))), float(words[4]), float(words[6]))
+            row = {"code": int(round(float(words[2])))}
+            row.update({words[i]: float(words[i + 1]) for i in range(3, 13, 2)})
         except (IndexError, ValueError):
+            raise ValueError(f"replica: unreadable line {line!r}")
+        if any(value != value for value in row.values()):
             raise ValueError(f"replica: unreadable line {line!r}")
         if words[1] == "search":
             searched.append(row)
         else:
             window = row
-    if len(searched) != len(trials) or window is None:
+    if len(searched) != len(trials):
         raise ValueError("replica: trial ramps missing from the ngspice output")
-    # search lines carry the trial index, so swap in the trial's code
-    return [(code, start, end) for (code, _, _), (_, start, end) in zip(trials, searched)], window
+    # search lines carry the trial index, so put in the trial's code
+    for row, (code, _, _) in zip(searched, trials):
+        row["code"] = code
+    return searched, window
 
 
-def balance_code(rows, vdd):
-    """Fractional code where the ramp ends at the reference tap.
+def balance_code(rows):
+    """Fractional code where the ramp ends on the reference tap.
 
-    Each trial ramp is read 3 ns after the strobe, after the switch edges and the charge shared with the
-    comparator's input gate and before the latch fires. The crossing is interpolated between the closest
-    trials on either side of the tap, or extrapolated from the two closest when all lie on one side.
+    The crossing is interpolated between the closest trials on either side of the tap, or extrapolated
+    from the two closest when all lie on one side.
     """
-    reference = VREF * vdd
-    above = sorted((code, end) for code, _, end in rows if end >= reference)
-    below = sorted((code, end) for code, _, end in rows if end < reference)
+    above = sorted((row["code"], row["end"] - row["reference"]) for row in rows if row["end"] >= row["reference"])
+    below = sorted((row["code"], row["end"] - row["reference"]) for row in rows if row["end"] < row["reference"])
     if above and below:
         pair = [above[-1], below[0]]
     else:
@@ -127,7 +111,7 @@ def balance_code(rows, vdd):
     (c1, e1), (c2, e2) = pair
     if c1 == c2 or e1 == e2:
         raise ValueError("replica: trial ramps do not spread")
-    return c1 + (reference - e1) * (c2 - c1) / (e2 - e1)
+    return c1 - e1 * (c2 - c1) / (e2 - e1)
 
 
 def figure(text, name):
@@ -139,38 +123,33 @@ def figure(text, name):
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = work / "replica_search.sp"
-    path.write_text(deck(vdd))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (work / "replica_search.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        sys.exit(f"replica: ngspice failed, see {work / 'replica_search.log'}")
+    corner = bench.Corner()
+    saves = ("v(cmp)", "v(ramp)", "v(vref)", "v(vcm)", f"v({SENSE})")
+    code, text = calibration.search(corner, "replica", "", trial_ramp, after_search(), saves)
+    copies = bench.run(corner, copies_deck(corner, code), "replica_copies")
     try:
-        trials = trimsearch.parse_trials(log)
-        code = trimsearch.final_code(trials, 0.5 * vdd)
-        rows, window = ramps(log, trials)
-        if window[0] != code:
-            raise ValueError(f"replica: extra window at code {window[0]}, search found {code}")
-        at_code = [row for row in rows if row[0] == code] or [window]
-        _, start, peak = at_code[-1]
-        swing = 1000 * (peak - start)
-        r1 = figure(log, "r1_ohm")
-        c1 = figure(log, "c1_pf") * 1e-12
-        balance = balance_code(rows, vdd)
+        trials = trimsearch.parse_trials(text)
+        rows, window = ramps(text, trials)
+        at_code = [row for row in rows if row["code"] == code] or ([window] if window else [])
+        if not at_code or at_code[-1]["code"] != code:
+            raise ValueError(f"replica: no ramp at the code found, {code}")
+        window = at_code[-1]
+        r1 = figure(copies, "r1_ohm")
+        c1 = figure(copies, "c1_pf") * 1e-12
+        balance = balance_code(rows)
     except ValueError as error:
         sys.exit(str(error))
 
-    ideal = HALF_PERIOD * VCM / (VREF - VRST)
-    print(f"swing_mv = {swing:.2f}")
-    print(f"ramp_peak_v = {peak:.4f}")
-    print(f"code = {code}")
-    print(f"balance_code = {balance:.3f}")
-    print(f"rc_error_pct = {100 * (r1 * c1 / ideal - 1):.3f}")
-    print(f"r1_kohm = {r1 / 1e3:.4f}")
-    print(f"c1_pf = {c1 * 1e12:.4f}")
+    swing = 1000 * (window["end"] - window["start"])
+    offset = 1000 * (rows[0]["sense"] - rows[0]["vcm"])
+    bench.say("swing_mv", swing)
+    bench.say("ramp_peak_v", window["end"])
+    bench.say("code", code)
+    bench.say("balance_code", balance)
+    bench.say("rc_error_pct", 100 * (r1 * c1 / size_replica.target() - 1))
+    bench.say("offset_mv", offset)
+    bench.say("r1_kohm", r1 / 1e3)
+    bench.say("c1_pf", c1 * 1e12)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 Whole circuit: calibration by the controller, then a passband and a stopband tone
 
 .include cells/biquad_lq.spice
-.include cells/biquad_hq.spice
 .include cells/replica.spice
 .include cells/invel.spice
 
@@ -9,8 +8,8 @@ Whole circuit: calibration by the controller, then a passband and a stopband ton
 .param period = 25n
 .param release = 150n
 .param ipeak = 40u
-.param tone60 = 650n
-.param tone5 = 1.0u
+.param tone60 = 800n
+.param tone5 = 1.15u
 
 * SUPPLIES
 * Both supplies ramp from zero, so the controller comes out of reset on a settled bias.
@@ -34,9 +33,9 @@ Rrst rstn_src rst_n 50
 * Its 150 ps output delay stands for the clock-to-output time of the routed registers.
 Ain [clk rst_n cmp] [clk_d rstn_d cmp_d] tocore
 .model tocore adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
-Actl [clk_d rstn_d cmp_d] [q4 q3 q2 q1 q0 done_d busy_d rstc_d intc_d] controller
+Actl [clk_d rstn_d cmp_d] [q4 q3 q2 q1 q0 done_d busy_d rstc_d decc_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["cal_controller"] delay=150p
-Aout [q4 q3 q2 q1 q0 done_d busy_d rstc_d intc_d] [d4o d3o d2o d1o d0o done busyo rstco intco] fromcore
+Aout [q4 q3 q2 q1 q0 done_d busy_d rstc_d decc_d] [d4o d3o d2o d1o d0o done busyo rstco decco] fromcore
 .model fromcore dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 Rd4 d4o d4 100
 Rd3 d3o d3 100
@@ -45,7 +44,7 @@ Rd1 d1o d1 100
 Rd0 d0o d0 100
 Rbusy busyo busy 100
 Rrstc rstco rst_cyc 100
-Rintc intco int_cyc 100
+Rdecc decco dec_cyc 100
 
 * INPUT
 * A Norton source of 20 kohm held near vcm. The stopband tone comes first, because the filter rings
@@ -61,33 +60,35 @@ Rout hold nout 5k
 Vsenseout nout iout 0
 
 * FILTER
-Xdut iin iout iref clk rst_cyc int_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel
+Xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel
 
 .control
 set num_threads=1
 shell iverilog -g2012 -o cal_controller $ROOT/rtl/cal_controller.sv
-save v(vddd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.ramp) v(xdut.vref) v(xdut.int_ph)
-+ i(Vdda) i(Vddd) i(Vsensein) i(Vsenseout)
-tran 0.2n 1.4u 0 1n
+save v(vddd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.ramp) v(xdut.vref) v(xdut.xcal.int_ph)
++ v(xdut.xcal.strobe) i(Vdda) i(Vddd) i(Vsensein) i(Vsenseout)
+tran 0.2n 1.55u 0 1n
 
 * CALIBRATION TIME
-meas tran supply find v(vddd) at=600n
+meas tran supply find v(vddd) at=750n
 let half = supply/2
 meas tran t_done when v(done)=$&half rise=1
 let cal_time = (t_done - 150e-9)/25e-9
 
 * TRIALS
-* Each trial's ramp is read at its start and just after the integrate switch opens.
+* Each trial's ramp is read as its window opens and just before the strobe, which is what the comparator
+* weighs. The strobe shares the comparator's input charge with the ramp, but keeps the sign of the
+* difference, so the reading stops short of it.
 let trial = vector(5)
 let inverse = vector(5)
 let start_sum = 0
 let k = 0
 while k lt 5
   let edge = k + 1
-  meas tran t_open when v(xdut.int_ph)=$&half rise=$&edge
-  meas tran t_shut when v(xdut.int_ph)=$&half fall=$&edge
+  meas tran t_open when v(xdut.xcal.int_ph)=$&half rise=$&edge td=150n
+  meas tran t_strobe when v(xdut.xcal.strobe)=$&half rise=1 td=$&t_open
   let t_a = t_open - 0.1e-9
-  let t_b = t_shut + 0.3e-9
+  let t_b = t_strobe - 0.2e-9
   meas tran ramp_a find v(xdut.ramp) at=$&t_a
   meas tran ramp_b find v(xdut.ramp) at=$&t_b
   meas tran b4 find v(d4) at=$&t_a
@@ -115,35 +116,46 @@ let sxy = n*mean(trial*inverse)
 let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
 let offset = (sy - slope*sx)/n
 let balance = (1/(reference - start_sum/n) - offset)/slope
-meas tran f4 find v(d4) at=1.39u
-meas tran f3 find v(d3) at=1.39u
-meas tran f2 find v(d2) at=1.39u
-meas tran f1 find v(d1) at=1.39u
-meas tran f0 find v(d0) at=1.39u
+meas tran f4 find v(d4) at=1.54u
+meas tran f3 find v(d3) at=1.54u
+meas tran f2 find v(d2) at=1.54u
+meas tran f1 find v(d1) at=1.54u
+meas tran f0 find v(d0) at=1.54u
 let final = 16*(f4 gt half) + 8*(f3 gt half) + 4*(f2 gt half) + 2*(f1 gt half) + (f0 gt half)
-let expected = floor(balance)
+
+* FIT ERROR
+* The search keeps the largest code whose ramp ends above the reference, so the balance must lie in
+* [final, final + 1). The window is widened by the fit's own error in codes: twice the largest residual of
+* the line, and 1 mV of comparator offset on the swing per code at the balance.
+let residual = inverse - (offset + slope*trial)
+let fit_error = 2*vecmax(abs(residual))/abs(slope)
+let swing = reference - start_sum/n
+let comparator_error = 1e-3/(swing*swing*abs(slope))
+let fit_error = fit_error + comparator_error
+let rounding = balance - final
 
 * SUPPLY CURRENT, IDLE AFTER CALIBRATION
-meas tran i_analog avg i(Vdda) from=600n to=650n
-meas tran i_digital avg i(Vddd) from=600n to=650n
+meas tran i_analog avg i(Vdda) from=725n to=775n
+meas tran i_digital avg i(Vddd) from=725n to=775n
 let idd = -(i_analog + i_digital)*1e3
 
 * CALIBRATION AND IDLE FIGURES
 * They are printed before linearize, which opens a plot of its own.
-if abs(final - expected) gt 1
-  echo "calibration ended on code $&final, more than one LSB from the balance code $&expected"
+if (rounding lt -fit_error) | (rounding ge 1 + fit_error)
+  echo "calibration ended on code $&final, outside [balance - 1, balance] by more than the fit error $&fit_error"
   let cal_time = 999
 end
 echo "cal_cycles = $&cal_time"
 echo "code = $&final"
 echo "balance_code = $&balance"
+echo "fit_error_codes = $&fit_error"
 echo "idd_ma = $&idd"
 
 * TONES
 * Both windows hold whole periods and start after the filter has settled on each tone.
 linearize vsensein#branch vsenseout#branch
-let w5 = (time ge 1.2e-6)*(time lt 1.4e-6)
-let w60 = (time ge 0.8e-6)*(time lt 1.0e-6)
+let w5 = (time ge 1.35e-6)*(time lt 1.55e-6)
+let w60 = (time ge 0.95e-6)*(time lt 1.15e-6)
 let c5 = cos(2*pi*5e6*time)
 let s5 = sin(2*pi*5e6*time)
 let c60 = cos(2*pi*60e6*time)

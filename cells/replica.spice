@@ -1,16 +1,16 @@
 * R1 COPY
 .subckt replica_r1 top bottom vss
-XRU1 top r1 vss rppd w=1u l=4.777u b=0   $ size_replica RU: a quarter of section B's R1, 1297 ohm; 11 in series set balance half an LSB high
-XRU2 r1 r2 vss rppd w=1u l=4.777u b=0
-XRU3 r2 r3 vss rppd w=1u l=4.777u b=0
-XRU4 r3 r4 vss rppd w=1u l=4.777u b=0
-XRU5 r4 r5 vss rppd w=1u l=4.777u b=0
-XRU6 r5 r6 vss rppd w=1u l=4.777u b=0
-XRU7 r6 r7 vss rppd w=1u l=4.777u b=0
-XRU8 r7 r8 vss rppd w=1u l=4.777u b=0
-XRU9 r8 r9 vss rppd w=1u l=4.777u b=0
-XRU10 r9 r10 vss rppd w=1u l=4.777u b=0
-XRU11 r10 bottom vss rppd w=1u l=4.777u b=0
+XRU1 top r1 vss rppd w=1u l=8.936u b=0 $ size_replica RU: 2366 ohm, half of section B's R1 less the shortfall; 11 in series set balance half an LSB high
+XRU2 r1 r2 vss rppd w=1u l=8.936u b=0
+XRU3 r2 r3 vss rppd w=1u l=8.936u b=0
+XRU4 r3 r4 vss rppd w=1u l=8.936u b=0
+XRU5 r4 r5 vss rppd w=1u l=8.936u b=0
+XRU6 r5 r6 vss rppd w=1u l=8.936u b=0
+XRU7 r6 r7 vss rppd w=1u l=8.936u b=0
+XRU8 r7 r8 vss rppd w=1u l=8.936u b=0
+XRU9 r8 r9 vss rppd w=1u l=8.936u b=0
+XRU10 r9 r10 vss rppd w=1u l=8.936u b=0
+XRU11 r10 bottom vss rppd w=1u l=8.936u b=0
 .ends replica_r1
 
 * C1 COPY
@@ -18,22 +18,58 @@ XRU11 r10 bottom vss rppd w=1u l=4.777u b=0
 xtrim1 top c0 c1 c2 c3 c4 vss trim_array
 xtrim2 top c0 c1 c2 c3 c4 vss trim_array
 xtrim3 top c0 c1 c2 c3 c4 vss trim_array
+* top-plate wiring of three arrays, as extracted in section B
+cw_arrays top vss 135f
 .ends replica_c1
 
-.subckt replica ramp vcm vrst rst_ph int_ph c0 c1 c2 c3 c4 ib vdda vss
-xconv vcm x x ramp vdda ib vdda vss ccii
-xr1 x bottom vss replica_r1
+.subckt replica ramp vcm vrst rst_ph int_ph swap_ph swap_b rampb_ph rampb_b c0 c1 c2 c3 c4 ib vdda vss
+
+* CONVEYOR
+* The loop of the conveyor cell's replica variant with two equal output branches. The loop senses the
+* top of R1 and its Miller network returns there too, so the loop is the same whichever branch drives R1.
+xbias ib nb ncp ncn vdda vss ccii_bias
+xinput vcm sense a ib nb ncp ncn vdda vss ccii_input_precise
+xdrive a g nb vdda vss ccii_drive
+xbra outa a g ncp ncn vdda vss ccii_branch
+xbrb outb a g ncp ncn vdda vss ccii_branch
+XCC a cz cap_cmim w=19u l=19u $ about 540 fF, as in ccii_replica
+XRZ cz sense vss rppd w=0.5u l=2u b=0 $ about 1.2 kohm, as in ccii_replica
+xr1 sense bottom vss replica_r1
 xc1 ramp c0 c1 c2 c3 c4 vss replica_c1
+
+* SWAP MATRIX
+* Branch b charges the ramp from the reset to the middle of the window (rampb_ph), and branch a from
+* there to the end of the window (swap_ph). Each drives R1 while the other charges the ramp, so the
+* branches' gain mismatch and offset current cancel to first order. Outside those times both drive R1
+* and the ramp holds. The sense-side gates sit inside the loop and must stay near 1 kohm at the slow
+* corner, or the loop rings. The ramp-side gates only pass a current, and are kept small because their
+* junctions and the branch behind them add to the ramp capacitance.
+XMASN outa swap_b sense vss sg13_lv_nmos w=16u l=0.3u ng=4 as=2.72e-12 ad=2.72e-12 ps=1.736e-05 pd=1.736e-05 $ size_replica MWS: L 0.3 for its lower threshold
+XMASP outa swap_ph sense vdda sg13_lv_pmos w=32u l=0.3u ng=8 as=5.44e-12 ad=5.44e-12 ps=3.472e-05 pd=3.472e-05
+XMBSN outb rampb_b sense vss sg13_lv_nmos w=16u l=0.3u ng=4 as=2.72e-12 ad=2.72e-12 ps=1.736e-05 pd=1.736e-05 $ size_replica MWS
+XMBSP outb rampb_ph sense vdda sg13_lv_pmos w=32u l=0.3u ng=8 as=5.44e-12 ad=5.44e-12 ps=3.472e-05 pd=3.472e-05
+XMARN outa swap_ph ramp vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_replica MWR: tens of mV at 22 uA
+XMARP outa swap_b ramp vdda sg13_lv_pmos w=8u l=0.3u ng=2 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+XMBRN outb rampb_ph ramp vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_replica MWR
+XMBRP outb rampb_b ramp vdda sg13_lv_pmos w=8u l=0.3u ng=2 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 
 * SWITCHES
 XMI bottom int_ph vss vss sg13_lv_nmos w=40u l=0.13u ng=20 as=6.8e-12 ad=6.8e-12 ps=4.68e-05 pd=4.68e-05 $ size_replica MI: on-resistance below 0.2% of R1
 XMR ramp rst_ph vrst vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36e-12 ad=1.36e-12 ps=9.36e-06 pd=9.36e-06 $ size_replica MR: well below the tap resistance, the reset settles in the half cycle
 
 * R1 RETURN TO VCM
-* The bottom of R1 is held at vcm outside the integration. Otherwise X would recharge the bottom node's
-* junctions through R1 when MI opens, and the z output would copy that charge onto the ramp.
+* The bottom of R1 is held at vcm outside the integration. Otherwise the loop would recharge the bottom
+* node's junctions through R1 when MI opens, and the other branch would copy that charge onto the ramp.
 XMVN bottom int_b vcm vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_replica MV: well below R1, so vcm supplies the charge
 XMVP bottom int_ph vcm vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_replica MV
 XMB1 int_b int_ph vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XMB2 int_b int_ph vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 .ends replica
+
+* CALIBRATION PATH
+* The top cell and the command benches' trim search both use this cell, so they search the same circuit.
+.subckt calibration clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 c0 c1 c2 c3 c4 ramp vcm vrst vref ibr ibc cmp vdda vddd vss
+xdrv clk rst_cyc dec_cyc d0 d1 d2 d3 d4 rst_ph int_ph swap_ph swap_b rampb_ph rampb_b strobe c0 c1 c2 c3 c4 vddd vss switch_driver
+xrep ramp vcm vrst rst_ph int_ph swap_ph swap_b rampb_ph rampb_b c0 c1 c2 c3 c4 ibr vdda vss replica
+xcmp ramp vref strobe busy ibc cmp vdda vss comparator
+.ends calibration

@@ -4,70 +4,79 @@ EDGE_PS = 50
 SOURCE_OHM = 100          # driver output resistance of every timing source
 DELAY_NS = 0.1            # register clock-to-output
 
-
-def reset_start(trial):
-    return PERIOD_NS * (1 + 2 * trial)
-
-
-def integrate_start(trial):
-    return PERIOD_NS * (2 + 2 * trial)
-
-
-def strobe_time(trial):
-    return integrate_start(trial) + PERIOD_NS / 2
+# TRIAL SEQUENCE
+# Cycles of one trial, counted from the trial's first rising edge. Cycle 0 of each transient is idle.
+SCHEDULE = {"rst_cyc": [1], "dec_cyc": [0, 3]}
+CYCLES = 1 + max(max(cycles) for cycles in SCHEDULE.values())
+END_NS = CYCLES * PERIOD_NS                            # one trial, decided at the last rising edge
+STEP_PS = 200
+# The window opens on the falling clock edge of the reset cycle and runs one period.
+INTEGRATE_NS = min(SCHEDULE["rst_cyc"]) * PERIOD_NS + PERIOD_NS / 2
+STROBE_NS = max(SCHEDULE["dec_cyc"]) * PERIOD_NS
 
 
-def decision_time(trial):
-    return integrate_start(trial) + PERIOD_NS - DELAY_NS
-
-
-END_NS = decision_time(0) + DELAY_NS      # one trial
-
-
-def _windows(name, node, starts, width, level):
+def _windows(name, node, windows, level):
+    """A pwl source through SOURCE_OHM, high over each (start, width) in ns."""
     edge = EDGE_PS * 1e-3
     points = ["0 0"]
-    for start in starts:
+    for start, width in windows:
         points += [f"{start:g}n 0", f"{start + edge:g}n {{{level}}}",
                    f"{start + width:g}n {{{level}}}", f"{start + width + edge:g}n 0"]
     return f"v{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} {SOURCE_OHM}\n"
 
 
-def _clock(node, level):
+def _level(name, node, value):
+    return f"v{name} {node}_src 0 dc {{{value}}}\nr{name} {node}_src {node} {SOURCE_OHM}\n"
+
+
+def clock(level="vddd"):
     edge = EDGE_PS * 1e-3
     high = PERIOD_NS / 2 - edge
-    return (f"vclk {node}_src 0 pulse(0 {{{level}}} 0 {edge:g}n {edge:g}n {high:g}n {PERIOD_NS:g}n)\n"
-            f"rclk {node}_src {node} {SOURCE_OHM}\n")
+    return (f"vclk clk_src 0 pulse(0 {{{level}}} 0 {edge:g}n {edge:g}n {high:g}n {PERIOD_NS:g}n)\n"
+            f"rclk clk_src clk {SOURCE_OHM}\n")
 
 
-def _code(prefix, level):
-    # the first trial code, MSB set
-    return "".join(f"v{prefix}{i} {prefix}{i}_src 0 dc {{{level if i == BITS - 1 else 0}}}\n"
-                   f"r{prefix}{i} {prefix}{i}_src {prefix}{i} {SOURCE_OHM}\n" for i in range(BITS))
+def _runs(cycles):
+    """Consecutive cycles merged, so a level held over two cycles has no edge between them."""
+    runs = []
+    for cycle in sorted(cycles):
+        if runs and runs[-1][1] == cycle:
+            runs[-1][1] = cycle + 1
+        else:
+            runs.append([cycle, cycle + 1])
+    return runs
+
+
+def _scheduled(node, level):
+    windows = [(start * PERIOD_NS + DELAY_NS, (stop - start) * PERIOD_NS) for start, stop in _runs(SCHEDULE[node])]
+    return _windows(node, node, windows, level)
+
+
+def code_sources(code, prefix="d", level="vddd"):
+    return "".join(_level(f"{prefix}{i}", f"{prefix}{i}", level if (code >> i) & 1 else 0)
+                   for i in range(BITS))
 
 
 def controller_sources(level="vddd"):
-    """clk, rst_cyc, int_cyc, busy and d0..d4 as the controller drives them into the top cell."""
-    return (_clock("clk", level)
-            + _windows("rst", "rst_cyc", [reset_start(0) + DELAY_NS], PERIOD_NS, level)
-            + _windows("int", "int_cyc", [integrate_start(0) + DELAY_NS], PERIOD_NS, level)
-            + f"vbusy busy_src 0 dc {{{level}}}\nrbusy busy_src busy {SOURCE_OHM}\n"
-            + _code("d", level))
+    """The controller's outputs for one trial, first trial code (MSB set) on d0..d4, busy high."""
+    return (clock(level)
+            + "".join(_scheduled(node, level) for node in SCHEDULE)
+            + _level("busy", "busy", level)
+            + code_sources(1 << (BITS - 1), "d", level))
 
 
-def phase_sources(level="vddd"):
-    """rst_ph, int_ph, strobe and c0..c4 as the switch driver delivers them to the replica and comparator."""
-    half = PERIOD_NS / 2
-    return (_windows("rstph", "rst_ph", [reset_start(0)], half, level)
-            + _windows("intph", "int_ph", [integrate_start(0)], half, level)
-            + _windows("strobe", "strobe", [strobe_time(0)], half, level)
-            + _code("c", level))
+def idle_sources(code, level="vddd"):
+    """The controller's outputs once calibration is done: code held, busy low, no trial running."""
+    return (clock(level)
+            + "".join(_level(node, node, 0) for node in SCHEDULE)
+            + _level("busy", "busy", 0)
+            + code_sources(code, "d", level))
 
 
-# Each trial is a transient of its own (idle, reset and integrate cycles) with the code set by alter in
-# between. One paused transient was not used, because after an alter ngspice 45 skipped later
+# Each trial is a transient of its own (idle cycle, then the trial's cycles) with the code set by alter
+# in between. One paused transient was not used, because after an alter ngspice 45 skipped later
 # 'stop when time' pauses at some time steps.
-def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=200, after_trial=None):
+def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=STEP_PS, after_trial=None):
     """Control lines that run the search and leave the final code on the code sources.
 
     level is the numeric logic high. after_trial(trial) may give more control lines, run in each trial's
@@ -84,7 +93,7 @@ def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=
                   f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]"]
         echo = "search: trial $&trial comparator $&decision"
         if ramp_node:
-            lines += [f"meas tran ramp_end find v({ramp_node}) at={strobe_time(0) + 0.5:g}n",
+            lines += [f"meas tran ramp_end find v({ramp_node}) at={STROBE_NS + 0.5:g}n",
                       f'echo "{echo} ramp $&ramp_end"']
         else:
             lines.append(f'echo "{echo}"')
@@ -111,9 +120,15 @@ def parse_trials(text):
             ramp = float(words[6]) if len(words) > 6 else None
         except (IndexError, ValueError):
             raise ValueError(f"trim search: unreadable line {line!r}")
+        if cmp != cmp or (ramp is not None and ramp != ramp):
+            raise ValueError(f"trim search: unreadable line {line!r}")
         trials.append((code, cmp, ramp))
     if len(trials) != BITS:
         raise ValueError(f"trim search: {len(trials)} trials found, {BITS} expected")
+    for index, (code, _, _) in enumerate(trials):
+        bit = 1 << (BITS - 1 - index)
+        if not code & bit or code & (bit - 1):
+            raise ValueError(f"trim search: trial {index + 1} has code {code}, not a trial of bit {bit}")
     return trials
 
 

@@ -8,17 +8,24 @@ import size_biquad  # noqa: E402
 import size_trim_array  # noqa: E402
 
 HALF_PERIOD = 12.5e-9
+WINDOWS = 2                     # integration windows per trial, one in each state of the swap
 ARRAYS = 3                      # trim arrays on the ramp; section B's C1 has 9
-UNITS_PER_R1B = 4               # section B's prototype R1 is four units
+UNITS_PER_R1B = 2               # section B's prototype R1 is two units
+# The ramp falls short of vcm/R1 x T/C1 by this share at balance, because the ramp-side swap gates and
+# the branch behind them add to C1 and the swap kicks the ramp. The value centres the mismatch
+# samples of the replica bench at the three corners. The units are shortened by it, so the balance still
+# sits half an LSB high.
+SHORTFALL = 0.088
 
 
 # BALANCE
-# The ramp, vcm/R1 x (T/2)/C1, ends on the reference tap where R1 C1 = (T/2) vcm/(vref - vrst), 20.83 ns
-# with the ladder's ratio of 0.6. Section B's prototype R1 C1 is taken half an LSB high there, so that
-# a search that keeps a trial bit while the ramp ends above the reference ends on the nearest code.
+# The ramp, vcm/R1 x T/C1 over two half-period windows, ends on the reference tap where
+# R1 C1 = T vcm/(vref - vrst), 41.67 ns with the ladder's ratio of 0.6. Section B's prototype R1 C1 is
+# taken half an LSB high there, so that a search that keeps a trial bit while the ramp ends above the
+# reference ends on the nearest code.
 def product():
     """R1 C1 at the replica's balance, in s."""
-    return HALF_PERIOD * size_bias.VCM / (size_bias.VREF - size_bias.VRST)
+    return WINDOWS * HALF_PERIOD * size_bias.VCM / (size_bias.VREF - size_bias.VRST)
 
 
 def section_b():
@@ -29,11 +36,11 @@ def section_b():
 
 
 def r1_units():
-    """Unit resistance and the number in series."""
+    """Unit resistance, the number in series, and the exact count before the shortfall."""
     r1, n1, rc = section_b()
     target = rc * (1 + size_trim_array.LSB / 2)
-    unit = r1 / UNITS_PER_R1B
     count = product() / target * UNITS_PER_R1B * n1 / ARRAYS
+    unit = r1 / UNITS_PER_R1B * (1 - SHORTFALL) * count / round(count)
     return unit, round(count), count
 
 
@@ -45,10 +52,19 @@ def devices():
     switch_ohm = 0.002 * r1
     return [
         ("RU", "rppd", 1.0, length, None, None,
-         f"{unit:.0f} ohm, a quarter of section B's R1; {count} in series ({exact:.3f} exact) "
+         f"{unit:.0f} ohm, half of section B's R1 less the shortfall; {count} in series ({exact:.3f} exact) "
          f"make R1 = {r1 / 1e3:.2f} kohm"),
         ("C1", "cmim", ARRAYS, 0.0, None, None, f"{ARRAYS} trim arrays on the ramp"),
         ("MI", "nmos", 40.0, 0.13, None, current, f"integrate switch, below {switch_ohm:.0f} ohm"),
         ("MR", "nmos", 8.0, 0.13, None, None, "reset switch, well below the 1 kohm tap"),
         ("MV", "nmos", 16.0, 0.13, None, None, "returns the bottom of R1 to vcm, with a 16 um PMOS"),
+        ("MWS", "nmos", 16.0, 0.3, None, current, "swap gate on the sense side, with a 32 um PMOS; near 1 kohm at slow"),
+        ("MWR", "nmos", 4.0, 0.3, None, current, "swap gate on the ramp side, with an 8 um PMOS; small junctions"),
     ]
+
+
+def target():
+    """The replica's R1 C1 when section B sits on its prototype R1 C1, in s."""
+    r1, n1, rc = section_b()
+    unit, count, _ = r1_units()
+    return rc * unit * count / r1 * ARRAYS / n1

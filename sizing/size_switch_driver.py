@@ -7,7 +7,12 @@ PHASE_N = 2.4
 PHASE_P = 4.5
 CLKB_N = 0.6
 CLKB_P = 1.3
-NAND3_N = 1.8     # each of the three series NMOS
+AOI_N = 1.8       # reset gate, clk and rst_cyc pair
+AOI3_N = 2.4      # reset gate, clk_db, clk_b and dec_cyc stack
+FLOP_N = 0.5      # window flip-flop, gates and inverters
+FLOP_P = 1.1
+WINDOW_N = 1.2    # window buffer ahead of the int_ph driver
+WINDOW_P = 2.6
 
 # CLOCK DELAY
 DELAY_N = 0.5
@@ -27,7 +32,13 @@ def devices():
         ("MPA", "pmos", NAND_P, L_MIN, None, None, "NAND2 pull-up, matched to the series pull-down"),
         ("MNO", "nmos", PHASE_N, L_MIN, None, None, "phase output, about 60 fF of switch gates"),
         ("MPO", "pmos", PHASE_P, L_MIN, None, None, "phase output, rise matched to fall"),
-        ("MNS", "nmos", NAND3_N, L_MIN, None, None, "NAND3 pull-down for strobe, one of three in series"),
+        ("MNR", "nmos", AOI_N, L_MIN, None, None, "reset AND-OR gate, clk and rst_cyc in series"),
+        ("MNR3", "nmos", AOI3_N, L_MIN, None, None, "reset AND-OR gate, clk_db, clk_b and dec_cyc in series"),
+        ("MNT", "nmos", FLOP_N, L_MIN, None, None, "window flip-flop transmission gates, with 1 um PMOS"),
+        ("MNF", "nmos", FLOP_N, L_MIN, None, None, "window flip-flop inverters"),
+        ("MPF", "pmos", FLOP_P, L_MIN, None, None, "window flip-flop inverters"),
+        ("MNW", "nmos", WINDOW_N, L_MIN, None, None, "window buffer ahead of the int_ph driver"),
+        ("MPW", "pmos", WINDOW_P, L_MIN, None, None, "window buffer"),
         ("MND", "nmos", DELAY_N, DELAY_L, None, None, "clock delay stage, long so four give about 0.6 ns"),
         ("MPD", "pmos", DELAY_P, DELAY_L, None, None, "clock delay stage"),
         ("MNB", "nmos", CLKB_N, L_MIN, None, None, "clock inverters for strobe"),

@@ -1,8 +1,9 @@
+import importlib.util
 import subprocess
 
 import pytest
 
-from invel import bench, trimsearch
+from invel import bench, calibration, trimsearch
 
 TRIALS = """search: trial 16 comparator 0.0 ramp 0.54
 search: trial 8 comparator 1.2 ramp 0.62
@@ -32,13 +33,60 @@ def test_garbled_trial_fails():
         trimsearch.parse_trials(TRIALS.replace("0.58", "nan?"))
 
 
+def test_trial_out_of_sequence_fails():
+    with pytest.raises(ValueError):
+        trimsearch.parse_trials(TRIALS.replace("trial 12 ", "trial 10 "))
+
+
+def test_nan_comparator_fails():
+    with pytest.raises(ValueError):
+        trimsearch.parse_trials(TRIALS.replace("comparator 1.2 ramp 0.58", "comparator nan ramp 0.58"))
+
+
+def test_final_code_in_both_orders():
+    # a low comparator on the MSB trial and a high one on the LSB trial, then the reverse
+    low_first = [(16, 0.0, None), (8, 1.2, None), (12, 1.2, None), (14, 1.2, None), (15, 1.2, None)]
+    high_first = [(16, 1.2, None), (24, 0.0, None), (20, 0.0, None), (18, 0.0, None), (17, 0.0, None)]
+    assert trimsearch.final_code(low_first, 0.6) == 15
+    assert trimsearch.final_code(high_first, 0.6) == 16
+
+
+def test_idle_sources_hold_the_code():
+    lines = trimsearch.idle_sources(13, "vddd")
+    levels = {line.split()[0]: line.split()[-1] for line in lines.splitlines() if line.startswith("v")}
+    assert [levels[f"vd{i}"] for i in range(5)] == ["{vddd}", "{0}", "{vddd}", "{vddd}", "{0}"]
+    assert levels["vbusy"] == "{0}" and levels["vrst_cyc"] == "{0}" and levels["vdec_cyc"] == "{0}"
+    assert "pulse" in lines.splitlines()[0]
+
+
+class Corner:
+    def __init__(self, tmp_path):
+        self.dir, self.header, self.netlist, self.vdd, self.name = tmp_path, "h", "n", 1.2, "typical"
+
+
+def test_search_exits_on_a_garbled_trial(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run", lambda *args, **kwargs: TRIALS.replace("0.58", "oops") + "search: final code 13\n")
+    with pytest.raises(SystemExit):
+        calibration.find_code(Corner(tmp_path))
+
+
+def test_search_exits_when_ngspice_kept_another_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run", lambda *args, **kwargs: TRIALS + "search: final code 12\n")
+    with pytest.raises(SystemExit):
+        calibration.find_code(Corner(tmp_path))
+
+
+def test_search_returns_the_code_of_its_trials(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run", lambda *args, **kwargs: TRIALS + "search: final code 13\n")
+    assert calibration.find_code(Corner(tmp_path)) == 13
+
+
 def run_search(tmp_path, balance, sense=">", step_ps=200):
-    # a stand-in ramp that falls 10 mV per code and crosses the reference at `balance`
-    deck = ("search test\n.param vddd=1.2\n" + trimsearch.phase_sources()
-            + "bramp ramp 0 v = 0.7 - 0.01*(16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/1.2\n"
+    # a stand-in ramp that falls 10 mV per code on the d lines and crosses the reference at `balance`
+    deck = ("search test\n.param vddd=1.2\n" + trimsearch.controller_sources()
+            + "bramp ramp 0 v = 0.7 - 0.01*(16*v(d4)+8*v(d3)+4*v(d2)+2*v(d1)+v(d0))/1.2\n"
             + f"bcmp cmp 0 v = v(ramp) {sense} {0.7 - 0.01 * balance} ? 1.2 : 0\n"
-            + ".control\n" + trimsearch.search("cmp", 0.6, 1.2, code_prefix="c", ramp_node="ramp",
-                                                  step_ps=step_ps)
+            + ".control\n" + trimsearch.search("cmp", 0.6, 1.2, ramp_node="ramp", step_ps=step_ps)
             + ".endc\n.end\n")
     (tmp_path / "search.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -76,3 +124,43 @@ def test_wrong_column_count_fails(tmp_path):
     path.write_text("1e6 0.5 0.1\n2e6 0.4 0.1\n")
     with pytest.raises(SystemExit):
         bench.read_columns(path, 6)
+
+
+# REPLICA BENCH READINGS
+def replica_bench():
+    spec = importlib.util.spec_from_file_location("replica_bench", bench.ROOT / "benches" / "replica.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+READINGS = """replica: search 0 start 0.357 end 0.735 reference 0.740 sense 0.645 vcm 0.642
+replica: search 1 start 0.357 end 0.772 reference 0.740 sense 0.645 vcm 0.642
+replica: search 2 start 0.357 end 0.753 reference 0.740 sense 0.645 vcm 0.642
+replica: search 3 start 0.357 end 0.744 reference 0.740 sense 0.645 vcm 0.642
+replica: search 4 start 0.357 end 0.738 reference 0.740 sense 0.645 vcm 0.642
+"""
+REPLICA_TRIALS = [(16, 0.0, None), (8, 1.2, None), (12, 1.2, None), (14, 1.2, None), (15, 0.0, None)]
+
+
+def test_balance_between_the_closest_trials():
+    rows, window = replica_bench().ramps(READINGS, REPLICA_TRIALS)
+    assert window is None and [row["code"] for row in rows] == [16, 8, 12, 14, 15]
+    # 14 ends 4 mV above the tap and 15 ends 2 mV below it
+    assert replica_bench().balance_code(rows) == pytest.approx(14 + 4 / 6)
+
+
+def test_balance_in_both_orders():
+    module = replica_bench()
+    rows, _ = module.ramps(READINGS, REPLICA_TRIALS)
+    assert module.balance_code(list(reversed(rows))) == pytest.approx(module.balance_code(rows))
+
+
+def test_garbled_reading_fails():
+    with pytest.raises(ValueError):
+        replica_bench().ramps(READINGS.replace("0.753", "nan"), REPLICA_TRIALS)
+
+
+def test_missing_reading_fails():
+    with pytest.raises(ValueError):
+        replica_bench().ramps("\n".join(READINGS.splitlines()[:4]), REPLICA_TRIALS)

@@ -33,3 +33,10 @@ Scratch testbench of the switch driver alone (60 fF on each phase, 0.5 pF on eac
 The worst error is 12.5 ps, or 0.1% of T/2. Note that the controller's clock-to-output time plus the
 routing to the driver must stay below the clk_d delay (0.57 ns at the fast corner), which the flow's
 timing report must confirm.
+
+## Later change
+
+With the swapped replica the window runs a whole period, from the falling edge of clk_d in the reset
+cycle to the next one, so that it holds one state of the swap in each half. A flip-flop on the falling
+edge of clk_d takes rst_cyc and gives the window, so both of its edges still come from clk_d, and the
+swap follows clk_d's rising edge in the middle. rst_cyc changes 12 ns away from either falling edge.

@@ -18,3 +18,8 @@ The calibration holds only if the bias cell does the same: the vrst tap needs a 
 1 kohm or less and no capacitor. The bias cell now meets this with a second ladder in parallel while en is
 high (see the note on its reset tap). vcm and vref keep small decoupling capacitors, because they see only
 the charge of switch gates, the R1 return gate and the comparator's input gate.
+
+## Later change
+
+The replica bench no longer uses ideal taps. It runs the same trim search as the other benches, on the
+bias cell with its ladder (see the note on the reset dump), and the reset now lasts 25 ns.

@@ -17,3 +17,8 @@ three trim arrays against section B's nine. The count follows from the balance e
 target taken half an LSB high, so the search rounds (sizing/size_replica.py). The search now ends on
 code 14 at typical, and the ramp crosses the tap at 14.5 of its trial codes
 (`signoff sim` replica, typical).
+
+## Later change
+
+With the swap the ramp integrates for a whole period, so R1 doubled: eleven units of about half of
+section B's prototype R1, shortened by the ramp's measured shortfall (sizing/size_replica.py).
