@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/invel.toml
 CORNERS := typical slow fast
 
-.PHONY: setup tables size sim corners cal crossings datasheet test clean
+.PHONY: setup tables size sim corners cal crossings datasheet layout kit-rules test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -34,6 +34,15 @@ crossings: setup tables
 datasheet: setup
 	$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0
 	$(PYTHON) doc/plots.py build/signoff/invel.sim.filter/spec/filter/typical
+
+# drawn core, section B with its trim arrays, and our own check of two kit rules on it
+layout: build/layout/biquad_hq.gds
+
+build/layout/biquad_hq.gds: layout/biquad_hq.py cells/biquad_hq.spice cells/ccii.spice cells/trim_array.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_hq.py
+
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/layout/biquad_hq.gds
 
 test: setup
 	$(PYTHON) -m pytest -q tests
