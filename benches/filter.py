@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from invel import bench, measure  # noqa: E402
+from invel import bench, calibration, measure  # noqa: E402
 
 NOMINAL_EDGE_HZ = 20.6e6
 INPUT_PEAK_A = 40e-6
@@ -40,23 +40,23 @@ def main():
     nodes = ["iout", "iin", "xdut.sab", "xdut.sbo", "xdut.vret_a", "xdut.vret_b"]
     for key in SECTIONS:
         nodes += [f"xdut.x{key}.{n}" for n in ("x0", "xt", "t", "x1", "x2")]
-    saves = [f"v({n})" for n in nodes] + ["v(cmp)", "v(xdut.ramp)"]
+    saves = [f"v({n})" for n in nodes]
     currents = [f"i(vcopy_{key}{name})" for key in SECTIONS for name in RESISTORS]
     ac_file = corner.dir / "filter_ac.txt"
     uncal_file = corner.dir / "filter_uncal.txt"
-    control = (bench.calibrate(corner)
-               + "op\n"
+    code = calibration.find_code(corner)
+    # the code sources are vd0..vd4, so the reset code needs only an alter
+    control = ("op\n"
                + "".join(f'echo "resistor {c} $&{c}"\n' for c in currents)
                + "ac dec 80 100k 400meg\n"
-               + f"wrdata {ac_file} {' '.join(saves[:len(nodes)])}\n"
+               + f"wrdata {ac_file} {' '.join(saves)}\n"
                + "".join(f"alter vd{i} dc = {corner.vdd * ((RESET_CODE >> i) & 1):g}\n" for i in range(5))
                + "ac dec 80 100k 400meg\n"
                + f"wrdata {uncal_file} v(iout) v(iin)\n")
     stimulus = "iac inret iin dc 0 ac 1\n" + copies()
     deck = bench.top_deck(corner, "filter response after calibration", stimulus, control,
-                          saves + currents)
+                          saves + currents, code)
     text = bench.run(corner, deck, "filter")
-    code = bench.code_of(text)
 
     ohms = {}
     for line in text.splitlines():

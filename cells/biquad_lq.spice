@@ -2,17 +2,17 @@
 
 * CONVEYORS
 xs vcm s s v1 t ib_s vdda vss ccii          ; summing node, z1 into C1, z2 into R_T
-x1 v1 x1 x1 v2 vdda ib_1 vdda vss ccii      ; a1 through R1, z1 into C2
-x2 v2 x2 x2 vdda vdda ib_2 vdda vss ccii    ; a0 through R2
-x0 v2 x0 x0 vdda vdda ib_0 vdda vss ccii    ; DC path through R16
-xt t xt xt vdda vdda ib_t vdda vss ccii     ; zero path through R12
+x1 v1 x1 x1 v2 ib_1 vdda vss ccii_single    ; a1 through R1, z1 into C2
+x2 v2 x2 x2 ib_2 vdda vss ccii_follower     ; a0 through R2
+x0 v2 x0 x0 ib_0 vdda vss ccii_follower     ; DC path through R16
+xt t xt xt ib_t vdda vss ccii_follower      ; zero path through R12
 
 * RESISTORS
-xr1 x1 s vss rppd w=1u l=10.40u b=0      ; size_biquad A R1, 2741 ohm, predistorted
-xr2 x2 s vss rppd w=1u l=9.97u b=0      ; size_biquad A R2, 2631 ohm, predistorted
-xr16 x0 out vss rppd w=1u l=9.97u b=0  ; size_biquad A R16, 2631 ohm, predistorted
-xrt t vret vss rppd w=1u l=9.57u b=0    ; size_biquad A RT, 2527 ohm, predistorted
-xr12 xt out vss rppd w=1u l=366.34u b=0  ; size_biquad A R12, 94182 ohm, predistorted
+xr1 x1 s vss rppd w=1u l=10.27u b=0      ; size_biquad A R1, 2708 ohm, predistorted
+xr2 x2 s vss rppd w=1u l=9.80u b=0      ; size_biquad A R2, 2587 ohm, predistorted
+xr16 x0 out vss rppd w=1u l=9.80u b=0  ; size_biquad A R16, 2587 ohm, predistorted
+xrt t vret vss rppd w=1u l=9.37u b=0    ; size_biquad A RT, 2477 ohm, predistorted
+xr12 xt out vss rppd w=1u l=362.98u b=0  ; size_biquad A R12, 93320 ohm, predistorted
 
 * C1, 6 TRIM ARRAYS
 xc1_0 v1 c0 c1 c2 c3 c4 vss trim_array
@@ -39,8 +39,8 @@ xc2_12 v2 c0 c1 c2 c3 c4 vss trim_array
 
 * ESTIMATED WIRE LOAD
 cw_s s vss 20f
-cw_v1 v1 vss 30f
-cw_v2 v2 vss 30f
+cw_v1 v1 vss 300f     ; 30 fF of node wiring and 45 fF of top-plate wiring an array, as extracted in section B
+cw_v2 v2 vss 615f
 cw_t t vss 10f
 cw_x1 x1 vss 8f
 cw_x2 x2 vss 8f

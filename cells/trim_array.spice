@@ -1,6 +1,6 @@
 .subckt trim_array top c0 c1 c2 c3 c4 vss
 * FIXED PART
-XCF top vss cap_cmim w=15.25u l=15.25u                  $ size_trim_array CF: 0.715 of centre less the off units
+XCF top vss cap_cmim w=14.23u l=14.23u                  $ size_trim_array CF: 0.715 of centre less the off units and the top-plate wiring
 
 * SWITCHED UNITS
 * bit 0

@@ -9,8 +9,9 @@ import numpy as np
 from . import trimsearch
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["replica", "biquad_lq", "biquad_hq", "invel"]    # cells above the leaf cells
+LEVELS = ["replica", "biquad_lq", "invel"]    # cells above the leaf cells; biquad_hq is drawn
 VCM_FRACTION = 12.5 / 23.5     # the bias ladder's vcm tap (sizing/size_bias.py)
+VREF_FRACTION = 14.5 / 23.5    # and its reference tap
 IREF_A = 20e-6
 SOURCE_OHM = 20e3        # input Norton source
 LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
@@ -33,8 +34,8 @@ class Corner:
         self.vcm = VCM_FRACTION * self.vdd
 
 
-def top_deck(corner, title, stimulus, control, saves, quiet_bench=False):
-    """invel with the controller's signals from sources, bench supplies, Norton input and a 5 kohm load.
+def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False):
+    """invel held at a trim code with the controller idle, bench supplies, Norton input and a 5 kohm load.
 
     quiet_bench makes the source and load resistors noiseless, since their noise is not the filter's.
     """
@@ -48,25 +49,23 @@ def top_deck(corner, title, stimulus, control, saves, quiet_bench=False):
             f"vddd vddd 0 {{vddd}}\n"
             f"iref vdda iref {IREF_A:g}\n"
             f"rref vdda iref 1meg\n"
-            f"{trimsearch.controller_sources()}"
+            f"{trimsearch.idle_sources(code)}"
             f"vinret inret 0 {corner.vcm:.4f}\n"
             f"rin inret iin {SOURCE_OHM:g}{noisy}\n"
             f"{stimulus}\n"
             f"vload loadret 0 {corner.vcm:.4f}\n"
             f"rload loadret iout {LOAD_OHM:g}{noisy}\n"
-            f"xdut iin iout iref clk rst_cyc int_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
+            f"* The window flip-flop and the floating ramp have no operating point of their own, and some\n"
+            f"* slow mismatch samples found none without these. The shunt draws well under 1 nA a node.\n"
+            f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n"
+            f".option rshunt=1e10\n"
+            f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
             f".control\n"
             f"set num_threads=1\n"
             f"save {' '.join(saves)}\n"
             f"{control}"
             f".endc\n"
             f".end\n")
-
-
-def calibrate(corner):
-    """The trim search on the top cell's replica and comparator, then the controller's idle state."""
-    return (trimsearch.search("cmp", corner.vdd / 2, corner.vdd, ramp_node="xdut.ramp")
-            + "alter vbusy dc = 0\n")
 
 
 def run(corner, deck, name, minutes=14):

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import subprocess
@@ -20,6 +21,12 @@ CELLS = {"A": "biquad_lq", "B": "biquad_hq"}
 KNOBS = [("A", "R1"), ("A", "R2"), ("B", "R1"), ("B", "R2")]
 STEP = 0.02
 WORK = ROOT / "build" / "predistort"
+SUPPLY = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
+# section B's own prototype Q
+B_Q = 3.038
+# weights of the edge and of section B against the passband; section B is held on its own prototype
+EDGE_WEIGHT = 2.0
+SECTION_WEIGHT = 0.5
 
 
 def scaled(values, p):
@@ -31,7 +38,8 @@ def scaled(values, p):
     return new
 
 
-def response(values, code, tag):
+def response(values, run, tag):
+    """Cascade response and section B's fit at one corner, with the given section resistors."""
     from invel import bench, measure
     for key, cell in CELLS.items():
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
@@ -42,56 +50,99 @@ def response(values, code, tag):
             if count != 1:
                 sys.exit(f"predistort: no x{name.lower()} in {cell}")
         (WORK / f"{cell}_{tag}.spice").write_text(text)
+    os.environ.update(SIGNOFF_DIR=str(WORK), SIGNOFF_HEADER=str(run["dir"] / "header.spice"),
+                      SIGNOFF_NETLIST=str(run["dir"] / "cells.spice"), SIGNOFF_VDD=str(run["vdd"]),
+                      SIGNOFF_CORNER=run["corner"], SPICE_USERINIT_DIR=str(run["init"]))
     corner = bench.Corner()
+    nodes = ["iout", "iin", "xdut.sab", "xdut.sbo"] + [f"xdut.x{k}.{n}" for k in "ab" for n in ("x0", "xt")]
     ac = WORK / f"ac_{tag}.txt"
-    control = "".join(f"alter vd{i} dc = {corner.vdd * ((code >> i) & 1):g}\n" for i in range(5))
-    control += f"alter vbusy dc = 0\nop\nac dec 40 1meg 300meg\nwrdata {ac} v(iout) v(iin)\n"
+    control = f"op\nac dec 40 1meg 300meg\nwrdata {ac} {' '.join(f'v({n})' for n in nodes)}\n"
     deck = bench.top_deck(corner, "predistortion fit", "iac inret iin dc 0 ac 1\n", control,
-                          ["v(iout)", "v(iin)"])
+                          [f"v({n})" for n in nodes], run["code"])
     for cell in CELLS.values():
         deck = deck.replace(str(ROOT / "cells" / f"{cell}.spice"), str(WORK / f"{cell}_{tag}.spice"))
     (WORK / f"fit_{tag}.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", f"fit_{tag}.sp"], cwd=WORK, capture_output=True, text=True)
-    data = bench.read_columns(ac, 6)
+    data = bench.read_columns(ac, 3 * len(nodes))
     f = data[:, 0]
-    h = bench.pair_response(data)
-    figures = {"edge": measure.edge(f, h) / 1e6, "ripple": measure.ripple(f, h), "atten": measure.attenuation(f, h)}
+    v = {n: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, n in enumerate(nodes)}
+    h = bench.terminal_response(v["iout"], v["iin"])
 
-    # passband magnitude against the prototype, weighted towards the edge, and the edge itself
+    # each section's output current into the next summing node; one corner's sheet scale cancels
+    out = {}
+    for key, node in (("A", "xdut.sab"), ("B", "xdut.sbo")):
+        pre = f"xdut.x{key.lower()}."
+        out[key] = ((v[pre + "x0"] - v[node]) / values[key]["R16"]
+                    + (v[pre + "xt"] - v[node]) / values[key]["R12"])
+    band = (f > 2e6) & (f < 100e6)
+    fit = measure.fit_biquad(f[band], (out["B"] / out["A"])[band])
+    figures = {"edge": measure.edge(f, h) / 1e6, "ripple": measure.ripple(f, h),
+               "atten": measure.attenuation(f, h), "b_q": fit["q"], "b_f0": fit["f0"] / 1e6}
+
+    # passband magnitude against the prototype, weighted towards the edge, then the edge and section B
     band = (f >= 1e6) & (f <= 24e6)
     k = np.argmin(np.abs(f - 1e6))
     error = (np.log(np.abs(h[band] / h[k])) - np.log(np.abs(measure.prototype(f[band]) / measure.prototype(f[k])))) \
         * np.sqrt(f[band] / 10e6)
-    return np.append(error, 3.0 * np.log(figures["edge"] / 20.6)), figures
+    terms = [EDGE_WEIGHT * math.log(figures["edge"] / 20.6),
+             SECTION_WEIGHT * math.log(fit["q"] / B_Q)]
+    return np.append(error, terms), figures
+
+
+def read_run(path):
+    """A filter bench run folder: its corner, header, netlist and the code its search found."""
+    path = Path(path).resolve()
+    log = path / "command.log"
+    if not (path / "header.spice").exists() or not log.exists():
+        sys.exit(f"predistort: {path} is not a filter bench run folder")
+    codes = re.findall(r"^calibration: code\s+(\d+)", log.read_text(), re.M)
+    if not codes:
+        sys.exit(f"predistort: no code in {log}")
+    corner = path.name
+    if corner not in SUPPLY:
+        sys.exit(f"predistort: unknown corner {corner}")
+    # signoff's start-up file (models' OSDI libraries) lies in a spice folder above the run
+    inits = [parent / "spice" for parent in path.parents if (parent / "spice" / ".spiceinit").exists()]
+    if not inits:
+        sys.exit(f"predistort: no spice/.spiceinit above {path}")
+    return {"dir": path, "corner": corner, "vdd": SUPPLY[corner], "code": int(codes[-1]), "init": inits[0]}
 
 
 def main():
-    # RUN_DIR is a typical-corner run folder of the filter bench; its .spiceinit lies in ../../../spice
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 sizing/predistort.py RUN_DIR CODE ITERATIONS")
-    run_dir, code, iterations = Path(sys.argv[1]).resolve(), int(sys.argv[2]), int(sys.argv[3])
+    # each RUN_DIR is a filter bench run folder (build/signoff/.../spec/filter/CORNER), copied aside with
+    # the bench's spice folder so that later runs of the bench do not empty it
+    if len(sys.argv) < 3:
+        sys.exit("usage: python3 sizing/predistort.py ITERATIONS RUN_DIR [RUN_DIR ...]")
+    iterations = int(sys.argv[1])
+    runs = [read_run(path) for path in sys.argv[2:]]
     WORK.mkdir(parents=True, exist_ok=True)
-    os.environ.update(SIGNOFF_DIR=str(WORK), SIGNOFF_HEADER=str(run_dir / "header.spice"),
-                      SIGNOFF_NETLIST=str(run_dir / "cells.spice"), SIGNOFF_VDD="1.2",
-                      SIGNOFF_CORNER="typical", SPICE_USERINIT_DIR=str(run_dir.parents[2] / "spice"))
     start = {key: size_biquad.section(key, predistorted=False)[2] for key in CELLS}
-    p = np.zeros(len(KNOBS))
-    for iteration in range(iterations):
+    p = np.log([size_biquad.PREDISTORTION[key][name] for key, name in KNOBS])
+    for iteration in range(iterations + 1):
         trials = [p] + [p + STEP * np.eye(len(KNOBS))[j] for j in range(len(KNOBS))]
-        with ProcessPoolExecutor(len(trials)) as pool:
-            runs = list(pool.map(response, [scaled(start, q) for q in trials], [code] * len(trials),
-                                 [f"{iteration}_{j}" for j in range(len(trials))]))
-        error, figures = runs[0]
-        print(iteration, f"rms {np.sqrt(np.mean(error ** 2)):.4f}", figures, flush=True)
+        jobs = [(scaled(start, q), run, f"{iteration}_{j}_{run['corner']}")
+                for j, q in enumerate(trials) for run in runs]
+        with ProcessPoolExecutor(min(len(jobs), 5)) as pool:
+            results = list(pool.map(response, *zip(*jobs)))
+        per_trial = [results[j * len(runs):(j + 1) * len(runs)] for j in range(len(trials))]
+        errors = [np.concatenate([r[0] for r in trial]) for trial in per_trial]
+        for run, (_, figures) in zip(runs, per_trial[0]):
+            print(iteration, run["corner"], {k: round(x, 3) for k, x in figures.items()}, flush=True)
+        print(iteration, f"rms {np.sqrt(np.mean(errors[0] ** 2)):.4f}", flush=True)
+        if iteration == iterations:
+            break
 
-        # damped Gauss-Newton step, at most 0.15 in any log factor
-        jacobian = np.column_stack([(r[0] - error) / STEP for r in runs[1:]])
-        damping = 0.3 * np.mean(np.sum(jacobian ** 2, axis=0))
-        step = np.linalg.solve(jacobian.T @ jacobian + damping * np.eye(len(KNOBS)), -jacobian.T @ error)
-        p = p + step * min(1.0, 0.15 / np.max(np.abs(step)))
+        # damped Gauss-Newton step, at most 0.1 in any log factor
+        jacobian = np.column_stack([(e - errors[0]) / STEP for e in errors[1:]])
+        damping = 0.02 * np.mean(np.sum(jacobian ** 2, axis=0))
+        step = np.linalg.solve(jacobian.T @ jacobian + damping * np.eye(len(KNOBS)), -jacobian.T @ errors[0])
+        p = p + step * min(1.0, 0.1 / np.max(np.abs(step)))
     fitted = scaled(start, p)
     factors = {key: {n: round(fitted[key][n] / start[key][n], 4) for n in start[key]} for key in CELLS}
     print(json.dumps(factors))
+    for key, cell in CELLS.items():
+        for name, ohms in fitted[key].items():
+            print(f"{cell} x{name.lower()}: {ohms:.0f} ohm, l={size_biquad.rppd_length(ohms):.2f}u")
 
 
 if __name__ == "__main__":

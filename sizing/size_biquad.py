@@ -11,15 +11,16 @@ PROTOTYPE = {
     "A": {"R1": 2.5e3, "C1": 2.79e-12, "R2": 2.5e3, "C2": 6.18e-12, "R16": 2.5e3, "RT": 2.5e3, "R12": 78.4e3},
     "B": {"R1": 5.25e3, "C1": 4.29e-12, "R2": 1.2e3, "C2": 2.03e-12, "R16": 1.23e3, "RT": 2.0e3, "R12": 6.38e3},
 }
-# PREDISTORTION AT TYPICAL
+# PREDISTORTION OVER THE CORNERS
 # The conveyors' excess phase, R_X and the node parasitics shift both sections in ways that the replica
-# does not see. These factors on the prototype values come from damped Gauss-Newton steps of the kind
-# sizing/predistort.py takes, on the prototype's magnitude from 1 to 24 MHz at typical and code 14,
-# and were then all scaled by 1.011 to put the edge on 20.6 MHz. The replica copies the prototype
-# R1 C1, so calibration keeps them.
+# does not see. These factors on the prototype values come from sizing/predistort.py: damped
+# Gauss-Newton steps on the prototype's magnitude from 1 to 24 MHz at typical, slow and fast together,
+# each at the code its search found, then all scaled by 1.008 to centre the edge between the slow and
+# fast corners, and by 0.983 for the drawn section B, whose extracted core put the typical edge 3.3% low.
+# The replica copies the prototype R1 C1, so calibration keeps them.
 PREDISTORTION = {
-    "A": {"R1": 1.1372, "R2": 1.0679, "R16": 1.0679, "RT": 1.011, "R12": 1.2013},
-    "B": {"R1": 0.8543, "R2": 1.1322, "R16": 1.1322, "RT": 1.011, "R12": 0.9567},
+    "A": {"R1": 1.1236, "R2": 1.0498, "R16": 1.0498, "RT": 0.9909, "R12": 1.1903},
+    "B": {"R1": 0.8344, "R2": 1.1704, "R16": 1.1704, "RT": 0.9909, "R12": 0.9857},
 }
 
 
