@@ -17,21 +17,21 @@ size: tables
 	$(PYTHON) sizing/size.py
 
 # whole circuit with the controller at the typical corner
-sim: setup tables
+sim: setup tables layout
 	$(SIGNOFF) sim $(CONFIG) whole --corner typical
 
-corners: setup tables
+corners: setup tables layout
 	$(SIGNOFF) run $(CONFIG)
 
 cal: setup
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) replica --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
-crossings: setup tables
+crossings: setup tables layout
 	$(PYTHON) crossings/run.py
 
 # response plot of the datasheet, from the filter bench at typical
-datasheet: setup
+datasheet: setup layout
 	$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0
 	$(PYTHON) doc/plots.py build/signoff/invel.sim.filter/spec/filter/typical
 

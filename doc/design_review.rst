@@ -120,3 +120,73 @@ Second reading
      - hd3 bench: -57.0 to -53.7 dBc over the corners into that load (``signoff run``). r_out of z1
        at +200 mV is 0.10 to 0.12 Mohm, which the output stage's redesign must raise. Listed as
        ccii_rout in signoff/pending.
+
+Review of the first landing
+---------------------------
+
+The sign-off run of the first cut was read against the plan, and each case below has a failing case
+from that run. The corner figures in the last column are typical / slow / fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure now
+   * - 10
+     - The replica's C1 was charged by a z copy with 4.8% gain sigma and a quiescent offset current
+       of about 1.6 codes per uA, so the typical samples calibrated to codes 0 to 29 against 14.
+     - serious
+     - The replica's X-driving and z branches swap at the middle of a one-period window, so gain
+       error and offset cancel to first order. The replica's loop has a larger input pair (Y-to-X
+       offset 1.6 mV sigma in the ccii bench).
+     - Row rc_error, replica bench with 8 samples at each corner: codes 13 to 14, 5 to 7 and 23 to
+       24; rc_error_pct -0.89 to +1.51, +0.32 to +5.38 and -2.65 to -0.73% (``signoff sim`` replica,
+       8 samples). The limit of 1% includes half an LSB of rounding, up to 1.2% at code 4, so the row
+       is listed in signoff/pending.
+   * - 11
+     - At 4.8% sigma on the six coefficient copies 37% of samples miss the edge limit even with a
+       perfect replica. Twenty unused z copies drew about 0.8 mA.
+     - serious
+     - Variants with two, one or no z copy. Three attempts on the output devices and the loop.
+     - ccii bench, 10 and 20 samples: copy sigma 6.2 to 6.7% into X and 2.5 to 4.4% out of X after
+       the third attempt, against 1%. The kit's mismatch needs gate areas that put a pole near
+       50 MHz into the loop (doc/notes, copy matching limit). Listed in signoff/pending.
+   * - 12
+     - The Y-to-X phase at 21.5 MHz spread from -8.6 to -11.4 deg over the corners and moved the slow
+       edge by 4.6%.
+     - serious
+     - Three attempts on the loop; predistortion fitted over the three corners at once.
+     - ccii bench: -11.7 / -13.8 / -10.7 deg at idle, up to -23.4 deg with 70 uA at slow, against
+       0.4 deg of spread. The filter's edge spread over the nominal corners is the edge row's
+       figure. Listed in signoff/pending.
+   * - 13
+     - The nominal slow and fast corners calibrated to codes 1 and 29.
+     - serious
+     - Trim array span widened to 57% (LSB 1.84% of centre).
+     - Filter bench: codes 14 / 6 / 24 (``signoff sim`` filter, three corners). Met.
+   * - 14
+     - The attenuation above 200 MHz climbed to 27.6 dB at 400 MHz (typical) through the conveyors'
+       feedthrough, where an ADC's aliases land.
+     - moderate
+     - The filter bench prints atten_hf_db, the least attenuation from 200 to 400 MHz, and the
+       datasheet carries it. No design change.
+     - Filter bench: 22.2 / 16.9 / 23.0 dB before the corner predistortion (``signoff sim`` filter,
+       three corners). Reported, no limit.
+   * - 15
+     - CI took 270 core-minutes, most of it trim searches by transient of the whole top cell.
+     - serious
+     - The search runs on a deck of the calibration path alone; the top cell then runs at the code
+       found. hd3's transient is shorter.
+     - .ci/run prints its wall time and the user and system time of its children.
+   * - 16
+     - The whole bench let the fast corner end 1.2 LSB below its fitted balance, because its check
+       allowed one LSB either way and read the ramp before the comparator decided.
+     - moderate
+     - The fit reads each ramp just before the strobe, and the check holds balance minus code within
+       0 to 1 LSB, widened by twice the fit's largest residual and 1 mV of comparator offset.
+     - whole bench: code 12 against balance 12.75 at typical, 22 against 22.60 at fast (``signoff
+       sim`` whole).

@@ -31,9 +31,14 @@ replica integrator, a comparator and a successive-approximation controller set t
 | vdda, vddd, vss | supply | 1.08 to 1.32 V analog and digital supplies, ground |
 
 The analog top cell is `invel` in cells/invel.spice and the controller is rtl/cal_controller.sv. The
-controller waits 8 clock cycles for the bias, then decides five bits MSB first, two cycles each, and
-raises cal_done after 18 cycles. A trial bit is kept while the replica's ramp ends above the reference
-tap.
+controller waits 8 clock cycles for the bias, then decides five bits MSB first, three cycles each
+(reset, a one-period integration window, decide), and raises cal_done 23 cycles after the release of
+rst_n. The replica's conveyor has two equal output branches that swap at the middle of each window,
+one driving R1 inside the loop and the other charging C1, so the copy's gain error and offset cancel
+to first order. A trial bit is kept while the replica's ramp ends above the reference tap.
+
+Section B (biquad_hq) is the drawn core. `make layout` draws it with the kit's PCells from
+layout/biquad_hq.py, and its extracted netlist replaces the schematic in every bench.
 
 ## Results
 
@@ -77,26 +82,30 @@ On a fresh machine these two commands do all the set-up:
     make test    # tests of the project's own measurement and search code
 
 Other targets are `make tables`, `make size` (prints every device's W, L, gm/ID and current),
-`make corners` (the whole sign-off run, about half an hour on 8 cores) and `make cal` (the replica's
-trim search at the three corners). CI runs .ci/run, which installs what it needs, runs `signoff run`
-on every configuration in signoff/, prints signoff/pending and runs `make test`.
+`make layout` (the drawn core's GDS in build/layout), `make kit-rules` (our own check of LU.b and the
+wide-metal spacing rules on it), `make corners` (the whole sign-off run), `make cal` (the replica's
+trim search at the three corners) and `make crossings` (each block's shortest bench at the crossings
+of the specification's ranges, outside CI, written to doc/crossings.md). CI runs .ci/run, which
+installs what it needs, builds the core, runs the kit-rule check and `signoff run` on every
+configuration in signoff/, prints signoff/pending, runs `make test` and prints its CPU time.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block |
+| cells/ | one SPICE subcircuit per block (the conveyor's variants share cells/ccii.spice) |
+| layout/ | the drawn core's script and picture, and the kit-rule script |
+| crossings/ | the crossings configuration and its generator |
 | rtl/ | the calibration controller |
 | sizing/ | gm/ID tables and the sizing scripts that the netlists follow |
 | benches/ | ngspice decks and command benches |
 | invel/ | measurement and trim-search code used by the benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement, search and kit-rule code; planted faults in tests/cases/faults |
 
 ## Not built yet
 
-The Python model, the controller's own testbench and reset test, its pass through the OpenROAD flow,
-the drawn core (section B with its trim arrays), the planted faults and the runs at the crossings of
-the specification's ranges are still to come. Each stands in signoff/pending with the rows that are
-not yet met.
+The Python model, the controller's own testbench and reset test, and its pass through the OpenROAD
+flow are still to come, with the planted faults in the model and the logic. Each stands in
+signoff/pending beside the rows that are not yet met.
