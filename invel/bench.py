@@ -60,7 +60,12 @@ def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False):
             f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n"
             f".option rshunt=1e10\n"
             f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
-            f".control\n"
+            f"{control_section(saves, control)}")
+
+
+def control_section(saves, control):
+    """The deck's end: one ngspice thread, the saved vectors and the control lines."""
+    return (f".control\n"
             f"set num_threads=1\n"
             f"save {' '.join(saves)}\n"
             f"{control}"

@@ -42,12 +42,7 @@ def path_deck(corner, control, extra="", saves=("v(cmp)", "v(ramp)")):
             f"ccmp cmp 0 {CMP_LOAD_FF}f\n"
             f"{loads}"
             f"{extra}\n"
-            f".control\n"
-            f"set num_threads=1\n"
-            f"save {' '.join(saves)}\n"
-            f"{control}"
-            f".endc\n"
-            f".end\n")
+            f"{bench.control_section(saves, control)}")
 
 
 def search(corner, name="calibration", extra="", after_trial=None, after_search="", saves=("v(cmp)", "v(ramp)"),
