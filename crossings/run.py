@@ -21,9 +21,12 @@ def run_bench(bench):
     for corner in CORNERS:
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        log = ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / bench / corner / "run.log"
+        # a deck's figures are in run.log, a command bench's in command.log
+        folder = ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / bench / corner
         figures = {}
-        if log.exists():
+        for log in (folder / "run.log", folder / "command.log"):
+            if not log.exists():
+                continue
             for line in log.read_text(errors="replace").splitlines():
                 match = FIGURE.match(line)
                 if match:
@@ -60,11 +63,12 @@ def report(results):
         verdicts = [f"- {corner}: {row}" for corner in CORNERS for row in runs[corner]["rows"]]
         if verdicts:
             lines += ["Rows as signoff judged them at each crossing:", ""] + verdicts + [""]
+        # signoff sim also exits non-zero on a missed row, so only a run without figures counts as failed
         for corner in CORNERS:
             run = runs[corner]
-            if run["status"] != 0 or not run["figures"]:
+            if not run["figures"]:
                 failed.append(f"{bench} at {corner}")
-                lines += [f"The run at {corner} failed (exit {run['status']}): "
+                lines += [f"The run at {corner} gave no figures (exit {run['status']}): "
                           + " / ".join(run["tail"]), ""]
     if failed:
         lines += ["## Runs that failed", ""] + [f"- {item}" for item in failed] + [""]
