@@ -42,29 +42,27 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors, junction areas and estimated wire
-loads), at the typical corner (tt, 1.2 V, 27 C), from the sign-off run that .ci/run made on a clean
-clone on 24 December 2026 (`signoff run signoff/invel.toml`). The slow and fast corners of the same
-run are in the datasheet (doc/datasheet.md). The edge misses at the nominal slow corner (21.70 MHz)
-and over mismatch (7.8 to 24.9 MHz over 24 samples). It is listed in signoff/pending with the parts
-that are not built.
+Every figure below is from the sign-off run that .ci/run made on a clean clone on 24 December 2026
+(`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B is the extracted
+drawn core; the rest is schematic with junction areas and estimated wire loads. The slow and fast
+corners of the same run are in the datasheet (doc/datasheet.md). The edge misses over mismatch (12 of
+24 samples outside the limit in the second attempt) and at the nominal fast corner (21.64 MHz); it is
+listed in signoff/pending with the replica's R1 C1 row, the core's Q and the parts not built.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.75 MHz | filter |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.49 dB | filter |
-| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 38.6 dB | filter |
-| Edge error at the reset code (code 0) | reported | +30.5% | filter |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -57.0 dBc | hd3 |
-| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 282 nA | noise |
-| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 52.4 dB | whole |
-| Calibration time | at most 48 cycles | 17.5 cycles | whole |
-| Supply current, idle after calibration | at most 8 mA | 5.36 mA | whole |
-| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.7 deg | whole |
-| Code found by the controller | nearest to balance | 14 (balance 14.5) | whole |
-| Replica swing at the calibrated code | at least 300 mV | 371 mV | replica |
-| Trim span, code 0 to 31 | at least 40% | 43.9% | trim |
-| CCII phase margin, heaviest load | at least 45 deg | 68.5 deg | ccii |
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.41 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.34 dB | filter |
+| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.8 dB | filter |
+| Attenuation 200 to 400 MHz | reported | 18.0 dB | filter |
+| Edge error at the reset code (code 0) | reported | +47.6% | filter |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.5 dBc | hd3 |
+| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 224 nA | noise |
+WHOLE_README
+| Replica swing at the calibrated code | at least 300 mV | 385 mV | replica |
+| Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
+| CCII phase margin, heaviest load, worst variant | at least 45 deg | 59.8 deg | ccii |
+| Q of section B alone, extracted | 2.886 to 3.190 | CORE_Q_TYP | section_b |
 
 The noise figure is an estimate from .noise at the idle operating point, because ngspice has
 no periodic noise analysis.
