@@ -161,21 +161,24 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - serious
      - Three attempts on the loop; predistortion fitted over the three corners at once.
      - ccii bench: -11.7 / -13.8 / -10.7 deg at idle, up to -23.4 deg with 70 uA at slow, against
-       0.4 deg of spread. The filter's edge spread over the nominal corners is the edge row's
-       figure. Listed in signoff/pending.
+       0.4 deg of spread (sign-off run of .ci/run). Edge row, second attempt with the extracted core:
+       nominal 20.41 / 20.28 / 21.64 MHz, 12 of 24 samples outside, every fast sample just above the
+       limit. At three crossings the ripple reaches 1.0 to 1.4 dB (doc/crossings.md). Listed in
+       signoff/pending.
    * - 13
      - The nominal slow and fast corners calibrated to codes 1 and 29.
      - serious
      - Trim array span widened to 57% (LSB 1.84% of centre).
-     - Filter bench: codes 14 / 6 / 24 (``signoff sim`` filter, three corners). Met.
+     - Filter bench: codes 14 / 6 / 23, and 5 to 7 and 22 to 24 over the slow and fast samples
+       (sign-off run of .ci/run). Met.
    * - 14
      - The attenuation above 200 MHz climbed to 27.6 dB at 400 MHz (typical) through the conveyors'
        feedthrough, where an ADC's aliases land.
      - moderate
      - The filter bench prints atten_hf_db, the least attenuation from 200 to 400 MHz, and the
        datasheet carries it. No design change.
-     - Filter bench: 22.2 / 16.9 / 23.0 dB before the corner predistortion (``signoff sim`` filter,
-       three corners). Reported, no limit.
+     - Filter bench with the extracted core: 18.0 / 11.9 / 19.0 dB (sign-off run of .ci/run).
+       Reported in the datasheet, no limit.
    * - 15
      - CI took 270 core-minutes, most of it trim searches by transient of the whole top cell.
      - serious
@@ -190,3 +193,18 @@ from that run. The corner figures in the last column are typical / slow / fast.
        0 to 1 LSB, widened by twice the fit's largest residual and 1 mV of comparator offset.
      - whole bench: code 12 against balance 12.75 at typical, 22 against 22.60 at fast (``signoff
        sim`` whole).
+   * - 17
+     - The drawn section B ran 10% low in f0, because its arrays' top-plate wiring (about 45 fF an
+       array) was not in the schematic that the replica and section A use.
+     - serious
+     - Each array's fixed plate is 45 fF smaller, and the schematic blocks carry the same wiring as
+       an estimate.
+     - section_b bench and the filter bench with the extracted core: section B's f0 20.9 MHz at
+       typical, as on the schematic.
+   * - 18
+     - The whole bench's controller ends two codes below the search that the filter benches run on
+       the same circuit (12 against 14 at typical).
+     - serious
+     - None yet; the search on the whole top cell driven by sources gives 14 too, so the difference
+       lies in the controller's run (start-up, timing through the bridges).
+     - Listed in signoff/pending (whole_code_offset).

@@ -62,7 +62,7 @@ WHOLE_README
 | Replica swing at the calibrated code | at least 300 mV | 385 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
 | CCII phase margin, heaviest load, worst variant | at least 45 deg | 59.8 deg | ccii |
-| Q of section B alone, extracted | 2.886 to 3.190 | CORE_Q_TYP | section_b |
+| Q of section B alone, extracted | 2.886 to 3.190 | 2.50 | section_b |
 
 The noise figure is an estimate from .noise at the idle operating point, because ngspice has
 no periodic noise analysis.

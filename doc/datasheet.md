@@ -81,7 +81,7 @@ other charging C1, so the copy's gain error and offset current cancel to first o
 | replica | swing at the calibrated code | 385 mV | 351 mV | 428 mV |
 | replica | calibrated R1 C1 against its target | +0.75% | +1.34% | -2.20% |
 | replica | Y-to-X offset, nominal | 1.85 mV | 0.32 mV | 3.40 mV |
-| biquad_hq | Q of section B alone, extracted (limit 2.886 to 3.190) | CORE_Q |
+| biquad_hq | Q of section B alone, extracted (limit 2.886 to 3.190) | 2.50 | 2.46 | 2.63 |
 | biquad_hq | area | 94,847 um2 (786 x 121 um) | | |
 
 The block figures come from the same sign-off run, except the copy sigma, which is from 20 mismatch
