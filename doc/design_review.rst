@@ -205,6 +205,6 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - The whole bench's controller ends two codes below the search that the filter benches run on
        the same circuit (12 against 14 at typical).
      - serious
-     - None yet; the search on the whole top cell driven by sources gives 14 too, so the difference
-       lies in the controller's run (start-up, timing through the bridges).
+     - None yet. The search on the whole top cell driven by sources gives 14 too, so the difference
+       lies in the run with the controller, which has not been traced.
      - Listed in signoff/pending (whole_code_offset).
