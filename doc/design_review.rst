@@ -143,9 +143,9 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - The replica's X-driving and z branches swap at the middle of a one-period window, so gain
        error and offset cancel to first order. The replica's loop has a larger input pair (Y-to-X
        offset 1.6 mV sigma in the ccii bench).
-     - Row rc_error, replica bench with 8 samples at each corner: codes 13 to 14, 5 to 7 and 23 to
-       24; rc_error_pct -0.89 to +1.51, +0.32 to +5.38 and -2.65 to -0.73% (``signoff sim`` replica,
-       8 samples). The limit of 1% includes half an LSB of rounding, up to 1.2% at code 4, so the row
+     - Row rc_error, replica bench with 8 samples: -0.94 to +1.45% at typical (sign-off run of
+       .ci/run); +0.32 to +5.38% at slow and -2.65 to -0.73% at fast (``signoff sim`` replica,
+       8 samples). Codes 13 to 14, 5 to 7 and 23 to 24. The limit of 1% includes half an LSB of rounding, up to 1.2% at code 4, so the row
        is listed in signoff/pending.
    * - 11
      - At 4.8% sigma on the six coefficient copies 37% of samples miss the edge limit even with a
@@ -184,7 +184,8 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - serious
      - The search runs on a deck of the calibration path alone; the top cell then runs at the code
        found. hd3's transient is shorter.
-     - .ci/run prints its wall time and the user and system time of its children.
+     - .ci/run prints its wall time and the user and system time of its children: 1832 s and
+       151 core-minutes on a clean clone, one minute over the budget. Listed in signoff/pending.
    * - 16
      - The whole bench let the fast corner end 1.2 LSB below its fitted balance, because its check
        allowed one LSB either way and read the ramp before the comparator decided.

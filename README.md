@@ -58,7 +58,11 @@ listed in signoff/pending with the replica's R1 C1 row, the core's Q and the par
 | Edge error at the reset code (code 0) | reported | +47.6% | filter |
 | HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.5 dBc | hd3 |
 | Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 224 nA | noise |
-WHOLE_README
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 45.3 dB | whole |
+| Calibration time | at most 48 cycles | 22.5 cycles | whole |
+| Supply current, idle after calibration | at most 8 mA | 4.67 mA | whole |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -35.7 deg | whole |
+| Code found by the controller | nearest to balance | 12 (balance 12.78) | whole |
 | Replica swing at the calibrated code | at least 300 mV | 385 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
 | CCII phase margin, heaviest load, worst variant | at least 45 deg | 59.8 deg | ccii |

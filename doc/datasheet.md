@@ -34,7 +34,9 @@ the calibration path alone and then run the top cell at the code found.
 | Attenuation, 200 to 400 MHz | reported | 18.0 dB | 11.9 dB | 19.0 dB |
 | HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.5 dBc | -53.8 dBc | -55.8 dBc |
 | Input noise to 20 MHz (.noise estimate) | stretch, at most 50 nA | 224 nA | 197 nA | 254 nA |
-| WHOLE_ROWS
+| 60 MHz rejection, whole circuit | at least 34 dB | 45.3 dB | 46.9 dB | 44.6 dB |
+| Idle supply current | at most 8 mA at 1.2 V, typical | 4.67 mA | 4.01 mA | 5.35 mA |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -35.7 deg | -36.4 deg | -35.0 deg |
 
 The edge holds at the nominal typical and slow corners and misses at fast, 1% above the limit,
 because the conveyors are faster there and the predistortion fitted over the three corners leaves
@@ -64,7 +66,14 @@ other charging C1, so the copy's gain error and offset current cancel to first o
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| CAL_ROWS
+| Calibration time after the release of rst_n (limit 48 cycles) | 22.5 cycles | 22.5 cycles | 22.5 cycles |
+| Code found by the controller (whole bench) | 12 | 5 | 21 |
+| Balance fitted from the trial ramps | 12.78 | 5.98 | 22.09 |
+| Code found by the search on the calibration path (filter bench) | 14 | 6 | 23 |
+
+The filter benches take their code from a search on the calibration path driven by sources, which
+ends one to two codes above the controller in the whole bench; the cause has not been traced and is
+listed in signoff/pending. A code two steps lower raises the edge by about 4%.
 
 ## Blocks
 
