@@ -24,7 +24,7 @@ WORK = ROOT / "build" / "predistort"
 SUPPLY = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
 # section B's own prototype Q
 B_Q = 3.038
-# weights of the edge and of section B against the passband; section B is held on its own prototype
+# weights of the edge and of section B's Q against the passband; a heavier Q weight raised the ripple above 0.6 dB
 EDGE_WEIGHT = 2.0
 SECTION_WEIGHT = 0.5
 
