@@ -45,14 +45,21 @@ def main():
     ac_file = corner.dir / "filter_ac.txt"
     uncal_file = corner.dir / "filter_uncal.txt"
     code = calibration.find_code(corner)
-    # the code sources are vd0..vd4, so the reset code needs only an alter
     control = ("op\n"
                + "".join(f'echo "resistor {c} $&{c}"\n' for c in currents)
                + "ac dec 80 100k 400meg\n"
-               + f"wrdata {ac_file} {' '.join(saves)}\n"
-               + "".join(f"alter vd{i} dc = {corner.vdd * ((RESET_CODE >> i) & 1):g}\n" for i in range(5))
-               + "ac dec 80 100k 400meg\n"
-               + f"wrdata {uncal_file} v(iout) v(iin)\n")
+               + f"wrdata {ac_file} {' '.join(saves)}\n")
+
+    # UNCALIBRATED EDGE
+    # Its row is judged at the nominal corners alone, and a mismatch sample's header loads the kit's
+    # mismatch libraries. At the reset code one slow sample found no operating point in 10 minutes.
+    # The code sources are vd0..vd4, so the reset code needs only an alter, and its edge stays below
+    # 100 MHz over the whole span.
+    nominal = "_mismatch" not in Path(corner.header).read_text()
+    if nominal:
+        control += ("".join(f"alter vd{i} dc = {corner.vdd * ((RESET_CODE >> i) & 1):g}\n" for i in range(5))
+                    + "ac dec 80 1meg 100meg\n"
+                    + f"wrdata {uncal_file} v(iout) v(iin)\n")
     stimulus = "iac inret iin dc 0 ac 1\n" + copies()
     deck = bench.top_deck(corner, "filter response after calibration", stimulus, control,
                           saves + currents, code)
@@ -80,8 +87,10 @@ def main():
     # above the stopband row, where the conveyors' feedthrough takes over and an ADC's aliases land
     bench.say("atten_hf_db", measure.attenuation(freqs, response, 200e6, 400e6))
 
-    uncal_response = bench.pair_response(bench.read_columns(uncal_file, 6))
-    bench.say("edge_uncal_pct", 100 * (measure.edge(freqs, uncal_response) / NOMINAL_EDGE_HZ - 1))
+    if nominal:
+        uncal = bench.read_columns(uncal_file, 6)
+        uncal_edge = measure.edge(uncal[:, 0], bench.pair_response(uncal))
+        bench.say("edge_uncal_pct", 100 * (uncal_edge / NOMINAL_EDGE_HZ - 1))
 
     # currents out of each section into the next summing node
     out = {}

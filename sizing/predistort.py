@@ -27,6 +27,9 @@ B_Q = 3.038
 # weights of the edge and of section B's Q against the passband; a heavier Q weight raised the ripple above 0.6 dB
 EDGE_WEIGHT = 2.0
 SECTION_WEIGHT = 0.5
+# the passband's deepest dip below the 1 MHz gain; mismatch adds about 0.25 dB to it, and a dip past 0.5 dB
+# moves the edge into the passband
+DIP_WEIGHT = 3.0
 
 
 def scaled(values, p):
@@ -84,8 +87,11 @@ def response(values, run, tag):
     k = np.argmin(np.abs(f - 1e6))
     error = (np.log(np.abs(h[band] / h[k])) - np.log(np.abs(measure.prototype(f[band]) / measure.prototype(f[k])))) \
         * np.sqrt(f[band] / 10e6)
+    passband = (f >= 1e6) & (f <= 18e6)
+    figures["dip"] = float(-np.min(20 * np.log10(np.abs(h[passband] / h[k]))))
     terms = [EDGE_WEIGHT * math.log(figures["edge"] / 20.6),
-             SECTION_WEIGHT * math.log(fit["q"] / B_Q)]
+             SECTION_WEIGHT * math.log(fit["q"] / B_Q),
+             DIP_WEIGHT * max(figures["dip"], 0.0) / 8.686]
     return np.append(error, terms), figures
 
 
@@ -115,6 +121,12 @@ def main():
         sys.exit("usage: python3 sizing/predistort.py ITERATIONS RUN_DIR [RUN_DIR ...]")
     iterations = int(sys.argv[1])
     runs = [read_run(path) for path in sys.argv[2:]]
+
+    # an extracted section B takes its resistors from the layout netlist, so only section A's knobs can move
+    global KNOBS
+    if any(".subckt biquad_hq " in (run["dir"] / "cells.spice").read_text() for run in runs):
+        KNOBS = [knob for knob in KNOBS if knob[0] == "A"]
+        print("section B is extracted: its resistors are held", flush=True)
     WORK.mkdir(parents=True, exist_ok=True)
     start = {key: size_biquad.section(key, predistorted=False)[2] for key in CELLS}
     p = np.log([size_biquad.PREDISTORTION[key][name] for key, name in KNOBS])

@@ -17,9 +17,10 @@ PROTOTYPE = {
 # Gauss-Newton steps on the prototype's magnitude from 1 to 24 MHz at typical, slow and fast together,
 # each at the code its search found, then all scaled by 1.008 to centre the edge between the slow and
 # fast corners, and by 0.983 for the drawn section B, whose extracted core put the typical edge 3.3% low.
-# The replica copies the prototype R1 C1, so calibration keeps them.
+# Section A was then fitted again around the extracted section B, with a term for the deepest passband
+# dip at each corner. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 1.1236, "R2": 1.0498, "R16": 1.0498, "RT": 0.9909, "R12": 1.1903},
+    "A": {"R1": 1.1283, "R2": 1.043, "R16": 1.043, "RT": 1.0, "R12": 1.1768},
     "B": {"R1": 0.8344, "R2": 1.1704, "R16": 1.1704, "RT": 0.9909, "R12": 0.9857},
 }
 

@@ -16,6 +16,10 @@ UNITS_PER_R1B = 2               # section B's prototype R1 is two units
 # samples of the replica bench at the three corners. The units are shortened by it, so the balance still
 # sits half an LSB high.
 SHORTFALL = 0.088
+# The units are shortened by this factor as well, so calibration puts every array 2% above the prototype
+# C. The extracted filter's edge sits about 3% above 20.6 MHz over the mismatch samples of the three
+# corners (from 20.3 MHz at nominal slow to 21.6 MHz at nominal fast), and the factor centres them.
+EDGE_CENTRE = 0.98
 
 
 # BALANCE
@@ -40,7 +44,7 @@ def r1_units():
     r1, n1, rc = section_b()
     target = rc * (1 + size_trim_array.LSB / 2)
     count = product() / target * UNITS_PER_R1B * n1 / ARRAYS
-    unit = r1 / UNITS_PER_R1B * (1 - SHORTFALL) * count / round(count)
+    unit = r1 / UNITS_PER_R1B * (1 - SHORTFALL) * count / round(count) * EDGE_CENTRE
     return unit, round(count), count
 
 
@@ -64,7 +68,7 @@ def devices():
 
 
 def target():
-    """The replica's R1 C1 when section B sits on its prototype R1 C1, in s."""
+    """The replica's R1 C1 when section B sits on its prototype R1 C1 over the centring factor, in s."""
     r1, n1, rc = section_b()
     unit, count, _ = r1_units()
-    return rc * unit * count / r1 * ARRAYS / n1
+    return rc / EDGE_CENTRE * unit * count / r1 * ARRAYS / n1
