@@ -32,9 +32,9 @@ SECTION_WEIGHT = 0.5
 DIP_WEIGHT = 3.0
 
 
-def scaled(values, p):
+def scaled(values, p, knobs):
     new = {key: dict(section) for key, section in values.items()}
-    for (key, name), x in zip(KNOBS, p):
+    for (key, name), x in zip(knobs, p):
         names = ["R1", "R12"] if name == "R1" else ["R2", "R16", "R12"]
         for n in names:
             new[key][n] *= np.exp(x)
@@ -88,7 +88,7 @@ def response(values, run, tag):
     error = (np.log(np.abs(h[band] / h[k])) - np.log(np.abs(measure.prototype(f[band]) / measure.prototype(f[k])))) \
         * np.sqrt(f[band] / 10e6)
     passband = (f >= 1e6) & (f <= 18e6)
-    figures["dip"] = float(-np.min(20 * np.log10(np.abs(h[passband] / h[k]))))
+    figures["dip"] = float(-np.min(measure.relative_db(f, h)[passband]))
     terms = [EDGE_WEIGHT * math.log(figures["edge"] / 20.6),
              SECTION_WEIGHT * math.log(fit["q"] / B_Q),
              DIP_WEIGHT * max(figures["dip"], 0.0) / 8.686]
@@ -123,16 +123,16 @@ def main():
     runs = [read_run(path) for path in sys.argv[2:]]
 
     # an extracted section B takes its resistors from the layout netlist, so only section A's knobs can move
-    global KNOBS
+    knobs = KNOBS
     if any(".subckt biquad_hq " in (run["dir"] / "cells.spice").read_text() for run in runs):
-        KNOBS = [knob for knob in KNOBS if knob[0] == "A"]
+        knobs = [knob for knob in KNOBS if knob[0] == "A"]
         print("section B is extracted: its resistors are held", flush=True)
     WORK.mkdir(parents=True, exist_ok=True)
     start = {key: size_biquad.section(key, predistorted=False)[2] for key in CELLS}
-    p = np.log([size_biquad.PREDISTORTION[key][name] for key, name in KNOBS])
+    p = np.log([size_biquad.PREDISTORTION[key][name] for key, name in knobs])
     for iteration in range(iterations + 1):
-        trials = [p] + [p + STEP * np.eye(len(KNOBS))[j] for j in range(len(KNOBS))]
-        jobs = [(scaled(start, q), run, f"{iteration}_{j}_{run['corner']}")
+        trials = [p] + [p + STEP * np.eye(len(knobs))[j] for j in range(len(knobs))]
+        jobs = [(scaled(start, q, knobs), run, f"{iteration}_{j}_{run['corner']}")
                 for j, q in enumerate(trials) for run in runs]
         with ProcessPoolExecutor(min(len(jobs), 5)) as pool:
             results = list(pool.map(response, *zip(*jobs)))
@@ -147,9 +147,9 @@ def main():
         # damped Gauss-Newton step, at most 0.1 in any log factor
         jacobian = np.column_stack([(e - errors[0]) / STEP for e in errors[1:]])
         damping = 0.02 * np.mean(np.sum(jacobian ** 2, axis=0))
-        step = np.linalg.solve(jacobian.T @ jacobian + damping * np.eye(len(KNOBS)), -jacobian.T @ errors[0])
+        step = np.linalg.solve(jacobian.T @ jacobian + damping * np.eye(len(knobs)), -jacobian.T @ errors[0])
         p = p + step * min(1.0, 0.1 / np.max(np.abs(step)))
-    fitted = scaled(start, p)
+    fitted = scaled(start, p, knobs)
     factors = {key: {n: round(fitted[key][n] / start[key][n], 4) for n in start[key]} for key in CELLS}
     print(json.dumps(factors))
     for key, cell in CELLS.items():
