@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/invel.toml
 CORNERS := typical slow fast
 
-.PHONY: setup tables size sim corners cal crossings datasheet layout kit-rules test clean
+.PHONY: setup tables size sim corners cal crossings model datasheet flow layout kit-rules test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -30,10 +30,17 @@ cal: setup
 crossings: setup tables layout
 	$(PYTHON) crossings/run.py
 
-# response plot of the datasheet, from the filter bench at typical
+# datasheet curves from the filter at three corners and the whole circuit at typical, then the results
+# table from the last sign-off run (make corners)
 datasheet: setup layout
-	$(SIGNOFF) sim $(CONFIG) filter --corner typical --samples 0
-	$(PYTHON) doc/plots.py build/signoff/invel.sim.filter/spec/filter/typical
+	$(SIGNOFF) sim $(CONFIG) filter --corner typical,slow,fast --samples 0 -j 2
+	$(SIGNOFF) sim $(CONFIG) whole --corner typical
+	$(PYTHON) doc/plots.py build/signoff/invel.sim.filter/spec/filter build/signoff/invel.sim.whole/spec/whole/typical
+	$(PYTHON) doc/datasheet_table.py --into doc/datasheet.md
+
+# the controller through the kit's stock OpenROAD flow, outside the sign-off
+flow:
+	sh flow/run.sh build/flow
 
 # drawn core, section B with its trim arrays, and our own check of two kit rules on it
 layout: build/layout/biquad_hq.gds

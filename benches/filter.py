@@ -25,14 +25,32 @@ def geometry(cell, name):
     return match.group(1)
 
 
-def copies():
-    """DC copies of every section resistor, to read its value at this corner."""
+def resistances(corner):
+    """Each section resistor's value at this corner, from DC copies in a deck of their own.
+
+    The top cell's operating point takes over half a minute, and the .ac computes one anyway.
+    """
     lines = []
     for key, cell in SECTIONS.items():
         for name in RESISTORS:
             lines.append(f"vcopy_{key}{name} copy_{key}{name} 0 1\n"
                          f"xcopy_{key}{name} copy_{key}{name} 0 0 rppd {geometry(cell, name)} b=0")
-    return "\n".join(lines)
+    currents = [f"i(vcopy_{key}{name})" for key in SECTIONS for name in RESISTORS]
+    control = "op\n" + "".join(f'echo "resistor {c} $&{c}"\n' for c in currents)
+    deck = (f"Section resistors at this corner\n"
+            f".include {corner.header}\n"
+            + "\n".join(lines) + "\n"
+            + bench.control_section(currents, control))
+    text = bench.run(corner, deck, "resistors", minutes=2)
+
+    ohms = {}
+    for line in text.splitlines():
+        match = re.match(r"resistor i\(vcopy_(\w+)\)\s+([-+0-9.eE]+)", line)
+        if match:
+            ohms[match.group(1)] = 1 / abs(float(match.group(2)))
+    if len(ohms) != len(currents):
+        sys.exit(f"filter: {len(ohms)} resistor readings, {len(currents)} expected")
+    return ohms
 
 
 def main():
@@ -41,13 +59,11 @@ def main():
     for key in SECTIONS:
         nodes += [f"xdut.x{key}.{n}" for n in ("x0", "xt", "t", "x1", "x2")]
     saves = [f"v({n})" for n in nodes]
-    currents = [f"i(vcopy_{key}{name})" for key in SECTIONS for name in RESISTORS]
     ac_file = corner.dir / "filter_ac.txt"
     uncal_file = corner.dir / "filter_uncal.txt"
     code = calibration.find_code(corner)
-    control = ("op\n"
-               + "".join(f'echo "resistor {c} $&{c}"\n' for c in currents)
-               + "ac dec 80 100k 400meg\n"
+    ohms = resistances(corner)
+    control = ("ac dec 80 100k 400meg\n"
                + f"wrdata {ac_file} {' '.join(saves)}\n")
 
     # UNCALIBRATED EDGE
@@ -60,18 +76,9 @@ def main():
         control += ("".join(f"alter vd{i} dc = {corner.vdd * ((RESET_CODE >> i) & 1):g}\n" for i in range(5))
                     + "ac dec 80 1meg 100meg\n"
                     + f"wrdata {uncal_file} v(iout) v(iin)\n")
-    stimulus = "iac inret iin dc 0 ac 1\n" + copies()
-    deck = bench.top_deck(corner, "filter response after calibration", stimulus, control,
-                          saves + currents, code)
-    text = bench.run(corner, deck, "filter")
-
-    ohms = {}
-    for line in text.splitlines():
-        match = re.match(r"resistor i\(vcopy_(\w+)\)\s+([-+0-9.eE]+)", line)
-        if match:
-            ohms[match.group(1)] = 1 / abs(float(match.group(2)))
-    if len(ohms) != len(currents):
-        sys.exit(f"filter: {len(ohms)} resistor readings, {len(currents)} expected")
+    stimulus = "iac inret iin dc 0 ac 1\n"
+    deck = bench.top_deck(corner, "filter response after calibration", stimulus, control, saves, code)
+    bench.run(corner, deck, "filter")
 
     data = bench.read_columns(ac_file, 3 * len(nodes))
     freqs = data[:, 0]

@@ -18,7 +18,7 @@ def main():
     control = (f"tran 0.2n {STOP_US:g}u\n"
                + "linearize v(iout)\n"
                + f"wrdata {record} v(iout)\n")
-    stimulus = f"iac inret iin dc 0 sin(0 {PEAK_A:g} {TONE_HZ:g})\n"
+    stimulus = f"iac inret iin dc 0 sin(0 {PEAK_A:g} {TONE_HZ:g})\n{bench.TRANSIENT_OPTIONS}\n"
     deck = bench.top_deck(corner, "hd3 at 5 MHz after calibration", stimulus, control, ["v(iout)"], code)
     bench.run(corner, deck, "hd3")
     data = bench.read_columns(record, 2)

@@ -62,12 +62,16 @@ Vsenseout nout iout 0
 * FILTER
 Xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel
 
+* Gear at the sign-off's reltol damps the switched ramp (invel/bench.py, TRANSIENT_OPTIONS).
+.options method=trap
+
 .control
 set num_threads=1
 shell iverilog -g2012 -o cal_controller $ROOT/rtl/cal_controller.sv
 save v(vddd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.ramp) v(xdut.vref) v(xdut.xcal.int_ph)
 + v(xdut.xcal.strobe) i(Vdda) i(Vddd) i(Vsensein) i(Vsenseout)
 tran 0.2n 1.55u 0 1n
+wrdata calibration.txt v(xdut.ramp) v(xdut.vref) v(done) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * CALIBRATION TIME
 meas tran supply find v(vddd) at=750n

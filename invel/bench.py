@@ -15,6 +15,10 @@ VREF_FRACTION = 14.5 / 23.5    # and its reference tap
 IREF_A = 20e-6
 SOURCE_OHM = 20e3        # input Norton source
 LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
+# Gear at the sign-off's reltol of 1e-4 damps the switched ramp, which it read 4 mV low at the slow
+# corner, over half a code. Trapezoidal integration agrees with gear at 1e-6 within 0.5 mV, in less
+# time. Gear stays for every other run, since it was what cured the kit's timestep failures.
+TRANSIENT_OPTIONS = ".options method=trap"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

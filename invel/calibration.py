@@ -36,6 +36,7 @@ def path_deck(corner, control, extra="", saves=("v(cmp)", "v(ramp)")):
             f"* The shunt lets the operating point converge with some trim units' bottom plates open. It\n"
             f"* draws about 70 pA from the ramp, a few ppm of its charging current.\n"
             f".option rshunt=1e10\n"
+            f"{bench.TRANSIENT_OPTIONS}\n"
             f"\n* LOADS AS IN THE TOP CELL\n"
             f"cw_vcm vcm 0 50f\n"
             f"cw_ramp ramp 0 15f\n"

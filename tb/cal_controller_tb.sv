@@ -40,6 +40,18 @@ module replica_model (
         reference = ramp_end(balance);
     endtask
 
+    // The search keeps a trial bit while the ramp ends above the reference, so it must end on the highest
+    // code that does, or on code 0. R1's half LSB is a share of the centre value, so it puts the design
+    // balance half a code below the equation's only at code 15.5 (0.36 code at code 0, 0.64 at code 31),
+    // and the expectation is taken from the equation rather than by rounding a design balance.
+    function automatic int search_result();
+        int result = 0;
+        for (int position = 1; position < 32; position++)
+            if (ramp_end(position) > reference)
+                result = position;
+        return result;
+    endfunction
+
     initial begin
         cmp = 1'b0;
         charge = 0.0;
@@ -94,14 +106,18 @@ module controller_checker (
     localparam int LIMIT_CYCLES = 48;
     localparam int TRIALS = 5;
     localparam real PERIOD = 25.0;
+    localparam int SHOWN = 40;     // failure messages printed, the rest only counted
 
     typedef enum {IDLE, SETTLE, TRIAL, DONE} state_t;
 
     int failures = 0;
+    int failed_cases = 0;
+    int failures_before;
     real balance;                  // equation's own codes
     int expected;
     real released;
     real done_at;
+    real slowest = 0.0;            // longest release to cal_done, cycles
     state_t state = IDLE;
     int cycle;
     int settle;
@@ -113,13 +129,14 @@ module controller_checker (
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL balance %0.3f cycle %0d: %s", balance, cycle, what);
+        if (failures <= SHOWN)
+            $display("FAIL balance %0.3f cycle %0d: %s", balance, cycle, what);
     endtask
 
-    // nearest code to the design balance, half an LSB below the equation's
-    task automatic start(input real equation_balance);
+    task automatic start(input real equation_balance, input int equation_code);
         balance = equation_balance;
-        expected = equation_balance < 0.0 ? 0 : equation_balance >= 31.0 ? 31 : $rtoi(equation_balance);
+        expected = equation_code;
+        failures_before = failures;
     endtask
 
     task automatic finish(input int hold_cycles);
@@ -127,6 +144,8 @@ module controller_checker (
             fail("no cal_done");
         else if (held < hold_cycles)
             fail($sformatf("held %0d cycles after cal_done, %0d expected", held, hold_cycles));
+        if (failures > failures_before)
+            failed_cases++;
         state = IDLE;
     endtask
 
@@ -195,10 +214,12 @@ module controller_checker (
                     state = IDLE;
                 end else begin
                     done_at = $realtime - PERIOD;
+                    if ((done_at - released) / PERIOD > slowest)
+                        slowest = (done_at - released) / PERIOD;
                     if (done_at - released > LIMIT_CYCLES * PERIOD)
                         fail($sformatf("cal_done %0.1f cycles after release", (done_at - released) / PERIOD));
                     if (code !== expected)
-                        fail($sformatf("final code %0d, nearest %0d", code, expected));
+                        fail($sformatf("final code %0d, %0d expected", code, expected));
                 end
             end else begin
                 if (code !== last_code || cal_done !== 1'b1 || busy !== 1'b0 || rst_cyc !== 1'b0 || dec_cyc !== 1'b0)
@@ -219,48 +240,69 @@ module cal_controller_tb;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
-    logic cmp;
+    logic cmp, replica_cmp;
     logic [4:0] code;
     logic cal_done, busy, rst_cyc, dec_cyc;
+    logic disturb = 1'b0;
+    logic chatter = 1'b0;
     int cases = 0;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // The comparator is off after cal_done and its output is undefined, so it toggles every cycle
+    // through the hold to show that the code no longer follows it.
+    always @(negedge clk) chatter <= ~chatter;
+    assign cmp = disturb ? chatter : replica_cmp;
+
     cal_controller dut (.*);
-    replica_model replica (.*);
+    replica_model replica (.clk, .rst_cyc, .dec_cyc, .code, .cmp(replica_cmp));
     controller_checker monitor (.*);
 
     // one search from a release at the given time after a rising edge
     task automatic search(input real balance, input real phase);
         rst_n = 1'b0;
         replica.set_balance(balance);
-        monitor.start(balance);
+        monitor.start(balance, replica.search_result());
         @(posedge clk);
         #(PERIOD + phase) rst_n = 1'b1;
-        repeat (60 + HOLD_CYCLES) @(posedge clk);
+        repeat (60) @(posedge clk);
+        disturb = 1'b1;
+        repeat (HOLD_CYCLES) @(posedge clk);
         #1 monitor.finish(HOLD_CYCLES);
+        disturb = 1'b0;
         cases++;
     endtask
 
     // BALANCES
-    // Each half-LSB boundary of the design balance lies on a whole code of the equation, and is taken
-    // 0.02 codes to each side, with centres and points beyond either end of the range.
-    real phases[5] = '{0.5, 6.25, 12.5, 18.75, 24.5};   // release after a rising edge, ns
+    // Every decision boundary of the search lies on a whole code of the equation, and is taken 0.02 codes
+    // to each side, with centres and points beyond either end of the range.
+    // release after a rising edge, ns
+    function automatic real phase(input int index);
+        case (index)
+            0: return 0.5;
+            1: return 6.25;
+            2: return 12.5;
+            3: return 18.75;
+            default: return 24.5;
+        endcase
+    endfunction
 
     initial begin
         #3;
-        foreach (phases[p]) begin
-            search(-3.0, phases[p]);
-            search(-0.02, phases[p]);
+        for (int p = 0; p < 5; p++) begin
+            search(-3.0, phase(p));
+            search(-0.5, phase(p));
             for (int n = 0; n <= 32; n++) begin
-                search(n - 0.02, phases[p]);
-                search(n + 0.02, phases[p]);
-                search(n + 0.5, phases[p]);
+                search(n - 0.02, phase(p));
+                search(n + 0.02, phase(p));
+                search(n + 0.5, phase(p));
             end
-            search(35.0, phases[p]);
+            search(35.0, phase(p));
         end
         $display("cases = %0d", cases);
         $display("failures = %0d", monitor.failures);
+        $display("failed_cases = %0d", monitor.failed_cases);
+        $display("done_cycles = %0.2f", monitor.slowest);
         $finish(0);
     end
 

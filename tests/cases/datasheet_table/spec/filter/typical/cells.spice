@@ -1,0 +1,7 @@
+* The cells of bench filter
+* biquad_hq, extracted by Magic
+.subckt biquad_hq s out
+.ends
+* ccii
+.subckt ccii y x z
+.ends

@@ -1,0 +1,4 @@
+* The cells of bench replica
+* ccii
+.subckt ccii y x z
+.ends
