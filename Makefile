@@ -30,6 +30,10 @@ cal: setup
 crossings: setup tables layout
 	$(PYTHON) crossings/run.py
 
+# the model's trim sweeps and Monte Carlo at the three corners, outside CI; writes doc/model.md and its plots
+model: setup layout
+	$(PYTHON) invel/model_sweep.py $(CONFIG)
+
 # datasheet curves from the filter at three corners and the whole circuit at typical, then the results
 # table from the last sign-off run (make corners)
 datasheet: setup layout

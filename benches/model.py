@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from invel import bench, calibration, measure, model, model_blocks, trimsearch  # noqa: E402
+
+REPORT_HZ = 21.5e6
+
+
+def at(freqs, values, hz):
+    return np.interp(np.log(hz), np.log(freqs), values)
+
+
+def main():
+    corner = bench.Corner()
+    files, groups = model_blocks.run_blocks(corner)
+    filt, conveyors, resistors = model_blocks.read_blocks(corner, files, groups)
+    code, text = calibration.search(corner)
+    try:
+        trials = trimsearch.parse_trials(text)
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    freqs, measured = model_blocks.transistor_response(corner, code)
+    try:
+        transistor_edge = measure.edge(freqs, measured)
+        model_edge = model.edge(filt, code)
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+
+    # the search's trials, for the replica of the model's own sweeps
+    (corner.dir / "model_search.json").write_text(json.dumps(
+        {"code": code, "trials": [[trial, ramp] for trial, _, ramp in trials], "vdd": corner.vdd}))
+
+    print(f"model: edge {model_edge / 1e6:.3f} MHz from the block parameters, "
+          f"{transistor_edge / 1e6:.3f} MHz on the transistors, code {code}")
+    bench.say("edge_error_pct", 100 * abs(model_edge - transistor_edge) / transistor_edge)
+    bench.say("model_edge_mhz", model_edge / 1e6)
+    bench.say("transistor_edge_mhz", transistor_edge / 1e6)
+    bench.say("code", code)
+
+    # block parameters behind the model, at 1 MHz and at 21.5 MHz
+    f = filt.freqs
+    for variant, conveyor in conveyors.items():
+        bench.say(f"model_{variant}_zx_ohm", at(f, np.abs(conveyor.zx), REPORT_HZ))
+        bench.say(f"model_{variant}_yx_deg", at(f, np.degrees(np.angle(conveyor.beta)), REPORT_HZ))
+        for k, gain in enumerate(conveyor.copies):
+            bench.say(f"model_{variant}_z{k + 1}_gain", at(f, np.abs(gain), 1e6))
+            bench.say(f"model_{variant}_z{k + 1}_deg", at(f, np.degrees(np.angle(gain)), REPORT_HZ))
+    for name, resistor in resistors.items():
+        bench.say(f"model_{name}_ohm", at(f, resistor.ohms.real, 1e6))
+    capacitance = (filt.array_y / (2j * np.pi * f)).real
+    bench.say("model_array_pf", at(f, capacitance[code], 1e6) * 1e12)
+    for key, section in (("a", filt.a), ("b", filt.b)):
+        for name, node in (("c1", section.c1), ("c2", section.c2)):
+            bench.say(f"model_{key}{name}_pf", at(f, (node[code] / (2j * np.pi * f)).real, 1e6) * 1e12)
+
+
+if __name__ == "__main__":
+    main()

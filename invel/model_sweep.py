@@ -1,0 +1,503 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "sizing"))
+
+from invel import bench, measure, model, model_blocks  # noqa: E402
+import size_bias  # noqa: E402
+
+CORNERS = ["typical", "slow", "fast"]
+TRANSISTOR_CODES = (0, 16, 31)
+WIDE_SWEEP = "ac dec 40 1meg 60meg"
+SAMPLES = 2000
+SEED = 20
+INSTANCES = 20           # mismatch draws of each block in the deck of the sigmas
+TARGET_HZ = 20.6e6
+LIMIT = 0.04
+REPLICA_ARRAYS = 3
+REPLICA_LOAD_OHM = 1.2e3     # X load of the replica conveyor in the offset deck, as in the ccii bench
+WORK = ROOT / "build" / "model"
+SIGNOFF_VALUES = ROOT / "build" / "signoff" / "invel" / "spec" / "values.csv"
+DOC = ROOT / "doc"
+JOBS = 2
+
+
+class RunCorner:
+    """A Corner read back from a run folder of the model bench."""
+
+    def __init__(self, folder, name, vdd, work):
+        self.dir = Path(work)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.header = str(folder / "header.spice")
+        self.netlist = str(folder / "cells.spice")
+        self.vdd = vdd
+        self.name = name
+        self.vcm = bench.VCM_FRACTION * vdd
+
+
+def say(text):
+    print(f"model sweep: {text}", flush=True)
+
+
+def figures_of(log):
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = bench.FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# BENCH RUNS
+def run_bench(config, corner):
+    """The model bench at one corner through signoff, in a folder of its own."""
+    out = WORK / f"signoff_{corner}"
+    command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(out)]
+    say(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    (WORK / f"signoff_{corner}.log").write_text(result.stdout + result.stderr)
+    folder = out / "spec" / "model" / corner
+    if result.returncode != 0 or not (folder / "command.log").exists():
+        raise RuntimeError(f"signoff sim model at {corner} failed (exit {result.returncode}), see "
+                           f"{WORK / f'signoff_{corner}.log'}")
+    figures = figures_of(folder / "command.log")
+    for name in ("edge_error_pct", "model_edge_mhz", "transistor_edge_mhz", "code"):
+        if name not in figures:
+            raise RuntimeError(f"the model bench printed no {name} at {corner}")
+    search = json.loads((folder / "model_search.json").read_text())
+    inits = out / "spice"
+    if not (inits / ".spiceinit").exists():
+        raise RuntimeError(f"no spice/.spiceinit in {out}")
+    return {"folder": folder, "figures": figures, "search": search, "init": inits, "vdd": search["vdd"]}
+
+
+def corner_model(run, corner):
+    rc = RunCorner(run["folder"], corner, run["vdd"], WORK / corner)
+    files = {group: run["folder"] / f"model_blocks_{group}.txt" for group in ("conveyors", "resistors", "arrays")}
+    _, groups = model_blocks.block_deck(rc, files)
+    filt, conveyors, resistors = model_blocks.read_blocks(rc, files, groups)
+    return rc, filt, conveyors, resistors
+
+
+def with_init(run):
+    os.environ["SPICE_USERINIT_DIR"] = str(run["init"])
+
+
+# MISMATCH DECK
+def mismatch_header(text):
+    """The corner's header with the kit's mismatch libraries in place of the plain ones."""
+    swapped, count = re.subn(r"^(\.lib\s+\S+cornerMOSlv\.lib\s+mos_\w+?)$", r"\1_mismatch", text, flags=re.M)
+    for lib in ("cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT"):
+        swapped, more = re.subn(rf"^(\.lib\s+\S+{lib}\.lib\s+\w+?)$", r"\1_mismatch", swapped, flags=re.M)
+        count += more
+    if count != 5:
+        raise RuntimeError(f"mismatch header: {count} of 5 libraries found")
+    return swapped
+
+
+def mismatch_deck(rc, header, record):
+    vcm = rc.vcm
+    lines, saves, echoes = [], [], []
+    for k in range(INSTANCES):
+        for variant in ("ccii", "ccii_single"):
+            body, vectors = model_blocks.conveyor_lines(variant, f"{variant}_{k}", "x", f"ib_{variant}_{k}", vcm)
+            lines += body + [f"iib_{variant}_{k} ib_{variant}_{k} 0 10u"]
+            saves += vectors
+        # replica conveyor's Y-to-X offset into its own R1
+        lines += [f"vyr_{k} yr_{k} 0 {vcm:.4f}",
+                  f"xrep_{k} yr_{k} xr_{k} xr_{k} zr_{k} ibr_{k} vdda 0 ccii_replica",
+                  f"iibr_{k} ibr_{k} 0 10u",
+                  f"rlr_{k} xr_{k} cm {REPLICA_LOAD_OHM:g}",
+                  f"vzr_{k} zr_{k} cm 0"]
+        echoes.append(f'let offset_{k} = v(xr_{k}) - v(cm)\necho "offset {k} $&offset_{k}"')
+        for key, cell in model_blocks.SECTIONS.items():
+            for name in model_blocks.RESISTORS:
+                body, vectors = model_blocks.resistor_lines(
+                    f"{key}{name}_{k}", f"0 rppd {model_blocks.geometry(cell, name)} b=0", vcm)
+                lines += body
+                saves += vectors
+        body, vectors = model_blocks.resistor_lines(f"replica_{k}", "0 replica_r1", vcm)
+        lines += body
+        saves += vectors
+        bits = " ".join("vddd" if (15 >> i) & 1 else "0" for i in range(5))
+        lines += [f"vtrim_{k} trim_{k} 0 dc {vcm:.4f} ac 1", f"xtrim_{k} trim_{k} {bits} 0 trim_array"]
+        saves.append(f"i(vtrim_{k})")
+    control = ("op\n" + "\n".join(echoes) + "\n"
+               + "ac lin 1 1meg 1meg\n"
+               + f"wrdata {record} {' '.join(saves)}\n")
+    deck = (f"Mismatch of the model's block parameters\n"
+            f"{header}\n"
+            f".include {rc.netlist}\n"
+            f".include {ROOT / 'cells' / 'replica.spice'}\n"
+            f"vdda vdda 0 {{vdd}}\n"
+            f"vddd vddd 0 {{vddd}}\n"
+            f"vcm cm 0 {vcm:.4f}\n"
+            + "\n".join(lines) + "\n"
+            + bench.control_section(saves + [f"v(xr_{k})" for k in range(INSTANCES)] + ["v(cm)"], control))
+    return deck, saves
+
+
+def mismatch_sigmas(rc):
+    header = mismatch_header(Path(rc.header).read_text())
+    record = rc.dir / "mismatch_ac.txt"
+    deck, saves = mismatch_deck(rc, header, record)
+    text = bench.run(rc, deck, "mismatch", minutes=10)
+    data = bench.read_columns(record, 3 * len(saves))
+    values = {name: data[0, 3 * i + 1] + 1j * data[0, 3 * i + 2] for i, name in enumerate(saves)}
+    offsets = [float(m.group(2)) for m in re.finditer(r"^offset (\d+) ([-+0-9.eE]+)", text, re.M)]
+    if len(offsets) != INSTANCES:
+        raise RuntimeError(f"mismatch deck: {len(offsets)} replica offsets of {INSTANCES}")
+
+    def gain(variant, k, copy):
+        tag = f"{variant}_{k}"
+        return abs(-values[f"i(vz{copy}_{tag})"] / values[f"i(vax_{tag})"])
+
+    def ohms(tag):
+        return abs(1 / values[f"i(vrb_{tag})"])
+
+    ccii = np.array([[gain("ccii", k, 0), gain("ccii", k, 1)] for k in range(INSTANCES)])
+    single = np.array([gain("ccii_single", k, 0) for k in range(INSTANCES)])
+    resistors = {}
+    for key in model_blocks.SECTIONS:
+        for name in model_blocks.RESISTORS:
+            r = np.array([ohms(f"{key}{name}_{k}") for k in range(INSTANCES)])
+            resistors[key + name] = float(np.std(r, ddof=1) / np.mean(r))
+    replica_r = np.array([ohms(f"replica_{k}") for k in range(INSTANCES)])
+    arrays = np.array([(-values[f"i(vtrim_{k})"]).imag / (2 * math.pi * 1e6) for k in range(INSTANCES)])
+    return {
+        "ccii_mean": (ccii / ccii.mean(axis=0)).mean(axis=0).tolist(),
+        "ccii_cov": np.cov((ccii / ccii.mean(axis=0)).T).tolist(),
+        "single_sigma": float(np.std(single, ddof=1) / np.mean(single)),
+        "resistors": resistors,
+        "replica_r_sigma": float(np.std(replica_r, ddof=1) / np.mean(replica_r)),
+        "array_sigma": float(np.std(arrays, ddof=1) / np.mean(arrays)),
+        "replica_offset_v": float(np.std(offsets, ddof=1)),
+    }
+
+
+def comparator_sigma(config):
+    """Offset sigma of the comparator bench's own 30 samples at typical, through signoff."""
+    out = WORK / "signoff_comparator"
+    command = ["signoff", "sim", "-j", str(JOBS), config, "comparator", "--corner", "typical", "--out", str(out)]
+    say(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    (WORK / "signoff_comparator.log").write_text(result.stdout + result.stderr)
+    offsets = []
+    for folder in sorted((out / "spec" / "comparator").glob("typical_sample_*")):
+        log = folder / "run.log"
+        match = re.search(r"^offset_mv\s*=\s*([-+0-9.eE]+)", log.read_text(), re.M) if log.exists() else None
+        if not match:
+            raise RuntimeError(f"comparator sample {folder.name} printed no offset")
+        offsets.append(float(match.group(1)))
+    if len(offsets) < 10:
+        raise RuntimeError(f"comparator bench gave {len(offsets)} samples (exit {result.returncode})")
+    return float(np.std(offsets, ddof=1)) * 1e-3, len(offsets)
+
+
+# MONTE CARLO
+def replica_of(run, filt, rc):
+    array_c = (filt.array_y[:, 0] / (2j * math.pi * filt.freqs[0])).real
+    c_wire = model_blocks.node_capacitance(
+        model_blocks.subckt_body((ROOT / "cells" / "replica.spice").read_text(), "replica_c1"), ["top"])["top"]
+    trials = [(code, ramp) for code, ramp in run["search"]["trials"]]
+    return model.fit_replica(trials, array_c, REPLICA_ARRAYS, c_wire, size_bias.VRST * rc.vdd,
+                             size_bias.VREF * rc.vdd)
+
+
+def sample_filter(filt, sigmas, rng):
+    """One mismatch draw of the coefficient copies, the section resistors and the capacitor nodes."""
+    def section(part, key):
+        gains = rng.multivariate_normal(sigmas["ccii_mean"], sigmas["ccii_cov"])
+        resistors = {name: getattr(part, name).scaled(1 + sigmas["resistors"][key + name] * rng.standard_normal())
+                     for name in model_blocks.RESISTORS}
+        # C1 and C2 are sums of independent arrays
+        c_scale = tuple(1 + sigmas["array_sigma"] / math.sqrt(n) * rng.standard_normal()
+                        for n in (part.arrays_c1, part.arrays_c2))
+        return replace(part, s=part.s.scaled(list(gains)),
+                       one=part.one.scaled([1 + sigmas["single_sigma"] * rng.standard_normal()]),
+                       c_scale=c_scale, **resistors)
+
+    out = filt.out.scaled([1 + sigmas["single_sigma"] * rng.standard_normal()])
+    return replace(filt, a=section(filt.a, "a"), b=section(filt.b, "b"), out=out)
+
+
+def monte_carlo(filt, replica, sigmas, comparator_v, vcm, rng):
+    edges, codes, failures = [], [], 0
+    for _ in range(SAMPLES):
+        sampled = sample_filter(filt, sigmas, rng)
+        r_scale = 1 + sigmas["replica_r_sigma"] * rng.standard_normal()
+        charge = (1 + sigmas["replica_offset_v"] * rng.standard_normal() / vcm) / r_scale
+        c_scale = 1 + sigmas["array_sigma"] / math.sqrt(REPLICA_ARRAYS) * rng.standard_normal()
+        code = replica.search(offset=comparator_v * rng.standard_normal(), c_scale=c_scale, charge_scale=charge)
+        codes.append(code)
+        try:
+            edges.append(model.edge(sampled, code))
+        except ValueError:
+            failures += 1
+            edges.append(float("nan"))
+    return np.array(edges), np.array(codes), failures
+
+
+# TRIM SWEEP
+def trim_sweep(filt):
+    edges = []
+    for code in range(model_blocks.CODES):
+        try:
+            edges.append(model.edge(filt, code))
+        except ValueError:
+            edges.append(float("nan"))
+    return edges
+
+
+def transistor_points(run, rc, codes):
+    """Transistor edges at a few codes, two runs at a time."""
+    def one(code):
+        freqs, response = model_blocks.transistor_response(rc, code, f"transistor_{code}", WIDE_SWEEP)
+        return measure.edge(freqs, response)
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        return dict(zip(codes, pool.map(one, codes)))
+
+
+def signoff_samples():
+    """The edge row's transistor samples of the last sign-off run, and where they were read.
+
+    values.csv gives one line a corner for a sampled row, so each sample's edge is read from its
+    own run folder beside it.
+    """
+    if not SIGNOFF_VALUES.exists():
+        return None, f"{SIGNOFF_VALUES.relative_to(ROOT)} is missing"
+    logs = sorted(SIGNOFF_VALUES.parent.glob("filter/*_sample_*/command.log"))
+    edges = [figures_of(log).get("edge_mhz") for log in logs]
+    if not logs or None in edges:
+        return None, f"no sample of the edge row with an edge_mhz beside {SIGNOFF_VALUES.relative_to(ROOT)}"
+    return edges, f"{len(edges)} samples of the edge row in {SIGNOFF_VALUES.parent.relative_to(ROOT)}/filter"
+
+
+# PLOTS
+def plots(results, samples):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        result = results[corner]
+        axes.plot(range(model_blocks.CODES), np.array(result["sweep"]) / 1e6, color=colour, label=f"{corner}, model")
+        points = result["transistor_codes"]
+        axes.plot([int(c) for c in points], np.array(list(points.values())) / 1e6, "o", color=colour,
+                  label=f"{corner}, transistors")
+    axes.axhspan(TARGET_HZ * (1 - LIMIT) / 1e6, TARGET_HZ * (1 + LIMIT) / 1e6, color="0.9", zorder=0)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("-0.5 dB edge (MHz)")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_trim_sweep.png")
+    plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    # wide enough for the samples whose edge falls into the passband dip
+    bins = np.arange(12.0, 23.01, 0.25)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        edges = np.array(results[corner]["mc_edges"]) / 1e6
+        edges = np.clip(edges[np.isfinite(edges)], bins[0], bins[-1])
+        axes.hist(edges, bins=bins, histtype="step", color=colour, weights=np.full(edges.size, 1 / edges.size),
+                  label=f"{corner}, model")
+    if samples:
+        axes.plot(samples, np.full(len(samples), 0.01), "kx", label="sign-off samples, transistors")
+    axes.axvline(TARGET_HZ * (1 - LIMIT) / 1e6, color="0.5", ls="--")
+    axes.axvline(TARGET_HZ * (1 + LIMIT) / 1e6, color="0.5", ls="--")
+    axes.set_xlabel("-0.5 dB edge after calibration (MHz)")
+    axes.set_ylabel("share of samples")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_edge_histogram.png")
+    plt.close(figure)
+
+
+# REPORT
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def mhz(hz):
+    return f"{hz / 1e6:.2f}" if np.isfinite(hz) else "none"
+
+
+def write_doc(config, results, comparator, samples, source, failures, started):
+    lines = ["# Model of the filter", "",
+             f"This note is generated by invel/model_sweep.py (`make model`), from the run that started on "
+             f"{started} UTC with {config}. It is rewritten by every run, so it is not edited by hand.", "",
+             "The model cascades the two direct-form-II sections and the output conveyor as their equations, with "
+             "every term taken from block decks at the same corner: each conveyor variant as a two-port by .ac "
+             "(complex Z_X, Y-to-X transfer, each copy's gain, the z output admittance and the Y input "
+             "admittance), each section resistor as an rppd pi by .ac, and the wire and extracted capacitance on "
+             "every node. The trim arrays of section A and of the replica are one schematic array measured by "
+             ".ac at every code. Section B's arrays are taken out of its extracted netlist with the capacitance "
+             "on their own nets and measured the same way, because their bottom-plate and bit-line coupling "
+             "changes with the code. The calibration code comes from the replica of the model, whose ramp is "
+             "fitted to the trial ramps of the transistor search at that corner, and from the comparator's "
+             "offset.", ""]
+
+    lines += ["## Nominal corners", "",
+              "The model bench (`model`) runs the blocks, the trim search on the calibration path and the top "
+              "cell's .ac at the code found, with section B extracted. The edge row of the model holds the model "
+              "within 2% of the transistors.", ""]
+    rows = []
+    for corner in CORNERS:
+        result = results.get(corner)
+        if not result:
+            rows.append([corner, "failed", "", "", "", "", ""])
+            continue
+        fig = result["figures"]
+        rows.append([corner, int(fig["code"]), result["replica_code"], f"{fig['model_edge_mhz']:.2f}",
+                     f"{fig['transistor_edge_mhz']:.2f}", f"{fig['edge_error_pct']:.2f}",
+                     f"{result['replica_rms_mv']:.2f}"])
+    lines += [table(["Corner", "Code (transistors)", "Code (model replica)", "Model edge (MHz)",
+                     "Transistor edge (MHz)", "Error (%)", "Replica fit rms (mV)"], rows), ""]
+
+    lines += ["## Trim sweep", "",
+              "The edge at every code, from the model, with the transistors at a few codes beside it "
+              "(![trim sweep](model_trim_sweep.png)).", ""]
+    rows = []
+    for code in range(model_blocks.CODES):
+        row = [code]
+        for corner in CORNERS:
+            result = results.get(corner)
+            if not result:
+                row.append("failed")
+                continue
+            cell = mhz(result["sweep"][code])
+            if code in result["transistor_codes"]:
+                cell += f" ({mhz(result['transistor_codes'][code])})"
+            row.append(cell)
+        rows.append(row)
+    lines += [table(["Code"] + [f"{c}, model (transistors) MHz" for c in CORNERS], rows), ""]
+
+    lines += ["## Monte Carlo after calibration", "",
+              f"Each corner draws {SAMPLES} samples (seed {SEED} plus the corner's index). A sample draws the "
+              "three coefficient copies of every section and the output copy, every section resistor, C1 and C2 "
+              "of each section, the replica's R1 and C1, its conveyor's Y-to-X offset and the comparator's "
+              "offset. The code is then the one that the model's replica and comparator find, and the edge is "
+              "taken at that code.", "",
+              f"The sigmas come from a mismatch deck of the model's own at each corner, with the kit's mismatch "
+              f"libraries and {INSTANCES} instances of each block. The comparator's offset sigma comes from the "
+              f"comparator bench's {comparator[1]} samples at typical and is applied at every corner. Z_X, the "
+              "Y-to-X transfer and the copies' phase are held at their nominal values.", ""]
+    rows = []
+    for corner in CORNERS:
+        result = results.get(corner)
+        if not result:
+            rows.append([corner] + ["failed"] * 8)
+            continue
+        s = result["sigmas"]
+        copy_sigma = np.sqrt(np.diag(s["ccii_cov"]))
+        edges = np.array(result["mc_edges"])
+        good = edges[np.isfinite(edges)]
+        inside = np.mean(np.abs(edges / TARGET_HZ - 1) <= LIMIT) if edges.size else float("nan")
+        rows.append([corner, f"{100 * copy_sigma[0]:.2f} / {100 * copy_sigma[1]:.2f} / {100 * s['single_sigma']:.2f}",
+                     f"{100 * s['array_sigma']:.3f}", f"{100 * s['replica_r_sigma']:.3f}",
+                     f"{1e3 * s['replica_offset_v']:.2f}",
+                     f"{good.mean() / 1e6:.2f} ({100 * good.std() / good.mean():.2f}%)" if good.size else "none",
+                     f"{min(result['mc_codes'])} to {max(result['mc_codes'])}",
+                     f"{100 * inside:.1f}%", result["mc_failures"]])
+    lines += [table(["Corner", "Copy sigma S z1 / S z2 / CCII 1 (%)", "Array sigma (%)", "Replica R1 sigma (%)",
+                     "Replica offset (mV)", "Edge mean (sigma)", "Codes", "Within 4% of 20.6 MHz",
+                     "Samples without an edge"], rows), "",
+              f"The comparator's offset sigma is {1e3 * comparator[0]:.2f} mV. "
+              "The histogram (![edge histogram](model_edge_histogram.png)) shows the model's samples of the "
+              "three corners together with "
+              + (f"the transistor samples of the last sign-off run ({source})." if samples
+                 else f"no transistor samples, because {source}."), ""]
+
+    lines += ["## Limits of the model", "",
+              "- The conveyors of section B are the schematic cells, while the transistor run uses the extracted "
+              "core. Extracted capacitance is added on every node of section B, with the far end of a coupling "
+              "capacitor taken as ground.",
+              "- The replica's spread comes from its R1, its arrays and its conveyor's offset alone. Its swap "
+              "residue and switch charge are not drawn.",
+              "- The current into Y that follows the X current, and the effect of a z output's voltage on X, are "
+              "left out.",
+              "- Noise is not modelled yet.", ""]
+    lines += ["## Failures of this run", ""]
+    lines += [f"- {text}" for text in failures] if failures else ["None."]
+    (DOC / "model.md").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 invel/model_sweep.py CONFIG")
+    config = sys.argv[1]
+    started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.mkdir(parents=True)
+    failures = []
+    try:
+        comparator = comparator_sigma(config)
+    except (RuntimeError, subprocess.TimeoutExpired) as error:
+        failures.append(f"comparator offset: {error}")
+        comparator = (float("nan"), 0)
+
+    results = {}
+    for index, corner in enumerate(CORNERS):
+        try:
+            run = run_bench(config, corner)
+            with_init(run)
+            rc, filt, _, _ = corner_model(run, corner)
+            replica, rms = replica_of(run, filt, rc)
+            sigmas = mismatch_sigmas(rc)
+            points = transistor_points(run, rc, TRANSISTOR_CODES)
+            points[int(run["figures"]["code"])] = run["figures"]["transistor_edge_mhz"] * 1e6
+            rng = np.random.default_rng(SEED + index)
+            offset = comparator[0] if np.isfinite(comparator[0]) else 0.0
+            edges, codes, misses = monte_carlo(filt, replica, sigmas, offset, rc.vcm, rng)
+        except (RuntimeError, ValueError, SystemExit, subprocess.TimeoutExpired) as error:
+            failures.append(f"{corner}: {error}")
+            say(f"{corner} failed: {error}")
+            continue
+        if not np.isfinite(comparator[0]):
+            failures.append(f"{corner}: Monte Carlo without the comparator's offset")
+        if misses:
+            failures.append(f"{corner}: {misses} Monte Carlo samples found no edge")
+        results[corner] = {"figures": run["figures"], "replica_code": replica.search(), "replica_rms_mv": 1e3 * rms,
+                           "sweep": trim_sweep(filt), "transistor_codes": dict(sorted(points.items())),
+                           "sigmas": sigmas, "mc_edges": edges.tolist(), "mc_codes": codes.tolist(),
+                           "mc_failures": misses}
+        say(f"{corner}: model {run['figures']['model_edge_mhz']:.3f} MHz, transistors "
+            f"{run['figures']['transistor_edge_mhz']:.3f} MHz, Monte Carlo within 4%: "
+            f"{100 * np.mean(np.abs(edges / TARGET_HZ - 1) <= LIMIT):.1f}%")
+
+    samples, source = signoff_samples()
+    if samples is None:
+        say(f"the histogram has no transistor samples: {source}")
+    if results:
+        plots(results, samples)
+    write_doc(config, results, comparator, samples, source, failures, started)
+    (WORK / "results.json").write_text(json.dumps({"comparator_v": comparator[0], "failures": failures,
+                                                   "results": results}, default=str))
+    for text in failures:
+        say(f"failure: {text}")
+    if failures:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,257 @@
+import math
+
+import numpy as np
+import pytest
+
+from invel import measure, model, model_blocks
+
+# first-cut values with ideal conveyors
+PROTOTYPE = {
+    "a": {"r1": 2.5e3, "c1": 2.79e-12, "r2": 2.5e3, "c2": 6.18e-12, "r16": 2.5e3, "rt": 2.5e3, "r12": 78.4e3},
+    "b": {"r1": 5.25e3, "c1": 4.29e-12, "r2": 1.2e3, "c2": 2.03e-12, "r16": 1.23e3, "rt": 2.0e3, "r12": 6.38e3},
+}
+UNIT_F = 1e-12
+FREQS = np.logspace(6, math.log10(2e8), 600)
+NODES = dict.fromkeys(model_blocks.NODES, 0.0)
+
+
+def ideal_section(values, freqs=FREQS):
+    n = freqs.size
+    follower = model.ideal_conveyor(n)
+    unit = np.tile(2j * math.pi * freqs * UNIT_F, (32, 1))
+    return model.Section(
+        s=model.ideal_conveyor(n, 2), one=model.ideal_conveyor(n, 1), two=follower, zero=follower, tee=follower,
+        ret=follower, **{k: model.ideal_resistor(values[k], n) for k in ("r1", "r2", "r16", "rt", "r12")},
+        c1=unit, c2=unit, arrays_c1=1, arrays_c2=1, wire=dict(NODES), c_scale=(values["c1"] / UNIT_F, values["c2"] / UNIT_F))
+
+
+def ideal_filter(freqs=FREQS):
+    array_y = np.tile(2j * math.pi * freqs * UNIT_F, (32, 1))
+    return model.Filter(freqs=freqs, a=ideal_section(PROTOTYPE["a"], freqs), b=ideal_section(PROTOTYPE["b"], freqs),
+                        out=model.ideal_conveyor(freqs.size, 1), array_y=array_y, wire={"sab": 0.0, "sbo": 0.0})
+
+
+def section_fit(section, freqs=FREQS):
+    omega = 2 * math.pi * freqs
+    result = model.section_response(section, omega, 0, 0.0)
+    return measure.fit_biquad(freqs, result["out"])
+
+
+def expected(values):
+    w0 = 1 / math.sqrt(values["r1"] * values["r2"] * values["c1"] * values["c2"])
+    q = math.sqrt(values["r1"] * values["c1"] / (values["r2"] * values["c2"]))
+    return w0 / (2 * math.pi), q
+
+
+# IDEAL PROTOTYPE LIMIT
+@pytest.mark.parametrize("key", ["a", "b"])
+def test_ideal_section_has_prototype_f0_and_q(key):
+    fit = section_fit(ideal_section(PROTOTYPE[key]))
+    f0, q = expected(PROTOTYPE[key])
+    assert fit["f0"] == pytest.approx(f0, rel=1e-6)
+    assert fit["q"] == pytest.approx(q, rel=1e-6)
+
+
+def test_ideal_sections_match_the_architecture():
+    fit_a = section_fit(ideal_section(PROTOTYPE["a"]))
+    fit_b = section_fit(ideal_section(PROTOTYPE["b"]))
+    assert fit_a["f0"] == pytest.approx(15.32e6, rel=3e-3) and fit_a["q"] == pytest.approx(0.672, rel=3e-3)
+    assert fit_b["f0"] == pytest.approx(21.46e6, rel=3e-3) and fit_b["q"] == pytest.approx(3.038, rel=3e-3)
+    assert fit_b["fz"] == pytest.approx(37.88e6, rel=3e-3)
+
+
+def test_ideal_section_gain_and_sign():
+    values = PROTOTYPE["b"]
+    omega = 2 * math.pi * FREQS
+    out = model.section_response(ideal_section(values), omega, 0, 0.0)["out"]
+    s = 1j * omega
+    d = s ** 2 + s / (values["r1"] * values["c1"]) + 1 / (values["r1"] * values["r2"] * values["c1"] * values["c2"])
+    h = -(values["rt"] / values["r12"]) * (s ** 2 + values["r12"] / (values["rt"] * values["r16"] * values["r1"]
+                                                                      * values["c1"] * values["c2"])) / d
+    assert np.allclose(out, h, rtol=1e-9)
+
+
+def test_ideal_cascade_edge_is_20_6_mhz():
+    assert model.edge(ideal_filter(), 15) == pytest.approx(20.6e6, rel=3e-3)
+
+
+# COPY GAINS
+def test_copy_gains_move_f0_and_q():
+    values = PROTOTYPE["b"]
+    section = ideal_section(values)
+    section.s = section.s.scaled([1.04, 1.0])
+    section.one = section.one.scaled([1.01])
+    fit = section_fit(section)
+    f0, q = expected(values)
+    assert fit["f0"] == pytest.approx(f0 * math.sqrt(1.04 * 1.01), rel=1e-6)
+    assert fit["q"] == pytest.approx(q * math.sqrt(1.01 / 1.04), rel=1e-6)
+
+
+def test_tee_copy_moves_the_zero():
+    values = PROTOTYPE["b"]
+    section = ideal_section(values)
+    section.s = section.s.scaled([1.0, 1.05])
+    fit = section_fit(section)
+    assert fit["fz"] == pytest.approx(section_fit(ideal_section(values))["fz"] / math.sqrt(1.05), rel=1e-6)
+    assert fit["k"] == pytest.approx(section_fit(ideal_section(values))["k"] * 1.05, rel=1e-6)
+
+
+# X IMPEDANCE
+def test_real_zx_adds_to_its_resistor():
+    values = PROTOTYPE["b"]
+    section = ideal_section(values)
+    section.one.zx = section.one.zx + 100.0
+    longer = dict(values, r1=values["r1"] + 100.0)
+    assert section_fit(section)["q"] == pytest.approx(section_fit(ideal_section(longer))["q"], rel=1e-9)
+
+
+def test_shunt_at_x_matches_node_equation():
+    n = 4
+    conveyor = model.Conveyor(beta=np.full(n, 0.98 - 0.05j), zx=np.full(n, 40 + 60j), copies=[np.full(n, 1.01 + 0.02j)],
+                              gammas=[np.full(n, 1e-5 + 0j)], y_out=[np.zeros(n)], y_in=np.zeros(n))
+    y_x = 1e-3 + 2e-3j
+    shunted = conveyor.shunted(y_x)
+    v_y, i_node = 0.3, 2e-4
+    # node: i_node = i_pin + y_x v_x, v_x = beta v_y + zx i_pin
+    i_pin = (i_node - y_x * conveyor.beta[0] * v_y) / (1 + y_x * conveyor.zx[0])
+    v_x = conveyor.beta[0] * v_y + conveyor.zx[0] * i_pin
+    i_z = conveyor.copies[0][0] * i_pin + conveyor.gammas[0][0] * v_y
+    assert shunted.beta[0] * v_y + shunted.zx[0] * i_node == pytest.approx(v_x)
+    assert shunted.copies[0][0] * i_node + shunted.gammas[0][0] * v_y == pytest.approx(i_z)
+
+
+def test_source_and_load_drop_out_with_ideal_conveyors():
+    filt = ideal_filter()
+    assert np.allclose(model.response(filt, 0, source_ohm=20e3, load_ohm=5e3),
+                       model.response(filt, 0, source_ohm=1e9, load_ohm=1.0), rtol=1e-9)
+
+
+def test_output_resistance_loads_the_load():
+    filt = ideal_filter()
+    filt.out.y_out = [np.full(FREQS.size, 1 / 5e3, dtype=complex)]
+    ratio = model.response(filt, 0) / model.response(ideal_filter(), 0)
+    assert np.allclose(ratio, 0.5)
+
+
+# CALIBRATION REPLICA
+def replica(charge=0.663e-12, c_node=0.4e-12):
+    array_c = 0.31e-12 + 0.0092e-12 * np.arange(32)
+    return model.Replica(array_c=array_c, arrays=3, c_node=c_node, charge=charge, start=0.36, reference=0.74)
+
+
+def test_search_keeps_the_largest_code_above_the_reference():
+    rep = replica()
+    ramps = np.array([rep.ramp(code) for code in range(32)])
+    assert np.all(np.diff(ramps) < 0)
+    above = np.nonzero(ramps > rep.reference)[0]
+    assert rep.search() == above.max()
+
+
+def test_search_offset_and_charge_move_the_code_the_right_way():
+    rep = replica()
+    code = rep.search()
+    assert rep.search(offset=0.01) < code
+    assert rep.search(charge_scale=1.02) > code
+    assert rep.search(c_scale=1.02) < code
+
+
+def test_search_saturates_at_both_ends():
+    assert replica(charge=1e-9).search() == 31
+    assert replica(charge=1e-16).search() == 0
+
+
+def test_fit_replica_recovers_its_ramp():
+    true = replica()
+    trials = [(code, true.ramp(code)) for code in (16, 8, 12, 14, 15)]
+    fitted, rms = model.fit_replica(trials, true.array_c, 3, 0.135e-12, true.start, true.reference)
+    assert rms < 1e-5
+    assert fitted.c_node == pytest.approx(true.c_node, rel=5e-3, abs=0)
+    assert fitted.search() == true.search()
+
+
+def test_fit_replica_refuses_too_few_or_low_ramps():
+    true = replica()
+    with pytest.raises(ValueError):
+        model.fit_replica([(16, 0.7), (8, 0.8)], true.array_c, 3, 0.1e-12, 0.36, 0.74)
+    with pytest.raises(ValueError):
+        model.fit_replica([(16, 0.3), (8, 0.8), (12, 0.75)], true.array_c, 3, 0.1e-12, 0.36, 0.74)
+
+
+# BLOCK RECORDS
+def test_spice_numbers():
+    assert model_blocks.spice_number("300f") == pytest.approx(300e-15, rel=1e-9, abs=0)
+    assert model_blocks.spice_number("1.1436e-13") == pytest.approx(1.1436e-13, rel=1e-9, abs=0)
+    assert model_blocks.spice_number("2.5k") == pytest.approx(2500)
+    assert model_blocks.spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        model_blocks.spice_number("abc")
+
+
+def test_node_capacitance_sums_both_ends():
+    body = "Cw1 v1 t 2f\ncw_v1 v1 vss 300f\nCw2 x1 vss 1e-15\nxr1 x1 s vss rppd w=1u l=2u\n"
+    total = model_blocks.node_capacitance(body, ["v1", "t", "x1", "s"])
+    assert {node: 1e15 * c for node, c in total.items()} == pytest.approx({"v1": 302, "t": 2, "x1": 1, "s": 0})
+
+
+def test_node_capacitance_fails_on_a_garbled_value():
+    with pytest.raises(ValueError):
+        model_blocks.node_capacitance("cw_v1 v1 vss lots\n", ["v1"])
+
+
+def test_two_port_is_recovered_from_three_excitations():
+    n = 3
+    zx, beta, gain, gamma, y_in, y_out = 30 + 50j, 0.97 - 0.1j, 1.02 + 0.03j, 2e-5j, 1e-6j, 2e-6 + 1e-6j
+    values = {}
+    for variant, copies in model_blocks.VARIANTS.items():
+        for excite in ("x", "y", "z"):
+            tag = f"{variant}_{excite}"
+            v_y = 1.0 if excite == "y" else 0.0
+            v_z = 1.0 if excite == "z" else 0.0
+            # the X returns through 2 kohm to ground, or takes a 1 A injection
+            i_x = 1.0 if excite == "x" else -beta * v_y / (2e3 + zx)
+            v_x = beta * v_y + zx * i_x
+            values[f"v(x_{tag})"] = np.full(n, v_x)
+            values[f"v(y_{tag})"] = np.full(n, v_y)
+            values[f"i(vax_{tag})"] = np.full(n, i_x)
+            values[f"i(vy_{tag})"] = np.full(n, -y_in * v_y)
+            for k in range(copies):
+                values[f"i(vz{k}_{tag})"] = np.full(n, -(gain * i_x + gamma * v_y + y_out * v_z))
+    ports = model_blocks.conveyor_two_ports(values)
+    for variant, copies in model_blocks.VARIANTS.items():
+        conveyor = ports[variant]
+        assert conveyor.zx == pytest.approx(np.full(n, zx))
+        assert conveyor.beta == pytest.approx(np.full(n, beta))
+        assert conveyor.y_in == pytest.approx(np.full(n, y_in))
+        assert len(conveyor.copies) == copies
+        for k in range(copies):
+            assert conveyor.copies[k] == pytest.approx(np.full(n, gain))
+            assert conveyor.gammas[k] == pytest.approx(np.full(n, gamma))
+            assert conveyor.y_out[k] == pytest.approx(np.full(n, y_out))
+
+
+DRAWN = """X1 v1 net_a cap_cmim l=2.45u w=2.45u
+X2 net_a c0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+X3 v1 vss cap_cmim l=14.23u w=14.23u
+X4 x1_f1 x1 x1_tail vss sg13_lv_nmos w=4u l=0.5u
+Cw1 net_a c1 2f
+Cw2 net_a x1 3f
+Cw3 v1 net_a 4f
+Cw4 v1 x1 5f
+Cw5 c0 out 6f
+"""
+
+
+def test_array_network_takes_the_arrays_and_their_own_capacitors():
+    elements, nets = model_blocks.array_network(DRAWN)
+    assert {"v1", "net_a", "c0"} <= nets and "x1" not in nets and "x1_f1" not in nets
+    assert elements[:3] == DRAWN.splitlines()[:2] + [DRAWN.splitlines()[2]]
+    capacitors = elements[3:]
+    # the far end of a bottom plate's or bit line's capacitor to another net goes to ground
+    assert capacitors == ["Cw1 net_a c1 2f", "Cw2 net_a 0 3f", "Cw3 v1 net_a 4f", "Cw5 c0 0 6f"]
+
+
+def test_node_capacitance_leaves_out_the_array_nets():
+    _, nets = model_blocks.array_network(DRAWN)
+    total = model_blocks.node_capacitance(DRAWN, ["v1", "x1"], nets - {"v1", "v2"})
+    assert {node: 1e15 * c for node, c in total.items()} == pytest.approx({"v1": 5, "x1": 5})
+    assert 1e15 * model_blocks.node_capacitance(DRAWN, ["x1"])["x1"] == pytest.approx(8)
