@@ -26,7 +26,7 @@ First review
      - serious
      - A fifth conveyor per section (CCII 0) drives R16. One ccii is sized for 70 uA peak.
      - filter bench, peak X current of each instance from .ac: largest is B's CCII 2, 58 uA at
-       typical and 61 uA at slow (``signoff run``). hd3 bench: -57.0 to -53.7 dBc over the corners (``signoff run``).
+       typical and 61 uA at slow (``signoff run``). hd3 bench: -58.5 to -53.2 dBc over the corners (sign-off run of .ci/run at commit ba7e5c2).
    * - 2
      - z output resistance of 200 kohm lowered section B's Q from 3.04 to 2.48, which the replica
        cannot see.
@@ -117,7 +117,7 @@ Second reading
      - serious
      - iout is loaded by 5 kohm to vcm in the filter, hd3 and whole benches, so 40 uA peak swings it by
        200 mV. The ccii bench prints r_out of z1 at +/- 200 mV as well.
-     - hd3 bench: -57.0 to -53.7 dBc over the corners into that load (``signoff run``). r_out of z1
+     - hd3 bench: -58.5 to -53.2 dBc over the corners into that load (sign-off run of .ci/run at commit ba7e5c2). r_out of z1
        at +200 mV is 0.10 to 0.12 Mohm, which the output stage's redesign must raise. Listed as
        ccii_rout in signoff/pending.
 
@@ -143,10 +143,9 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - The replica's X-driving and z branches swap at the middle of a one-period window, so gain
        error and offset cancel to first order. The replica's loop has a larger input pair (Y-to-X
        offset 1.6 mV sigma in the ccii bench).
-     - Row rc_error, replica bench with 8 samples: -0.94 to +1.45% at typical (sign-off run of
-       .ci/run); +0.32 to +5.38% at slow and -2.65 to -0.73% at fast (``signoff sim`` replica,
-       8 samples). Codes 13 to 14, 5 to 7 and 23 to 24. The limit of 1% includes half an LSB of rounding, up to 1.2% at code 4, so the row
-       is listed in signoff/pending.
+     - Row rc_error, replica bench with 8 samples: +0.71 to +1.28% at typical (sign-off run of .ci/run on a clean clone at commit ba7e5c2); nominal
+       +0.59 / +3.80 / -1.07% at typical / slow / fast. The limit of 1% includes half an LSB of
+       rounding, up to 1.2% at code 4, so the row is listed in signoff/pending.
    * - 11
      - At 4.8% sigma on the six coefficient copies 37% of samples miss the edge limit even with a
        perfect replica. Twenty unused z copies drew about 0.8 mA.
@@ -160,40 +159,42 @@ from that run. The corner figures in the last column are typical / slow / fast.
        edge by 4.6%.
      - serious
      - Three attempts on the loop; predistortion fitted over the three corners at once.
-     - ccii bench: -11.7 / -13.8 / -10.7 deg at idle, up to -23.4 deg with 70 uA at slow, against
-       0.4 deg of spread (sign-off run of .ci/run). Edge row, second attempt with the extracted core:
-       nominal 20.41 / 20.28 / 21.64 MHz, 12 of 24 samples outside, every fast sample just above the
-       limit. At three crossings the ripple reaches 1.0 to 1.4 dB (doc/crossings.md). Listed in
-       signoff/pending.
+     - ccii bench: -11.7 / -13.8 / -10.7 deg at idle, up to -23.3 deg with 70 uA at slow, against
+       0.4 deg of spread (sign-off run of .ci/run on a clean clone at commit ba7e5c2). Edge row after three attempts and the bench corrections of
+       case 19: nominal 20.08 / 19.26 / 20.80 MHz, 12 of 24 samples outside (5 typical, 7 slow, no
+       fast sample). The crossings are in doc/crossings.md. Listed in signoff/pending.
    * - 13
      - The nominal slow and fast corners calibrated to codes 1 and 29.
      - serious
      - Trim array span widened to 57% (LSB 1.84% of centre).
-     - Filter bench: codes 14 / 6 / 23, and 5 to 7 and 22 to 24 over the slow and fast samples
-       (sign-off run of .ci/run). Met.
+     - Filter bench: codes 15 / 8 / 25, and 6 to 9 and 24 to 25 over the slow and fast samples
+       (sign-off run of .ci/run on a clean clone at commit ba7e5c2). Met.
    * - 14
      - The attenuation above 200 MHz climbed to 27.6 dB at 400 MHz (typical) through the conveyors'
        feedthrough, where an ADC's aliases land.
      - moderate
      - The filter bench prints atten_hf_db, the least attenuation from 200 to 400 MHz, and the
        datasheet carries it. No design change.
-     - Filter bench with the extracted core: 18.0 / 11.9 / 19.0 dB (sign-off run of .ci/run).
+     - Filter bench with the extracted core: 18.0 / 11.9 / 18.8 dB (sign-off run of .ci/run on a clean clone at commit ba7e5c2).
        Reported in the datasheet, no limit.
    * - 15
      - CI took 270 core-minutes, most of it trim searches by transient of the whole top cell.
      - serious
      - The search runs on a deck of the calibration path alone; the top cell then runs at the code
-       found. hd3's transient is shorter.
-     - .ci/run prints its wall time and the user and system time of its children: 1832 s and
-       151 core-minutes on a clean clone, one minute over the budget. Listed in signoff/pending.
+       found. hd3's transient is shorter. The transients that read the ramp use trapezoidal
+       integration (case 19), and the filter reads its resistors in a deck of its own, because the top
+       cell's operating point takes over half a minute and the .ac computes one anyway.
+     - .ci/run prints its wall time and the user and system time of its children: 1544 s and
+       137 core-minutes on a clean clone at commit ba7e5c2, with the model, the controller's benches
+       and the flow in. Met.
    * - 16
      - The whole bench let the fast corner end 1.2 LSB below its fitted balance, because its check
        allowed one LSB either way and read the ramp before the comparator decided.
      - moderate
      - The fit reads each ramp just before the strobe, and the check holds balance minus code within
        0 to 1 LSB, widened by twice the fit's largest residual and 1 mV of comparator offset.
-     - whole bench: code 12 against balance 12.75 at typical, 22 against 22.60 at fast (``signoff
-       sim`` whole).
+     - whole bench: code 13 against balance 13.99 at typical, 6 against 7.17 at slow, 23 against
+       23.48 at fast, each within the fit's error (sign-off run of .ci/run on a clean clone at commit ba7e5c2).
    * - 17
      - The drawn section B ran 10% low in f0, because its arrays' top-plate wiring (about 45 fF an
        array) was not in the schematic that the replica and section A use.
@@ -208,4 +209,29 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - serious
      - None yet. The search on the whole top cell driven by sources gives 14 too, so the difference
        lies in the run with the controller, which has not been traced.
-     - Listed in signoff/pending (whole_code_offset).
+     - Listed in signoff/pending (whole_code_offset): 13 against 15, 6 against 8 and 23 against 25
+       (sign-off run of .ci/run on a clean clone at commit ba7e5c2).
+   * - 19
+     - Gear integration at the sign-off's reltol of 1e-4 read the replica's ramp 4.5 mV low at the
+       slow corner, so the search ended one code low there (7 where gear at 1e-6 and trapezoidal
+       integration give 8).
+     - serious
+     - Every transient that reads the ramp or a small tone (calibration path, hd3, whole bench) runs
+       with trapezoidal integration, which agrees with gear at 1e-6 within 0.5 mV.
+     - Filter bench at nominal slow: code 8, edge 19.26 MHz, below the limit, where gear had given
+       code 7 and 19.81 MHz (sign-off run of .ci/run on a clean clone at commit ba7e5c2). Listed with the edge row in signoff/pending.
+   * - 20
+     - The edge had no model to explain it or to give statistics beyond CI's 24 samples.
+     - serious
+     - invel/model.py cascades both sections and the output stage from block decks that its bench
+       runs at the same corner. ``make model`` sweeps every code and draws 2000 samples a corner.
+     - Row model_edge: 0.07 / 0.09 / 0.09% against the transistors (sign-off run of .ci/run on a clean clone at commit ba7e5c2). Monte Carlo
+       in doc/model.md. A trim array with bit 4 tied down (planted fault) is caught by trim_span.
+   * - 21
+     - The controller had no testbench, reset test or routed netlist of its own.
+     - serious
+     - A self-checking Icarus bench over 510 balances, a reset test with resets in the middle of a
+       search, and the kit's stock OpenROAD flow with a 5% derate at slow and fast.
+     - Rows logic_bench 0 failures, logic_reset 0 unknowns, setup slack 10.96 ns, hold slack 0.13 ns,
+       0 violations, clock to output 0.40 ns at fast (sign-off run of .ci/run on a clean clone at commit ba7e5c2). The comparator read inverted
+       (planted fault) gives 132,756 failures.

@@ -42,52 +42,63 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone on 24 December 2026
-(`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B is the extracted
-drawn core; the rest is schematic with junction areas and estimated wire loads. The slow and fast
-corners of the same run are in the datasheet (doc/datasheet.md). The edge misses over mismatch (12 of
-24 samples outside the limit in the second attempt) and at the nominal fast corner (21.64 MHz); it is
-listed in signoff/pending with the replica's R1 C1 row, the core's Q and the parts not built.
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit ba7e5c2 on
+24 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
+is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
+slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge misses over
+mismatch (12 of 24 samples outside the limit) and at the nominal slow corner (19.26 MHz); it is listed
+in signoff/pending with the replica's R1 C1 row and the core's Q.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.41 MHz | filter |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.34 dB | filter |
-| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.8 dB | filter |
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.08 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.39 dB | filter |
+| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.7 dB | filter |
 | Attenuation 200 to 400 MHz | reported | 18.0 dB | filter |
-| Edge error at the reset code (code 0) | reported | +47.6% | filter |
+| Edge error at the reset code (code 0) | reported | +47.9% | filter |
 | HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.5 dBc | hd3 |
-| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 224 nA | noise |
-| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 45.3 dB | whole |
+| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 227 nA | noise |
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 46.1 dB | whole |
 | Calibration time | at most 48 cycles | 22.5 cycles | whole |
 | Supply current, idle after calibration | at most 8 mA | 4.67 mA | whole |
-| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -35.7 deg | whole |
-| Code found by the controller | nearest to balance | 12 (balance 12.78) | whole |
-| Replica swing at the calibrated code | at least 300 mV | 385 mV | replica |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -36.2 deg | whole |
+| Code found by the controller | nearest to balance | 13 (balance 13.99) | whole |
+| Replica swing at the calibrated code | at least 300 mV | 386 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
 | CCII phase margin, heaviest load, worst variant | at least 45 deg | 59.8 deg | ccii |
+| Model edge against the transistors | at most 2% | 0.07% | model |
+| Controller testbench failures, 510 balances | 0 | 0 | logic |
+| Controller outputs unknown after reset | 0 | 0 | logic |
+| Routed controller, setup / hold slack at slow and fast, 5% derate | at least 0 ns | 10.96 / 0.13 ns | flow |
+| Routed controller, routing and DRC violations | 0 | 0 | flow |
 | Q of section B alone, extracted | 2.886 to 3.190 | 2.50 | section_b |
 
 The noise figure is an estimate from .noise at the idle operating point, because ngspice has
-no periodic noise analysis.
+no periodic noise analysis. The model's figure compares its edge with the transistors' at the same
+code; its Monte Carlo over 2000 samples a corner is in doc/model.md. The flow's violations leave out
+the kit deck's chip-wide density rules, which a block alone cannot meet (listed in signoff/pending).
 
 ## Running it
 
 The project needs ngspice 45, Icarus Verilog 13 (for the controller inside ngspice through d_cosim),
-Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under PDK_ROOT, and the
+Python 3.11 with the packages in requirements.txt, the IHP SG13G2 kit under PDK_ROOT,
+OpenROAD-flow-scripts under FLOW_HOME with Yosys, OpenROAD and KLayout on the path, and the
 sign-off command `signoff`, which judges every row against the specification. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 On a fresh machine these two commands do all the set-up:
 
     make sim     # gm/ID tables, then the whole circuit with the controller at the typical corner
-    make test    # tests of the project's own measurement and search code
+    make test    # tests of the project's own measurement, search, model and report code
 
 Other targets are `make tables`, `make size` (prints every device's W, L, gm/ID and current),
 `make layout` (the drawn core's GDS in build/layout), `make kit-rules` (our own check of LU.b and the
 wide-metal spacing rules on it), `make corners` (the whole sign-off run), `make cal` (the replica's
-trim search at the three corners) and `make crossings` (each block's shortest bench at the crossings
-of the specification's ranges, outside CI, written to doc/crossings.md). CI runs .ci/run, which
+trim search at the three corners), `make crossings` (each block's shortest bench at the crossings
+of the specification's ranges, outside CI, written to doc/crossings.md), `make model` (the model's
+trim sweeps and Monte Carlo, outside CI, written to doc/model.md), `make datasheet` (the datasheet's
+curves and its results table from the last `make corners`) and `make flow` (the controller through
+the kit's OpenROAD flow, which the flow bench also runs). CI runs .ci/run, which
 installs what it needs, builds the core, runs the kit-rule check and `signoff run` on every
 configuration in signoff/, prints signoff/pending, runs `make test` and prints its CPU time.
 
@@ -99,15 +110,18 @@ configuration in signoff/, prints signoff/pending, runs `make test` and prints i
 | layout/ | the drawn core's script and picture, and the kit-rule script |
 | crossings/ | the crossings configuration and its generator |
 | rtl/ | the calibration controller |
+| tb/ | the controller's self-checking testbench and reset test (Icarus) |
+| flow/ | the controller's configuration and constraints for the kit's OpenROAD flow |
 | sizing/ | gm/ID tables and the sizing scripts that the netlists follow |
 | benches/ | ngspice decks and command benches |
-| invel/ | measurement and trim-search code used by the benches |
+| invel/ | measurement, trim-search and model code used by the benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
-| tests/ | tests of the measurement, search and kit-rule code; planted faults in tests/cases/faults |
+| tests/ | tests of the measurement, search, model, report and kit-rule code; planted faults in tests/cases/faults |
 
-## Not built yet
+## Open items
 
-The Python model, the controller's own testbench and reset test, and its pass through the OpenROAD
-flow are still to come, with the planted faults in the model and the logic. Each stands in
-signoff/pending beside the rows that are not yet met.
+Every row of the specification is built. What is not met stands in signoff/pending with its figure:
+the edge over mismatch and at the slow corner, the replica's calibrated R1 C1, the drawn core's own Q,
+the model's noise term and the drawn replica, with the conveyor's copy matching and phase spread as
+their cause.

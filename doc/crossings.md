@@ -92,70 +92,64 @@ Rows as signoff judged them at each crossing:
 
 | Figure | slow_cold_high | fast_hot_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|
-| swing_mv | 421.927 | 345.88 | 383.599 | 387.468 |
-| ramp_peak_v | 0.813025 | 0.667193 | 0.740349 | 0.743126 |
-| code | 6 | 25 | 5 | 26 |
-| balance_code | 6.21377 | 25.562 | 5.36434 | 26.9718 |
-| rc_error_pct | 1.3372 | 0.944761 | -0.387279 | 1.58938 |
-| offset_mv | 1.622 | 2.555 | 2.527 | 1.096 |
-| r1_kohm | 28.3833 | 23.7091 | 28.5463 | 23.4968 |
-| c1_pf | 1.34435 | 1.60316 | 1.31393 | 1.62797 |
+| swing_mv | 428.324 | 347.575 | 382.955 | 384.309 |
+| ramp_peak_v | 0.819416 | 0.668872 | 0.739728 | 0.739996 |
+| code | 6 | 26 | 6 | 28 |
+| balance_code | 7.03084 | 26.9466 | 6.28759 | 28.3673 |
+| rc_error_pct | -0.689523 | 0.479579 | -0.116735 | 2.61388 |
+| offset_mv | 1.62 | 2.558 | 2.525 | 1.093 |
+| r1_kohm | 27.8157 | 23.236 | 27.9746 | 23.029 |
+| c1_pf | 1.34435 | 1.62826 | 1.34442 | 1.67779 |
 
 Rows as signoff judged them at each crossing:
 
-- slow_cold_high: row replica_swing, met on the schematic: 421.927 mV (at least 300) at slow_cold_high
-- fast_hot_low: row replica_swing, met on the schematic: 345.88 mV (at least 300) at fast_hot_low
-- fast_wcs: row replica_swing, met on the schematic: 383.599 mV (at least 300) at fast_wcs
-- slow_bcs: row replica_swing, met on the schematic: 387.468 mV (at least 300) at slow_bcs
+- slow_cold_high: row replica_swing, met on the schematic: 428.324 mV (at least 300) at slow_cold_high
+- fast_hot_low: row replica_swing, met on the schematic: 347.575 mV (at least 300) at fast_hot_low
+- fast_wcs: row replica_swing, met on the schematic: 382.955 mV (at least 300) at fast_wcs
+- slow_bcs: row replica_swing, met on the schematic: 384.309 mV (at least 300) at slow_bcs
 
 ## filter
 
 | Figure | slow_cold_high | fast_hot_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|
-| code | 6 | 25 | 5 | - |
-| edge_mhz | 13.1505 | 21.4759 | 13.8132 | - |
-| ripple_db | 1.20023 | 1.38084 | 1.03587 | - |
-| atten_db | 37.0678 | 37.2637 | 36.8243 | - |
-| atten_hf_db | 23.2566 | 9.85454 | 22.5277 | - |
-| edge_uncal_pct | -30.2019 | 85.5256 | -29.5353 | - |
-| b_f0_mhz | 21.639 | 20.1328 | 21.975 | - |
-| b_q | 2.21022 | 2.75922 | 2.20798 | - |
-| b_zero_mhz | 40.5466 | 37.9246 | 41.5095 | - |
-| ix_a_s_ua | 65.0294 | 73.2489 | 64.7894 | - |
-| ix_a_1_ua | 40.9914 | 42.7212 | 41.0804 | - |
-| ix_a_2_ua | 39.7591 | 39.6846 | 39.6828 | - |
-| ix_a_0_ua | 39.7591 | 39.6846 | 39.6828 | - |
-| ix_a_t_ua | 2.45469 | 5.14682 | 2.52663 | - |
-| ix_b_s_ua | 42.69 | 72.5844 | 43.6077 | - |
-| ix_b_1_ua | 16.182 | 26.9107 | 16.4861 | - |
-| ix_b_2_ua | 45.5156 | 71.718 | 46.1874 | - |
-| ix_b_0_ua | 44.5978 | 69.8989 | 45.2745 | - |
-| ix_b_t_ua | 13.4321 | 23.1582 | 13.7103 | - |
-| ix_out_ua | 38.961 | 47.9977 | 38.8545 | - |
-| ix_ret_a_ua | 65.0294 | 73.2489 | 64.7894 | - |
-| ix_ret_b_ua | 42.69 | 72.5844 | 43.6077 | - |
+| code | 6 | 26 | 6 | 28 |
+| edge_mhz | 13.5293 | 21.0892 | 13.737 | 20.7306 |
+| ripple_db | 1.16111 | 1.58174 | 1.10168 | 1.38189 |
+| atten_db | 37.081 | 37.1849 | 37.1462 | 37.8605 |
+| atten_hf_db | 23.177 | 9.80593 | 22.4935 | 11.2239 |
+| edge_uncal_pct | -28.6425 | 85.5921 | -27.5528 | 86.9097 |
+| b_f0_mhz | 21.639 | 19.7687 | 21.5154 | 19.562 |
+| b_q | 2.21029 | 2.76379 | 2.21755 | 2.75903 |
+| b_zero_mhz | 40.5431 | 37.2028 | 40.5856 | 36.5508 |
+| ix_a_s_ua | 64.8225 | 72.8956 | 64.5127 | 72.7153 |
+| ix_a_1_ua | 40.9911 | 42.6911 | 41.035 | 42.6046 |
+| ix_a_2_ua | 39.7608 | 39.6899 | 39.6857 | 39.796 |
+| ix_a_0_ua | 39.7608 | 39.6899 | 39.6857 | 39.796 |
+| ix_a_t_ua | 2.48856 | 5.19457 | 2.55841 | 4.69822 |
+| ix_b_s_ua | 42.9563 | 72.1117 | 43.431 | 70.0783 |
+| ix_b_1_ua | 16.2864 | 26.9486 | 16.4525 | 26.0509 |
+| ix_b_2_ua | 45.8154 | 71.6038 | 46.1668 | 69.3902 |
+| ix_b_0_ua | 44.8915 | 69.7907 | 45.2391 | 67.5837 |
+| ix_b_t_ua | 13.5159 | 23.0045 | 13.6544 | 22.3202 |
+| ix_out_ua | 39.0433 | 47.9281 | 38.9376 | 46.6329 |
+| ix_ret_a_ua | 64.8225 | 72.8956 | 64.5127 | 72.7153 |
+| ix_ret_b_ua | 42.9563 | 72.1117 | 43.431 | 70.0783 |
 
 Rows as signoff judged them at each crossing:
 
-- slow_cold_high: row ripple, missed on the schematic: 1.20023 dB (at most 0.6) at slow_cold_high
-- slow_cold_high: row attenuation, met on the schematic: 37.0678 dB (at least 35) at slow_cold_high
-- slow_cold_high: row attenuation_stretch, missed on the schematic: 37.0678 dB (at least 38) at slow_cold_high
-- slow_cold_high: row edge_uncalibrated, measured on the schematic: -30.2019 % (no limit) at slow_cold_high
-- fast_hot_low: row ripple, missed on the schematic: 1.38084 dB (at most 0.6) at fast_hot_low
-- fast_hot_low: row attenuation, met on the schematic: 37.2637 dB (at least 35) at fast_hot_low
-- fast_hot_low: row attenuation_stretch, missed on the schematic: 37.2637 dB (at least 38) at fast_hot_low
-- fast_hot_low: row edge_uncalibrated, measured on the schematic: 85.5256 % (no limit) at fast_hot_low
-- fast_wcs: row ripple, missed on the schematic: 1.03587 dB (at most 0.6) at fast_wcs
-- fast_wcs: row attenuation, met on the schematic: 36.8243 dB (at least 35) at fast_wcs
-- fast_wcs: row attenuation_stretch, missed on the schematic: 36.8243 dB (at least 38) at fast_wcs
-- fast_wcs: row edge_uncalibrated, measured on the schematic: -29.5353 % (no limit) at fast_wcs
-- slow_bcs: row ripple, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench filter exited with 1: bench: ngspice on /work/main/build/signoff/crossings.sim.filter/spec/filter/slow_bcs/filter.sp ran past 14 minutes; see build/signoff/crossings.sim.filter/spec/filter/slow_bcs/command.log
-- slow_bcs: row attenuation, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench filter exited with 1: bench: ngspice on /work/main/build/signoff/crossings.sim.filter/spec/filter/slow_bcs/filter.sp ran past 14 minutes; see build/signoff/crossings.sim.filter/spec/filter/slow_bcs/command.log
-- slow_bcs: row attenuation_stretch, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench filter exited with 1: bench: ngspice on /work/main/build/signoff/crossings.sim.filter/spec/filter/slow_bcs/filter.sp ran past 14 minutes; see build/signoff/crossings.sim.filter/spec/filter/slow_bcs/command.log
-- slow_bcs: row edge_uncalibrated, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench filter exited with 1: bench: ngspice on /work/main/build/signoff/crossings.sim.filter/spec/filter/slow_bcs/filter.sp ran past 14 minutes; see build/signoff/crossings.sim.filter/spec/filter/slow_bcs/command.log
-
-The run at slow_bcs gave no figures (exit 1): row attenuation_stretch, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench filter exited with 1: bench: ngspice on /work/main/build/signoff/crossings.sim.filter/spec/filter/slow_bcs/filter.sp ran past 14 minutes; see build/signoff/crossings.sim.filter/spec/filter/slow_bcs/command.log / row edge_uncalibrated, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench filter exited with 1: bench: ngspice on /work/main/build/signoff/crossings.sim.filter/spec/filter/slow_bcs/filter.sp ran past 14 minutes; see build/signoff/crossings.sim.filter/spec/filter/slow_bcs/command.log / Not a sign-off. Schematic of ccii, ccii_single, ccii_follower, ccii_replica, ccii_input_precise and 4 more; runs in build/signoff/crossings.sim.filter/spec
-
-## Runs that failed
-
-- filter at slow_bcs
+- slow_cold_high: row ripple, missed on the schematic: 1.16111 dB (at most 0.6) at slow_cold_high
+- slow_cold_high: row attenuation, met on the schematic: 37.081 dB (at least 35) at slow_cold_high
+- slow_cold_high: row attenuation_stretch, missed on the schematic: 37.081 dB (at least 38) at slow_cold_high
+- slow_cold_high: row edge_uncalibrated, measured on the schematic: -28.6425 % (no limit) at slow_cold_high
+- fast_hot_low: row ripple, missed on the schematic: 1.58174 dB (at most 0.6) at fast_hot_low
+- fast_hot_low: row attenuation, met on the schematic: 37.1849 dB (at least 35) at fast_hot_low
+- fast_hot_low: row attenuation_stretch, missed on the schematic: 37.1849 dB (at least 38) at fast_hot_low
+- fast_hot_low: row edge_uncalibrated, measured on the schematic: 85.5921 % (no limit) at fast_hot_low
+- fast_wcs: row ripple, missed on the schematic: 1.10168 dB (at most 0.6) at fast_wcs
+- fast_wcs: row attenuation, met on the schematic: 37.1462 dB (at least 35) at fast_wcs
+- fast_wcs: row attenuation_stretch, missed on the schematic: 37.1462 dB (at least 38) at fast_wcs
+- fast_wcs: row edge_uncalibrated, measured on the schematic: -27.5528 % (no limit) at fast_wcs
+- slow_bcs: row ripple, missed on the schematic: 1.38189 dB (at most 0.6) at slow_bcs
+- slow_bcs: row attenuation, met on the schematic: 37.8605 dB (at least 35) at slow_bcs
+- slow_bcs: row attenuation_stretch, missed on the schematic: 37.8605 dB (at least 38) at slow_bcs
+- slow_bcs: row edge_uncalibrated, measured on the schematic: 86.9097 % (no limit) at slow_bcs

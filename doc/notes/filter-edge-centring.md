@@ -31,3 +31,17 @@ further shift.
 
 At the reset code one slow sample found no operating point in 10 minutes. The uncalibrated edge is
 judged at the nominal corners alone, so the bench now sweeps the reset code only there.
+
+## Measured again with corrected benches
+Two bench changes followed the third attempt, with no change to the design. The transients that read
+the replica ramp moved from gear to trapezoidal integration, since gear at reltol 1e-4 read the slow
+ramp 4.5 mV low (note: Gear integration misread the replica ramp), and the filter's resistor copies
+moved to a deck of their own, which draws every mismatch sample afresh. The sign-off run of .ci/run
+on a clean clone at commit ba7e5c2 then gave nominal edges of 20.08, 19.26 and 20.80 MHz on codes
+15, 8 and 25, and 12 of the 24 samples outside: five at typical (19.42, 18.85, 14.11, 19.51 and
+19.16 MHz), seven at slow (13.29 to 18.91 MHz) and none at fast (20.26 to 21.17 MHz).
+
+The slow corner now calibrates one code higher than the edge attempts assumed, so the centring of
+the third attempt no longer holds there. The model's Monte Carlo (doc/model.md) shows the same
+split between the corners. Any further centring has to act on the slow corner alone, which a
+constant in the replica cannot do.
