@@ -24,12 +24,21 @@ def main():
         trials = trimsearch.parse_trials(text)
     except ValueError as error:
         sys.exit(f"model: {error}")
-    freqs, measured = model_blocks.transistor_response(corner, code)
+    freqs, measured, transistor_noise = model_blocks.transistor_response(corner, code, noise=True)
     try:
         transistor_edge = measure.edge(freqs, measured)
         model_edge = model.edge(filt, code)
     except ValueError as error:
         sys.exit(f"model: {error}")
+
+    # input noise, each source integrated on its own as ngspice does
+    noisy = model_blocks.read_noise_model(corner, files, groups)
+    shares = model.input_noise(noisy, code, model_blocks.corner_kelvin(corner))
+    try:
+        powers = {name: model.integrated(noisy.freqs, share) ** 2 for name, share in shares.items()}
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    model_noise = np.sqrt(sum(powers.values()))
 
     # the search's trials, for the replica of the model's own sweeps
     (corner.dir / "model_search.json").write_text(json.dumps(
@@ -41,6 +50,13 @@ def main():
     bench.say("model_edge_mhz", model_edge / 1e6)
     bench.say("transistor_edge_mhz", transistor_edge / 1e6)
     bench.say("code", code)
+    print("note: noise estimated from .noise at the idle operating point, model and transistors alike")
+    bench.say("model_inoise_na", model_noise * 1e9)
+    bench.say("transistor_inoise_na", transistor_noise * 1e9)
+    bench.say("noise_error_pct", 100 * (model_noise - transistor_noise) / transistor_noise)
+    for kind in ("resistor", "array", "conveyor", "vcm"):
+        power = sum(value for name, value in powers.items() if name.split()[0] == kind)
+        bench.say(f"model_inoise_{kind}_na", np.sqrt(power) * 1e9)
 
     # block parameters behind the model, at 1 MHz and at 21.5 MHz
     f = filt.freqs

@@ -6,12 +6,17 @@ import numpy as np
 from . import bench, measure
 
 
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (10e3, 20e6)
+
+
 # CONVEYOR
 # A CCII+ as a linear two-port at its operating point, currents counted into each pin:
-#   V_x  = beta V_y + zx I_x
-#   I_zk = copies[k] I_x + gammas[k] V_y + y_out[k] V_zk
+#   V_x  = beta (V_y + e_y) + zx I_x
+#   I_zk = copies[k] I_x + gammas[k] (V_y + e_y) + y_out[k] V_zk + i_zk
 #   I_y  = y_in V_y
-# Every term is a complex array over the model's frequencies, measured by .ac on the cell.
+# Every term is a complex array over the model's frequencies, measured by .ac on the cell. The noise
+# e_y (Y-referred) and i_zk are given as power spectral densities, taken as uncorrelated.
 @dataclass
 class Conveyor:
     beta: np.ndarray
@@ -20,6 +25,8 @@ class Conveyor:
     gammas: list = field(default_factory=list)
     y_out: list = field(default_factory=list)
     y_in: np.ndarray = 0.0
+    y_noise: np.ndarray = 0.0        # e_y, V^2/Hz
+    z_noise: list = field(default_factory=list)     # i_zk, A^2/Hz
 
     def shunted(self, y_x):
         """The conveyor seen from outside its X node when y_x also loads that node.
@@ -86,12 +93,15 @@ class Section:
     c_scale: tuple = (1.0, 1.0)     # C1 and C2 against their arrays' value (mismatch)
 
 
-def section_response(section, omega, code, y_source):
-    """Section at a trim code, driven by a Norton current into s with admittance y_source on s.
+def section_response(section, omega, code, y_source, inject=None):
+    """Section at a trim code with admittance y_source on s, driven by the injections in inject.
 
-    Returns, per unit of the Norton current: the short-circuit output current into the next summing
-    node, the output admittance, the summing node voltage and the node voltages, as a dict.
+    inject maps a node (s v1 v2 t x1 x2 x0 xt vret) to a current into it, or a conveyor's Y (y_s y_1
+    y_2 y_0 y_t y_ret) to a voltage in series with it. By default it is a unit Norton current into s.
+    Returns the short-circuit output current into the next summing node, the output admittance, the
+    summing node voltage and the node voltages, as a dict.
     """
+    inject = {"s": 1.0} if inject is None else inject
     jw = 1j * omega
     p = section
     wire = p.wire
@@ -110,25 +120,35 @@ def section_response(section, omega, code, y_source):
     zero = p.zero.shunted(jw * wire["x0"] + p.r16.shunt)
     tee = p.tee.shunted(jw * wire["xt"] + p.r12.shunt)
     ret = p.ret.shunted(jw * wire["vret"] + p.rt.shunt)
+    g_rt = 1 / (p.rt.ohms + ret.zx)
 
-    # per unit of current into s from outside
-    v_s = s.zx
-    v1 = -s.copies[0] / y_v1
-    i_r1 = (one.beta * v1 - v_s) / (p.r1.ohms + one.zx)
-    v2 = (one.copies[0] * i_r1 - one.gammas[0] * v1) / y_v2
-    i_r2 = (two.beta * v2 - v_s) / (p.r2.ohms + two.zx)
-    v_t = -s.copies[1] / (y_t + 1 / (p.rt.ohms + ret.zx))
+    def nodes(i_s, j):
+        """Node voltages and resistor currents for a current i_s into s from outside."""
+        v_s = s.beta * j("y_s") + s.zx * i_s
+        v1 = (j("v1") - s.copies[0] * i_s - s.gammas[0] * j("y_s")) / y_v1
+        i_r1 = (one.beta * (v1 + j("y_1")) + one.zx * j("x1") - v_s) / (p.r1.ohms + one.zx)
+        v2 = (j("v2") - one.copies[0] * (j("x1") - i_r1) - one.gammas[0] * (v1 + j("y_1"))) / y_v2
+        i_r2 = (two.beta * (v2 + j("y_2")) + two.zx * j("x2") - v_s) / (p.r2.ohms + two.zx)
+        v_ret = ret.beta * j("y_ret") + ret.zx * j("vret")
+        v_t = (j("t") - s.copies[1] * i_s - s.gammas[1] * j("y_s") + g_rt * v_ret) / (y_t + g_rt)
+        return {"v_s": v_s, "v1": v1, "i_r1": i_r1, "v2": v2, "i_r2": i_r2, "t": v_t}
 
     # the summing node closes the loop: I_ext = I_source + I_R1 + I_R2
     # With ideal parts, loop = s^2 / (s^2 + s a_S1/(R1 C1) + a_S1 a_11/(R1 R2 C1 C2)) and
     # out = -(a_S2 RT/R12 s^2 + a_S1 a_11/(R1 C1 C2 R16)) / D(s).
-    loop = 1 / (1 - i_r1 - i_r2)
+    unit = nodes(1.0, lambda name: 0.0)
+    forced = nodes(0.0, lambda name: inject.get(name, 0.0))
+    loop = 1 / (1 - unit["i_r1"] - unit["i_r2"])
+    i_s = (inject.get("s", 0.0) + forced["i_r1"] + forced["i_r2"]) * loop
+    state = {name: forced[name] + unit[name] * i_s for name in unit}
+
     g16 = 1 / (p.r16.ohms + zero.zx)
     g12 = 1 / (p.r12.ohms + tee.zx)
-    out = (zero.beta * v2 * g16 + tee.beta * v_t * g12) * loop
+    out = (g16 * (zero.beta * (state["v2"] + inject.get("y_0", 0.0)) + zero.zx * inject.get("x0", 0.0))
+           + g12 * (tee.beta * (state["t"] + inject.get("y_t", 0.0)) + tee.zx * inject.get("xt", 0.0)))
     y_out = g16 + g12 + p.r16.shunt + p.r12.shunt
-    return {"out": out, "y_out": y_out, "v_s": v_s * loop, "v1": v1 * loop, "v2": v2 * loop,
-            "t": v_t * loop}
+    return {"out": out, "y_out": y_out, "v_s": state["v_s"], "v1": state["v1"], "v2": state["v2"],
+            "t": state["t"]}
 
 
 @dataclass
@@ -140,24 +160,126 @@ class Filter:
     out: Conveyor        # output stage, X on sbo, z1 is iout
     array_y: np.ndarray  # one schematic trim array's admittance, [code, frequency]
     wire: dict           # top-cell nodes: sab, sbo
+    vcm_noise: np.ndarray = 0.0     # the bias tap vcm, V^2/Hz, common to every Y on vcm
+
+
+def cascade(model, code, inject, source_ohm=bench.SOURCE_OHM, load_ohm=bench.LOAD_OHM):
+    """Current into iout for the injections in inject, and section A's summing node voltage.
+
+    inject maps "a" and "b" to a section's own injections (see section_response), "sab" and "sbo" to
+    a current into that top-cell node, "y_out" to a voltage in series with the output conveyor's Y
+    and "iout" to a current at its z1 pin.
+    """
+    omega = 2 * math.pi * model.freqs
+    jw = 1j * omega
+    a = section_response(model.a, omega, code, 1 / source_ohm, inject.get("a", {}))
+    into_b = dict(inject.get("b", {}))
+    into_b["s"] = into_b.get("s", 0.0) + a["out"] + inject.get("sab", 0.0)
+    b = section_response(model.b, omega, code, a["y_out"] + jw * model.wire["sab"], into_b)
+    out = model.out.shunted(b["y_out"] + jw * model.wire["sbo"])
+    i_z = (out.copies[0] * (b["out"] + inject.get("sbo", 0.0)) + out.gammas[0] * inject.get("y_out", 0.0)
+           + inject.get("iout", 0.0))
+    return {"iout": i_z / (1 + out.y_out[0] * load_ohm), "v_s": a["v_s"]}
 
 
 def response(model, code, source_ohm=bench.SOURCE_OHM, load_ohm=bench.LOAD_OHM):
     """Current into iout over the current into iin, as the filter bench measures it."""
-    omega = 2 * math.pi * model.freqs
-    jw = 1j * omega
-    a = section_response(model.a, omega, code, 1 / source_ohm)
-    b = section_response(model.b, omega, code, a["y_out"] + jw * model.wire["sab"])
-    out = model.out.shunted(b["y_out"] + jw * model.wire["sbo"])
-    i_x = a["out"] * b["out"]
-    i_pin = out.copies[0] * i_x / (1 + out.y_out[0] * load_ohm)
-    i_in = 1 - a["v_s"] / source_ohm
-    return i_pin / i_in
+    result = cascade(model, code, {"a": {"s": 1.0}}, source_ohm, load_ohm)
+    i_in = 1 - result["v_s"] / source_ohm
+    return result["iout"] / i_in
 
 
 def edge(model, code):
     """-0.5 dB edge relative to the gain at 1 MHz, by the filter bench's own measure."""
     return measure.edge(model.freqs, response(model, code))
+
+
+# NOISE
+# Every source is injected where it sits and carried to iout by cascade, then referred to the input
+# by the signal's own transfer. A resistor or trim array makes 4kT Re(Y), with the pi's series and
+# shunt parts as separate sources. vcm drives the Y of both summing conveyors, both returns and the
+# output conveyor, so it is one source injected at all five.
+def injection(*places):
+    """A cascade injection from (section or None, node, amplitude) triples."""
+    result = {}
+    for key, node, amplitude in places:
+        target = result.setdefault(key, {}) if key else result
+        target[node] = target.get(node, 0.0) + amplitude
+    return result
+
+
+def noise_sources(model, code, kelvin):
+    """Each noise source as (name, power spectral density, injection); a name begins with its kind."""
+    four_kt = 4 * BOLTZMANN * kelvin
+    sources = []
+    for key, section, following in (("a", model.a, "sab"), ("b", model.b, "sbo")):
+        def node(name):
+            return (None, name) if name == following else (key, name)
+
+        # resistors, from X end to far end
+        ends = {"r1": ("x1", "s"), "r2": ("x2", "s"), "r16": ("x0", following), "rt": ("t", "vret"),
+                "r12": ("xt", following)}
+        for name, (near, far) in ends.items():
+            resistor = getattr(section, name)
+            shunt = four_kt * np.maximum(resistor.shunt.real, 0)
+            sources += [(f"resistor {key}_{name}", four_kt * np.maximum(resistor.y.real, 0),
+                         injection((*node(near), 1.0), (*node(far), -1.0))),
+                        (f"resistor {key}_{name}_shunt_x", shunt, injection((*node(near), 1.0))),
+                        (f"resistor {key}_{name}_shunt_far", shunt, injection((*node(far), 1.0)))]
+
+        # trim arrays and their switches
+        for name, top, array, scale in (("c1", "v1", section.c1, section.c_scale[0]),
+                                        ("c2", "v2", section.c2, section.c_scale[1])):
+            sources.append((f"array {key}_{name}", four_kt * np.maximum((array[code] * scale).real, 0),
+                            injection((key, top, 1.0))))
+
+        # conveyors: Y-referred voltage and each z output's current
+        for name, y, z_nodes in (("s", "y_s", ("v1", "t")), ("one", "y_1", ("v2",)), ("two", "y_2", ()),
+                                 ("zero", "y_0", ()), ("tee", "y_t", ()), ("ret", "y_ret", ())):
+            conveyor = getattr(section, name)
+            sources.append((f"conveyor {key}_{name}_y", conveyor.y_noise, injection((key, y, 1.0))))
+            for k, (top, psd) in enumerate(zip(z_nodes, conveyor.z_noise)):
+                sources.append((f"conveyor {key}_{name}_z{k + 1}", psd, injection((key, top, 1.0))))
+
+    sources.append(("conveyor out_y", model.out.y_noise, injection((None, "y_out", 1.0))))
+    for k, psd in enumerate(model.out.z_noise):
+        sources.append((f"conveyor out_z{k + 1}", psd, injection((None, "iout", 1.0))))
+    sources.append(("vcm tap", model.vcm_noise, injection(("a", "y_s", 1.0), ("a", "y_ret", 1.0), ("b", "y_s", 1.0),
+                                                      ("b", "y_ret", 1.0), (None, "y_out", 1.0))))
+    return sources
+
+
+def input_noise(model, code, kelvin, source_ohm=bench.SOURCE_OHM, load_ohm=bench.LOAD_OHM):
+    """Input-referred noise current density of each source in A^2/Hz, referred to the Norton source."""
+    signal = cascade(model, code, {"a": {"s": 1.0}}, source_ohm, load_ohm)["iout"]
+    shares = {}
+    for name, psd, place in noise_sources(model, code, kelvin):
+        gain = cascade(model, code, place, source_ohm, load_ohm)["iout"] / signal
+        shares[name] = np.broadcast_to(psd * np.abs(gain) ** 2, model.freqs.shape)
+    return shares
+
+
+def integrated(freqs, density, band=NOISE_BAND):
+    """rms of a power spectral density over the band, power law between points as ngspice does."""
+    freqs = np.asarray(freqs, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freqs[0] > band[0] * (1 + 1e-9) or freqs[-1] < band[1] * (1 - 1e-9):
+        raise ValueError(f"noise: the sweep does not cover {band[0]:g} to {band[1]:g} Hz")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("noise: negative or undefined density")
+    inside = (freqs >= band[0] * (1 - 1e-9)) & (freqs <= band[1] * (1 + 1e-9))
+    f, n = freqs[inside], density[inside]
+    total = 0.0
+    for f1, f2, n1, n2 in zip(f[:-1], f[1:], n[:-1], n[1:]):
+        if n1 <= 0 or n2 <= 0:
+            total += 0.5 * (n1 + n2) * (f2 - f1)
+            continue
+        slope = math.log(n2 / n1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += n1 * f1 * math.log(f2 / f1)
+        else:
+            total += n1 * f1 * ((f2 / f1) ** (slope + 1) - 1) / (slope + 1)
+    return math.sqrt(total)
 
 
 # CALIBRATION

@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ from . import bench, model, trimsearch
 
 SWEEP = "ac dec 80 1meg 60meg"
 TRANSISTOR_SWEEP = "ac dec 80 1meg 40meg"
+NOISE_GRID = "dec 20 10k 20meg"      # the noise bench's own sweep, so both integrate alike
 SECTIONS = {"a": "biquad_lq", "b": "biquad_hq"}
 RESISTORS = ["r1", "r2", "r16", "rt", "r12"]
 NODES = ["s", "out", "v1", "v2", "t", "x1", "x2", "x0", "xt", "vret"]
@@ -98,12 +100,13 @@ def array_network(body):
     return devices + capacitors, nets
 
 
-def array_deck(corner, body, record):
+def array_deck(corner, body, record, noise_record):
     elements, _ = array_network(body)
     runs = []
     for code in range(CODES):
         runs += [f"alter vbit{i} dc = {corner.vdd if (code >> i) & 1 else 0:g}" for i in range(trimsearch.BITS)]
         runs += [SWEEP, f"wrdata {record} i(vtop_v1) i(vtop_v2)"]
+        runs += [f"ac {NOISE_GRID}", f"wrdata {noise_record} i(vtop_v1) i(vtop_v2)"]
     control = "set appendwrite\n" + "\n".join(runs) + "\n"
     return (f"Trim arrays of the drawn section\n"
             f".include {corner.header}\n"
@@ -131,6 +134,68 @@ def conveyor_lines(variant, tag, excite, ib, vcm):
     vectors = [f"v(x_{tag})", f"v(y_{tag})", f"i(vax_{tag})", f"i(vy_{tag})"]
     vectors += [f"i(vz{k}_{tag})" for k in range(copies)]
     return lines, vectors
+
+
+def noise_lines(variant, tag, ib, vcm):
+    """One conveyor for .noise, X open and each z held at vcm, its current read as a voltage."""
+    copies = VARIANTS[variant]
+    zs = " ".join(f"z{k}_{tag}" for k in range(copies))
+    lines = [f"vy_{tag} y_{tag} 0 dc {vcm:.4f} ac 1",
+             f"xc_{tag} y_{tag} x_{tag} x_{tag} {zs} {ib} vdda 0 {variant}".replace("  ", " "),
+             f"rl_{tag} x_{tag} cm 1g noisy=0"]
+    for k in range(copies):
+        lines += [f"vz{k}_{tag} z{k}_{tag} cm 0", f"hz{k}_{tag} iz{k}_{tag} 0 vz{k}_{tag} 1"]
+    return lines
+
+
+def noise_outputs():
+    """Each .noise run of the noise deck: the record's key, its output and its input source."""
+    for variant, copies in VARIANTS.items():
+        tag = f"{variant}_noise"
+        yield f"{variant}_y", f"v(x_{tag})", f"vy_{tag}"
+        for k in range(copies):
+            yield f"{variant}_z{k}", f"v(iz{k}_{tag})", f"vy_{tag}"
+    yield "vcm", "v(tap_vcm)", "iprobe_vcm"
+
+
+def noise_deck(corner, files):
+    """The conveyors' and vcm's noise spectra.
+
+    Every .noise solves its deck's operating point again, which cost about 3.5 s a run inside the
+    block deck, so the noise has a small deck of its own.
+    """
+    vcm = corner.vcm
+    lines = []
+    for index, variant in enumerate(VARIANTS):
+        lines += noise_lines(variant, f"{variant}_noise", f"ib{index}", vcm)
+    sinks = " ".join(f"ib{i}" if i < len(VARIANTS) else "vdda" for i in range(13))
+    # each run leaves its integrated plot current, so the spectrum is one plot back
+    control = "op\n"
+    for key, output, source in noise_outputs():
+        control += (f"noise {output} {source} {NOISE_GRID}\n"
+                    f"setplot previous\n"
+                    f'echo "noise record {key} $curplot"\n'
+                    f"wrdata {grid_file(files['conveyors'], '_' + key)} onoise_spectrum\n")
+    return (f"Model noise from the blocks\n"
+            f".include {corner.header}\n"
+            f".include {corner.netlist}\n"
+            f"vdda vdda 0 {{vdd}}\n"
+            f"vcm cm 0 {vcm:.4f}\n"
+            f"iref vdda iref {bench.IREF_A:g}\n"
+            f"rref vdda iref 1meg\n"
+            f"\n* BIAS AS IN THE TOP CELL, IDLE\n"
+            f"xbias iref 0 {sinks} vdda vdda tap_vcm tap_vrst tap_vref vdda 0 bias\n"
+            f"cw_vcm tap_vcm 0 50f\n"
+            f"* vcm's noise is read against a source of no amplitude, since .noise needs one with an AC value\n"
+            f"iprobe_vcm 0 tap_vcm dc 0 ac 0\n"
+            f"\n* CONVEYORS, X OPEN\n"
+            + "\n".join(lines) + "\n"
+            + f".control\nset num_threads=1\n{control}.endc\n.end\n")
+
+
+def grid_file(path, suffix="_noise"):
+    path = Path(path)
+    return path.with_name(f"{path.stem}{suffix}{path.suffix}")
 
 
 def excitations():
@@ -179,7 +244,9 @@ def block_deck(corner, files):
 
     saves = [v for vectors in groups.values() for v in vectors]
     control = ("op\n" + SWEEP + "\n"
-               + "".join(f"wrdata {files[name]} {' '.join(vectors)}\n" for name, vectors in groups.items()))
+               + "".join(f"wrdata {files[name]} {' '.join(vectors)}\n" for name, vectors in groups.items())
+               + f"ac {NOISE_GRID}\n"
+               + "".join(f"wrdata {grid_file(files[name])} {' '.join(vectors)}\n" for name, vectors in groups.items()))
     deck = (f"Model parameters from the blocks\n"
             f".include {corner.header}\n"
             f".include {corner.netlist}\n"
@@ -281,26 +348,39 @@ def build(freqs, conveyors, resistors, array_y, loads, drawn_arrays):
                         array_y=array_y, wire=loads["top"])
 
 
+def check_noise_records(text):
+    """Each spectrum must come from a plot of its own, since a .noise that fails leaves no plot and
+    the record after it would then be written from an older one."""
+    plots = dict(re.findall(r"^noise record (\S+) (\S+)\s*$", text, re.M))
+    keys = [key for key, _, _ in noise_outputs()]
+    if sorted(plots) != sorted(keys) or len(set(plots.values())) != len(keys):
+        sys.exit(f"model: the noise deck's .noise runs left plots {plots}, one for each of {keys} expected")
+    if not all(plot.startswith("noise") for plot in plots.values()):
+        sys.exit(f"model: a noise record was written from another plot: {plots}")
+
+
 def run_blocks(corner, name="model_blocks"):
     """Runs the block decks at this corner and leaves their records in the run folder."""
     files = {group: corner.dir / f"{name}_{group}.txt" for group in ("conveyors", "resistors", "arrays")}
     deck, groups = block_deck(corner, files)
     bench.run(corner, deck, name, minutes=6)
+    check_noise_records(bench.run(corner, noise_deck(corner, files), f"{name}_noise", minutes=2))
     for key, cell in SECTIONS.items():
         body = section_body(corner, cell)
         if drawn(body):
             record = corner.dir / f"{name}_drawn_{key}.txt"
-            record.unlink(missing_ok=True)
-            bench.run(corner, array_deck(corner, body, record), f"{name}_drawn_{key}", minutes=4)
+            for path in (record, grid_file(record)):
+                path.unlink(missing_ok=True)
+            bench.run(corner, array_deck(corner, body, record, grid_file(record)), f"{name}_drawn_{key}", minutes=4)
     return files, groups
 
 
-def read_blocks(corner, files, groups):
-    """The model and its parameters from the block records of one corner."""
+def read_parameters(corner, files, groups, suffix=""):
+    """Block parameters from the records of one sweep: the main one, or the noise grid's with its suffix."""
     records = {}
     freqs = None
     for group, vectors in groups.items():
-        f, values = read_group(files[group], vectors)
+        f, values = read_group(grid_file(files[group], suffix), vectors)
         if freqs is not None and (f.size != freqs.size or not np.allclose(f, freqs)):
             sys.exit("model: the block records have different sweeps")
         freqs = f
@@ -312,22 +392,89 @@ def read_blocks(corner, files, groups):
     drawn_arrays = {}
     for key, cell in SECTIONS.items():
         if drawn(section_body(corner, cell)):
-            record = Path(files["arrays"]).parent / Path(files["arrays"]).name.replace("_arrays.txt", f"_drawn_{key}.txt")
+            stem = Path(files["arrays"]).name.replace("_arrays.txt", "")
+            record = Path(files["arrays"]).parent / f"{stem}_drawn_{key}{suffix}.txt"
             data = bench.read_columns(record, 6)
             if data.shape[0] != CODES * freqs.size or not np.allclose(data[:freqs.size, 0], freqs):
                 sys.exit(f"model: {record} does not hold {CODES} sweeps like the block records")
             tops = [-(data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2]).reshape(CODES, freqs.size) for i in range(2)]
             drawn_arrays[key] = tuple(tops)
+    return freqs, conveyors, resistors, array_y, drawn_arrays
+
+
+def read_blocks(corner, files, groups):
+    """The model and its parameters from the block records of one corner."""
+    freqs, conveyors, resistors, array_y, drawn_arrays = read_parameters(corner, files, groups)
     model_filter = build(freqs, conveyors, resistors, array_y, wire_loads(corner), drawn_arrays)
     return model_filter, conveyors, resistors
 
 
-def transistor_response(corner, code, name="model_filter", sweep=TRANSISTOR_SWEEP):
-    """The top cell's terminal response at a code, with whatever section B the netlist holds."""
+def read_spectrum(path, freqs):
+    """A .noise spectrum record as a power spectral density on the .ac grid freqs.
+
+    ngspice steps .noise by exact factors and .ac so that it ends on the stop frequency, so the two
+    grids of the same sweep differ by up to 0.3%. The density is moved onto the .ac grid as a power law.
+    """
+    data = bench.read_columns(path, 2)
+    if data.shape[0] != freqs.size or not np.allclose(data[:, 0], freqs, rtol=5e-3, atol=0):
+        sys.exit(f"model: {path} is not on the noise grid of the block records")
+    if not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] <= 0):
+        sys.exit(f"model: {path} holds an undefined or empty density")
+    return np.exp(np.interp(np.log(freqs), np.log(data[:, 0]), np.log(data[:, 1] ** 2)))
+
+
+def corner_kelvin(corner):
+    """The temperature that the corner's header gives ngspice."""
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", Path(corner.header).read_text(), re.M | re.I)
+    if not match:
+        sys.exit(f"model: no .temp in {corner.header}")
+    return float(match.group(1)) + 273.15
+
+
+def read_noise_model(corner, files, groups):
+    """The model on the noise grid, with each conveyor's noise and vcm's from the noise deck.
+
+    The Y-referred voltage is the open X's noise over the conveyor's own Y-to-X transfer. The z
+    currents with X open also carry gamma e_y, which the model adds itself, so it is taken out.
+    """
+    freqs, conveyors, resistors, array_y, drawn_arrays = read_parameters(corner, files, groups, "_noise")
+    noisy = {}
+    for variant, conveyor in conveyors.items():
+        def spectrum(key):
+            return read_spectrum(grid_file(files["conveyors"], f"_{variant}_{key}"), freqs)
+
+        y_noise = spectrum("y") / np.abs(conveyor.beta) ** 2
+        z_noise = [np.maximum(spectrum(f"z{k}") - np.abs(gamma) ** 2 * y_noise, 0)
+                   for k, gamma in enumerate(conveyor.gammas)]
+        noisy[variant] = replace(conveyor, y_noise=y_noise, z_noise=z_noise)
+    model_filter = build(freqs, noisy, resistors, array_y, wire_loads(corner), drawn_arrays)
+    model_filter.vcm_noise = read_spectrum(grid_file(files["conveyors"], "_vcm"), freqs)
+    return model_filter
+
+
+def transistor_response(corner, code, name="model_filter", sweep=TRANSISTOR_SWEEP, noise=False):
+    """The top cell's terminal response at a code, with whatever section B the netlist holds.
+
+    With noise, the same deck also runs the noise bench's .noise after the .ac, so the two share the
+    top cell's set-up, and the integrated input noise in A comes back as a third value.
+    """
     record = corner.dir / f"{name}_ac.txt"
-    control = f"op\n{sweep}\nwrdata {record} v(iout) v(iin)\n"
+    # .ac and .noise each solve the operating point again (about 35 s), so a separate op would only add one
+    control = f"{sweep}\nwrdata {record} v(iout) v(iin)\n"
+    if noise:
+        # as in the noise bench: the save list would hold back the noise vectors
+        control += ("delete all\n"
+                    f"noise v(iout) iac {NOISE_GRID}\n"
+                    'echo "noise total $&inoise_total"\n'
+                    "setplot previous\n"
+                    f"wrdata {corner.dir / (name + '_noise.txt')} inoise_spectrum\n")
     deck = bench.top_deck(corner, "filter response for the model", "iac inret iin dc 0 ac 1\n", control,
-                          ["v(iout)", "v(iin)"], code)
-    bench.run(corner, deck, name)
+                          ["v(iout)", "v(iin)"], code, quiet_bench=noise)
+    text = bench.run(corner, deck, name)
     data = bench.read_columns(record, 6)
-    return data[:, 0], bench.pair_response(data)
+    if not noise:
+        return data[:, 0], bench.pair_response(data)
+    match = re.search(r"noise total\s+([-+0-9.eE]+)", text)
+    if not match:
+        sys.exit("model: no integrated input noise in the ngspice output")
+    return data[:, 0], bench.pair_response(data), float(match.group(1))

@@ -75,7 +75,8 @@ def run_bench(config, corner):
         raise RuntimeError(f"signoff sim model at {corner} failed (exit {result.returncode}), see "
                            f"{WORK / f'signoff_{corner}.log'}")
     figures = figures_of(folder / "command.log")
-    for name in ("edge_error_pct", "model_edge_mhz", "transistor_edge_mhz", "code"):
+    for name in ("edge_error_pct", "model_edge_mhz", "transistor_edge_mhz", "code", "model_inoise_na",
+                 "transistor_inoise_na"):
         if name not in figures:
             raise RuntimeError(f"the model bench printed no {name} at {corner}")
     search = json.loads((folder / "model_search.json").read_text())
@@ -354,24 +355,33 @@ def write_doc(config, results, comparator, samples, source, failures, started):
              "on their own nets and measured the same way, because their bottom-plate and bit-line coupling "
              "changes with the code. The calibration code comes from the replica of the model, whose ramp is "
              "fitted to the trial ramps of the transistor search at that corner, and from the comparator's "
-             "offset.", ""]
+             "offset.", "",
+             "The noise term uses the same equations. Every section resistor and trim array makes 4kT Re(Y) at "
+             "the corner's temperature, with the series and shunt parts of a pi as separate sources. Each "
+             "conveyor variant's noise comes from a .noise deck at the same bias, as a voltage in series with Y "
+             "(the open X's noise over the Y-to-X transfer) and a current at each z output. The vcm tap's noise "
+             "drives every Y on vcm at once. Each source is injected where it sits, carried to iout by the "
+             "model's transfers, referred to the input by the signal's own transfer and integrated from 10 kHz "
+             "to 20 MHz, as the noise bench does.", ""]
 
     lines += ["## Nominal corners", "",
               "The model bench (`model`) runs the blocks, the trim search on the calibration path and the top "
-              "cell's .ac at the code found, with section B extracted. The edge row of the model holds the model "
-              "within 2% of the transistors.", ""]
+              "cell's .ac and .noise at the code found, with section B extracted. The edge row of the model holds "
+              "the model within 2% of the transistors. The noise has no row of its own.", ""]
     rows = []
     for corner in CORNERS:
         result = results.get(corner)
         if not result:
-            rows.append([corner, "failed", "", "", "", "", ""])
+            rows.append([corner, "failed", "", "", "", "", "", "", ""])
             continue
         fig = result["figures"]
         rows.append([corner, int(fig["code"]), result["replica_code"], f"{fig['model_edge_mhz']:.2f}",
                      f"{fig['transistor_edge_mhz']:.2f}", f"{fig['edge_error_pct']:.2f}",
-                     f"{result['replica_rms_mv']:.2f}"])
+                     f"{result['replica_rms_mv']:.2f}", f"{fig['model_inoise_na']:.0f}",
+                     f"{fig['transistor_inoise_na']:.0f}"])
     lines += [table(["Corner", "Code (transistors)", "Code (model replica)", "Model edge (MHz)",
-                     "Transistor edge (MHz)", "Error (%)", "Replica fit rms (mV)"], rows), ""]
+                     "Transistor edge (MHz)", "Error (%)", "Replica fit rms (mV)", "Model noise (nA)",
+                     "Transistor noise (nA)"], rows), ""]
 
     lines += ["## Trim sweep", "",
               "The edge at every code, from the model, with the transistors at a few codes beside it "
@@ -435,7 +445,11 @@ def write_doc(config, results, comparator, samples, source, failures, started):
               "residue and switch charge are not drawn.",
               "- The current into Y that follows the X current, and the effect of a z output's voltage on X, are "
               "left out.",
-              "- Noise is not modelled yet.", ""]
+              "- Each conveyor's Y-referred noise and its z currents are taken as uncorrelated. Every conveyor "
+              "draws its bias mirror's noise on its own, while in the top cell the mirrors share one reference "
+              "branch.",
+              "- Noise is taken at the idle operating point, as in the noise bench, and is not drawn in the Monte "
+              "Carlo.", ""]
     lines += ["## Failures of this run", ""]
     lines += [f"- {text}" for text in failures] if failures else ["None."]
     (DOC / "model.md").write_text("\n".join(lines) + "\n")

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from invel import measure, model, model_blocks
+from invel import bench, measure, model, model_blocks
 
 # first-cut values with ideal conveyors
 PROTOTYPE = {
@@ -255,3 +256,121 @@ def test_node_capacitance_leaves_out_the_array_nets():
     total = model_blocks.node_capacitance(DRAWN, ["v1", "x1"], nets - {"v1", "v2"})
     assert {node: 1e15 * c for node, c in total.items()} == pytest.approx({"v1": 5, "x1": 5})
     assert 1e15 * model_blocks.node_capacitance(DRAWN, ["x1"])["x1"] == pytest.approx(8)
+
+
+# NOISE
+NOISE_FREQS = np.logspace(4, math.log10(2e7), 67)
+KELVIN = 300.15
+FOUR_KT = 4 * model.BOLTZMANN * KELVIN
+
+
+def test_noiseless_model_gives_zero():
+    filt = ideal_filter(NOISE_FREQS)
+    shares = model.input_noise(filt, 15, kelvin=0.0)
+    assert all(np.all(share == 0) for share in shares.values())
+    assert math.sqrt(sum(model.integrated(NOISE_FREQS, share) ** 2 for share in shares.values())) == 0
+    warm = model.input_noise(filt, 15, kelvin=KELVIN)
+    assert sum(model.integrated(NOISE_FREQS, share) for share in warm.values()) > 0
+
+
+def test_lone_resistor_at_the_summing_node_gives_4kt_over_r():
+    filt = ideal_filter(NOISE_FREQS)
+    ohms = 7.5e3
+    # R1's far shunt sits on section A's summing node, where the signal enters
+    filt.a.r1 = model.Resistor(filt.a.r1.y, np.full(NOISE_FREQS.size, 1 / ohms, dtype=complex))
+    share = model.input_noise(filt, 15, KELVIN)["resistor a_r1_shunt_far"]
+    assert share == pytest.approx(np.full(NOISE_FREQS.size, FOUR_KT / ohms), rel=1e-9)
+    assert model.integrated(NOISE_FREQS, share) == pytest.approx(
+        math.sqrt(FOUR_KT / ohms * (NOISE_FREQS[-1] - NOISE_FREQS[0])), rel=1e-9)
+
+
+def lossy_filter(freqs=FREQS):
+    """The ideal cascade with a complex Z_X and a finite z output on every conveyor."""
+    filt = ideal_filter(freqs)
+    n = freqs.size
+    for section in (filt.a, filt.b):
+        for name in ("s", "one", "two", "zero", "tee", "ret"):
+            conveyor = getattr(section, name)
+            setattr(section, name, replace(conveyor, zx=np.full(n, 40 + 25j),
+                                                 y_out=[np.full(n, 2e-6 + 1e-7j)] * len(conveyor.copies)))
+    return filt
+
+
+def test_injection_at_s_is_the_signal():
+    filt = lossy_filter()
+    result = model.cascade(filt, 15, model.injection(("a", "s", 1.0)))
+    assert np.allclose(result["iout"] / (1 - result["v_s"] / bench.SOURCE_OHM), model.response(filt, 15),
+                       rtol=1e-12)
+    assert np.allclose(model.cascade(filt, 15, model.injection((None, "sab", 1.0)))["iout"],
+                       model.cascade(filt, 15, model.injection(("b", "s", 1.0)))["iout"], rtol=1e-12)
+
+
+@pytest.mark.parametrize("key", ["a", "b"])
+@pytest.mark.parametrize("y, near, far, resistor", [("y_1", "x1", "s", "r1"), ("y_2", "x2", "s", "r2"),
+                                                    ("y_0", "x0", None, "r16"), ("y_t", "xt", None, "r12"),
+                                                    ("y_ret", "vret", "t", "rt")])
+def test_y_voltage_equals_its_norton_current_across_the_resistor(key, y, near, far, resistor):
+    filt = lossy_filter()
+    volts = 1e-6
+    current = volts * getattr(getattr(filt, key), resistor).y
+    far_place = (key, far) if far else (None, "sab" if key == "a" else "sbo")
+    # with beta at 1, a voltage in series with Y raises the X end of the resistor by the same amount
+    thevenin = model.cascade(filt, 15, model.injection((key, y, volts)))["iout"]
+    norton = model.cascade(filt, 15, model.injection((key, near, -current), (*far_place, current)))["iout"]
+    assert np.allclose(thevenin, norton, rtol=1e-9)
+
+
+def test_integrated_follows_a_power_law():
+    freqs = np.logspace(4, math.log10(2e7), 67)
+    assert model.integrated(freqs, np.full(freqs.size, 4e-24)) == pytest.approx(math.sqrt(4e-24 * (2e7 - 1e4)))
+    assert model.integrated(freqs, 1e-18 / freqs) == pytest.approx(math.sqrt(1e-18 * math.log(2e3)))
+    assert model.integrated(freqs, 1e-30 * freqs) == pytest.approx(math.sqrt(1e-30 * (2e7 ** 2 - 1e4 ** 2) / 2))
+
+
+def test_integrated_refuses_a_short_sweep_or_a_bad_density():
+    freqs = np.logspace(5, math.log10(2e7), 40)
+    with pytest.raises(ValueError):
+        model.integrated(freqs, np.full(freqs.size, 1e-24))
+    full = np.logspace(4, math.log10(2e7), 67)
+    with pytest.raises(ValueError):
+        model.integrated(full, np.full(full.size, -1e-24))
+    with pytest.raises(ValueError):
+        model.integrated(full, np.full(full.size, np.nan))
+
+
+def test_corner_temperature_comes_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n.temp -20\n.param vdd=1.08\n")
+    corner = type("Corner", (), {"header": str(header)})
+    assert model_blocks.corner_kelvin(corner) == pytest.approx(253.15)
+    header.write_text(".param vdd=1.08\n")
+    with pytest.raises(SystemExit):
+        model_blocks.corner_kelvin(corner)
+
+
+def test_noise_records_need_a_plot_each():
+    keys = [key for key, _, _ in model_blocks.noise_outputs()]
+    good = "".join(f"noise record {key} noise{2 * i + 1}\n" for i, key in enumerate(keys))
+    model_blocks.check_noise_records(good)
+    with pytest.raises(SystemExit):
+        model_blocks.check_noise_records(good.replace(f"noise record {keys[-1]} ", "skipped "))
+    with pytest.raises(SystemExit):
+        model_blocks.check_noise_records(good.replace("noise3", "noise1"))
+    with pytest.raises(SystemExit):
+        model_blocks.check_noise_records(good.replace("noise3", "ac2"))
+
+
+def test_read_spectrum_squares_and_refuses_a_bad_record(tmp_path):
+    grid = np.logspace(4, math.log10(2e7), 67)
+    steps = 1e4 * 10 ** (np.arange(67) / 20)      # .noise's own grid, up to 0.3% off the .ac grid
+    record = tmp_path / "spectrum.txt"
+    np.savetxt(record, np.column_stack([steps, 2e-12 * np.ones(67)]))
+    assert model_blocks.read_spectrum(record, grid) == pytest.approx(np.full(67, 4e-24))
+    np.savetxt(record, np.column_stack([steps[:-1], 2e-12 * np.ones(66)]))
+    with pytest.raises(SystemExit):
+        model_blocks.read_spectrum(record, grid)
+    np.savetxt(record, np.column_stack([steps, np.full(67, np.nan)]))
+    with pytest.raises(SystemExit):
+        model_blocks.read_spectrum(record, grid)
+    with pytest.raises(SystemExit):
+        model_blocks.read_spectrum(tmp_path / "missing.txt", grid)

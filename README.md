@@ -122,6 +122,5 @@ configuration in signoff/, prints signoff/pending, runs `make test` and prints i
 ## Open items
 
 Every row of the specification is built. What is not met stands in signoff/pending with its figure:
-the edge over mismatch and at the slow corner, the replica's calibrated R1 C1, the drawn core's own Q,
-the model's noise term and the drawn replica, with the conveyor's copy matching and phase spread as
-their cause.
+the edge over mismatch and at the slow corner, the replica's calibrated R1 C1 and the drawn core's own
+Q, with the conveyor's copy matching and phase spread as their cause.
