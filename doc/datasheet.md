@@ -164,8 +164,13 @@ edge lies within 4% of 20.6 MHz:
 
 The histogram sets the model's samples beside the 24 transistor samples of the sign-off run. The tail
 below 16 MHz holds the samples whose passband dips below -0.5 dB. The model draws its copies'
-small-signal gain at 1 MHz (1.2 to 2.2% sigma), narrower than the ccii bench's copy error at DC, and
-has no noise term yet.
+small-signal gain at 1 MHz (1.2 to 2.2% sigma), narrower than the ccii bench's copy error at DC.
+
+The model's noise term carries each resistor's and trim array's thermal noise and each conveyor's
+Y-referred noise voltage and z-output noise currents, from .noise on the block, to iout through the
+same section equations. Integrated to 20 MHz and referred to the input, it gives 226.7 / 204.0 /
+261.3 nA against 227.4 / 206.0 / 260.7 nA from .noise on the transistors (typical / slow / fast),
+within 1%. Section B's summing conveyor is the largest single source.
 
 ![Edge against the trim code](model_trim_sweep.png)
 
