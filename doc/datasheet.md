@@ -170,7 +170,9 @@ The model's noise term carries each resistor's and trim array's thermal noise an
 Y-referred noise voltage and z-output noise currents, from .noise on the block, to iout through the
 same section equations. Integrated to 20 MHz and referred to the input, it gives 226.7 / 204.0 /
 261.3 nA against 227.4 / 206.0 / 260.7 nA from .noise on the transistors (typical / slow / fast),
-within 1%. Section B's summing conveyor is the largest single source.
+within 1% (model bench in the sign-off run of .ci/run on a clean clone at commit 24de789, whose
+other figures equal those of the run at ba7e5c2). Section B's summing conveyor is the largest single
+source.
 
 ![Edge against the trim code](model_trim_sweep.png)
 
