@@ -11,18 +11,8 @@ from invel import bench, calibration, measure  # noqa: E402
 NOMINAL_EDGE_HZ = 20.6e6
 INPUT_PEAK_A = 40e-6
 RESET_CODE = 0
-SECTIONS = {"a": "biquad_lq", "b": "biquad_hq"}
-RESISTORS = ["r1", "r2", "r16", "rt", "r12"]
 # nodes around each section: summing node in, summing node out
 PORTS = {"a": ("iin", "xdut.sab"), "b": ("xdut.sab", "xdut.sbo")}
-
-
-def geometry(cell, name):
-    text = (bench.ROOT / "cells" / f"{cell}.spice").read_text()
-    match = re.search(rf"^x{name}\s+\S+\s+\S+\s+\S+\s+rppd\s+(w=\S+\s+l=\S+)", text, re.M | re.I)
-    if not match:
-        sys.exit(f"filter: no rppd x{name} in cells/{cell}.spice")
-    return match.group(1)
 
 
 def resistances(corner):
@@ -31,11 +21,14 @@ def resistances(corner):
     The top cell's operating point takes over half a minute, and the .ac computes one anyway.
     """
     lines = []
-    for key, cell in SECTIONS.items():
-        for name in RESISTORS:
-            lines.append(f"vcopy_{key}{name} copy_{key}{name} 0 1\n"
-                         f"xcopy_{key}{name} copy_{key}{name} 0 0 rppd {geometry(cell, name)} b=0")
-    currents = [f"i(vcopy_{key}{name})" for key in SECTIONS for name in RESISTORS]
+    try:
+        for key, cell in bench.SECTIONS.items():
+            for name in bench.RESISTORS:
+                lines.append(f"vcopy_{key}{name} copy_{key}{name} 0 1\n"
+                             f"xcopy_{key}{name} copy_{key}{name} 0 0 rppd {bench.geometry(cell, name)} b=0")
+    except ValueError as error:
+        sys.exit(f"filter: {error}")
+    currents = [f"i(vcopy_{key}{name})" for key in bench.SECTIONS for name in bench.RESISTORS]
     control = "op\n" + "".join(f'echo "resistor {c} $&{c}"\n' for c in currents)
     deck = (f"Section resistors at this corner\n"
             f".include {corner.header}\n"
@@ -56,7 +49,7 @@ def resistances(corner):
 def main():
     corner = bench.Corner()
     nodes = ["iout", "iin", "xdut.sab", "xdut.sbo", "xdut.vret_a", "xdut.vret_b"]
-    for key in SECTIONS:
+    for key in bench.SECTIONS:
         nodes += [f"xdut.x{key}.{n}" for n in ("x0", "xt", "t", "x1", "x2")]
     saves = [f"v({n})" for n in nodes]
     ac_file = corner.dir / "filter_ac.txt"
@@ -102,7 +95,7 @@ def main():
     # currents out of each section into the next summing node
     out = {}
     x_current = {}
-    for key in SECTIONS:
+    for key in bench.SECTIONS:
         node_in, node_out = PORTS[key]
         pre = f"xdut.x{key}."
         out[key] = ((v[pre + "x0"] - v[node_out]) / ohms[key + "r16"]

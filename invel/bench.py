@@ -19,7 +19,18 @@ LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
 # corner, over half a code. Trapezoidal integration agrees with gear at 1e-6 within 0.5 mV, in less
 # time. Gear stays for every other run, since it was what cured the kit's timestep failures.
 TRANSIENT_OPTIONS = ".options method=trap"
+SECTIONS = {"a": "biquad_lq", "b": "biquad_hq"}
+RESISTORS = ["r1", "r2", "r16", "rt", "r12"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def geometry(cell, name):
+    """w= and l= of section resistor x<name> in cells/<cell>.spice."""
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    match = re.search(rf"^x{name}\s+\S+\s+\S+\s+\S+\s+rppd\s+(w=\S+\s+l=\S+)", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"no rppd x{name} in cells/{cell}.spice")
+    return match.group(1)
 
 
 class Corner:

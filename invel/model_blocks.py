@@ -10,8 +10,6 @@ from . import bench, model, trimsearch
 SWEEP = "ac dec 80 1meg 60meg"
 TRANSISTOR_SWEEP = "ac dec 80 1meg 40meg"
 NOISE_GRID = "dec 20 10k 20meg"      # the noise bench's own sweep, so both integrate alike
-SECTIONS = {"a": "biquad_lq", "b": "biquad_hq"}
-RESISTORS = ["r1", "r2", "r16", "rt", "r12"]
 NODES = ["s", "out", "v1", "v2", "t", "x1", "x2", "x0", "xt", "vret"]
 # copies of each conveyor variant, and the excitations that its two-port needs
 VARIANTS = {"ccii": 2, "ccii_single": 1, "ccii_follower": 0}
@@ -32,14 +30,6 @@ def subckt_body(text, name):
     if not match:
         raise ValueError(f"model: no subcircuit {name}")
     return match.group(0)
-
-
-def geometry(cell, name):
-    text = (bench.ROOT / "cells" / f"{cell}.spice").read_text()
-    match = re.search(rf"^x{name}\s+\S+\s+\S+\s+\S+\s+rppd\s+(w=\S+\s+l=\S+)", text, re.M | re.I)
-    if not match:
-        raise ValueError(f"model: no rppd x{name} in cells/{cell}.spice")
-    return match.group(1)
 
 
 def array_counts(cell):
@@ -227,9 +217,9 @@ def block_deck(corner, files):
     sinks = " ".join(f"ib{i}" if i < spare else "vdda" for i in range(13))
 
     lines.append("\n* SECTION RESISTORS AND THE REPLICA R1")
-    for key, cell in SECTIONS.items():
-        for name in RESISTORS:
-            body, vectors = resistor_lines(f"{key}{name}", f"0 rppd {geometry(cell, name)} b=0", vcm)
+    for key, cell in bench.SECTIONS.items():
+        for name in bench.RESISTORS:
+            body, vectors = resistor_lines(f"{key}{name}", f"0 rppd {bench.geometry(cell, name)} b=0", vcm)
             lines += body
             groups["resistors"] += vectors
     body, vectors = resistor_lines("replica", "0 replica_r1", vcm)
@@ -316,7 +306,7 @@ def drawn(body):
 def wire_loads(corner):
     """Wire and extracted capacitance on every section node and on the top cell's nodes."""
     loads = {}
-    for key, cell in SECTIONS.items():
+    for key, cell in bench.SECTIONS.items():
         body = section_body(corner, cell)
         loads[key] = node_capacitance(body, NODES)
         if drawn(body):
@@ -324,7 +314,7 @@ def wire_loads(corner):
             loads[key].update(node_capacitance(body, TOPS, array_network(body)[1] - set(TOPS)))
     top = node_capacitance(subckt_body((bench.ROOT / "cells" / "invel.spice").read_text(), "invel"),
                            ["sab", "sbo", "vret_a", "vret_b"])
-    for key in SECTIONS:
+    for key in bench.SECTIONS:
         loads[key]["vret"] += top[f"vret_{key}"]
     loads["top"] = {"sab": top["sab"] + loads["a"]["out"], "sbo": top["sbo"] + loads["b"]["out"]}
     return loads
@@ -336,13 +326,13 @@ def build(freqs, conveyors, resistors, array_y, loads, drawn_arrays):
     drawn_arrays maps a drawn section to the admittance of its own C1 and C2 at every code.
     """
     sections = {}
-    for key, cell in SECTIONS.items():
+    for key, cell in bench.SECTIONS.items():
         n1, n2 = array_counts(cell)
         c1, c2 = drawn_arrays.get(key, (n1 * array_y, n2 * array_y))
         sections[key] = model.Section(
             s=conveyors["ccii"], one=conveyors["ccii_single"], two=conveyors["ccii_follower"],
             zero=conveyors["ccii_follower"], tee=conveyors["ccii_follower"], ret=conveyors["ccii_follower"],
-            **{name: resistors[key + name] for name in RESISTORS},
+            **{name: resistors[key + name] for name in bench.RESISTORS},
             c1=c1, c2=c2, arrays_c1=n1, arrays_c2=n2, wire=loads[key])
     return model.Filter(freqs=freqs, a=sections["a"], b=sections["b"], out=conveyors["ccii_single"],
                         array_y=array_y, wire=loads["top"])
@@ -365,7 +355,7 @@ def run_blocks(corner, name="model_blocks"):
     deck, groups = block_deck(corner, files)
     bench.run(corner, deck, name, minutes=6)
     check_noise_records(bench.run(corner, noise_deck(corner, files), f"{name}_noise", minutes=2))
-    for key, cell in SECTIONS.items():
+    for key, cell in bench.SECTIONS.items():
         body = section_body(corner, cell)
         if drawn(body):
             record = corner.dir / f"{name}_drawn_{key}.txt"
@@ -386,11 +376,12 @@ def read_parameters(corner, files, groups, suffix=""):
         freqs = f
         records.update(values)
     conveyors = conveyor_two_ports(records)
-    resistors = {f"{key}{n}": resistor_pi(records, f"{key}{n}") for key in SECTIONS for n in RESISTORS}
+    resistors = {f"{key}{n}": resistor_pi(records, f"{key}{n}")
+                 for key in bench.SECTIONS for n in bench.RESISTORS}
     resistors["replica"] = resistor_pi(records, "replica")
     array_y = np.array([-records[f"i(vtrim{code})"] for code in range(CODES)])
     drawn_arrays = {}
-    for key, cell in SECTIONS.items():
+    for key, cell in bench.SECTIONS.items():
         if drawn(section_body(corner, cell)):
             stem = Path(files["arrays"]).name.replace("_arrays.txt", "")
             record = Path(files["arrays"]).parent / f"{stem}_drawn_{key}{suffix}.txt"

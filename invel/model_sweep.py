@@ -125,10 +125,10 @@ def mismatch_deck(rc, header, record):
                   f"rlr_{k} xr_{k} cm {REPLICA_LOAD_OHM:g}",
                   f"vzr_{k} zr_{k} cm 0"]
         echoes.append(f'let offset_{k} = v(xr_{k}) - v(cm)\necho "offset {k} $&offset_{k}"')
-        for key, cell in model_blocks.SECTIONS.items():
-            for name in model_blocks.RESISTORS:
+        for key, cell in bench.SECTIONS.items():
+            for name in bench.RESISTORS:
                 body, vectors = model_blocks.resistor_lines(
-                    f"{key}{name}_{k}", f"0 rppd {model_blocks.geometry(cell, name)} b=0", vcm)
+                    f"{key}{name}_{k}", f"0 rppd {bench.geometry(cell, name)} b=0", vcm)
                 lines += body
                 saves += vectors
         body, vectors = model_blocks.resistor_lines(f"replica_{k}", "0 replica_r1", vcm)
@@ -173,8 +173,8 @@ def mismatch_sigmas(rc):
     ccii = np.array([[gain("ccii", k, 0), gain("ccii", k, 1)] for k in range(INSTANCES)])
     single = np.array([gain("ccii_single", k, 0) for k in range(INSTANCES)])
     resistors = {}
-    for key in model_blocks.SECTIONS:
-        for name in model_blocks.RESISTORS:
+    for key in bench.SECTIONS:
+        for name in bench.RESISTORS:
             r = np.array([ohms(f"{key}{name}_{k}") for k in range(INSTANCES)])
             resistors[key + name] = float(np.std(r, ddof=1) / np.mean(r))
     replica_r = np.array([ohms(f"replica_{k}") for k in range(INSTANCES)])
@@ -224,7 +224,7 @@ def sample_filter(filt, sigmas, rng):
     def section(part, key):
         gains = rng.multivariate_normal(sigmas["ccii_mean"], sigmas["ccii_cov"])
         resistors = {name: getattr(part, name).scaled(1 + sigmas["resistors"][key + name] * rng.standard_normal())
-                     for name in model_blocks.RESISTORS}
+                     for name in bench.RESISTORS}
         # C1 and C2 are sums of independent arrays
         c_scale = tuple(1 + sigmas["array_sigma"] / math.sqrt(n) * rng.standard_normal()
                         for n in (part.arrays_c1, part.arrays_c2))
