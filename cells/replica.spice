@@ -1,16 +1,16 @@
 * R1 COPY
 .subckt replica_r1 top bottom vss
-XRU1 top r1 vss rppd w=1u l=8.752u b=0 $ size_replica RU: 2318 ohm, half of section B's R1 less the shortfall, times the edge centring; 11 in series set balance half an LSB high
-XRU2 r1 r2 vss rppd w=1u l=8.752u b=0
-XRU3 r2 r3 vss rppd w=1u l=8.752u b=0
-XRU4 r3 r4 vss rppd w=1u l=8.752u b=0
-XRU5 r4 r5 vss rppd w=1u l=8.752u b=0
-XRU6 r5 r6 vss rppd w=1u l=8.752u b=0
-XRU7 r6 r7 vss rppd w=1u l=8.752u b=0
-XRU8 r7 r8 vss rppd w=1u l=8.752u b=0
-XRU9 r8 r9 vss rppd w=1u l=8.752u b=0
-XRU10 r9 r10 vss rppd w=1u l=8.752u b=0
-XRU11 r10 bottom vss rppd w=1u l=8.752u b=0
+XRU1 top r1 vss rppd w=1u l=9.738u b=0 $ size_replica RU: 2572 ohm, half of section B's R1 less the shortfall, times the edge centring; 11 in series set balance half an LSB high
+XRU2 r1 r2 vss rppd w=1u l=9.738u b=0
+XRU3 r2 r3 vss rppd w=1u l=9.738u b=0
+XRU4 r3 r4 vss rppd w=1u l=9.738u b=0
+XRU5 r4 r5 vss rppd w=1u l=9.738u b=0
+XRU6 r5 r6 vss rppd w=1u l=9.738u b=0
+XRU7 r6 r7 vss rppd w=1u l=9.738u b=0
+XRU8 r7 r8 vss rppd w=1u l=9.738u b=0
+XRU9 r8 r9 vss rppd w=1u l=9.738u b=0
+XRU10 r9 r10 vss rppd w=1u l=9.738u b=0
+XRU11 r10 bottom vss rppd w=1u l=9.738u b=0
 .ends replica_r1
 
 * C1 COPY
@@ -22,7 +22,7 @@ xtrim3 top c0 c1 c2 c3 c4 vss trim_array
 cw_arrays top vss 135f
 .ends replica_c1
 
-.subckt replica ramp vcm vrst rst_ph int_ph swap_ph swap_b rampb_ph rampb_b c0 c1 c2 c3 c4 ib vdda vss
+.subckt replica ramp vcm vrst rst_ph int_ph ret_ph ret_b swap_ph swap_b rampb_ph rampb_b c0 c1 c2 c3 c4 ib vdda vss
 
 * CONVEYOR
 * The loop of the conveyor cell's replica variant with two equal output branches. The loop senses the
@@ -60,16 +60,15 @@ XMR ramp rst_ph vrst vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36e-12 ad=1.36e-12 
 * R1 RETURN TO VCM
 * The bottom of R1 is held at vcm outside the integration. Otherwise the loop would recharge the bottom
 * node's junctions through R1 when MI opens, and the other branch would copy that charge onto the ramp.
-XMVN bottom int_b vcm vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_replica MV: well below R1, so vcm supplies the charge
-XMVP bottom int_ph vcm vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_replica MV
-XMB1 int_b int_ph vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-XMB2 int_b int_ph vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+* ret_ph and ret_b never overlap int_ph, so MV and MI never short vcm to vss.
+XMVN bottom ret_ph vcm vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_replica MV: well below R1, so vcm supplies the charge
+XMVP bottom ret_b vcm vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_replica MV
 .ends replica
 
 * CALIBRATION PATH
 * The top cell and the command benches' trim search both use this cell, so they search the same circuit.
 .subckt calibration clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 c0 c1 c2 c3 c4 ramp vcm vrst vref ibr ibc cmp vdda vddd vss
-xdrv clk rst_cyc dec_cyc d0 d1 d2 d3 d4 rst_ph int_ph swap_ph swap_b rampb_ph rampb_b strobe c0 c1 c2 c3 c4 vddd vss switch_driver
-xrep ramp vcm vrst rst_ph int_ph swap_ph swap_b rampb_ph rampb_b c0 c1 c2 c3 c4 ibr vdda vss replica
+xdrv clk rst_cyc dec_cyc d0 d1 d2 d3 d4 rst_ph int_ph ret_ph ret_b swap_ph swap_b rampb_ph rampb_b strobe c0 c1 c2 c3 c4 vddd vss switch_driver
+xrep ramp vcm vrst rst_ph int_ph ret_ph ret_b swap_ph swap_b rampb_ph rampb_b c0 c1 c2 c3 c4 ibr vdda vss replica
 xcmp ramp vref strobe busy ibc cmp vdda vss comparator
 .ends calibration

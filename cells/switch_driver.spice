@@ -1,4 +1,4 @@
-.subckt switch_driver clk rst_cyc dec_cyc d0 d1 d2 d3 d4 rst_ph int_ph swap_ph swap_b rampb_ph rampb_b strobe c0 c1 c2 c3 c4 vddd vss
+.subckt switch_driver clk rst_cyc dec_cyc d0 d1 d2 d3 d4 rst_ph int_ph ret_ph ret_b swap_ph swap_b rampb_ph rampb_b strobe c0 c1 c2 c3 c4 vddd vss
 
 * CLOCK DELAY
 * The phases follow clk through four equal inverters (about 0.6 ns), so rst_cyc and dec_cyc, which the
@@ -19,20 +19,34 @@ XMPcb clk_b clk vddd vddd sg13_lv_pmos w=1.3u l=0.13u ng=1 as=4.42e-13 ad=4.42e-
 
 
 * RESET PHASE
-* The ramp is reset from the latch's decision on, in the low half of the decide cycle, and through the
-* high half of the reset cycle, because the reset tap needs more than half a cycle to take back the
-* ramp's charge. The low half needs clk and clk_d both low, so the reset never pulses while dec_cyc rises
-* ahead of clk_d. The reset follows the undelayed clk, so it ends 0.6 ns before the window opens on clk_d.
-XMNr0 rst_n clk r_m vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ size_switch_driver MNR: AND-OR gate
-XMNr1 r_m rst_cyc vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
-XMNr2 rst_n clk_db r_n vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMNr3 r_n clk_b r_o vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMNr4 r_o dec_cyc vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMPr0 rst_n clk r_p vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
-XMPr1 rst_n rst_cyc r_p vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
-XMPr2 r_p clk_db vddd vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
-XMPr3 r_p clk_b vddd vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
-XMPr4 r_p dec_cyc vddd vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
+* Every phase edge comes from clk or from a flip-flop on the falling edge of clk_d, never from an edge
+* of rst_cyc or dec_cyc, so the controller's clock-to-output delay moves nothing. reset_hold takes
+* dec_cyc there and starts the reset half a cycle into the decide cycle, after the latch has fired. The
+* reset ends as clk falls in the reset cycle, one clk_d delay before the window opens.
+XMNn dec_cyc clk_d n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ size_switch_driver MNT: flip-flop gates
+XMPn dec_cyc clk_db n1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XMNn1 n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ size_switch_driver MNF: flip-flop inverters
+XMPn1 n2 n1 vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88e-06 pd=2.88e-06
+XMNn2 n3 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPn2 n3 n2 vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88e-06 pd=2.88e-06
+XMNnf n3 clk_db n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPnf n3 clk_d n1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XMNo n2 clk_db o1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPo n2 clk_d o1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XMNo1 reset_hold o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPo1 reset_hold o1 vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88e-06 pd=2.88e-06
+XMNo2 o3 reset_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPo2 o3 reset_hold vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88e-06 pd=2.88e-06
+XMNof o3 clk_d o1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPof o3 clk_db o1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XMNr0 r_e rst_cyc vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNA: NAND2 of rst_cyc and clk_b
+XMNr1 end_b clk_b r_e vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+XMPr0 end_b rst_cyc vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
+XMPr1 end_b clk_b vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
+XMNr2 r_f reset_hold vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNA: NAND2 of reset_hold and end_b
+XMNr3 rst_n end_b r_f vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+XMPr2 rst_n reset_hold vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
+XMPr3 rst_n end_b vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
 XMNro rst_ph rst_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
 XMPro rst_ph rst_n vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
 
@@ -57,49 +71,79 @@ XMNsf s3 clk_d s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=
 XMPsf s3 clk_db s1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XMNwb window_b window vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNW: window buffer
 XMPwb window_b window vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=8.84e-13 ad=8.84e-13 ps=5.88e-06 pd=5.88e-06
-XMNwo int_ph window_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
-XMPwo int_ph window_b vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
 
-* SWAP PHASE
-* Branch a takes the ramp on the rising edge of clk_d, half way through the window, until it closes.
-XMNw0 swap_n clk_d w_m vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNA: clk_d next to the output
-XMNw1 w_m window vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-XMPw0 swap_n clk_d vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
-XMPw1 swap_n window vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
+* INTEGRATE AND RETURN, NON-OVERLAPPING
+* MI takes R1 to vss and MV returns it to vcm. MV opens with the reset, 25 ns ahead of the window, and
+* closes only once int_ph has fallen, so the two never conduct together and vcm does not sag. Both
+* edges of int_ph then follow the window's through the same three gates.
+XMNi1 int_n window_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ size_switch_driver MNN: NOR2 pull-down
+XMNi2 int_n ret_ph vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
+XMPi1 i_m ret_ph vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=8.84e-13 ad=8.84e-13 ps=5.88e-06 pd=5.88e-06 $ size_switch_driver MPN: NOR2 pull-up, two in series
+XMPi2 int_n window_b i_m vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=8.84e-13 ad=8.84e-13 ps=5.88e-06 pd=5.88e-06
+XMNib int_b int_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNW
+XMPib int_b int_n vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=8.84e-13 ad=8.84e-13 ps=5.88e-06 pd=5.88e-06
+XMNwo int_ph int_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
+XMPwo int_ph int_b vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XMNv1 ret_n window vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ size_switch_driver MNF: NOR3 of window, reset_hold and int_ph
+XMNv2 ret_n reset_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMNv3 ret_n int_ph vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPv1 v_m int_ph vddd vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122e-12 ad=1.122e-12 ps=7.28e-06 pd=7.28e-06 $ size_switch_driver MPF3: NOR3 pull-up, three in series
+XMPv2 v_n reset_hold v_m vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122e-12 ad=1.122e-12 ps=7.28e-06 pd=7.28e-06
+XMPv3 ret_n window v_n vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122e-12 ad=1.122e-12 ps=7.28e-06 pd=7.28e-06
+XMNvb ret_b ret_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
+XMPvb ret_b ret_n vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XMNvo ret_ph ret_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
+XMPvo ret_ph ret_b vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+
+* SWAP LATCH
+* half follows the window while clk_d is high, so it rises on the rising edge of clk_d in the middle of
+* the window and holds until the rising edge in the decide cycle.
+XMNh window clk_d h1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ size_switch_driver MNT
+XMPh window clk_db h1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XMNh1 h2 h1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ size_switch_driver MNF
+XMPh1 h2 h1 vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88e-06 pd=2.88e-06
+XMNh2 half h2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNW
+XMPh2 half h2 vddd vddd sg13_lv_pmos w=2.6u l=0.13u ng=1 as=8.84e-13 ad=8.84e-13 ps=5.88e-06 pd=5.88e-06
+XMNhf half clk_db h1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPhf half clk_d h1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+
+* SWAP PHASES
+* Branch a takes the ramp and branch b leaves it on the same edge of half, each through one gate and two
+* inverters of equal strength, so the swap has neither a gap nor an overlap. Branch a leaves the ramp on
+* the edge that opens MI, one stage behind it. Branch b joins the ramp with the reset. Of its three
+* terms, each covers the edges of the other two, so b_on cannot glitch at a cycle boundary.
+XMNa1 swap_n half a_m vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNS: NAND2, half next to the output
+XMNa2 a_m int_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
+XMPa1 swap_n half vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
+XMPa2 swap_n int_n vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
 XMNwp swap_ph swap_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
 XMPwp swap_ph swap_n vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
 XMNwn swap_b swap_ph vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
 XMPwn swap_b swap_ph vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
-
-* BRANCH B ON THE RAMP
-* Branch b charges the ramp from the reset to the swap. After the window neither branch is on the ramp,
-* so the branches' offset current does not charge it while the comparator decides. The three terms are
-* the reset in the decide cycle, the whole reset cycle, and the start of the window cycle before clk_d.
-XMNb0 rampb_n dec_cyc b_m vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNR3
-XMNb1 b_m clk_b b_n vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMNb2 b_n clk_db vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMNb3 rampb_n rst_cyc vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-XMNb4 rampb_n window b_o vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMNb5 b_o clk b_q vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMNb6 b_q clk_db vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06
-XMPb0 b_r dec_cyc vddd vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMPb1 b_r clk_b vddd vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMPb2 b_r clk_db vddd vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMPb3 b_s rst_cyc b_r vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMPb4 rampb_n window b_s vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMPb5 rampb_n clk b_s vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMPb6 rampb_n clk_db b_s vddd sg13_lv_pmos w=4.2u l=0.13u ng=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06
-XMNbp rampb_ph rampb_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
-XMPbp rampb_ph rampb_n vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
-XMNbn rampb_b rampb_ph vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
-XMPbn rampb_b rampb_ph vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XMNq1 hold_b rst_cyc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 $ size_switch_driver MNF: NOR3 of reset_hold, rst_cyc and window
+XMNq2 hold_b window vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMNq3 hold_b reset_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XMPq1 q_m rst_cyc vddd vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122e-12 ad=1.122e-12 ps=7.28e-06 pd=7.28e-06 $ size_switch_driver MPF3
+XMPq2 q_n reset_hold q_m vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122e-12 ad=1.122e-12 ps=7.28e-06 pd=7.28e-06
+XMPq3 hold_b window q_n vddd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122e-12 ad=1.122e-12 ps=7.28e-06 pd=7.28e-06
+XMNb1 rampb_n half vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNA: NOR2, single pull-down matched to the NAND2 pair
+XMNb2 rampb_n hold_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+XMPb1 b_m hold_b vddd vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
+XMPb2 rampb_n half b_m vddd sg13_lv_pmos w=2.8u l=0.13u ng=1 as=9.52e-13 ad=9.52e-13 ps=6.28e-06 pd=6.28e-06
+XMNbn rampb_b rampb_n vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
+XMPbn rampb_b rampb_n vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XMNbp rampb_ph rampb_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
+XMPbp rampb_ph rampb_b vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
 
 * STROBE
-* The comparator decides in the high half of the cycle after the window, once the swap back has settled.
-XMNst0 strobe_b clk_d st_m vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ size_switch_driver MNA: clk_d next to the output
-XMNst1 st_m dec_cyc vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+* The comparator decides in the high half of the decide cycle. dec_cyc falls only a clock-to-output delay
+* after the next rising edge, which can come after clk_d, so o3 (reset_hold low) closes the strobe there.
+XMNst0 strobe_b clk_d st_m vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 $ size_switch_driver MNR: NAND3, clk_d next to the output
+XMNst1 st_m dec_cyc st_n vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
+XMNst2 st_n o3 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06
 XMPst0 strobe_b clk_d vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
 XMPst1 strobe_b dec_cyc vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
+XMPst2 strobe_b o3 vddd vddd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=4.76e-13 ad=4.76e-13 ps=3.48e-06 pd=3.48e-06
 XMNsto strobe strobe_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_switch_driver MNO
 XMPsto strobe strobe_b vddd vddd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
 

@@ -11,15 +11,15 @@ HALF_PERIOD = 12.5e-9
 WINDOWS = 2                     # integration windows per trial, one in each state of the swap
 ARRAYS = 3                      # trim arrays on the ramp; section B's C1 has 9
 UNITS_PER_R1B = 2               # section B's prototype R1 is two units
-# The ramp falls short of vcm/R1 x T/C1 by this share at balance, because the ramp-side swap gates and
-# the branch behind them add to C1 and the swap kicks the ramp. The value centres the mismatch
-# samples of the replica bench at the three corners. The units are shortened by it, so the balance still
-# sits half an LSB high.
-SHORTFALL = 0.088
-# The units are shortened by this factor as well, so calibration puts every array 2% above the prototype
-# C. The extracted filter's edge sits about 3% above 20.6 MHz over the mismatch samples of the three
-# corners (from 20.3 MHz at nominal slow to 21.6 MHz at nominal fast), and the factor centres them.
-EDGE_CENTRE = 0.98
+# The ramp falls short of vcm/R1 x T/C1 by this share at balance. The ramp-side swap gates and the
+# branch behind them add to C1, and the swap's charge adds to the ramp, so the two nearly cancel. The
+# value puts the balance of the replica bench's nominal slow and fast corners either side of the
+# target. The units are shortened by it, so the balance still sits half an LSB high.
+SHORTFALL = 0.0036
+# The units are shortened by this factor as well, so calibration puts every array 0.5% above the
+# prototype C. With the replica on its target the extracted filter's edge sits at 20.0 to 20.6 MHz over
+# the nominal corners (the filter bench's edge times its replica error), and the factor centres them.
+EDGE_CENTRE = 0.995
 
 
 # BALANCE
