@@ -1,29 +1,71 @@
 #!/usr/bin/env python3
 import json
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "sizing"))
 from invel import bench, calibration, measure, model, model_blocks, trimsearch  # noqa: E402
+import size_replica  # noqa: E402
 
 REPORT_HZ = 21.5e6
+TAP_READING = re.compile(r"^model: trial (\d) tap ([-+0-9.eE]+)\s*$", re.M)
 
 
 def at(freqs, values, hz):
     return np.interp(np.log(hz), np.log(freqs), values)
 
 
-def main():
-    corner = bench.Corner()
-    files, groups = model_blocks.run_blocks(corner)
-    filt, conveyors, resistors = model_blocks.read_blocks(corner, files, groups)
-    code, text = calibration.search(corner)
+def tap_reading(trial):
+    """The reference tap where the search reads the ramp, since it sits a few mV off its ladder ratio."""
+    return (f"meas tran tap find v(vref) at={trimsearch.STROBE_NS + 0.5:g}n\n"
+            f'echo "model: trial {trial} tap $&tap"\n')
+
+
+def search_record(corner, code, text):
+    """Writes the search's trials with the tap at each, for the budget here and for the model's sweeps."""
     try:
         trials = trimsearch.parse_trials(text)
     except ValueError as error:
         sys.exit(f"model: {error}")
+    taps = {int(index): float(volts) for index, volts in TAP_READING.findall(text)}
+    if sorted(taps) != list(range(len(trials))):
+        sys.exit(f"model: the search read the reference tap in trials {sorted(taps)} of {len(trials)}")
+    path = corner.dir / "model_search.json"
+    rows = [[trial, ramp, taps[index]] for index, (trial, _, ramp) in enumerate(trials)]
+    path.write_text(json.dumps({"code": code, "vdd": corner.vdd, "trials": rows}))
+    return path
+
+
+def budget(filt, resistors, path):
+    """The edge budget by term at the code found, from the model alone."""
+    try:
+        search = model_blocks.read_search(path)
+        balance, on_target, rc_error = model_blocks.replica_codes(
+            filt, resistors["replica"].ohms.real[0], model_blocks.replica_wire(), search["trials"],
+            size_replica.target())
+        terms = model.edge_budget(filt, search["code"], balance, on_target)
+    except ValueError as error:
+        sys.exit(f"model: budget: {error}")
+    print(f"note: edge budget from the model in % of {model.TARGET_HZ / 1e6:g} MHz, each conveyor and copy term "
+          "against the model as built at the code found, the rest closing the sum")
+    bench.say("budget_balance_code", balance)
+    bench.say("budget_target_code", on_target)
+    bench.say("budget_replica_rc_pct", 100 * rc_error)
+    for name in model.BUDGET_TERMS:
+        bench.say(f"budget_{name}_pct", terms[name])
+
+
+def main():
+    corner = bench.Corner()
+    files, groups = model_blocks.run_blocks(corner)
+    filt, conveyors, resistors = model_blocks.read_blocks(corner, files, groups)
+    code, text = calibration.search(corner, after_trial=tap_reading, saves=("v(cmp)", "v(ramp)", "v(vref)"))
+    record = search_record(corner, code, text)
     freqs, measured, transistor_noise = model_blocks.transistor_response(corner, code, noise=True)
     try:
         transistor_edge = measure.edge(freqs, measured)
@@ -40,10 +82,6 @@ def main():
         sys.exit(f"model: {error}")
     model_noise = np.sqrt(sum(powers.values()))
 
-    # the search's trials, for the replica of the model's own sweeps
-    (corner.dir / "model_search.json").write_text(json.dumps(
-        {"code": code, "trials": [[trial, ramp] for trial, _, ramp in trials], "vdd": corner.vdd}))
-
     print(f"model: edge {model_edge / 1e6:.3f} MHz from the block parameters, "
           f"{transistor_edge / 1e6:.3f} MHz on the transistors, code {code}")
     bench.say("edge_error_pct", 100 * abs(model_edge - transistor_edge) / transistor_edge)
@@ -57,6 +95,7 @@ def main():
     for kind in ("resistor", "array", "conveyor", "vcm"):
         power = sum(value for name, value in powers.items() if name.split()[0] == kind)
         bench.say(f"model_inoise_{kind}_na", np.sqrt(power) * 1e9)
+    budget(filt, resistors, record)
 
     # block parameters behind the model, at 1 MHz and at 21.5 MHz
     f = filt.freqs

@@ -328,3 +328,113 @@ def fit_replica(trials, array_c, arrays, c_wire, start, reference):
     return Replica(array_c=array_c, arrays=arrays, c_node=c_wire + extra, charge=charge, start=start,
                    reference=reference), math.sqrt(error / codes.size)
 
+
+
+# EDGE BUDGET
+# Each conveyor and copy term is taken one at a time against the model as built, at the code found,
+# and the rest closes the sum. The replica term carries the half LSB by which the reference tap sits
+# high, which the one-sided quantization term then takes back, so the two add to the rounding.
+TARGET_HZ = 20.6e6
+BUDGET_TERMS = ("replica", "quantization", "conveyor", "zx", "phase", "copies", "rout", "rest", "total")
+
+
+def interpolated(table, code):
+    """Rows of table[code, ...] at a fractional code, linear between codes and beyond the end codes."""
+    table = np.asarray(table)
+    lower = int(np.clip(math.floor(code), 0, table.shape[0] - 2))
+    share = code - lower
+    return table[lower] * (1 - share) + table[lower + 1] * share
+
+
+def at_code(model, code):
+    """The filter with every trim array at a fractional code, held as its only code (0)."""
+    def section(part):
+        return replace(part, c1=interpolated(part.c1, code)[None, :], c2=interpolated(part.c2, code)[None, :])
+
+    return replace(model, a=section(model.a), b=section(model.b), array_y=interpolated(model.array_y, code)[None, :])
+
+
+def fractional_edge(model, code):
+    return edge(at_code(model, code), 0)
+
+
+def with_conveyors(model, change):
+    """The filter with change applied to every conveyor, the output stage included."""
+    def section(part):
+        return replace(part, **{name: change(getattr(part, name))
+                                for name in ("s", "one", "two", "zero", "tee", "ret")})
+
+    return replace(model, a=section(model.a), b=section(model.b), out=change(model.out))
+
+
+def ideal_zx(conveyor):
+    return replace(conveyor, zx=np.zeros_like(conveyor.zx))
+
+
+def ideal_phase(conveyor):
+    return replace(conveyor, beta=np.abs(conveyor.beta).astype(complex))
+
+
+def ideal_copies(conveyor):
+    return replace(conveyor, copies=[np.ones_like(gain) for gain in conveyor.copies])
+
+
+def without_rout(conveyor):
+    """Each z output with its conductance taken out and its capacitance kept."""
+    return replace(conveyor, y_out=[1j * np.asarray(y).imag for y in conveyor.y_out])
+
+
+def balance_code(trials):
+    """Fractional code where the replica ramp ends on the reference tap, from (code, ramp, tap) trials.
+
+    The crossing is interpolated between the closest trials on either side of the tap, or
+    extrapolated from the two closest where every trial lies on one side (code 0 or 31).
+    """
+    above = sorted((code, ramp - tap) for code, ramp, tap in trials if ramp >= tap)
+    below = sorted((code, ramp - tap) for code, ramp, tap in trials if ramp < tap)
+    if above and below:
+        pair = [above[-1], below[0]]
+    else:
+        side = above or below
+        if len(side) < 2:
+            raise ValueError("budget: too few trial ramps for the balance code")
+        pair = side[-2:] if above else side[:2]
+    (c1, e1), (c2, e2) = pair
+    if c1 == c2 or e1 == e2:
+        raise ValueError("budget: the trial ramps do not spread")
+    return c1 - e1 * (c2 - c1) / (e2 - e1)
+
+
+def code_for(capacitance, value):
+    """Fractional code at which a capacitance that rises with the code reaches value."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    if np.any(np.diff(capacitance) <= 0):
+        raise ValueError("budget: the replica capacitance does not rise with the code")
+    index = int(np.clip(np.searchsorted(capacitance, value), 1, capacitance.size - 1))
+    low, high = capacitance[index - 1], capacitance[index]
+    return index - 1 + (value - low) / (high - low)
+
+
+def edge_budget(model, code, balance, on_target, target_hz=TARGET_HZ):
+    """The model's edge deviation from target_hz at a code, split into terms in percent of target_hz.
+
+    balance is the replica's fractional balance code and on_target the code at which its R1 C1 equals
+    its target.
+    """
+    built = edge(model, code)
+
+    def share(hz):
+        return 100 * hz / target_hz
+
+    terms = {"replica": share(fractional_edge(model, balance) - fractional_edge(model, on_target)),
+             "quantization": share(built - fractional_edge(model, balance)),
+             "zx": share(built - edge(with_conveyors(model, ideal_zx), code))}
+    terms["conveyor"] = share(built - edge(with_conveyors(model, lambda c: ideal_phase(ideal_zx(c))), code))
+    # phase follows Z_X in that order, so the two add up to the conveyor term
+    terms["phase"] = terms["conveyor"] - terms["zx"]
+    terms["copies"] = share(built - edge(with_conveyors(model, ideal_copies), code))
+    terms["rout"] = share(built - edge(with_conveyors(model, without_rout), code))
+    terms["total"] = share(built - target_hz)
+    terms["rest"] = terms["total"] - sum(terms[name] for name in ("replica", "quantization", "conveyor", "copies",
+                                                                  "rout"))
+    return terms

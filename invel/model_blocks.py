@@ -1,3 +1,5 @@
+import json
+import math
 import re
 import sys
 from dataclasses import replace
@@ -15,6 +17,7 @@ NODES = ["s", "out", "v1", "v2", "t", "x1", "x2", "x0", "xt", "vret"]
 VARIANTS = {"ccii": 2, "ccii_single": 1, "ccii_follower": 0}
 RETURN_OHM = 2e3         # DC return of the X under test to vcm; the two-port does not depend on it
 CODES = 1 << trimsearch.BITS
+REPLICA_ARRAYS = 3
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -469,3 +472,52 @@ def transistor_response(corner, code, name="model_filter", sweep=TRANSISTOR_SWEE
     if not match:
         sys.exit("model: no integrated input noise in the ngspice output")
     return data[:, 0], bench.pair_response(data), float(match.group(1))
+
+
+# SEARCH RECORD AND REPLICA
+def read_search(path):
+    """The model bench's record of the trim search: code found, vdd and (code, ramp, tap) of each trial."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        code = record["code"]
+        vdd = float(record["vdd"])
+        trials = [(int(trial), float(ramp), float(tap)) for trial, ramp, tap in record["trials"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"model: {path} is missing or garbled ({error})")
+    if not all(math.isfinite(value) for _, ramp, tap in trials for value in (ramp, tap)) or not math.isfinite(vdd):
+        raise ValueError(f"model: {path} holds an undefined ramp, tap or vdd")
+    codes = [trial for trial, _, _ in trials]
+    bits = [1 << (trimsearch.BITS - 1 - index) for index in range(len(codes))]
+    # each trial keeps or drops the bit before it and sets its own
+    follows = all(trial in (before | bit, (before & ~(bit << 1)) | bit)
+                  for before, trial, bit in zip(codes, codes[1:], bits[1:]))
+    if len(codes) != trimsearch.BITS or codes[0] != bits[0] or not follows:
+        raise ValueError(f"model: {path} does not hold the {trimsearch.BITS} trials of one search: {codes}")
+    if not isinstance(code, int) or code not in (codes[-1], codes[-1] - 1):
+        raise ValueError(f"model: {path} gives code {code!r}, which its last trial {codes[-1]} does not allow")
+    return {"code": code, "vdd": vdd, "trials": trials}
+
+
+def replica_wire():
+    """Top-plate wiring of the replica's C1 besides its arrays."""
+    body = subckt_body((bench.ROOT / "cells" / "replica.spice").read_text(), "replica_c1")
+    return node_capacitance(body, ["top"])["top"]
+
+
+def replica_capacitance(model_filter, c_wire):
+    """The replica's C1 at every code, from the schematic array at the lowest model frequency."""
+    array_c = (model_filter.array_y[:, 0] / (2j * math.pi * model_filter.freqs[0])).real
+    return REPLICA_ARRAYS * array_c + c_wire
+
+
+def replica_codes(model_filter, replica_ohms, c_wire, trials, target):
+    """The balance code, the code at which R1 C1 sits on target, and R1 C1 at the balance against target.
+
+    replica_ohms is R1 and target the R1 C1 that the replica is sized for, in s.
+    """
+    capacitance = replica_capacitance(model_filter, c_wire)
+    balance = model.balance_code(trials)
+    on_target = model.code_for(capacitance, target / replica_ohms)
+    error = replica_ohms * model.interpolated(capacitance, balance) / target - 1
+    return balance, on_target, error

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "sizing"))
 
 from invel import bench, measure, model, model_blocks  # noqa: E402
 import size_bias  # noqa: E402
+import size_replica  # noqa: E402
 
 CORNERS = ["typical", "slow", "fast"]
 TRANSISTOR_CODES = (0, 16, 31)
@@ -28,12 +29,13 @@ SEED = 20
 INSTANCES = 20           # mismatch draws of each block in the deck of the sigmas
 TARGET_HZ = 20.6e6
 LIMIT = 0.04
-REPLICA_ARRAYS = 3
 REPLICA_LOAD_OHM = 1.2e3     # X load of the replica conveyor in the offset deck, as in the ccii bench
 WORK = ROOT / "build" / "model"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "invel" / "spec" / "values.csv"
 DOC = ROOT / "doc"
 JOBS = 2
+BUDGET_HEADINGS = {"replica": "Replica", "quantization": "Quantization", "conveyor": "Conveyors", "zx": "Z_X",
+                   "phase": "Y-to-X phase", "copies": "Copies", "rout": "r_out", "rest": "Rest", "total": "Total"}
 
 
 class RunCorner:
@@ -79,7 +81,7 @@ def run_bench(config, corner):
                  "transistor_inoise_na"):
         if name not in figures:
             raise RuntimeError(f"the model bench printed no {name} at {corner}")
-    search = json.loads((folder / "model_search.json").read_text())
+    search = model_blocks.read_search(folder / "model_search.json")
     inits = out / "spice"
     if not (inits / ".spiceinit").exists():
         raise RuntimeError(f"no spice/.spiceinit in {out}")
@@ -211,12 +213,21 @@ def comparator_sigma(config):
 
 # MONTE CARLO
 def replica_of(run, filt, rc):
+    """The model's replica fitted to the search's trial ramps, against the tap that the search read."""
     array_c = (filt.array_y[:, 0] / (2j * math.pi * filt.freqs[0])).real
-    c_wire = model_blocks.node_capacitance(
-        model_blocks.subckt_body((ROOT / "cells" / "replica.spice").read_text(), "replica_c1"), ["top"])["top"]
-    trials = [(code, ramp) for code, ramp in run["search"]["trials"]]
-    return model.fit_replica(trials, array_c, REPLICA_ARRAYS, c_wire, size_bias.VRST * rc.vdd,
-                             size_bias.VREF * rc.vdd)
+    trials = run["search"]["trials"]
+    tap = float(np.mean([volts for _, _, volts in trials]))
+    return model.fit_replica([(code, ramp) for code, ramp, _ in trials], array_c, model_blocks.REPLICA_ARRAYS,
+                             model_blocks.replica_wire(), size_bias.VRST * rc.vdd, tap)
+
+
+def budget_of(run, filt, resistors):
+    """The edge budget by term at the code that the transistors' search found, as the model bench prints it."""
+    balance, on_target, _ = model_blocks.replica_codes(filt, resistors["replica"].ohms.real[0],
+                                                       model_blocks.replica_wire(), run["search"]["trials"],
+                                                       size_replica.target())
+    terms = model.edge_budget(filt, run["search"]["code"], balance, on_target)
+    return dict(terms, balance=balance, on_target=on_target)
 
 
 def sample_filter(filt, sigmas, rng):
@@ -242,7 +253,7 @@ def monte_carlo(filt, replica, sigmas, comparator_v, vcm, rng):
         sampled = sample_filter(filt, sigmas, rng)
         r_scale = 1 + sigmas["replica_r_sigma"] * rng.standard_normal()
         charge = (1 + sigmas["replica_offset_v"] * rng.standard_normal() / vcm) / r_scale
-        c_scale = 1 + sigmas["array_sigma"] / math.sqrt(REPLICA_ARRAYS) * rng.standard_normal()
+        c_scale = 1 + sigmas["array_sigma"] / math.sqrt(model_blocks.REPLICA_ARRAYS) * rng.standard_normal()
         code = replica.search(offset=comparator_v * rng.standard_normal(), c_scale=c_scale, charge_scale=charge)
         codes.append(code)
         try:
@@ -383,6 +394,30 @@ def write_doc(config, results, comparator, samples, source, failures, started):
                      "Transistor edge (MHz)", "Error (%)", "Replica fit rms (mV)", "Model noise (nA)",
                      "Transistor noise (nA)"], rows), ""]
 
+    lines += ["## Edge budget", "",
+              "The model bench splits the model's edge at the code found into terms, in percent of 20.6 MHz. "
+              "The replica term is the edge at the replica's balance code (where its ramp meets the reference "
+              "tap, between the trials of the transistor search) against the edge at the code where its R1 C1 "
+              "sits on its target. The reference tap is set half an LSB high so that the search rounds, so this "
+              "term carries about -0.9% by design and the quantization term (code found against balance) is "
+              "always positive. The conveyor, copy and r_out terms each take the model as built against the "
+              "same model with that part ideal, one at a time at the code found, and the Y-to-X phase is taken "
+              "after Z_X. The rest closes the sum.", "",
+              "Note that the section resistors are predistorted for the conveyors, so an ideal conveyor leaves "
+              "the predistortion alone and the conveyor and rest terms are large and of opposite sign. An ideal "
+              "conveyor also raises section B's ripple past 0.5 dB, which puts the -0.5 dB point in the "
+              "passband dip, so the conveyor term is not a small-signal sensitivity.", ""]
+    rows = []
+    for corner in CORNERS:
+        terms = results.get(corner, {}).get("budget")
+        if not terms:
+            rows.append([corner] + ["failed"] * 11)
+            continue
+        rows.append([corner, f"{terms['balance']:.2f}", f"{terms['on_target']:.2f}"]
+                    + [f"{terms[name]:+.2f}" for name in model.BUDGET_TERMS])
+    lines += [table(["Corner", "Balance code", "Code on target"]
+                    + [f"{BUDGET_HEADINGS[name]} (%)" for name in model.BUDGET_TERMS], rows), ""]
+
     lines += ["## Trim sweep", "",
               "The edge at every code, from the model, with the transistors at a few codes beside it "
               "(![trim sweep](model_trim_sweep.png)).", ""]
@@ -475,8 +510,9 @@ def main():
         try:
             run = run_bench(config, corner)
             with_init(run)
-            rc, filt, _, _ = corner_model(run, corner)
+            rc, filt, _, resistors = corner_model(run, corner)
             replica, rms = replica_of(run, filt, rc)
+            budget = budget_of(run, filt, resistors)
             sigmas = mismatch_sigmas(rc)
             points = transistor_points(run, rc, TRANSISTOR_CODES)
             points[int(run["figures"]["code"])] = run["figures"]["transistor_edge_mhz"] * 1e6
@@ -494,7 +530,7 @@ def main():
         results[corner] = {"figures": run["figures"], "replica_code": replica.search(), "replica_rms_mv": 1e3 * rms,
                            "sweep": trim_sweep(filt), "transistor_codes": dict(sorted(points.items())),
                            "sigmas": sigmas, "mc_edges": edges.tolist(), "mc_codes": codes.tolist(),
-                           "mc_failures": misses}
+                           "mc_failures": misses, "budget": budget}
         say(f"{corner}: model {run['figures']['model_edge_mhz']:.3f} MHz, transistors "
             f"{run['figures']['transistor_edge_mhz']:.3f} MHz, Monte Carlo within 4%: "
             f"{100 * np.mean(np.abs(edges / TARGET_HZ - 1) <= LIMIT):.1f}%")

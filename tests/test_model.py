@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import replace
 
@@ -374,3 +375,188 @@ def test_read_spectrum_squares_and_refuses_a_bad_record(tmp_path):
         model_blocks.read_spectrum(record, grid)
     with pytest.raises(SystemExit):
         model_blocks.read_spectrum(tmp_path / "missing.txt", grid)
+
+
+# EDGE BUDGET
+LSB = 0.0142
+CENTRE_CODE = 15
+
+
+def trimmed_filter(freqs=FREQS):
+    """The ideal cascade with every capacitor on a trim array that grows one LSB a code."""
+    filt = ideal_filter(freqs)
+    array = 2j * math.pi * freqs * UNIT_F * (1 + LSB * (np.arange(32) - CENTRE_CODE))[:, None]
+    for section in (filt.a, filt.b):
+        section.c1, section.c2 = array, array
+    filt.array_y = array
+    return filt
+
+
+def scaled_edge(filt, code):
+    """The ideal cascade's edge at a fractional code, since every pole scales with the arrays."""
+    return model.edge(filt, CENTRE_CODE) / (1 + LSB * (code - CENTRE_CODE))
+
+
+def percent(hz):
+    return 100 * hz / model.TARGET_HZ
+
+
+def test_fractional_code_interpolates_the_arrays():
+    filt = trimmed_filter()
+    assert model.fractional_edge(filt, 12) == pytest.approx(model.edge(filt, 12), rel=1e-12)
+    assert model.fractional_edge(filt, 15.5) == pytest.approx(scaled_edge(filt, 15.5), rel=2e-4)
+    assert model.fractional_edge(filt, -0.5) == pytest.approx(scaled_edge(filt, -0.5), rel=2e-4)
+
+
+def test_ideal_model_gives_zero_for_every_term():
+    filt = trimmed_filter()
+    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE, target_hz=model.edge(filt, CENTRE_CODE))
+    assert set(terms) == set(model.BUDGET_TERMS)
+    assert all(value == pytest.approx(0, abs=1e-9) for value in terms.values())
+
+
+@pytest.mark.parametrize("error", [0.01, -0.01])
+def test_replica_error_maps_to_minus_its_share_of_the_edge(error):
+    filt = trimmed_filter()
+    high = CENTRE_CODE + error / LSB
+    terms = model.edge_budget(filt, CENTRE_CODE, high, CENTRE_CODE)
+    assert terms["replica"] == pytest.approx(percent(scaled_edge(filt, high) - scaled_edge(filt, CENTRE_CODE)), abs=0.01)
+    assert terms["replica"] == pytest.approx(-100 * error, abs=0.03)
+
+
+def test_quantization_is_the_code_against_the_balance():
+    filt = trimmed_filter()
+    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE + 0.5, CENTRE_CODE + 0.5)
+    assert terms["replica"] == pytest.approx(0, abs=1e-9)
+    assert terms["quantization"] == pytest.approx(percent(model.edge(filt, CENTRE_CODE)
+                                                          - scaled_edge(filt, CENTRE_CODE + 0.5)), abs=0.01)
+    assert terms["quantization"] == pytest.approx(100 * LSB / 2, abs=0.03)
+
+
+def test_zx_of_one_percent_of_each_resistor_lowers_the_edge_one_percent():
+    filt = trimmed_filter()
+    for key, section in (("a", filt.a), ("b", filt.b)):
+        values = PROTOTYPE[key]
+        for name, resistor in (("one", "r1"), ("two", "r2"), ("zero", "r16"), ("tee", "r12"), ("ret", "rt")):
+            conveyor = getattr(section, name)
+            setattr(section, name, replace(conveyor, zx=np.full(FREQS.size, 0.01 * values[resistor], dtype=complex)))
+    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)
+    assert terms["zx"] == pytest.approx(percent(-model.edge(filt, CENTRE_CODE) / 1.01 * 0.01), rel=0.02)
+    assert terms["zx"] == pytest.approx(-1.0, abs=0.03)
+    assert terms["phase"] == pytest.approx(0, abs=1e-9)
+    assert terms["conveyor"] == pytest.approx(terms["zx"], abs=1e-9)
+    assert terms["copies"] == pytest.approx(0, abs=1e-9) and terms["rout"] == pytest.approx(0, abs=1e-9)
+
+
+def test_copies_one_percent_high_raise_the_edge_one_percent():
+    filt = trimmed_filter()
+    for section in (filt.a, filt.b):
+        section.s = section.s.scaled([1.01, 1.0])
+        section.one = section.one.scaled([1.01])
+    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)
+    assert terms["copies"] == pytest.approx(1.0, abs=0.03)
+    assert terms["conveyor"] == pytest.approx(0, abs=1e-9)
+
+
+def test_phase_lag_raises_the_edge_and_splits_from_zx():
+    filt = trimmed_filter()
+    lag = np.full(FREQS.size, np.exp(-1j * np.radians(0.5)))
+    filt = model.with_conveyors(filt, lambda c: replace(c, beta=c.beta * lag, zx=c.zx + 20.0))
+    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)
+    assert terms["phase"] > 0.1 and terms["zx"] < -0.1
+    assert terms["zx"] + terms["phase"] == pytest.approx(terms["conveyor"], abs=1e-9)
+
+
+def test_rout_lowers_the_edge_and_leaves_capacitance_alone():
+    filt = trimmed_filter()
+    capacitive = model.with_conveyors(filt, lambda c: replace(c, y_out=[np.full(FREQS.size, 1e-6j)] * len(c.copies)))
+    assert model.edge_budget(capacitive, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)["rout"] == pytest.approx(0, abs=1e-9)
+    lossy = model.with_conveyors(filt, lambda c: replace(c, y_out=[np.full(FREQS.size, 1 / 300e3 + 0j)] * len(c.copies)))
+    assert model.edge_budget(lossy, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)["rout"] < -0.1
+
+
+def test_terms_add_up_to_the_total():
+    filt = lossy_filter()
+    for section in (filt.a, filt.b):
+        section.c1 = section.c2 = trimmed_filter().a.c1
+        section.s = section.s.scaled([1.02, 0.99])
+    terms = model.edge_budget(filt, 14, 15.2, 14.6)
+    assert terms["total"] == pytest.approx(percent(model.edge(filt, 14) - model.TARGET_HZ), rel=1e-12)
+    parts = ("replica", "quantization", "conveyor", "copies", "rout", "rest")
+    assert sum(terms[name] for name in parts) == pytest.approx(terms["total"], abs=1e-12)
+    assert terms["replica"] < 0 < terms["quantization"]
+
+
+# BALANCE AND TARGET CODES
+def linear_trials(balance, tap=0.74, slope=-0.006, codes=(16, 8, 12, 10, 11)):
+    return [(code, tap + slope * (code - balance), tap) for code in codes]
+
+
+def test_balance_code_is_where_the_ramp_meets_the_tap():
+    trials = linear_trials(10.3)
+    assert model.balance_code(trials) == pytest.approx(10.3)
+    assert model.balance_code(trials[::-1]) == pytest.approx(10.3)
+    # each trial is weighed against its own tap reading
+    shifted = [(code, ramp + 0.002 * (code == 10), tap + 0.002 * (code == 10)) for code, ramp, tap in trials]
+    assert model.balance_code(shifted) == pytest.approx(10.3)
+
+
+def test_balance_code_extrapolates_at_the_ends():
+    assert model.balance_code(linear_trials(31.4, codes=(16, 24, 28, 30, 31))) == pytest.approx(31.4)
+    assert model.balance_code(linear_trials(-0.3, codes=(16, 8, 4, 2, 1))) == pytest.approx(-0.3)
+    with pytest.raises(ValueError):
+        model.balance_code(linear_trials(5, codes=(16,)))
+
+
+def test_code_for_inverts_a_rising_capacitance():
+    capacitance = 1e-12 * (1 + LSB * np.arange(32))
+    assert model.code_for(capacitance, 1e-12 * (1 + LSB * 7.25)) == pytest.approx(7.25)
+    assert model.code_for(capacitance, 1e-12 * (1 + LSB * 32.5)) == pytest.approx(32.5)
+    with pytest.raises(ValueError):
+        model.code_for(capacitance[::-1], 1e-12)
+
+
+def test_replica_codes_put_a_replica_one_percent_high_above_target():
+    filt = trimmed_filter()
+    c_wire = 0.135e-12
+    capacitance = model_blocks.replica_capacitance(filt, c_wire)
+    assert capacitance[CENTRE_CODE] == pytest.approx(3 * UNIT_F + c_wire, rel=1e-9)
+    ohms = 25e3
+    target = ohms * capacitance[CENTRE_CODE] / 1.01
+    balance, on_target, error = model_blocks.replica_codes(filt, ohms, c_wire, linear_trials(CENTRE_CODE), target)
+    assert balance == pytest.approx(CENTRE_CODE)
+    assert error == pytest.approx(0.01, rel=1e-6)
+    assert on_target < balance
+
+
+# SEARCH RECORD
+def write_search(path, **changes):
+    record = {"code": 11, "vdd": 1.2, "trials": [[code, ramp, tap] for code, ramp, tap in linear_trials(11.4)]}
+    record.update(changes)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_read_search_reads_a_good_record(tmp_path):
+    search = model_blocks.read_search(write_search(tmp_path / "model_search.json"))
+    assert search["code"] == 11 and search["vdd"] == 1.2
+    assert [code for code, _, _ in search["trials"]] == [16, 8, 12, 10, 11]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda path: path.unlink(),
+    lambda path: path.write_text('{"code": 11, "trials": [[16, 0.7'),
+    lambda path: write_search(path, trials=[[16, 0.73], [8, 0.76], [12, 0.75], [10, 0.75], [11, 0.74]]),
+    lambda path: write_search(path, trials=[[16, 0.73, 0.74], [8, "nan", 0.74], [12, 0.75, 0.74], [10, 0.75, 0.74],
+                                            [11, 0.74, 0.74]]),
+    lambda path: write_search(path, trials=[[16, 0.73, 0.74], [8, 0.76, 0.74], [12, 0.75, 0.74]]),
+    lambda path: write_search(path, trials=[[16, 0.73, 0.74], [8, 0.76, 0.74], [4, 0.75, 0.74], [10, 0.75, 0.74],
+                                            [11, 0.74, 0.74]]),
+    lambda path: write_search(path, code=14),
+    lambda path: write_search(path, vdd=None),
+])
+def test_read_search_refuses_a_missing_or_garbled_record(tmp_path, garble):
+    path = write_search(tmp_path / "model_search.json")
+    garble(path)
+    with pytest.raises(ValueError):
+        model_blocks.read_search(path)
