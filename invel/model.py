@@ -334,6 +334,8 @@ def fit_replica(trials, array_c, arrays, c_wire, start, reference):
 # Each conveyor and copy term is taken one at a time against the model as built, at the code found,
 # and the rest closes the sum. The replica term carries the half LSB by which the reference tap sits
 # high, which the one-sided quantization term then takes back, so the two add to the rounding.
+# The section resistors are predistorted for the conveyors, so the conveyor term and the rest come out
+# large and of opposite sign, and an ideal conveyor drops the -0.5 dB point into the passband dip.
 TARGET_HZ = 20.6e6
 BUDGET_TERMS = ("replica", "quantization", "conveyor", "zx", "phase", "copies", "rout", "rest", "total")
 
