@@ -48,11 +48,12 @@ def budget(filt, resistors, path):
         balance, on_target, rc_error = model_blocks.replica_codes(
             filt, resistors["replica"].ohms.real[0], model_blocks.replica_wire(), search["trials"],
             size_replica.target())
-        terms = model.edge_budget(filt, search["code"], balance, on_target)
+        terms = model.edge_budget(filt, search["code"], balance, on_target, model_blocks.predistortion_factors())
     except ValueError as error:
         sys.exit(f"model: budget: {error}")
-    print(f"note: edge budget from the model in % of {model.TARGET_HZ / 1e6:g} MHz, each conveyor and copy term "
-          "against the model as built at the code found, the rest closing the sum")
+    print(f"note: edge budget from the model in % of {model.TARGET_HZ / 1e6:g} MHz at the code found: conveyors "
+          "against ideal conveyors with the resistors' predistortion divided out, r_out alone, the rest closing "
+          "the sum")
     bench.say("budget_balance_code", balance)
     bench.say("budget_target_code", on_target)
     bench.say("budget_replica_rc_pct", 100 * rc_error)

@@ -331,13 +331,24 @@ def fit_replica(trials, array_c, arrays, c_wire, start, reference):
 
 
 # EDGE BUDGET
-# Each conveyor and copy term is taken one at a time against the model as built, at the code found,
-# and the rest closes the sum. The replica term carries the half LSB by which the reference tap sits
-# high, which the one-sided quantization term then takes back, so the two add to the rounding.
-# The section resistors are predistorted for the conveyors, so the conveyor term and the rest come out
-# large and of opposite sign, and an ideal conveyor drops the -0.5 dB point into the passband dip.
+# The section resistors are predistorted for the conveyors: sizing/predistort.py fitted one factor on each
+# prototype resistor against the transistor filter at three corners. An ideal conveyor is therefore only a
+# design point with the resistors back on their prototype values, so the conveyor term takes the model as
+# built against the model with ideal conveyors and every section resistor divided by its factor (the
+# factors of sizing/size_biquad.PREDISTORTION, divided out of the resistors as measured so that the corner's
+# sheet resistance stays). The conveyor is made ideal from Y to X (Z_X, and beta in gain and phase), from
+# X to Z (copies and the Y-to-Z feedthrough gammas) and at Y (y_in), all at once. Z_X, phase and copies
+# are not split: in the model at typical (model bench, extracted section B), each of Z_X, beta, copies and
+# gammas made ideal alone, with the resistors predistorted or not, dipped the passband 1.6 to 3.4 dB or
+# peaked it 1.1 to 7.2 dB, because the factors were fitted to all of them together. r_out is taken alone
+# against the model as built, which it leaves within 0.2 dB of its ripple there. The rest closes the sum:
+# wire and extracted capacitance, the z outputs' capacitance, the resistors' own shunt capacitance, the
+# edge centring, and the share of the factors that compensates those rather than the conveyors. The
+# replica term carries the half LSB by which the reference tap sits high, which the one-sided
+# quantization term then takes back, so the two add to the rounding.
 TARGET_HZ = 20.6e6
-BUDGET_TERMS = ("replica", "quantization", "conveyor", "zx", "phase", "copies", "rout", "rest", "total")
+BUDGET_TERMS = ("replica", "quantization", "conveyor", "rout", "rest", "total")
+RESISTOR_NAMES = ("r1", "r2", "r16", "rt", "r12")
 
 
 def interpolated(table, code):
@@ -369,16 +380,26 @@ def with_conveyors(model, change):
     return replace(model, a=section(model.a), b=section(model.b), out=change(model.out))
 
 
-def ideal_zx(conveyor):
-    return replace(conveyor, zx=np.zeros_like(conveyor.zx))
+def ideal_two_port(conveyor):
+    """The conveyor ideal from Y to X, from X to its z outputs and at Y, its z output admittances kept."""
+    one = np.ones_like(conveyor.beta, dtype=complex)
+    return replace(conveyor, beta=one, zx=0 * one, copies=[one] * len(conveyor.copies),
+                   gammas=[0 * one] * len(conveyor.gammas), y_in=0 * one)
 
 
-def ideal_phase(conveyor):
-    return replace(conveyor, beta=np.abs(conveyor.beta).astype(complex))
+def undistorted(model, factors):
+    """The filter with each section resistor divided by its predistortion factor, factors[section][name]."""
+    try:
+        table = {key: {name: float(factors[key][name]) for name in RESISTOR_NAMES} for key in ("a", "b")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"budget: predistortion factors missing or garbled ({error!r})")
+    if not all(math.isfinite(value) and value > 0 for section in table.values() for value in section.values()):
+        raise ValueError(f"budget: predistortion factors must be finite and positive: {table}")
 
+    def section(key, part):
+        return replace(part, **{name: getattr(part, name).scaled(1 / table[key][name]) for name in RESISTOR_NAMES})
 
-def ideal_copies(conveyor):
-    return replace(conveyor, copies=[np.ones_like(gain) for gain in conveyor.copies])
+    return replace(model, a=section("a", model.a), b=section("b", model.b))
 
 
 def without_rout(conveyor):
@@ -417,26 +438,24 @@ def code_for(capacitance, value):
     return index - 1 + (value - low) / (high - low)
 
 
-def edge_budget(model, code, balance, on_target, target_hz=TARGET_HZ):
+def edge_budget(model, code, balance, on_target, factors, target_hz=TARGET_HZ):
     """The model's edge deviation from target_hz at a code, split into terms in percent of target_hz.
 
-    balance is the replica's fractional balance code and on_target the code at which its R1 C1 equals
-    its target.
+    balance is the replica's fractional balance code, on_target the code at which its R1 C1 equals its
+    target, and factors[section][resistor] the predistortion factor that each section resistor carries.
     """
     built = edge(model, code)
+    design = undistorted(with_conveyors(model, ideal_two_port), factors)
 
     def share(hz):
         return 100 * hz / target_hz
 
     terms = {"replica": share(fractional_edge(model, balance) - fractional_edge(model, on_target)),
              "quantization": share(built - fractional_edge(model, balance)),
-             "zx": share(built - edge(with_conveyors(model, ideal_zx), code))}
-    terms["conveyor"] = share(built - edge(with_conveyors(model, lambda c: ideal_phase(ideal_zx(c))), code))
-    # phase follows Z_X in that order, so the two add up to the conveyor term
-    terms["phase"] = terms["conveyor"] - terms["zx"]
-    terms["copies"] = share(built - edge(with_conveyors(model, ideal_copies), code))
-    terms["rout"] = share(built - edge(with_conveyors(model, without_rout), code))
-    terms["total"] = share(built - target_hz)
-    terms["rest"] = terms["total"] - sum(terms[name] for name in ("replica", "quantization", "conveyor", "copies",
-                                                                  "rout"))
+             "conveyor": share(built - edge(design, code)),
+             "rout": share(built - edge(with_conveyors(model, without_rout), code)),
+             "total": share(built - target_hz)}
+    terms["rest"] = terms["total"] - sum(terms[name] for name in ("replica", "quantization", "conveyor", "rout"))
+    if not all(math.isfinite(value) for value in terms.values()):
+        raise ValueError(f"budget: a term is undefined: {terms}")
     return terms

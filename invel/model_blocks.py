@@ -521,3 +521,29 @@ def replica_codes(model_filter, replica_ohms, c_wire, trials, target):
     on_target = model.code_for(capacitance, target / replica_ohms)
     error = replica_ohms * model.interpolated(capacitance, balance) / target - 1
     return balance, on_target, error
+
+
+# PREDISTORTION
+def predistortion_factors():
+    """The factor that each section resistor carries over its prototype value, by section key and name.
+
+    The factors are sizing/size_biquad.PREDISTORTION's; each resistor's drawn length in its cell must
+    be the one size_biquad gives for its predistorted value, or the factors are not the ones drawn.
+    """
+    sys.path.insert(0, str(bench.ROOT / "sizing"))
+    import size_biquad
+    keys = {"a": "A", "b": "B"}
+    factors = {}
+    for key, cell in bench.SECTIONS.items():
+        values = size_biquad.section(keys[key])[2]
+        factors[key] = {}
+        for name in bench.RESISTORS:
+            label = name.upper()
+            match = re.search(r"l=([0-9.]+)u", bench.geometry(cell, name))
+            if not match:
+                raise ValueError(f"model: no length in cells/{cell}.spice x{name}")
+            if abs(float(match.group(1)) - size_biquad.rppd_length(values[label])) > 0.006:
+                raise ValueError(f"model: cells/{cell}.spice x{name} is {match.group(1)} um long, not the "
+                                 f"{size_biquad.rppd_length(values[label]):.3f} um of size_biquad's predistorted value")
+            factors[key][name] = size_biquad.PREDISTORTION[keys[key]][label]
+    return factors

@@ -34,8 +34,8 @@ WORK = ROOT / "build" / "model"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "invel" / "spec" / "values.csv"
 DOC = ROOT / "doc"
 JOBS = 2
-BUDGET_HEADINGS = {"replica": "Replica", "quantization": "Quantization", "conveyor": "Conveyors", "zx": "Z_X",
-                   "phase": "Y-to-X phase", "copies": "Copies", "rout": "r_out", "rest": "Rest", "total": "Total"}
+BUDGET_HEADINGS = {"replica": "Replica", "quantization": "Quantization", "conveyor": "Conveyors", "rout": "r_out",
+                   "rest": "Rest", "total": "Total"}
 
 
 class RunCorner:
@@ -226,7 +226,7 @@ def budget_of(run, filt, resistors):
     balance, on_target, _ = model_blocks.replica_codes(filt, resistors["replica"].ohms.real[0],
                                                        model_blocks.replica_wire(), run["search"]["trials"],
                                                        size_replica.target())
-    terms = model.edge_budget(filt, run["search"]["code"], balance, on_target)
+    terms = model.edge_budget(filt, run["search"]["code"], balance, on_target, model_blocks.predistortion_factors())
     return dict(terms, balance=balance, on_target=on_target)
 
 
@@ -400,18 +400,20 @@ def write_doc(config, results, comparator, samples, source, failures, started):
               "tap, between the trials of the transistor search) against the edge at the code where its R1 C1 "
               "sits on its target. The reference tap is set half an LSB high so that the search rounds, so this "
               "term carries about -0.9% by design and the quantization term (code found against balance) is "
-              "always positive. The conveyor, copy and r_out terms each take the model as built against the "
-              "same model with that part ideal, one at a time at the code found, and the Y-to-X phase is taken "
-              "after Z_X. The rest closes the sum.", "",
-              "Note that the section resistors are predistorted for the conveyors, so an ideal conveyor leaves "
-              "the predistortion alone and the conveyor and rest terms are large and of opposite sign. An ideal "
-              "conveyor also raises section B's ripple past 0.5 dB, which puts the -0.5 dB point in the "
-              "passband dip, so the conveyor term is not a small-signal sensitivity.", ""]
+              "always positive. The section resistors are predistorted for the conveyors (factors in "
+              "sizing/size_biquad.py), so the conveyor term takes the model as built against the model with "
+              "ideal conveyors (Z_X, Y-to-X gain and phase, copies, Y-to-Z feedthrough and Y input) and every "
+              "section resistor divided by its factor: the conveyors net of their predistortion. The parts are "
+              "not split, since each made ideal alone dipped the passband past 0.5 dB or peaked it, with or "
+              "without the factors, in the model at typical. The r_out term takes the model as built against "
+              "the same model with the z outputs' conductance removed. The rest closes the sum: wire and "
+              "extracted capacitance, the z outputs' capacitance, the resistors' shunt capacitance, the edge "
+              "centring, and the share of the factors that compensates those.", ""]
     rows = []
     for corner in CORNERS:
         terms = results.get(corner, {}).get("budget")
         if not terms:
-            rows.append([corner] + ["failed"] * 11)
+            rows.append([corner] + ["failed"] * (2 + len(model.BUDGET_TERMS)))
             continue
         rows.append([corner, f"{terms['balance']:.2f}", f"{terms['on_target']:.2f}"]
                     + [f"{terms[name]:+.2f}" for name in model.BUDGET_TERMS])

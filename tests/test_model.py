@@ -408,9 +408,24 @@ def test_fractional_code_interpolates_the_arrays():
     assert model.fractional_edge(filt, -0.5) == pytest.approx(scaled_edge(filt, -0.5), rel=2e-4)
 
 
+UNITY = {key: dict.fromkeys(model.RESISTOR_NAMES, 1.0) for key in ("a", "b")}
+# conveyor feeding each section resistor: one drives R1, two R2, zero R16, tee R12 and ret returns RT
+DRIVES = {"one": "r1", "two": "r2", "zero": "r16", "tee": "r12", "ret": "rt"}
+
+
+def budget(filt, balance=CENTRE_CODE, on_target=CENTRE_CODE, factors=UNITY, **options):
+    return model.edge_budget(filt, CENTRE_CODE, balance, on_target, factors, **options)
+
+
+def predistorted(filt, factors):
+    """The filter with each section resistor multiplied by its factor."""
+    return model.undistorted(filt, {key: {name: 1 / value for name, value in section.items()}
+                                    for key, section in factors.items()})
+
+
 def test_ideal_model_gives_zero_for_every_term():
     filt = trimmed_filter()
-    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE, target_hz=model.edge(filt, CENTRE_CODE))
+    terms = budget(filt, target_hz=model.edge(filt, CENTRE_CODE))
     assert set(terms) == set(model.BUDGET_TERMS)
     assert all(value == pytest.approx(0, abs=1e-9) for value in terms.values())
 
@@ -419,60 +434,108 @@ def test_ideal_model_gives_zero_for_every_term():
 def test_replica_error_maps_to_minus_its_share_of_the_edge(error):
     filt = trimmed_filter()
     high = CENTRE_CODE + error / LSB
-    terms = model.edge_budget(filt, CENTRE_CODE, high, CENTRE_CODE)
-    assert terms["replica"] == pytest.approx(percent(scaled_edge(filt, high) - scaled_edge(filt, CENTRE_CODE)), abs=0.01)
+    terms = budget(filt, balance=high)
+    assert terms["replica"] == pytest.approx(percent(scaled_edge(filt, high) - scaled_edge(filt, CENTRE_CODE)),
+                                             abs=0.01)
     assert terms["replica"] == pytest.approx(-100 * error, abs=0.03)
 
 
 def test_quantization_is_the_code_against_the_balance():
     filt = trimmed_filter()
-    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE + 0.5, CENTRE_CODE + 0.5)
+    terms = budget(filt, balance=CENTRE_CODE + 0.5, on_target=CENTRE_CODE + 0.5)
     assert terms["replica"] == pytest.approx(0, abs=1e-9)
     assert terms["quantization"] == pytest.approx(percent(model.edge(filt, CENTRE_CODE)
                                                           - scaled_edge(filt, CENTRE_CODE + 0.5)), abs=0.01)
     assert terms["quantization"] == pytest.approx(100 * LSB / 2, abs=0.03)
 
 
-def test_zx_of_one_percent_of_each_resistor_lowers_the_edge_one_percent():
-    filt = trimmed_filter()
+def test_ideal_conveyors_with_predistorted_resistors_show_the_predistortion():
+    factors = {key: dict(UNITY[key], r1=0.97, r2=1.02, r16=1.02) for key in ("a", "b")}
+    filt = predistorted(trimmed_filter(), factors)
+    terms = budget(filt, factors=factors)
+    assert terms["conveyor"] == pytest.approx(percent(model.edge(filt, CENTRE_CODE)
+                                                      - model.edge(trimmed_filter(), CENTRE_CODE)), abs=1e-9)
+    assert abs(terms["conveyor"]) > 0.1
+    assert terms["rout"] == pytest.approx(0, abs=1e-9)
+
+
+def with_x_resistance(filt, share):
+    """The filter with each conveyor that drives a section resistor given share of its prototype value as R_X."""
     for key, section in (("a", filt.a), ("b", filt.b)):
+        for name, resistor in DRIVES.items():
+            ohms = np.full(FREQS.size, share * PROTOTYPE[key][resistor], dtype=complex)
+            setattr(section, name, replace(getattr(section, name), zx=ohms))
+    return filt
+
+
+@pytest.mark.parametrize("share", [0.01, 0.05])
+def test_resistors_short_by_the_x_resistance_give_no_conveyor_term(share):
+    # on unpredistorted resistors the X resistance lowers the edge by about its share
+    assert budget(with_x_resistance(trimmed_filter(), share))["conveyor"] == pytest.approx(-100 * share, rel=0.1)
+    factors = {key: dict.fromkeys(model.RESISTOR_NAMES, 1 - share) for key in ("a", "b")}
+    filt = with_x_resistance(predistorted(trimmed_filter(), factors), share)
+    assert model.edge(filt, CENTRE_CODE) == pytest.approx(model.edge(trimmed_filter(), CENTRE_CODE), rel=1e-12)
+    assert budget(filt, factors=factors)["conveyor"] == pytest.approx(0, abs=1e-9)
+
+
+def loop_delay_factors(seconds):
+    """Factors on R1, and on R2 with R16, R12 on both, that hold each section's denominator to first order in
+    a Y-to-X delay of its two loop conveyors.
+
+    With beta = 1 - s tau, s^2 + beta1 k1 s + beta1 beta2 k0 is (1 - tau k1) times
+    s^2 + (k1 - 2 tau k0)/(1 - tau k1) s + k0/(1 - tau k1), with k1 = 1/(R1 C1) and k0 = 1/(R1 R2 C1 C2).
+    """
+    factors = {}
+    for key in ("a", "b"):
         values = PROTOTYPE[key]
-        for name, resistor in (("one", "r1"), ("two", "r2"), ("zero", "r16"), ("tee", "r12"), ("ret", "rt")):
-            conveyor = getattr(section, name)
-            setattr(section, name, replace(conveyor, zx=np.full(FREQS.size, 0.01 * values[resistor], dtype=complex)))
-    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)
-    assert terms["zx"] == pytest.approx(percent(-model.edge(filt, CENTRE_CODE) / 1.01 * 0.01), rel=0.02)
-    assert terms["zx"] == pytest.approx(-1.0, abs=0.03)
-    assert terms["phase"] == pytest.approx(0, abs=1e-9)
-    assert terms["conveyor"] == pytest.approx(terms["zx"], abs=1e-9)
-    assert terms["copies"] == pytest.approx(0, abs=1e-9) and terms["rout"] == pytest.approx(0, abs=1e-9)
+        k1p = 1 / (values["r1"] * values["c1"])
+        k0p = k1p / (values["r2"] * values["c2"])
+        k1, k0 = k1p, k0p
+        for _ in range(50):
+            k1 = (k1p + 2 * seconds * k0) / (1 + seconds * k1p)
+            k0 = k0p * (1 - seconds * k1)
+        f1, f2 = k1p / k1, k1 / k1p * k0p / k0
+        factors[key] = {"r1": f1, "r2": f2, "r16": f2, "rt": 1.0, "r12": f1 * f2}
+    return factors
 
 
-def test_copies_one_percent_high_raise_the_edge_one_percent():
-    filt = trimmed_filter()
-    for section in (filt.a, filt.b):
-        section.s = section.s.scaled([1.01, 1.0])
-        section.one = section.one.scaled([1.01])
-    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)
-    assert terms["copies"] == pytest.approx(1.0, abs=0.03)
-    assert terms["conveyor"] == pytest.approx(0, abs=1e-9)
+def test_resistors_that_cancel_a_conveyor_delay_give_a_conveyor_term_near_zero():
+    seconds = 100e-12
+    delay = np.exp(-2j * math.pi * FREQS * seconds)
+    late = model.with_conveyors(trimmed_filter(), lambda c: c)
+    for section in (late.a, late.b):
+        for name in ("one", "two"):
+            setattr(section, name, replace(getattr(section, name), beta=delay))
+    uncorrected = budget(late)["conveyor"]
+    factors = loop_delay_factors(seconds)
+    corrected = predistorted(late, factors)
+    assert abs(uncorrected) > 1.0
+    assert budget(corrected, factors=factors)["conveyor"] == pytest.approx(0, abs=0.02 * abs(uncorrected))
+    # the factors leave the edge where the ideal prototype has it
+    assert model.edge(corrected, CENTRE_CODE) == pytest.approx(model.edge(trimmed_filter(), CENTRE_CODE), rel=2e-3)
 
 
-def test_phase_lag_raises_the_edge_and_splits_from_zx():
-    filt = trimmed_filter()
-    lag = np.full(FREQS.size, np.exp(-1j * np.radians(0.5)))
-    filt = model.with_conveyors(filt, lambda c: replace(c, beta=c.beta * lag, zx=c.zx + 20.0))
-    terms = model.edge_budget(filt, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)
-    assert terms["phase"] > 0.1 and terms["zx"] < -0.1
-    assert terms["zx"] + terms["phase"] == pytest.approx(terms["conveyor"], abs=1e-9)
+def test_every_part_of_the_two_port_counts_in_the_conveyor_term():
+    for change in (lambda c: replace(c, zx=c.zx + 50.0),
+                   lambda c: replace(c, beta=c.beta * np.exp(-1j * np.radians(0.3))),
+                   lambda c: c.scaled([1.01] * len(c.copies)),
+                   lambda c: replace(c, gammas=[g + 2e-6 for g in c.gammas]),
+                   lambda c: replace(c, y_in=c.y_in + 2j * math.pi * FREQS * 50e-15)):
+        terms = budget(model.with_conveyors(trimmed_filter(), change))
+        assert abs(terms["conveyor"]) > 0.02
+        assert terms["rout"] == pytest.approx(0, abs=1e-9)
 
 
 def test_rout_lowers_the_edge_and_leaves_capacitance_alone():
     filt = trimmed_filter()
     capacitive = model.with_conveyors(filt, lambda c: replace(c, y_out=[np.full(FREQS.size, 1e-6j)] * len(c.copies)))
-    assert model.edge_budget(capacitive, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)["rout"] == pytest.approx(0, abs=1e-9)
-    lossy = model.with_conveyors(filt, lambda c: replace(c, y_out=[np.full(FREQS.size, 1 / 300e3 + 0j)] * len(c.copies)))
-    assert model.edge_budget(lossy, CENTRE_CODE, CENTRE_CODE, CENTRE_CODE)["rout"] < -0.1
+    assert budget(capacitive)["rout"] == pytest.approx(0, abs=1e-9)
+    lossy = model.with_conveyors(filt, lambda c: replace(c, y_out=[np.full(FREQS.size, 1 / 300e3 + 0j)]
+                                                         * len(c.copies)))
+    terms = budget(lossy)
+    assert terms["rout"] < -0.1
+    # r_out is not a part of the conveyor term
+    assert terms["conveyor"] == pytest.approx(0, abs=1e-9)
 
 
 def test_terms_add_up_to_the_total():
@@ -480,11 +543,41 @@ def test_terms_add_up_to_the_total():
     for section in (filt.a, filt.b):
         section.c1 = section.c2 = trimmed_filter().a.c1
         section.s = section.s.scaled([1.02, 0.99])
-    terms = model.edge_budget(filt, 14, 15.2, 14.6)
+    factors = {key: {name: 1 + 0.01 * index for index, name in enumerate(model.RESISTOR_NAMES)} for key in ("a", "b")}
+    terms = model.edge_budget(filt, 14, 15.2, 14.6, factors)
     assert terms["total"] == pytest.approx(percent(model.edge(filt, 14) - model.TARGET_HZ), rel=1e-12)
-    parts = ("replica", "quantization", "conveyor", "copies", "rout", "rest")
+    parts = ("replica", "quantization", "conveyor", "rout", "rest")
     assert sum(terms[name] for name in parts) == pytest.approx(terms["total"], abs=1e-12)
     assert terms["replica"] < 0 < terms["quantization"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda f: f.pop("b"),
+    lambda f: f["a"].pop("r16"),
+    lambda f: f["a"].update(r1=0.0),
+    lambda f: f["b"].update(r2=-1.1),
+    lambda f: f["b"].update(r12=float("nan")),
+    lambda f: f["a"].update(rt="x"),
+    lambda f: f.update(a=None),
+])
+def test_budget_refuses_missing_or_garbled_factors(garble):
+    factors = {key: dict(section) for key, section in UNITY.items()}
+    garble(factors)
+    with pytest.raises(ValueError):
+        budget(trimmed_filter(), factors=factors)
+
+
+def test_predistortion_factors_are_the_drawn_ones(monkeypatch):
+    factors = model_blocks.predistortion_factors()
+    assert set(factors) == {"a", "b"} and all(set(section) == set(model.RESISTOR_NAMES) for section in factors.values())
+    assert factors["b"]["r1"] == pytest.approx(0.8344) and factors["b"]["r2"] == pytest.approx(1.1704)
+    # a resistor drawn at another length than size_biquad's predistorted value refuses the factors
+    monkeypatch.setattr(bench, "geometry", lambda cell, name: "w=1u l=3.00u")
+    with pytest.raises(ValueError):
+        model_blocks.predistortion_factors()
+    monkeypatch.setattr(bench, "geometry", lambda cell, name: "w=1u")
+    with pytest.raises(ValueError):
+        model_blocks.predistortion_factors()
 
 
 # BALANCE AND TARGET CODES
