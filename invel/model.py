@@ -328,3 +328,134 @@ def fit_replica(trials, array_c, arrays, c_wire, start, reference):
     return Replica(array_c=array_c, arrays=arrays, c_node=c_wire + extra, charge=charge, start=start,
                    reference=reference), math.sqrt(error / codes.size)
 
+
+
+# EDGE BUDGET
+# The section resistors are predistorted for the conveyors: sizing/predistort.py fitted one factor on each
+# prototype resistor against the transistor filter at three corners. An ideal conveyor is therefore only a
+# design point with the resistors back on their prototype values, so the conveyor term takes the model as
+# built against the model with ideal conveyors and every section resistor divided by its factor (the
+# factors of sizing/size_biquad.PREDISTORTION, divided out of the resistors as measured so that the corner's
+# sheet resistance stays). The conveyor is made ideal from Y to X (Z_X, and beta in gain and phase), from
+# X to Z (copies and the Y-to-Z feedthrough gammas) and at Y (y_in), all at once. Z_X, phase and copies
+# are not split: in the model at typical (model bench, extracted section B), each of Z_X, beta, copies and
+# gammas made ideal alone, with the resistors predistorted or not, dipped the passband 1.6 to 3.4 dB or
+# peaked it 1.1 to 7.2 dB, because the factors were fitted to all of them together. r_out is taken alone
+# against the model as built, which it leaves within 0.2 dB of its ripple there. The rest closes the sum:
+# wire and extracted capacitance, the z outputs' capacitance, the resistors' own shunt capacitance, the
+# edge centring, and the share of the factors that compensates those rather than the conveyors. The
+# replica term carries the half LSB by which the reference tap sits high, which the one-sided
+# quantization term then takes back, so the two add to the rounding.
+TARGET_HZ = 20.6e6
+BUDGET_TERMS = ("replica", "quantization", "conveyor", "rout", "rest", "total")
+RESISTOR_NAMES = ("r1", "r2", "r16", "rt", "r12")
+
+
+def interpolated(table, code):
+    """Rows of table[code, ...] at a fractional code, linear between codes and beyond the end codes."""
+    table = np.asarray(table)
+    lower = int(np.clip(math.floor(code), 0, table.shape[0] - 2))
+    share = code - lower
+    return table[lower] * (1 - share) + table[lower + 1] * share
+
+
+def at_code(model, code):
+    """The filter with every trim array at a fractional code, held as its only code (0)."""
+    def section(part):
+        return replace(part, c1=interpolated(part.c1, code)[None, :], c2=interpolated(part.c2, code)[None, :])
+
+    return replace(model, a=section(model.a), b=section(model.b), array_y=interpolated(model.array_y, code)[None, :])
+
+
+def fractional_edge(model, code):
+    return edge(at_code(model, code), 0)
+
+
+def with_conveyors(model, change):
+    """The filter with change applied to every conveyor, the output stage included."""
+    def section(part):
+        return replace(part, **{name: change(getattr(part, name))
+                                for name in ("s", "one", "two", "zero", "tee", "ret")})
+
+    return replace(model, a=section(model.a), b=section(model.b), out=change(model.out))
+
+
+def ideal_two_port(conveyor):
+    """The conveyor ideal from Y to X, from X to its z outputs and at Y, its z output admittances kept."""
+    one = np.ones_like(conveyor.beta, dtype=complex)
+    return replace(conveyor, beta=one, zx=0 * one, copies=[one] * len(conveyor.copies),
+                   gammas=[0 * one] * len(conveyor.gammas), y_in=0 * one)
+
+
+def undistorted(model, factors):
+    """The filter with each section resistor divided by its predistortion factor, factors[section][name]."""
+    try:
+        table = {key: {name: float(factors[key][name]) for name in RESISTOR_NAMES} for key in ("a", "b")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"budget: predistortion factors missing or garbled ({error!r})")
+    if not all(math.isfinite(value) and value > 0 for section in table.values() for value in section.values()):
+        raise ValueError(f"budget: predistortion factors must be finite and positive: {table}")
+
+    def section(key, part):
+        return replace(part, **{name: getattr(part, name).scaled(1 / table[key][name]) for name in RESISTOR_NAMES})
+
+    return replace(model, a=section("a", model.a), b=section("b", model.b))
+
+
+def without_rout(conveyor):
+    """Each z output with its conductance taken out and its capacitance kept."""
+    return replace(conveyor, y_out=[1j * np.asarray(y).imag for y in conveyor.y_out])
+
+
+def balance_code(trials):
+    """Fractional code where the replica ramp ends on the reference tap, from (code, ramp, tap) trials.
+
+    The crossing is interpolated between the closest trials on either side of the tap, or
+    extrapolated from the two closest where every trial lies on one side (code 0 or 31).
+    """
+    above = sorted((code, ramp - tap) for code, ramp, tap in trials if ramp >= tap)
+    below = sorted((code, ramp - tap) for code, ramp, tap in trials if ramp < tap)
+    if above and below:
+        pair = [above[-1], below[0]]
+    else:
+        side = above or below
+        if len(side) < 2:
+            raise ValueError("budget: too few trial ramps for the balance code")
+        pair = side[-2:] if above else side[:2]
+    (c1, e1), (c2, e2) = pair
+    if c1 == c2 or e1 == e2:
+        raise ValueError("budget: the trial ramps do not spread")
+    return c1 - e1 * (c2 - c1) / (e2 - e1)
+
+
+def code_for(capacitance, value):
+    """Fractional code at which a capacitance that rises with the code reaches value."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    if np.any(np.diff(capacitance) <= 0):
+        raise ValueError("budget: the replica capacitance does not rise with the code")
+    index = int(np.clip(np.searchsorted(capacitance, value), 1, capacitance.size - 1))
+    low, high = capacitance[index - 1], capacitance[index]
+    return index - 1 + (value - low) / (high - low)
+
+
+def edge_budget(model, code, balance, on_target, factors, target_hz=TARGET_HZ):
+    """The model's edge deviation from target_hz at a code, split into terms in percent of target_hz.
+
+    balance is the replica's fractional balance code, on_target the code at which its R1 C1 equals its
+    target, and factors[section][resistor] the predistortion factor that each section resistor carries.
+    """
+    built = edge(model, code)
+    design = undistorted(with_conveyors(model, ideal_two_port), factors)
+
+    def share(hz):
+        return 100 * hz / target_hz
+
+    terms = {"replica": share(fractional_edge(model, balance) - fractional_edge(model, on_target)),
+             "quantization": share(built - fractional_edge(model, balance)),
+             "conveyor": share(built - edge(design, code)),
+             "rout": share(built - edge(with_conveyors(model, without_rout), code)),
+             "total": share(built - target_hz)}
+    terms["rest"] = terms["total"] - sum(terms[name] for name in ("replica", "quantization", "conveyor", "rout"))
+    if not all(math.isfinite(value) for value in terms.values()):
+        raise ValueError(f"budget: a term is undefined: {terms}")
+    return terms
