@@ -54,7 +54,9 @@ def main():
     saves = [f"v({n})" for n in nodes]
     ac_file = corner.dir / "filter_ac.txt"
     uncal_file = corner.dir / "filter_uncal.txt"
-    code = calibration.find_code(corner)
+    code, search = calibration.search(corner, after_trial=calibration.trial_readings,
+                                      saves=calibration.READING_SAVES)
+    replica = calibration.balance_rc(corner, search)
     ohms = resistances(corner)
     control = ("ac dec 80 100k 400meg\n"
                + f"wrdata {ac_file} {' '.join(saves)}\n")
@@ -82,6 +84,12 @@ def main():
     edge = measure.edge(freqs, response)
     bench.say("code", code)
     bench.say("edge_mhz", edge / 1e6)
+
+    # replica R1 C1 where its ramp meets the reference, free of the code's rounding
+    bench.say("balance_code", replica["balance"])
+    bench.say("rc_error_pct", replica["rc_error_pct"])
+    bench.say("r1_kohm", replica["r1"] / 1e3)
+    bench.say("c1_pf", replica["c1"] * 1e12)
     bench.say("ripple_db", measure.ripple(freqs, response))
     bench.say("atten_db", measure.attenuation(freqs, response))
     # above the stopband row, where the conveyors' feedthrough takes over and an ADC's aliases land

@@ -16,6 +16,7 @@ DESIGN = "cal_controller"
 PLATFORM = "ihp-sg13g2"
 SLOW_LIB = "lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST_LIB = "lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
+TYPICAL_LIB = "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DECK = "drc/sg13g2_minimal.lydrc"
 CODE_AND_PHASES = ["code0", "code1", "code2", "code3", "code4", "rst_cyc", "dec_cyc"]
 
@@ -64,7 +65,7 @@ def summary(found, route_errors, rules, density):
              "max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
              "antenna_nets", "placement_errors", "unrouted_nets"]
     names += [f"clk_to_{port}_{corner}_ns" for port in CODE_AND_PHASES + ["busy", "cal_done"]
-              for corner in ("slow", "fast")]
+              for corner in ("slow", "fast", "typical")]
     missing = [name for name in names if name not in found]
     if missing:
         stop(f"report lacks {', '.join(missing)}")
@@ -85,6 +86,7 @@ def summary(found, route_errors, rules, density):
         result[f"setup_slack_{corner}_ns"] = round(found[f"setup_slack_{corner}_ns"], 3)
         result[f"hold_slack_{corner}_ns"] = round(found[f"hold_slack_{corner}_ns"], 3)
     result["clk_to_out_slow_ns"] = round(max(found[f"clk_to_{port}_slow_ns"] for port in CODE_AND_PHASES), 3)
+    result["clk_to_out_typical_ns"] = round(max(found[f"clk_to_{port}_typical_ns"] for port in CODE_AND_PHASES), 3)
     result["clk_to_busy_fast_ns"] = round(found["clk_to_busy_fast_ns"], 3)
     result["setup_slack_ns"] = round(min(found["setup_slack_slow_ns"], found["setup_slack_fast_ns"]), 3)
     result["hold_slack_ns"] = round(min(found["hold_slack_slow_ns"], found["hold_slack_fast_ns"]), 3)
@@ -128,7 +130,8 @@ def main():
 
     # TIMING AND CHECKS ON THE ROUTED LAYOUT
     environment = dict(os.environ, RESULTS=str(results), INVEL_SDC=str(FLOW / f"{DESIGN}.sdc"),
-                       SLOW_LIB_FILES=str(platform / SLOW_LIB), FAST_LIB_FILES=str(platform / FAST_LIB))
+                       SLOW_LIB_FILES=str(platform / SLOW_LIB), FAST_LIB_FILES=str(platform / FAST_LIB),
+                       TYPICAL_LIB_FILES=str(platform / TYPICAL_LIB))
     report_log = folder / "report.log"
     run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / "report.tcl")], report_log,
         env=environment)

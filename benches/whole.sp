@@ -30,11 +30,12 @@ Rrst rstn_src rst_n 50
 
 * CONTROLLER
 * The model is compiled from rtl/cal_controller.sv into the run folder by the control section.
-* Its 150 ps output delay stands for the clock-to-output time of the routed registers.
+* benches/whole.py writes in its output delay, the routed controller's clock-to-output at the corner's
+* process less the bridges' own 10 ps and half of the 50 ps output edge.
 Ain [clk rst_n cmp] [clk_d rstn_d cmp_d] tocore
 .model tocore adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 Actl [clk_d rstn_d cmp_d] [q4 q3 q2 q1 q0 done_d busy_d rstc_d decc_d] controller
-.model controller d_cosim simulation="ivlng" sim_args=["cal_controller"] delay=150p
+.model controller d_cosim simulation="ivlng" sim_args=["cal_controller"] delay=CONTROLLER_DELAY
 Aout [q4 q3 q2 q1 q0 done_d busy_d rstc_d decc_d] [d4o d3o d2o d1o d0o done busyo rstco decco] fromcore
 .model fromcore dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 Rd4 d4o d4 100
@@ -69,7 +70,7 @@ Xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel
 set num_threads=1
 shell iverilog -g2012 -o cal_controller $ROOT/rtl/cal_controller.sv
 save v(vddd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.ramp) v(xdut.vref) v(xdut.xcal.int_ph)
-+ v(xdut.xcal.strobe) i(Vdda) i(Vddd) i(Vsensein) i(Vsenseout)
++ v(xdut.xcal.strobe) v(clk) v(rst_cyc) i(Vdda) i(Vddd) i(Vsensein) i(Vsenseout)
 tran 0.2n 1.55u 0 1n
 wrdata calibration.txt v(xdut.ramp) v(xdut.vref) v(done) v(d4) v(d3) v(d2) v(d1) v(d0)
 
@@ -78,6 +79,13 @@ meas tran supply find v(vddd) at=750n
 let half = supply/2
 meas tran t_done when v(done)=$&half rise=1
 let cal_time = (t_done - 150e-9)/25e-9
+
+* CONTROLLER DELAY
+* From the clock edge that ends the first reset cycle to rst_cyc falling, both at mid-swing.
+meas tran t_reset_end when v(rst_cyc)=$&half fall=1 td=150n
+let t_before = t_reset_end - 5e-9
+meas tran t_edge when v(clk)=$&half rise=1 td=$&t_before
+let controller_delay = (t_reset_end - t_edge)*1e9
 
 * TRIALS
 * Each trial's ramp is read as its window opens and just before the strobe, which is what the comparator
@@ -105,6 +113,7 @@ while k lt 5
   let inverse[k] = 1/(ramp_b - ramp_a)
   let start_sum = start_sum + ramp_a
   echo "trial $&this: ramp from $&ramp_a V to $&ramp_b V"
+  echo "strobe: whole trial $&this open $&t_open strobe $&t_strobe ramp $&ramp_b"
   let k = k + 1
 end
 meas tran reference find v(xdut.vref) at=$&t_b
@@ -154,6 +163,7 @@ echo "code = $&final"
 echo "balance_code = $&balance"
 echo "fit_error_codes = $&fit_error"
 echo "idd_ma = $&idd"
+echo "controller_delay_ns = $&controller_delay"
 
 * TONES
 * Both windows hold whole periods and start after the filter has settled on each tone.

@@ -1,15 +1,17 @@
 # LIBERTY AND LAYOUT
-define_corners slow fast
+define_corners slow fast typical
 read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
+read_liberty -corner typical $::env(TYPICAL_LIB_FILES)
 read_db $::env(RESULTS)/6_final.odb
 
 # CONSTRAINTS AND PARASITICS
-# The flow extracts one set of parasitics, and both corners take it.
+# The flow extracts one set of parasitics, and every corner takes it.
 set ::clock_tree_built 1
 source $::env(INVEL_SDC)
 read_spef -corner slow $::env(RESULTS)/6_final.spef
 read_spef -corner fast $::env(RESULTS)/6_final.spef
+read_spef -corner typical $::env(RESULTS)/6_final.spef
 
 # SLACK
 foreach corner {slow fast} {
@@ -18,8 +20,9 @@ foreach corner {slow fast} {
 }
 
 # CLOCK TO OUTPUT
-# Arrival at each output pin from the rising edge at clk, through the tree, derated late.
-foreach corner {slow fast} {
+# Arrival at each output pin from the rising edge at clk, through the tree, derated late. The typical
+# corner is timed for the benches' controller delay alone.
+foreach corner {slow fast typical} {
   foreach port [get_ports {code[*] rst_cyc dec_cyc busy cal_done}] {
     set name [regsub -all {[][]} [get_full_name $port] ""]
     set path [find_timing_paths -to $port -path_delay max -scenes $corner]

@@ -46,6 +46,7 @@ class Corner:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ["SIGNOFF_CORNER"]
+        self.process = os.environ.get("SIGNOFF_PROCESS")    # tt, ss or ff; the trim search needs it
         self.vcm = VCM_FRACTION * self.vdd
 
 
@@ -88,7 +89,8 @@ def control_section(saves, control):
             f".end\n")
 
 
-def run(corner, deck, name, minutes=14):
+def run(corner, deck, name, minutes=14, ignore=()):
+    """ngspice on a deck in the run folder; its output. Lines that start with one of ignore are no errors."""
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -98,7 +100,7 @@ def run(corner, deck, name, minutes=14):
         sys.exit(f"bench: ngspice on {path} ran past {minutes} minutes")
     (corner.dir / f"{name}.log").write_text(result.stdout + result.stderr)
     fatal = [line for line in (result.stdout + result.stderr).splitlines()
-             if "error" in line.lower() and "warning" not in line.lower()]
+             if "error" in line.lower() and "warning" not in line.lower() and not line.startswith(ignore)]
     if result.returncode != 0 or fatal:
         sys.exit(f"bench: ngspice failed on {path}: {'; '.join(fatal[:5]) or 'exit ' + str(result.returncode)}")
     return result.stdout

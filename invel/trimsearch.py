@@ -1,8 +1,26 @@
+import os
+
 BITS = 5
 PERIOD_NS = 25.0          # 40 MHz reference clock
 EDGE_PS = 50
 SOURCE_OHM = 100          # driver output resistance of every timing source
-DELAY_NS = 0.1            # register clock-to-output
+
+# CONTROLLER CLOCK TO OUTPUT
+# Latest arrival at the code and phase outputs of the routed controller, by process. ss and ff are the
+# flow bench's clk_to_out_slow_ns and clk_to_out_ns at the kit's slow and fast Liberty; tt is the same
+# OpenSTA report on the routed controller at the kit's typical Liberty (1.20 V, 25 C), 0.597 ns at
+# dec_cyc, which the flow bench prints as clk_to_out_typical_ns. All three carry the 5% late derate.
+CLOCK_TO_OUTPUT_NS = {"tt": 0.60, "ss": 0.95, "ff": 0.40}
+
+
+def clock_to_output_ns(process=None):
+    """The routed controller's clock-to-output at a process, by default the one that signoff set."""
+    if process is None:
+        process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in CLOCK_TO_OUTPUT_NS:
+        raise ValueError(f"trim search: no controller delay for process {process!r}")
+    return CLOCK_TO_OUTPUT_NS[process]
+
 
 # TRIAL SEQUENCE
 # Cycles of one trial, counted from the trial's first rising edge. Cycle 0 of each transient is idle.
@@ -47,8 +65,8 @@ def _runs(cycles):
     return runs
 
 
-def _scheduled(node, level):
-    windows = [(start * PERIOD_NS + DELAY_NS, (stop - start) * PERIOD_NS) for start, stop in _runs(SCHEDULE[node])]
+def _scheduled(node, level, delay_ns):
+    windows = [(start * PERIOD_NS + delay_ns, (stop - start) * PERIOD_NS) for start, stop in _runs(SCHEDULE[node])]
     return _windows(node, node, windows, level)
 
 
@@ -57,10 +75,13 @@ def code_sources(code, prefix="d", level="vddd"):
                    for i in range(BITS))
 
 
-def controller_sources(level="vddd"):
-    """The controller's outputs for one trial, first trial code (MSB set) on d0..d4, busy high."""
+def controller_sources(delay_ns, level="vddd"):
+    """The controller's outputs for one trial, first trial code (MSB set) on d0..d4, busy high.
+
+    rst_cyc and dec_cyc cross mid-swing delay_ns after the clock does, as the routed controller's do.
+    """
     return (clock(level)
-            + "".join(_scheduled(node, level) for node in SCHEDULE)
+            + "".join(_scheduled(node, level, delay_ns) for node in SCHEDULE)
             + _level("busy", "busy", level)
             + code_sources(1 << (BITS - 1), "d", level))
 

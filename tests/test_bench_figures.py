@@ -85,7 +85,7 @@ def test_deck_errors_missing_or_garbled(tmp_path):
         flow.deck_errors(report)
 
 
-def routed(setup_slow, setup_fast, hold_slow, hold_fast, fast_phase=0.4, **counts):
+def routed(setup_slow, setup_fast, hold_slow, hold_fast, fast_phase=0.4, typical_phase=0.55, **counts):
     text = [f"setup_slack_slow_ns = {setup_slow}", f"setup_slack_fast_ns = {setup_fast}",
             f"hold_slack_slow_ns = {hold_slow}", f"hold_slack_fast_ns = {hold_fast}"]
     for name in ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
@@ -94,6 +94,7 @@ def routed(setup_slow, setup_fast, hold_slow, hold_fast, fast_phase=0.4, **count
     for port in flow.CODE_AND_PHASES + ["busy", "cal_done"]:
         text.append(f"clk_to_{port}_slow_ns = 0.9")
         text.append(f"clk_to_{port}_fast_ns = {fast_phase if port == 'dec_cyc' else 0.3}")
+        text.append(f"clk_to_{port}_typical_ns = {typical_phase if port == 'rst_cyc' else 0.5}")
     return flow.figures("\n".join(text) + "\n")
 
 
@@ -110,6 +111,11 @@ def test_negative_slack_is_kept():
 
 def test_clock_to_output_takes_the_slowest_phase():
     assert flow.summary(routed(1, 1, 1, 1, fast_phase=0.61), 0, {}, {})["clk_to_out_ns"] == 0.61
+
+
+def test_typical_clock_to_output_takes_the_slowest_phase():
+    assert flow.summary(routed(1, 1, 1, 1, typical_phase=0.62), 0, {}, {})["clk_to_out_typical_ns"] == 0.62
+    assert flow.summary(routed(1, 1, 1, 1, typical_phase=0.45), 0, {}, {})["clk_to_out_typical_ns"] == 0.5
 
 
 def test_violations_add_every_check_but_density():

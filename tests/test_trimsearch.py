@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 
 import pytest
@@ -62,6 +61,7 @@ def test_idle_sources_hold_the_code():
 class Corner:
     def __init__(self, tmp_path):
         self.dir, self.header, self.netlist, self.vdd, self.name = tmp_path, "h", "n", 1.2, "typical"
+        self.process = "tt"
 
 
 def test_search_exits_on_a_garbled_trial(tmp_path, monkeypatch):
@@ -83,7 +83,7 @@ def test_search_returns_the_code_of_its_trials(tmp_path, monkeypatch):
 
 def run_search(tmp_path, balance, sense=">", step_ps=200):
     # a stand-in ramp that falls 10 mV per code on the d lines and crosses the reference at `balance`
-    deck = ("search test\n.param vddd=1.2\n" + trimsearch.controller_sources()
+    deck = ("search test\n.param vddd=1.2\n" + trimsearch.controller_sources(0.1)
             + "bramp ramp 0 v = 0.7 - 0.01*(16*v(d4)+8*v(d3)+4*v(d2)+2*v(d1)+v(d0))/1.2\n"
             + f"bcmp cmp 0 v = v(ramp) {sense} {0.7 - 0.01 * balance} ? 1.2 : 0\n"
             + ".control\n" + trimsearch.search("cmp", 0.6, 1.2, ramp_node="ramp", step_ps=step_ps)
@@ -126,14 +126,7 @@ def test_wrong_column_count_fails(tmp_path):
         bench.read_columns(path, 6)
 
 
-# REPLICA BENCH READINGS
-def replica_bench():
-    spec = importlib.util.spec_from_file_location("replica_bench", bench.ROOT / "benches" / "replica.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
+# REPLICA READINGS
 READINGS = """replica: search 0 start 0.357 end 0.735 reference 0.740 sense 0.645 vcm 0.642
 replica: search 1 start 0.357 end 0.772 reference 0.740 sense 0.645 vcm 0.642
 replica: search 2 start 0.357 end 0.753 reference 0.740 sense 0.645 vcm 0.642
@@ -144,23 +137,22 @@ REPLICA_TRIALS = [(16, 0.0, None), (8, 1.2, None), (12, 1.2, None), (14, 1.2, No
 
 
 def test_balance_between_the_closest_trials():
-    rows, window = replica_bench().ramps(READINGS, REPLICA_TRIALS)
+    rows, window = calibration.ramps(READINGS, REPLICA_TRIALS)
     assert window is None and [row["code"] for row in rows] == [16, 8, 12, 14, 15]
     # 14 ends 4 mV above the tap and 15 ends 2 mV below it
-    assert replica_bench().balance_code(rows) == pytest.approx(14 + 4 / 6)
+    assert calibration.balance_code(rows) == pytest.approx(14 + 4 / 6)
 
 
 def test_balance_in_both_orders():
-    module = replica_bench()
-    rows, _ = module.ramps(READINGS, REPLICA_TRIALS)
-    assert module.balance_code(list(reversed(rows))) == pytest.approx(module.balance_code(rows))
+    rows, _ = calibration.ramps(READINGS, REPLICA_TRIALS)
+    assert calibration.balance_code(list(reversed(rows))) == pytest.approx(calibration.balance_code(rows))
 
 
 def test_garbled_reading_fails():
     with pytest.raises(ValueError):
-        replica_bench().ramps(READINGS.replace("0.753", "nan"), REPLICA_TRIALS)
+        calibration.ramps(READINGS.replace("0.753", "nan"), REPLICA_TRIALS)
 
 
 def test_missing_reading_fails():
     with pytest.raises(ValueError):
-        replica_bench().ramps("\n".join(READINGS.splitlines()[:4]), REPLICA_TRIALS)
+        calibration.ramps("\n".join(READINGS.splitlines()[:4]), REPLICA_TRIALS)
