@@ -56,13 +56,14 @@ def code_offset(whole_text, path_code):
     return figures(whole_text)["code"] - path_code
 
 
-def ramp16_error_mv(whole_text, path_text):
-    """The whole circuit's ramp before the first trial's strobe less the search's, in mV."""
+def ramp16_errors_mv(whole_text, path_text):
+    """The whole circuit's ramp as the first trial's window opens and before its strobe, less the
+    search's, in mV."""
     whole = calibration.strobe_ramps(whole_text, "whole")
     path = calibration.strobe_ramps(path_text, "path")
     if FIRST_TRIAL not in whole or FIRST_TRIAL not in path:
         raise ValueError(f"strobe: no reading of trial {FIRST_TRIAL} from both circuits")
-    return 1000 * (whole[FIRST_TRIAL] - path[FIRST_TRIAL])
+    return tuple(1000 * (ours - theirs) for ours, theirs in zip(whole[FIRST_TRIAL], path[FIRST_TRIAL]))
 
 
 def main():
@@ -81,7 +82,7 @@ def main():
     text = bench.run(corner, deck(corner, delay_ns), "whole", minutes=25, ignore=NOT_ERRORS)
     try:
         found = figures(text)
-        ramp_error = ramp16_error_mv(text, path_text)
+        start_error, ramp_error = ramp16_errors_mv(text, path_text)
     except ValueError as error:
         sys.exit(str(error))
     if abs(found["controller_delay_ns"] - delay_ns) > DELAY_TOLERANCE_NS:
@@ -95,6 +96,7 @@ def main():
         bench.say(name, found[name])
     bench.say("search_code", path_code)
     bench.say("code_offset", code_offset(text, path_code))
+    bench.say("ramp16_start_error_mv", start_error)
     bench.say("ramp16_error_mv", ramp_error)
 
 

@@ -113,7 +113,7 @@ while k lt 5
   let inverse[k] = 1/(ramp_b - ramp_a)
   let start_sum = start_sum + ramp_a
   echo "trial $&this: ramp from $&ramp_a V to $&ramp_b V"
-  echo "strobe: whole trial $&this open $&t_open strobe $&t_strobe ramp $&ramp_b"
+  echo "strobe: whole trial $&this open $&t_open strobe $&t_strobe start $&ramp_a ramp $&ramp_b"
   let k = k + 1
 end
 meas tran reference find v(xdut.vref) at=$&t_b

@@ -16,7 +16,8 @@ RAMP_START_NS = trimsearch.INTEGRATE_NS + 0.3    # after the reset, before the w
 # Each ramp is read as it is held just before the strobe, which is what the comparator weighs.
 RAMP_END_NS = trimsearch.STROBE_NS + 0.3
 READING_SAVES = ("v(cmp)", "v(ramp)", "v(vref)", "v(vcm)", f"v({SENSE})")
-# The whole bench reads each trial's ramp this long before the strobe rises.
+# The whole bench reads each trial's ramp this long before the window opens and before the strobe rises.
+OPEN_LEAD_NS = 0.1
 STROBE_LEAD_NS = 0.2
 STROBE_SAVES = ("v(cmp)", "v(ramp)", "v(xcal.int_ph)", "v(xcal.strobe)")
 MEASURE_HZ = 10e6
@@ -260,7 +261,8 @@ def balance_rc(corner, text, name="copies"):
 
 # RAMP BEFORE THE STROBE
 def strobe_reading(trial, level):
-    """Control lines that echo the first trial's ramp just before its strobe, as the whole bench reads it.
+    """Control lines that echo the first trial's ramp as its window opens and just before its strobe, as
+    the whole bench reads them.
 
     For after_trial with STROBE_SAVES; level is the numeric logic high. Later trials echo nothing.
     """
@@ -269,28 +271,30 @@ def strobe_reading(trial, level):
     half = level / 2
     return (f"meas tran t_open when v(xcal.int_ph)={half:g} rise=1\n"
             f"meas tran t_strobe when v(xcal.strobe)={half:g} rise=1 td=$&t_open\n"
+            f"let t_first = t_open - {OPEN_LEAD_NS:g}e-9\n"
             f"let t_read = t_strobe - {STROBE_LEAD_NS:g}e-9\n"
+            "meas tran ramp_first find v(ramp) at=$&t_first\n"
             "meas tran ramp_read find v(ramp) at=$&t_read\n"
-            'echo "strobe: path trial $&trial open $&t_open strobe $&t_strobe ramp $&ramp_read"\n')
+            'echo "strobe: path trial $&trial open $&t_open strobe $&t_strobe start $&ramp_first ramp $&ramp_read"\n')
 
 
 def strobe_ramps(text, source):
-    """{trial code: ramp volts just before the strobe} from one source's "strobe:" lines."""
+    """{trial code: (ramp volts as the window opens, just before the strobe)} from one source's lines."""
     ramps_found = {}
     for line in text.splitlines():
         if not line.startswith(f"strobe: {source} "):
             continue
         words = line.split()
         try:
-            if len(words) != 10 or [words[2], words[4], words[6], words[8]] != ["trial", "open", "strobe", "ramp"]:
+            if len(words) != 12 or words[2:12:2] != ["trial", "open", "strobe", "start", "ramp"]:
                 raise ValueError
             code = int(round(float(words[3])))
-            opened, strobed, ramp = float(words[5]), float(words[7]), float(words[9])
+            opened, strobed, start, ramp = (float(words[i]) for i in (5, 7, 9, 11))
         except ValueError:
             raise ValueError(f"strobe: unreadable line {line!r}")
-        if opened != opened or strobed != strobed or ramp != ramp or strobed <= opened:
+        if any(value != value for value in (opened, strobed, start, ramp)) or strobed <= opened:
             raise ValueError(f"strobe: unreadable line {line!r}")
-        ramps_found.setdefault(code, ramp)
+        ramps_found.setdefault(code, (start, ramp))
     if not ramps_found:
         raise ValueError(f"strobe: no ramp readings from {source}")
     return ramps_found

@@ -28,11 +28,6 @@ def test_unknown_process_fails(monkeypatch, process):
         trimsearch.clock_to_output_ns(process)
 
 
-def edges(sources, node):
-    line = next(line for line in sources.splitlines() if line.startswith(f"v{node} "))
-    return [float(point.split()[0].rstrip("n")) for point in line.split("pwl(")[1].rstrip(")").split("n ")[1::2]]
-
-
 def test_sources_follow_the_clock_by_the_delay():
     early = trimsearch.controller_sources(0.1)
     late = trimsearch.controller_sources(0.95)
@@ -139,8 +134,8 @@ def test_balance_target_carries_the_half_lsb():
 
 # WHOLE BENCH AGAINST THE SEARCH
 WHOLE = """trial 16: ramp from 0.357 V to 0.7267 V
-strobe: whole trial 16 open 3.881e-07 strobe 4.256e-07 ramp 0.7267
-strobe: whole trial 8 open 4.631e-07 strobe 5.006e-07 ramp 0.7771
+strobe: whole trial 16 open 3.881e-07 strobe 4.256e-07 start 0.3550 ramp 0.7267
+strobe: whole trial 8 open 4.631e-07 strobe 5.006e-07 start 0.3551 ramp 0.7771
 cal_cycles = 24
 code = 13
 balance_code = 13.6
@@ -153,15 +148,15 @@ phase_ideal_deg = -58
 gain_5mhz_db = -0.2
 """
 PATH = """search: trial 16 comparator 0.0 ramp 0.7370
-strobe: path trial 16 open 3.81e-08 strobe 7.56e-08 ramp 0.7364
+strobe: path trial 16 open 3.81e-08 strobe 7.56e-08 start 0.3570 ramp 0.7364
 """
 
 
 def test_ramp16_error_in_mv():
-    assert whole_bench().ramp16_error_mv(WHOLE, PATH) == pytest.approx(-9.7)
-    # the other way round, the sign turns
-    swapped = PATH.replace("0.7364", "0.7170")
-    assert whole_bench().ramp16_error_mv(WHOLE, swapped) == pytest.approx(9.7)
+    assert whole_bench().ramp16_errors_mv(WHOLE, PATH) == pytest.approx((-2.0, -9.7))
+    # the other way round, the signs turn
+    swapped = PATH.replace("0.7364", "0.7170").replace("0.3570", "0.3530")
+    assert whole_bench().ramp16_errors_mv(WHOLE, swapped) == pytest.approx((2.0, 9.7))
 
 
 def test_code_offset_both_signs():
@@ -172,13 +167,14 @@ def test_code_offset_both_signs():
 @pytest.mark.parametrize("whole, path", [
     (WHOLE.replace("ramp 0.7267", "ramp nan"), PATH),
     (WHOLE, PATH.replace("ramp 0.7364", "ramp")),
+    (WHOLE, PATH.replace("start 0.3570 ", "")),
     (WHOLE, PATH.replace("strobe 7.56e-08", "strobe 3.0e-08")),
     (WHOLE, ""),
     (WHOLE.replace("whole trial 16", "whole trial 24"), PATH),
 ])
 def test_missing_or_garbled_ramp_fails(whole, path):
     with pytest.raises(ValueError):
-        whole_bench().ramp16_error_mv(whole, path)
+        whole_bench().ramp16_errors_mv(whole, path)
 
 
 @pytest.mark.parametrize("text", [WHOLE.replace("code = 13\n", ""), WHOLE.replace("code = 13", "code = x"),
