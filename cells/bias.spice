@@ -52,8 +52,8 @@ XRL3 la2 la3 vss rppd w=2u l=4.5u b=0
 XRL4 la3 la4 vss rppd w=2u l=4.5u b=0
 XRL5 la4 la5 vss rppd w=2u l=4.5u b=0
 XRL6 la5 la6 vss rppd w=2u l=4.5u b=0
-XRL7 la6 vrst vss rppd w=2u l=4.5u b=0
-XRL8 vrst lb1 vss rppd w=2u l=4.5u b=0
+XRL7 la6 lr vss rppd w=2u l=4.5u b=0
+XRL8 lr lb1 vss rppd w=2u l=4.5u b=0
 XRL9 lb1 lb2 vss rppd w=2u l=4.5u b=0
 XRL10 lb2 lb3 vss rppd w=2u l=4.5u b=0
 XRL11 lb3 lb4 vss rppd w=2u l=4.5u b=0
@@ -72,11 +72,13 @@ XRL23 ld6 ld7 vss rppd w=2u l=4.5u b=0
 XRL24 ld7 ld8 vss rppd w=2u l=4.5u b=0
 XRL25 ld8 vdda vss rppd w=2u l=4.5u b=0
 
-* RESET TAP BOOST
+* RESET TAP LADDER
 * Each reset returns the ramp capacitor's charge (about 0.6 pC) to vrst, which must recover within the
-* half cycle. While en is high a second ladder of wider units, in the same 7 to 16.5 ratio, lowers the
-* tap's resistance to about 0.75 kohm. Its switches take the same share of their segments, so the
-* ratio holds.
+* half cycle. While en is high a second ladder of wider units, in the same 7 to 16.5 ratio, gives vrst
+* at about 0.75 kohm. Its switches take the same share of their segments, so the ratio holds. vrst is
+* not tied to the main ladder's tap (lr), because the reset charge then reached vcm and vref through it
+* and their 1.9 pF took longer than the reset to settle, so each trial's start and current followed the
+* previous trial's end.
 XMBN bb en vss vss sg13_lv_nmos w=60u l=0.13u ng=24 as=1.02e-11 ad=1.02e-11 ps=6.816e-05 pd=6.816e-05 $ size_bias MBN: bottom switch
 XMBP bt en_b vdda vdda sg13_lv_pmos w=80u l=0.13u ng=32 as=1.36e-11 ad=1.36e-11 ps=9.088e-05 pd=9.088e-05 $ size_bias MBP: top switch, Ron 2.36 x MBN like the segments
 XMIN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06

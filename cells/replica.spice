@@ -1,16 +1,16 @@
 * R1 COPY
 .subckt replica_r1 top bottom vss
-XRU1 top r1 vss rppd w=1u l=9.738u b=0 $ size_replica RU: 2572 ohm, half of section B's R1 less the shortfall, times the edge centring; 11 in series set balance half an LSB high
-XRU2 r1 r2 vss rppd w=1u l=9.738u b=0
-XRU3 r2 r3 vss rppd w=1u l=9.738u b=0
-XRU4 r3 r4 vss rppd w=1u l=9.738u b=0
-XRU5 r4 r5 vss rppd w=1u l=9.738u b=0
-XRU6 r5 r6 vss rppd w=1u l=9.738u b=0
-XRU7 r6 r7 vss rppd w=1u l=9.738u b=0
-XRU8 r7 r8 vss rppd w=1u l=9.738u b=0
-XRU9 r8 r9 vss rppd w=1u l=9.738u b=0
-XRU10 r9 r10 vss rppd w=1u l=9.738u b=0
-XRU11 r10 bottom vss rppd w=1u l=9.738u b=0
+XRU1 top r1 vss rppd w=1u l=9.540u b=0 $ size_replica RU: 2521 ohm, half of section B's R1 less the shortfall, times the edge centring; 11 in series set balance half an LSB high
+XRU2 r1 r2 vss rppd w=1u l=9.540u b=0
+XRU3 r2 r3 vss rppd w=1u l=9.540u b=0
+XRU4 r3 r4 vss rppd w=1u l=9.540u b=0
+XRU5 r4 r5 vss rppd w=1u l=9.540u b=0
+XRU6 r5 r6 vss rppd w=1u l=9.540u b=0
+XRU7 r6 r7 vss rppd w=1u l=9.540u b=0
+XRU8 r7 r8 vss rppd w=1u l=9.540u b=0
+XRU9 r8 r9 vss rppd w=1u l=9.540u b=0
+XRU10 r9 r10 vss rppd w=1u l=9.540u b=0
+XRU11 r10 bottom vss rppd w=1u l=9.540u b=0
 .ends replica_r1
 
 * C1 COPY

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["replica", "biquad_lq", "invel"]    # cells above the leaf cells; biquad_hq is drawn
 VCM_FRACTION = 12.5 / 23.5     # the bias ladder's vcm tap (sizing/size_bias.py)
 VREF_FRACTION = 14.5 / 23.5    # and its reference tap
+VRST_FRACTION = 7 / 23.5       # and its reset tap
 IREF_A = 20e-6
 SOURCE_OHM = 20e3        # input Norton source
 LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV

@@ -53,8 +53,10 @@ def path_deck(corner, control, extra="", saves=("v(cmp)", "v(ramp)"), delay_ns=N
             f" vdda vddd 0 calibration\n"
             f"\n* STATE AT THE START OF A TRIAL\n"
             f"* Each trial is a transient of its own, so its operating point must find the window closed and\n"
-            f"* the ramp where the previous trial left it, near the reference tap.\n"
-            f".ic v(xcal.xdrv.window)=0 v(ramp)={{{VREF}*vdd}}\n"
+            f"* the ramp where the previous trial left it. The search sets ramp_ic to that end, and to the reset\n"
+            f"* tap for the first trial, since the controller holds the reset while the bias settles.\n"
+            f".param ramp_ic={{{VREF}*vdd}}\n"
+            f".ic v(xcal.xdrv.window)=0 v(ramp)={{ramp_ic}}\n"
             f"* The shunt lets the operating point converge with some trim units' bottom plates open. It\n"
             f"* draws about 70 pA from the ramp, a few ppm of its charging current.\n"
             f".option rshunt=1e10\n"
@@ -72,7 +74,8 @@ def search(corner, name="calibration", extra="", after_trial=None, after_search=
            minutes=5):
     """The trim search on the calibration path; the code found and ngspice's output."""
     threshold = corner.vdd / 2
-    control = trimsearch.search("cmp", threshold, corner.vdd, ramp_node="ramp", after_trial=after_trial)
+    control = trimsearch.search("cmp", threshold, corner.vdd, ramp_node="ramp", after_trial=after_trial,
+                                start=("ramp_ic", bench.VRST_FRACTION * corner.vdd))
     text = bench.run(corner, path_deck(corner, control + after_search, extra, saves), name, minutes)
     try:
         trials = trimsearch.parse_trials(text)

@@ -97,17 +97,31 @@ def idle_sources(code, level="vddd"):
 # Each trial is a transient of its own (idle cycle, then the trial's cycles) with the code set by alter
 # in between. One paused transient was not used, because after an alter ngspice 45 skipped later
 # 'stop when time' pauses at some time steps.
-def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=STEP_PS, after_trial=None):
+def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=STEP_PS, after_trial=None,
+           start=None):
     """Control lines that run the search and leave the final code on the code sources.
 
     level is the numeric logic high. after_trial(trial) may give more control lines, run in each trial's
-    plot. Each trial echoes "search: trial CODE comparator V ramp V" for parse_trials().
+    plot. Each trial echoes "search: trial CODE comparator V ramp V" for parse_trials(). With start, a
+    (parameter, volts) pair, each trial begins with that parameter at volts for the first trial and at the
+    previous trial's ramp_end for the others, for an .ic that uses it. That takes a reset, which undoes every
+    alter, so the trial's code is altered in again after it.
     """
+    if start and not ramp_node:
+        raise ValueError("trim search: a start parameter needs the ramp node")
     lines = ["set code = 0"]
     for trial, bit in enumerate(reversed(range(BITS))):
         weight = 1 << bit
         source = f"v{code_prefix}{bit}"
-        if trial:
+        if start:
+            lines.append(f"let trial = $code + {weight}")
+            parameter, volts = start
+            lines += [f"alterparam {parameter} = {volts:g}" if not trial else f"alterparam {parameter} = $&ramp_end",
+                      "reset"]
+            for other in range(BITS):
+                lines += [f"let level = {level:g}*(floor(trial/{1 << other}) - 2*floor(trial/{2 << other}))",
+                          f"alter v{code_prefix}{other} dc = $&level"]
+        elif trial:
             lines.append(f"alter {source} dc = {level:g}")
         lines += [f"tran {step_ps}p {END_NS:g}n",
                   f"let trial = $code + {weight}",

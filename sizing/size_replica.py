@@ -13,13 +13,12 @@ ARRAYS = 3                      # trim arrays on the ramp; section B's C1 has 9
 UNITS_PER_R1B = 2               # section B's prototype R1 is two units
 # The ramp falls short of vcm/R1 x T/C1 by this share at balance. The ramp-side swap gates and the
 # branch behind them add to C1, and the swap's charge adds to the ramp, so the two nearly cancel. The
-# value puts the balance of the replica bench's nominal slow and fast corners either side of the
-# target. The units are shortened by it, so the balance still sits half an LSB high.
-SHORTFALL = 0.0036
-# The units are shortened by this factor as well, so calibration puts every array 0.5% above the
-# prototype C. With the replica on its target the extracted filter's edge sits at 20.0 to 20.6 MHz over
-# the nominal corners (the filter bench's edge times its replica error), and the factor centres them.
-EDGE_CENTRE = 0.995
+# value puts the filter bench's rc_error_pct at the nominal slow and fast corners either side of zero.
+# The units are shortened by it, so the balance still sits half an LSB high.
+SHORTFALL = 0.0111
+# The units are shortened by this factor as well, so calibration puts every array 1.8% above the
+# prototype C. The factor centres the filter bench's nominal edges (20.4 to 20.8 MHz) on 20.6 MHz.
+EDGE_CENTRE = 0.98266
 
 
 # BALANCE

@@ -156,3 +156,39 @@ def test_garbled_reading_fails():
 def test_missing_reading_fails():
     with pytest.raises(ValueError):
         calibration.ramps("\n".join(READINGS.splitlines()[:4]), REPLICA_TRIALS)
+
+
+def run_search_from(tmp_path, balance, first_volts):
+    # the stand-in search with a start parameter; node x holds what the .ic gave each trial
+    deck = ("search test\n.param vddd=1.2\n.param ramp_ic=0.5\n" + trimsearch.controller_sources(0.1)
+            + "bramp ramp 0 v = 0.7 - 0.01*(16*v(d4)+8*v(d3)+4*v(d2)+2*v(d1)+v(d0))/1.2\n"
+            + f"bcmp cmp 0 v = v(ramp) > {0.7 - 0.01 * balance} ? 1.2 : 0\n"
+            + "cx x 0 1p\nrx x 0 1g\n.ic v(x)={ramp_ic}\n"
+            + ".control\n"
+            + trimsearch.search("cmp", 0.6, 1.2, ramp_node="ramp", start=("ramp_ic", first_volts),
+                                after_trial=lambda trial: 'let held = v(x)[0]\necho "start $&held"')
+            + ".endc\n.end\n")
+    (tmp_path / "search.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0
+    return result.stdout
+
+
+@pytest.mark.parametrize("balance, expected", [(13.4, 13), (2.2, 2), (30.5, 30)])
+def test_search_from_a_start_keeps_its_codes(tmp_path, balance, expected):
+    text = run_search_from(tmp_path, balance, 0.357)
+    assert trimsearch.final_code(trimsearch.parse_trials(text), 0.6) == expected
+    assert bench.code_of(text) == expected
+
+
+def test_search_starts_each_trial_where_the_last_ended(tmp_path):
+    text = run_search_from(tmp_path, 13.4, 0.357)
+    starts = [float(line.split()[1]) for line in text.splitlines() if line.startswith("start ")]
+    ramps = [ramp for _, _, ramp in trimsearch.parse_trials(text)]
+    assert starts[0] == pytest.approx(0.357, abs=1e-6)
+    assert starts[1:] == pytest.approx(ramps[:-1], abs=1e-6)
+
+
+def test_search_start_needs_the_ramp_node():
+    with pytest.raises(ValueError):
+        trimsearch.search("cmp", 0.6, 1.2, start=("ramp_ic", 0.357))
