@@ -22,8 +22,7 @@ def after_search():
 
 def delayed_trial(corner, code, delay_ns, name):
     """The ramp of one trial at a code, with the controller's outputs delay_ns after the clock."""
-    control = ("".join(f"alter vd{i} dc = {corner.vdd if (code >> i) & 1 else 0:g}\n"
-                       for i in range(trimsearch.BITS))
+    control = (trimsearch.hold_code(code)
                + f"tran {trimsearch.STEP_PS}p {calibration.RAMP_END_NS + 0.5:g}n\n"
                + calibration.readings(f"delay {code}"))
     deck = calibration.path_deck(corner, control, saves=calibration.READING_SAVES, delay_ns=delay_ns)

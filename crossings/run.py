@@ -10,31 +10,29 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/invel.toml"
 NAME = "crossings"
-BENCHES = ["ccii", "trim", "comparator", "replica", "filter"]
+BENCHES = ["ccii", "trim", "comparator", "replica", "filter", "whole"]
 CORNERS = ["slow_cold_high", "fast_hot_low", "fast_wcs", "slow_bcs"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
-def run_bench(bench):
-    """Every crossing of one bench, one after the other, since each run empties the bench's folder."""
-    results = {}
-    for corner in CORNERS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        # a deck's figures are in run.log, a command bench's in command.log
-        folder = ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / bench / corner
-        figures = {}
-        for log in (folder / "run.log", folder / "command.log"):
-            if not log.exists():
-                continue
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = match.group(2)
-        rows = [line.strip() for line in done.stdout.splitlines() if line.startswith("row ")]
-        results[corner] = {"status": done.returncode, "figures": figures, "rows": rows,
-                           "tail": (done.stdout + done.stderr).strip().splitlines()[-3:]}
-    return bench, results
+def run_crossing(bench, corner):
+    """One bench at one crossing, in a folder of its own, so that every run can go in parallel."""
+    out = ROOT / "build" / "signoff" / f"{NAME}.{bench}.{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # a deck's figures are in run.log, a command bench's in command.log
+    folder = out / "spec" / bench / corner
+    figures = {}
+    for log in (folder / "run.log", folder / "command.log"):
+        if not log.exists():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = match.group(2)
+    rows = [line.strip() for line in done.stdout.splitlines() if line.startswith("row ")]
+    return {"status": done.returncode, "figures": figures, "rows": rows,
+            "tail": (done.stdout + done.stderr).strip().splitlines()[-3:]}
 
 
 def report(results):
@@ -80,8 +78,13 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
+    # the whole bench first, since its runs take ten times the others'
+    pairs = sorted(((bench, corner) for bench in BENCHES for corner in CORNERS), key=lambda pair: pair[0] != "whole")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(pool.map(run_bench, BENCHES))
+        runs = list(pool.map(lambda pair: run_crossing(*pair), pairs))
+    results = {bench: {} for bench in BENCHES}
+    for (bench, corner), run in zip(pairs, runs):
+        results[bench][corner] = run
     text, failed = report(results)
     Path(args.out).write_text(text)
     print(f"crossings: wrote {args.out}")

@@ -235,3 +235,55 @@ from that run. The corner figures in the last column are typical / slow / fast.
      - Rows logic_bench 0 failures, logic_reset 0 unknowns, setup slack 10.96 ns, hold slack 0.13 ns,
        0 violations, clock to output 0.40 ns at fast (sign-off run of .ci/run on a clean clone at commit ba7e5c2). The comparator read inverted
        (planted fault) gives 132,756 failures.
+
+Review of the calibration path
+------------------------------
+
+The sign-off run of the second landing was repeated on a clean clone, and the calibration path was
+probed at the three nominal corners with the controller's outputs delayed as the routed controller
+delays them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure now
+   * - 22
+     - The reset phase was clk AND rst_cyc on the undelayed clock. rst_cyc falls a clock-to-output
+       delay after the rising edge in the middle of the window, so MR pulsed inside every window
+       (rst_ph up to 1.35 V for about 95 ps).
+     - serious
+     - Every phase edge comes from clk or from a flip-flop or latch on clk_d. The reset runs from
+       reset_hold (dec_cyc taken on the falling edge of clk_d) to the falling clock edge of the
+       reset cycle, and a late dec_cyc can no longer open the strobe.
+     - Row ramp_delay on the replica bench, the ramp at the code found with the controller's outputs
+       0.95 ns against 0.10 ns after the clock: -0.005 / +0.017 / -0.008% (typical / slow / fast,
+       ``signoff sim`` replica). The planted fault reset_ungated puts the old term back and loses 16%
+       of the swing at typical.
+   * - 23
+     - The code depended on the controller's delay. The whole bench ran the controller at about
+       190 ps and the search at 0.1 ns, and ended two codes below the search.
+     - serious
+     - The search's sources and the whole bench's d_cosim controller take the routed
+       clock-to-output of the corner's process (0.60 / 0.95 / 0.40 ns). The search starts its first
+       trial from the reset tap and each later trial where the previous one ended, as the controller
+       does.
+     - Rows code_offset (whole circuit's code less the search's) and ramp16 (trial 16's ramp, whole
+       circuit less search) on the whole bench: codes 14 / 6 / 25 in both, ramp16 -0.57 / -1.15 /
+       -1.30 mV against 1 mV (``signoff sim`` whole). ramp16 is listed in signoff/pending.
+   * - 24
+     - The replica's corner spread. The reset pulse, a 174 to 378 ps gap in the swap, the ramp switch
+       opening before MI and vcm sagging where MV and MI overlapped added to +3.1% of the slow
+       corner's +3.2% against typical.
+     - serious
+     - The swap runs from one latch edge through matched gates, MI opens one stage before the ramp
+       switch, MV and MI never overlap, and the reset tap has a ladder of its own so that the reset's
+       charge no longer moves vcm and vref. The R1 units were refitted on the new window.
+     - Rows rc_error (8 samples at each corner) and rc_error_nominal on the filter bench, R1 C1 at the
+       balance against its target. Nominal -0.38 / +0.94 / -0.95% against 0.5%, listed in
+       signoff/pending. The swap's own charge is the largest term left: holding the swap off lowers
+       the swing at code 16 by 3.5 / 7.7 / 1.7%. The model bench prints the edge's budget by term.

@@ -75,15 +75,39 @@ def code_sources(code, prefix="d", level="vddd"):
                    for i in range(BITS))
 
 
-def controller_sources(delay_ns, level="vddd"):
-    """The controller's outputs for one trial, first trial code (MSB set) on d0..d4, busy high.
+def trial_code_sources(delay_ns, start_code, trial_code, prefix="d", level="vddd"):
+    """Code lines that step from start_code to trial_code with rst_cyc, as the controller's do.
 
-    rst_cyc and dec_cyc cross mid-swing delay_ns after the clock does, as the routed controller's do.
+    Each bit's two levels are the parameters PREFIXi_from and PREFIXi_to (0 or 1), for alterparam.
+    """
+    edge = EDGE_PS * 1e-3
+    step = min(SCHEDULE["rst_cyc"]) * PERIOD_NS + delay_ns
+    lines = []
+    for i in range(BITS):
+        name = f"{prefix}{i}"
+        lines.append(f".param {name}_from={(start_code >> i) & 1} {name}_to={(trial_code >> i) & 1}\n"
+                     f"v{name} {name}_src 0 pwl(0 {{{level}*{name}_from}} {step:g}n {{{level}*{name}_from}} "
+                     f"{step + edge:g}n {{{level}*{name}_to}})\n"
+                     f"r{name} {name}_src {name} {SOURCE_OHM}\n")
+    return "".join(lines)
+
+
+def controller_sources(delay_ns, level="vddd"):
+    """The controller's outputs for the first trial: code 0 stepping to the MSB alone, busy high.
+
+    rst_cyc, dec_cyc and the code lines cross mid-swing delay_ns after the clock does, as the routed
+    controller's do.
     """
     return (clock(level)
             + "".join(_scheduled(node, level, delay_ns) for node in SCHEDULE)
             + _level("busy", "busy", level)
-            + code_sources(1 << (BITS - 1), "d", level))
+            + trial_code_sources(delay_ns, 0, 1 << (BITS - 1), "d", level))
+
+
+def hold_code(code, prefix="d"):
+    """Control lines that hold the code lines of trial_code_sources at code; they end in a reset."""
+    return "".join(f"alterparam {prefix}{i}_from = {(code >> i) & 1}\nalterparam {prefix}{i}_to = {(code >> i) & 1}\n"
+                   for i in range(BITS)) + "reset\n"
 
 
 def idle_sources(code, level="vddd"):
@@ -94,36 +118,36 @@ def idle_sources(code, level="vddd"):
             + code_sources(code, "d", level))
 
 
-# Each trial is a transient of its own (idle cycle, then the trial's cycles) with the code set by alter
-# in between. One paused transient was not used, because after an alter ngspice 45 skipped later
-# 'stop when time' pauses at some time steps.
+# Each trial is a transient of its own (idle cycle, then the trial's cycles). The code lines step from the
+# last trial's code to this one's as rst_cyc rises, as the controller's do, and the step's two codes are set
+# by alterparam, which takes a reset. One paused transient was not used, because after an alter ngspice 45
+# skipped later 'stop when time' pauses at some time steps.
 def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=STEP_PS, after_trial=None,
            start=None):
-    """Control lines that run the search and leave the final code on the code sources.
+    """Control lines that run the search on trial_code_sources and leave them at the final code.
 
     level is the numeric logic high. after_trial(trial) may give more control lines, run in each trial's
     plot. Each trial echoes "search: trial CODE comparator V ramp V" for parse_trials(). With start, a
     (parameter, volts) pair, each trial begins with that parameter at volts for the first trial and at the
-    previous trial's ramp_end for the others, for an .ic that uses it. That takes a reset, which undoes every
-    alter, so the trial's code is altered in again after it.
+    previous trial's ramp_end for the others, for an .ic that uses it.
     """
     if start and not ramp_node:
         raise ValueError("trim search: a start parameter needs the ramp node")
-    lines = ["set code = 0"]
+    lines = ["set code = 0", "set previous = 0"]
     for trial, bit in enumerate(reversed(range(BITS))):
         weight = 1 << bit
-        source = f"v{code_prefix}{bit}"
+        lines.append(f"let trial = $code + {weight}")
         if start:
-            lines.append(f"let trial = $code + {weight}")
             parameter, volts = start
-            lines += [f"alterparam {parameter} = {volts:g}" if not trial else f"alterparam {parameter} = $&ramp_end",
-                      "reset"]
-            for other in range(BITS):
-                lines += [f"let level = {level:g}*(floor(trial/{1 << other}) - 2*floor(trial/{2 << other}))",
-                          f"alter v{code_prefix}{other} dc = $&level"]
-        elif trial:
-            lines.append(f"alter {source} dc = {level:g}")
-        lines += [f"tran {step_ps}p {END_NS:g}n",
+            lines.append(f"alterparam {parameter} = {volts:g}" if not trial else f"alterparam {parameter} = $&ramp_end")
+        for other in range(BITS):
+            name = f"{code_prefix}{other}"
+            lines += [f"let level = floor($previous/{1 << other}) - 2*floor($previous/{2 << other})",
+                      f"alterparam {name}_from = $&level",
+                      f"let level = floor(trial/{1 << other}) - 2*floor(trial/{2 << other})",
+                      f"alterparam {name}_to = $&level"]
+        lines += ["reset",
+                  f"tran {step_ps}p {END_NS:g}n",
                   f"let trial = $code + {weight}",
                   f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]"]
         echo = "search: trial $&trial comparator $&decision"
@@ -133,12 +157,16 @@ def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=
         else:
             lines.append(f'echo "{echo}"')
         lines += after_trial(trial).splitlines() if after_trial else []
-        lines += ["if decision > " + f"{threshold:g}",
+        lines += ["set previous = $&trial",
+                  "if decision > " + f"{threshold:g}",
                   "  set code = $&trial",
-                  "else",
-                  f"  alter {source} dc = 0",
                   "end"]
-    lines.append('echo "search: final code $code"')
+    for other in range(BITS):
+        name = f"{code_prefix}{other}"
+        lines += [f"let level = floor($code/{1 << other}) - 2*floor($code/{2 << other})",
+                  f"alterparam {name}_from = $&level",
+                  f"alterparam {name}_to = $&level"]
+    lines += ["reset", 'echo "search: final code $code"']
     return "\n".join(lines) + "\n"
 
 

@@ -53,3 +53,9 @@ typical,fast`, with ccii_input_precise listed as a library cell so that the deck
 | phase of iout against iin at 5 MHz | -35.99 deg | -35.49 deg (prototype -33.16 deg) |
 
 The slow corner was not run.
+
+## Later change
+The switch driver no longer forms any phase from an edge of rst_cyc or dec_cyc. The reset runs from
+reset_hold (dec_cyc taken on the falling edge of clk_d) to the falling clock edge of the reset cycle,
+and the strobe is closed by reset_hold where dec_cyc falls late. The cycle counts above are unchanged.
+The note on the replica window and the controller's delay has the new phase table.
