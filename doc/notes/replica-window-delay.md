@@ -57,3 +57,29 @@ The removed terms were mostly negative, so the balance moved up by about 4 codes
 R1 units were refitted (sizing/size_replica.py). The swap's charge is now the largest term that
 differs between corners. With half held low, so that branch b integrates the whole window, the swing
 at code 16 is 3.5 / 7.7 / 1.7% lower (typical / slow / fast).
+
+## Reset tap and the search's starting state
+With the window fixed, the whole circuit's ramp at the end of trial 16 still sat 1.2 to 1.5 mV below
+the search's. Two causes were found by probing both decks at slow around trial 16:
+
+- The reset returned the ramp's charge to vrst, which shared its node with the main ladder, so vcm
+  and vref moved by up to 22 mV and took longer than the reset to settle. Each trial's start and
+  current then followed the previous trial's end. vrst now comes from the reset ladder alone (cells/
+  bias.spice), and the difference between a trial started from the reset tap and one started from
+  the reference tap fell from 1.5 to 0.65 mV at its start.
+- The search started every trial with the ramp at the reference tap and the code already set, while
+  the controller starts the first trial from the reset tap and switches the code lines as rst_cyc
+  rises, 12 ns before the window. The bit-4 step kicks the ramp by 13 mV under the reset. The search
+  now starts each trial where the last one ended (the first from the reset tap) and steps the code
+  lines from the last trial's code, both set by alterparam and a reset between trials.
+
+## Attempts at the replica's corner spread
+| # | Change | R1 C1 at the balance, typical / slow / fast | Run |
+|---|---|---|---|
+| 8 | every phase from clk_d, R1 refitted | -1.75 / -0.41 / -2.19% | filter bench, nominal corners |
+| 9 | R1 refitted again | -0.42 / +0.92 / -0.88% | filter bench, nominal corners |
+| 10 | reset tap on its own ladder, search from the reset tap, shortfall re-centred | -0.37 / +0.96 / -1.04% | filter bench, nominal corners |
+| 11 | ramp-side swap gates as large as the sense side (16 and 32 um), so that their channel charge would cancel the sense side's | balance 1.5 to 2.6 codes lower, spread slow against typical +1.9% and fast -0.8%, worse | replica bench, nominal corners; not kept |
+
+The spread follows the swap's charge, which is 3.5 / 7.7 / 1.7% of the swing at code 16 against branch b
+alone integrating the whole window, while the rest of the terms move the other way by about 0.7 of that.
