@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import bench, measure
+from . import bench, calibration, measure
 
 
 BOLTZMANN = 1.380649e-23
@@ -408,24 +408,8 @@ def without_rout(conveyor):
 
 
 def balance_code(trials):
-    """Fractional code where the replica ramp ends on the reference tap, from (code, ramp, tap) trials.
-
-    The crossing is interpolated between the closest trials on either side of the tap, or
-    extrapolated from the two closest where every trial lies on one side (code 0 or 31).
-    """
-    above = sorted((code, ramp - tap) for code, ramp, tap in trials if ramp >= tap)
-    below = sorted((code, ramp - tap) for code, ramp, tap in trials if ramp < tap)
-    if above and below:
-        pair = [above[-1], below[0]]
-    else:
-        side = above or below
-        if len(side) < 2:
-            raise ValueError("budget: too few trial ramps for the balance code")
-        pair = side[-2:] if above else side[:2]
-    (c1, e1), (c2, e2) = pair
-    if c1 == c2 or e1 == e2:
-        raise ValueError("budget: the trial ramps do not spread")
-    return c1 - e1 * (c2 - c1) / (e2 - e1)
+    """Fractional code where the replica ramp ends on the reference tap, from (code, ramp, tap) trials."""
+    return calibration.balance_code([{"code": code, "end": ramp, "reference": tap} for code, ramp, tap in trials])
 
 
 def code_for(capacitance, value):
