@@ -36,6 +36,9 @@ controller waits 8 clock cycles for the bias, then decides five bits MSB first, 
 rst_n. The replica's conveyor has two equal output branches that swap at the middle of each window,
 one driving R1 inside the loop and the other charging C1, so the copy's gain error and offset cancel
 to first order. A trial bit is kept while the replica's ramp ends above the reference tap.
+The switch driver forms every phase of the replica from the clock and from flip-flops on its delayed
+clock, never from an edge of the controller's outputs, so the controller's clock-to-output delay
+(0.40 to 0.95 ns routed) moves no phase of the integration window.
 
 Section B (biquad_hq) is the drawn core. `make layout` draws it with the kit's PCells from
 layout/biquad_hq.py, and its extracted netlist replaces the schematic in every bench.
