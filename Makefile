@@ -36,9 +36,11 @@ model: setup layout
 
 # datasheet curves from the filter at three corners and the whole circuit at typical, then the results
 # table from the last sign-off run (make corners)
+# A row that misses ends signoff sim with exit 1, and the curves need only the runs' records, so those
+# exits are ignored here; doc/plots.py stops where a record is missing or empty.
 datasheet: setup layout
-	$(SIGNOFF) sim $(CONFIG) filter --corner typical,slow,fast --samples 0 -j 2
-	$(SIGNOFF) sim $(CONFIG) whole --corner typical
+	-$(SIGNOFF) sim $(CONFIG) filter --corner typical,slow,fast --samples 0 -j 2
+	-$(SIGNOFF) sim $(CONFIG) whole --corner typical
 	$(PYTHON) doc/plots.py build/signoff/invel.sim.filter/spec/filter build/signoff/invel.sim.whole/spec/whole/typical
 	$(PYTHON) doc/datasheet_table.py --into doc/datasheet.md
 

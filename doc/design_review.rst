@@ -261,9 +261,9 @@ delays them.
        reset_hold (dec_cyc taken on the falling edge of clk_d) to the falling clock edge of the
        reset cycle, and a late dec_cyc can no longer open the strobe.
      - Row ramp_delay on the replica bench, the ramp at the code found with the controller's outputs
-       0.95 ns against 0.10 ns after the clock: -0.005 / +0.017 / -0.008% (typical / slow / fast,
-       ``signoff sim`` replica). The planted fault reset_ungated puts the old term back and loses 16%
-       of the swing at typical.
+       0.95 ns against 0.10 ns after the clock: +0.012 / +0.017 / -0.008% (typical / slow / fast,
+       sign-off run of .ci/run on a clean clone at commit 8a9922c). The planted fault reset_ungated puts the old term back and loses 16%
+       of the swing at typical; the sign-off's fault check catches it on ramp_delay.
    * - 23
      - The code depended on the controller's delay. The whole bench ran the controller at about
        190 ps and the search at 0.1 ns, and ended two codes below the search.
@@ -273,8 +273,8 @@ delays them.
        trial from the reset tap and each later trial where the previous one ended, as the controller
        does.
      - Rows code_offset (whole circuit's code less the search's) and ramp16 (trial 16's ramp, whole
-       circuit less search) on the whole bench: codes 14 / 6 / 25 in both, ramp16 -0.57 / -1.15 /
-       -1.30 mV against 1 mV (``signoff sim`` whole). ramp16 is listed in signoff/pending.
+       circuit less search) on the whole bench: codes 14 / 6 / 25 in both, ramp16 -0.51 / -1.15 /
+       -1.17 mV against 1 mV (sign-off run of .ci/run on a clean clone at commit 8a9922c). ramp16 is listed in signoff/pending.
    * - 24
      - The replica's corner spread. The reset pulse, a 174 to 378 ps gap in the swap, the ramp switch
        opening before MI and vcm sagging where MV and MI overlapped added to +3.1% of the slow
@@ -284,6 +284,6 @@ delays them.
        switch, MV and MI never overlap, and the reset tap has a ladder of its own so that the reset's
        charge no longer moves vcm and vref. The R1 units were refitted on the new window.
      - Rows rc_error (8 samples at each corner) and rc_error_nominal on the filter bench, R1 C1 at the
-       balance against its target. Nominal -0.38 / +0.94 / -0.95% against 0.5%, listed in
-       signoff/pending. The swap's own charge is the largest term left: holding the swap off lowers
+       balance against its target. Nominal -0.37 / +0.96 / -1.04% against 0.5%, and 8 of 24 samples
+       outside 1% (-2.51 to +3.17%), sign-off run of .ci/run on a clean clone at commit 8a9922c; both listed in signoff/pending. The swap's own charge is the largest term left: holding the swap off lowers
        the swing at code 16 by 3.5 / 7.7 / 1.7%. The model bench prints the edge's budget by term.

@@ -45,31 +45,34 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone at commit ba7e5c2 on
-24 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 8a9922c on
+25 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
-slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge misses over
-mismatch (12 of 24 samples outside the limit) and at the nominal slow corner (19.26 MHz); it is listed
-in signoff/pending with the replica's R1 C1 row and the core's Q.
+slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
+three nominal corners and misses over mismatch (8 of 24 samples outside the limit); it is listed in
+signoff/pending with the replica's R1 C1 rows, trial 16's ramp and the core's Q.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.08 MHz | filter |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.39 dB | filter |
-| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.7 dB | filter |
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.49 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.31 dB | filter |
+| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.6 dB | filter |
 | Attenuation 200 to 400 MHz | reported | 18.0 dB | filter |
 | Edge error at the reset code (code 0) | reported | +47.9% | filter |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.5 dBc | hd3 |
-| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 227 nA | noise |
-| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 46.1 dB | whole |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.4 dBc | hd3 |
+| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 224 nA | noise |
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 47.3 dB | whole |
 | Calibration time | at most 48 cycles | 22.5 cycles | whole |
-| Supply current, idle after calibration | at most 8 mA | 4.67 mA | whole |
-| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -36.2 deg | whole |
-| Code found by the controller | nearest to balance | 13 (balance 13.99) | whole |
+| Supply current, idle after calibration | at most 8 mA | 4.68 mA | whole |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -36.9 deg | whole |
+| Code found by the controller | the search's on the calibration path | 14, as the search (balance 14.83) | whole, filter |
+| Trial 16's ramp, whole circuit less the search | within 1 mV | -0.51 mV | whole |
+| Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.012% | replica |
+| Replica R1 C1 at the balance against its target | within 0.5% (1% over samples) | -0.37% | filter |
 | Replica swing at the calibrated code | at least 300 mV | 386 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
 | CCII phase margin, heaviest load, worst variant | at least 45 deg | 59.8 deg | ccii |
-| Model edge against the transistors | at most 2% | 0.07% | model |
+| Model edge against the transistors | at most 2% | 0.15% | model |
 | Controller testbench failures, 510 balances | 0 | 0 | logic |
 | Controller outputs unknown after reset | 0 | 0 | logic |
 | Routed controller, setup / hold slack at slow and fast, 5% derate | at least 0 ns | 10.96 / 0.13 ns | flow |
@@ -128,5 +131,7 @@ keyed by the deck and the text of every file that it includes (invel/bench.py, r
 ## Open items
 
 Every row of the specification is built. What is not met stands in signoff/pending with its figure:
-the edge over mismatch and at the slow corner, the replica's calibrated R1 C1 and the drawn core's own
-Q, with the conveyor's copy matching and phase spread as their cause.
+the edge over mismatch (8 of 24 samples, four of them where ripple above 0.6 dB puts the -0.5 dB point
+in the passband dip), the replica's calibrated R1 C1 (-0.37 / +0.96 / -1.04% at the nominal corners
+against 0.5%), trial 16's ramp in the whole circuit against the search (-1.15 and -1.17 mV at slow and
+fast against 1 mV) and the drawn core's own Q. The model's edge budget by term is in the datasheet.
