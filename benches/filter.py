@@ -54,7 +54,8 @@ def main():
     saves = [f"v({n})" for n in nodes]
     ac_file = corner.dir / "filter_ac.txt"
     uncal_file = corner.dir / "filter_uncal.txt"
-    code, search = calibration.path_search(corner)
+    code, search = calibration.search(corner, after_trial=calibration.trial_readings,
+                                      saves=calibration.READING_SAVES)
     replica = calibration.balance_rc(corner, search)
     ohms = resistances(corner)
     control = ("ac dec 80 100k 400meg\n"

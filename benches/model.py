@@ -13,11 +13,17 @@ from invel import bench, calibration, measure, model, model_blocks, trimsearch  
 import size_replica  # noqa: E402
 
 REPORT_HZ = 21.5e6
-TAP_READING = re.compile(r"^tap: trial (\d) tap ([-+0-9.eE]+)\s*$", re.M)
+TAP_READING = re.compile(r"^model: trial (\d) tap ([-+0-9.eE]+)\s*$", re.M)
 
 
 def at(freqs, values, hz):
     return np.interp(np.log(hz), np.log(freqs), values)
+
+
+def tap_reading(trial):
+    """The reference tap where the search reads the ramp, since it sits a few mV off its ladder ratio."""
+    return (f"meas tran tap find v(vref) at={trimsearch.STROBE_NS + 0.5:g}n\n"
+            f'echo "model: trial {trial} tap $&tap"\n')
 
 
 def search_record(corner, code, text):
@@ -59,7 +65,7 @@ def main():
     corner = bench.Corner()
     files, groups = model_blocks.run_blocks(corner)
     filt, conveyors, resistors = model_blocks.read_blocks(corner, files, groups)
-    code, text = calibration.path_search(corner)
+    code, text = calibration.search(corner, after_trial=tap_reading, saves=("v(cmp)", "v(ramp)", "v(vref)"))
     record = search_record(corner, code, text)
     freqs, measured, transistor_noise = model_blocks.transistor_response(corner, code, noise=True)
     try:

@@ -74,7 +74,9 @@ def main():
         sys.exit(f"whole: {error}")
 
     # SEARCH ON THE CALIBRATION PATH
-    path_code, path_text = calibration.path_search(corner)
+    path_code, path_text = calibration.search(
+        corner, after_trial=lambda trial: calibration.strobe_reading(trial, corner.vdd),
+        saves=calibration.STROBE_SAVES)
 
     # WHOLE CIRCUIT
     text = bench.run(corner, deck(corner, delay_ns), "whole", minutes=25, ignore=NOT_ERRORS)

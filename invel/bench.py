@@ -1,9 +1,5 @@
-import fcntl
-import hashlib
-import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,11 +22,6 @@ LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
 TRANSIENT_OPTIONS = ".options method=trap"
 SECTIONS = {"a": "biquad_lq", "b": "biquad_hq"}
 RESISTORS = ["r1", "r2", "r16", "rt", "r12"]
-# Decks that several benches run alike at one corner (the trim search on the calibration path) are run
-# once and their output shared through this folder, keyed by the deck and every file that it includes.
-SHARED_DIR = ROOT / "build" / "shared_runs"
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M)
-BENCH_COMMENT = re.compile(r"^\* The cells of bench .*$", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -114,50 +105,6 @@ def run(corner, deck, name, minutes=14, ignore=()):
     if result.returncode != 0 or fatal:
         sys.exit(f"bench: ngspice failed on {path}: {'; '.join(fatal[:5]) or 'exit ' + str(result.returncode)}")
     return result.stdout
-
-
-def shared_key(deck, corner):
-    """SHA-256 of what ngspice reads from a deck: its text with the run folder taken out, the text of every
-    file that it includes (without the comment that names the bench), and the ngspice binary."""
-    digest = hashlib.sha256()
-    digest.update(deck.replace(str(corner.dir), "RUN").encode())
-    for name in INCLUDE.findall(deck):
-        path = Path(name)
-        if not path.is_file():
-            sys.exit(f"bench: {path}, included by a shared deck, is missing")
-        digest.update(BENCH_COMMENT.sub("", path.read_text()).encode())
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        sys.exit("bench: ngspice is not on the path")
-    digest.update(f"{ngspice} {os.stat(ngspice).st_mtime_ns}".encode())
-    return digest.hexdigest()
-
-
-def run_shared(corner, deck, name, minutes=14, ignore=()):
-    """run(), once for every bench at this corner that runs the same deck on the same files.
-
-    The first bench to take the key's lock runs ngspice and records its output; the others wait on the
-    lock and read the record. Each run folder still gets the deck, and a log that names the record.
-    """
-    SHARED_DIR.mkdir(parents=True, exist_ok=True)
-    key = shared_key(deck, corner)
-    record = SHARED_DIR / f"{key}.json"
-    with open(SHARED_DIR / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            try:
-                text = json.loads(record.read_text())["stdout"]
-            except (ValueError, KeyError):
-                sys.exit(f"bench: {record} is garbled")
-            (corner.dir / f"{name}.sp").write_text(deck)
-            (corner.dir / f"{name}.log").write_text(f"* output of the same deck and files, run once: {record}\n"
-                                                    + text)
-            return text
-        text = run(corner, deck, name, minutes, ignore)
-        partial = record.with_suffix(".part")
-        partial.write_text(json.dumps({"run": str(corner.dir), "stdout": text}))
-        partial.replace(record)
-        return text
 
 
 def terminal_response(v_out, v_in):

@@ -19,8 +19,8 @@ READING_SAVES = ("v(cmp)", "v(ramp)", "v(vref)", "v(vcm)", f"v({SENSE})")
 # The whole bench reads each trial's ramp this long before the window opens and before the strobe rises.
 OPEN_LEAD_NS = 0.1
 STROBE_LEAD_NS = 0.2
+STROBE_SAVES = ("v(cmp)", "v(ramp)", "v(xcal.int_ph)", "v(xcal.strobe)")
 MEASURE_HZ = 10e6
-PATH_SAVES = READING_SAVES + ("v(xcal.int_ph)", "v(xcal.strobe)")
 
 
 def path_deck(corner, control, extra="", saves=("v(cmp)", "v(ramp)"), delay_ns=None):
@@ -71,16 +71,12 @@ def path_deck(corner, control, extra="", saves=("v(cmp)", "v(ramp)"), delay_ns=N
 
 
 def search(corner, name="calibration", extra="", after_trial=None, after_search="", saves=("v(cmp)", "v(ramp)"),
-           minutes=5, shared=False):
-    """The trim search on the calibration path; the code found and ngspice's output.
-
-    shared runs the deck once for every bench that runs it alike at this corner (bench.run_shared).
-    """
+           minutes=5):
+    """The trim search on the calibration path; the code found and ngspice's output."""
     threshold = corner.vdd / 2
     control = trimsearch.search("cmp", threshold, corner.vdd, ramp_node="ramp", after_trial=after_trial,
                                 start=("ramp_ic", bench.VRST_FRACTION * corner.vdd))
-    runner = bench.run_shared if shared else bench.run
-    text = runner(corner, path_deck(corner, control + after_search, extra, saves), name, minutes)
+    text = bench.run(corner, path_deck(corner, control + after_search, extra, saves), name, minutes)
     try:
         trials = trimsearch.parse_trials(text)
     except ValueError as error:
@@ -94,19 +90,9 @@ def search(corner, name="calibration", extra="", after_trial=None, after_search=
     return code, text
 
 
-def path_search(corner):
-    """search() with every reading that a bench takes of it, run once a corner and sample for the filter,
-    hd3, noise, model and whole benches alike: each trial's ramp, reference, sense and vcm (readings), the
-    first trial's ramp as its window opens and before its strobe (strobe_reading) and the reference tap
-    where the search reads the ramp (tap_reading)."""
-    def after_trial(trial):
-        return trial_readings(trial) + strobe_reading(trial, corner.vdd) + tap_reading(trial)
-    return search(corner, after_trial=after_trial, saves=PATH_SAVES, shared=True)
-
-
 def find_code(corner):
     """The code that the controller's search finds on the calibration path at this corner and sample."""
-    return path_search(corner)[0]
+    return search(corner)[0]
 
 
 def readings(label):
@@ -118,12 +104,6 @@ def readings(label):
             f"meas tran common find v(vcm) at={RAMP_START_NS:g}n\n"
             f'echo "replica: {label} start $&ramp_start end $&ramp_end reference $&reference '
             f'sense $&sense vcm $&common"\n')
-
-
-def tap_reading(trial):
-    """The reference tap where the search reads the ramp, since it sits a few mV off its ladder ratio."""
-    return (f"meas tran tap find v(vref) at={trimsearch.STROBE_NS + 0.5:g}n\n"
-            f'echo "tap: trial {trial} tap $&tap"\n')
 
 
 def trial_readings(trial):
@@ -287,7 +267,7 @@ def strobe_reading(trial, level):
     """Control lines that echo the first trial's ramp as its window opens and just before its strobe, as
     the whole bench reads them.
 
-    For after_trial with PATH_SAVES; level is the numeric logic high. Later trials echo nothing.
+    For after_trial with STROBE_SAVES; level is the numeric logic high. Later trials echo nothing.
     """
     if trial:
         return ""

@@ -1,5 +1,4 @@
 import subprocess
-from pathlib import Path
 
 import pytest
 
@@ -61,15 +60,8 @@ def test_idle_sources_hold_the_code():
 
 class Corner:
     def __init__(self, tmp_path):
-        self.dir, self.vdd, self.name, self.process = tmp_path, 1.2, "typical", "tt"
-        self.header, self.netlist = str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")
-        Path(self.header).write_text("* typical\n")
-        Path(self.netlist).write_text("* The cells of bench filter\n")
-
-
-@pytest.fixture(autouse=True)
-def shared_dir(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "SHARED_DIR", tmp_path / "shared")
+        self.dir, self.header, self.netlist, self.vdd, self.name = tmp_path, "h", "n", 1.2, "typical"
+        self.process = "tt"
 
 
 def test_search_exits_on_a_garbled_trial(tmp_path, monkeypatch):
@@ -200,37 +192,3 @@ def test_search_starts_each_trial_where_the_last_ended(tmp_path):
 def test_search_start_needs_the_ramp_node():
     with pytest.raises(ValueError):
         trimsearch.search("cmp", 0.6, 1.2, start=("ramp_ic", 0.357))
-
-
-def test_shared_run_runs_a_deck_once_for_every_bench(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(bench, "run", lambda corner, deck, name, *args: calls.append(corner.dir) or TRIALS
-                        + "search: final code 13\n")
-    first, second = tmp_path / "filter", tmp_path / "hd3"
-    for folder in (first, second):
-        folder.mkdir()
-    corners = [Corner(first), Corner(second)]
-    Path(corners[1].netlist).write_text("* The cells of bench hd3\n")
-    assert [calibration.find_code(c) for c in corners] == [13, 13]
-    assert calls == [first]
-    assert "run once" in (second / "calibration.log").read_text()
-    assert (second / "calibration.sp").exists()
-
-
-def test_shared_run_reruns_when_an_included_file_changes(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(bench, "run", lambda corner, deck, name, *args: calls.append(1) or TRIALS
-                        + "search: final code 13\n")
-    corner = Corner(tmp_path)
-    calibration.find_code(corner)
-    Path(corner.netlist).write_text("* The cells of bench filter\n* a patched cell\n")
-    calibration.find_code(corner)
-    assert len(calls) == 2
-
-
-def test_shared_run_fails_on_a_missing_include(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "run", lambda *args, **kwargs: TRIALS + "search: final code 13\n")
-    corner = Corner(tmp_path)
-    Path(corner.header).unlink()
-    with pytest.raises(SystemExit):
-        calibration.find_code(corner)

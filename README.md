@@ -106,10 +106,7 @@ trim sweeps and Monte Carlo, outside CI, written to doc/model.md), `make datashe
 curves and its results table from the last `make corners`) and `make flow` (the controller through
 the kit's OpenROAD flow, which the flow bench also runs). CI runs .ci/run, which
 installs what it needs, builds the core, runs the kit-rule check and `signoff run` on every
-configuration in signoff/, prints signoff/pending, runs `make test` and prints its CPU time. The
-filter, hd3, noise, model and whole benches run the same trim search on the calibration path at a
-corner; it runs once, and the others read its output from build/shared_runs, where each record is
-keyed by the deck and the text of every file that it includes (invel/bench.py, run_shared).
+configuration in signoff/, prints signoff/pending, runs `make test` and prints its CPU time.
 
 ## Repository
 
