@@ -7,9 +7,8 @@ Whole circuit: calibration by the controller, then a passband and a stopband ton
 .param vcm = {0.5319*vdd}
 .param period = 25n
 .param release = 150n
-.param ipeak = 40u
-.param tone60 = 800n
-.param tone5 = 1.15u
+.param ipeak = 20u
+.param tones = 800n
 
 * SUPPLIES
 * Both supplies ramp from zero, so the controller comes out of reset on a settled bias.
@@ -48,11 +47,10 @@ Rrstc rstco rst_cyc 100
 Rdecc decco dec_cyc 100
 
 * INPUT
-* A Norton source of 20 kohm held near vcm. The stopband tone comes first, because the filter rings
-* for a long time after a passband tone stops. I60stop cancels I60 after exactly 21 periods.
-I60 hold nin sin(0 {ipeak} 60meg {tone60})
-I60stop hold nin sin(0 {-ipeak} 60meg {tone5})
-I5 hold nin sin(0 {ipeak} 5meg {tone5})
+* A Norton source of 20 kohm held near vcm. Both tones start together once the idle current is taken,
+* at half the hd3 row's peak each, so that their sum peaks at its 40 uA.
+I60 hold nin sin(0 {ipeak} 60meg {tones})
+I5 hold nin sin(0 {ipeak} 5meg {tones})
 Rin hold nin 20k
 Vsensein nin iin 0
 
@@ -71,7 +69,7 @@ set num_threads=1
 shell iverilog -g2012 -o cal_controller $ROOT/rtl/cal_controller.sv
 save v(vddd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.ramp) v(xdut.vref) v(xdut.xcal.int_ph)
 + v(xdut.xcal.strobe) v(clk) v(rst_cyc) i(Vdda) i(Vddd) i(Vsensein) i(Vsenseout)
-tran 0.2n 1.55u 0 1n
+tran 0.2n 1.2u 0 1n
 wrdata calibration.txt v(xdut.ramp) v(xdut.vref) v(done) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * CALIBRATION TIME
@@ -129,11 +127,11 @@ let sxy = n*mean(trial*inverse)
 let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
 let offset = (sy - slope*sx)/n
 let balance = (1/(reference - start_sum/n) - offset)/slope
-meas tran f4 find v(d4) at=1.54u
-meas tran f3 find v(d3) at=1.54u
-meas tran f2 find v(d2) at=1.54u
-meas tran f1 find v(d1) at=1.54u
-meas tran f0 find v(d0) at=1.54u
+meas tran f4 find v(d4) at=1.19u
+meas tran f3 find v(d3) at=1.19u
+meas tran f2 find v(d2) at=1.19u
+meas tran f1 find v(d1) at=1.19u
+meas tran f0 find v(d0) at=1.19u
 let final = 16*(f4 gt half) + 8*(f3 gt half) + 4*(f2 gt half) + 2*(f1 gt half) + (f0 gt half)
 
 * FIT ERROR
@@ -166,10 +164,11 @@ echo "idd_ma = $&idd"
 echo "controller_delay_ns = $&controller_delay"
 
 * TONES
-* Both windows hold whole periods and start after the filter has settled on each tone.
+* One window holds whole periods of both tones and starts 200 ns after them, once section B has settled.
+* Every mixing product of the two tones is a multiple of 5 MHz, so none leaks into either tone's bin.
 linearize vsensein#branch vsenseout#branch
-let w5 = (time ge 1.35e-6)*(time lt 1.55e-6)
-let w60 = (time ge 0.95e-6)*(time lt 1.15e-6)
+let w5 = (time ge 1.0e-6)*(time lt 1.2e-6)
+let w60 = w5
 let c5 = cos(2*pi*5e6*time)
 let s5 = sin(2*pi*5e6*time)
 let c60 = cos(2*pi*60e6*time)
