@@ -4,11 +4,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from invel import bench, measure  # noqa: E402
+from invel import bench, calibration, measure  # noqa: E402
 
-CODE = 16        # mid code at every corner, see below
 IB_A = 10e-6
 FIT_BAND_HZ = (2e6, 100e6)
+# cells of the calibration path besides the replica, which this configuration's netlist does not hold
+PATH_CELLS = ["bias", "comparator", "switch_driver", "trim_array", "ccii"]
 
 
 def source_resistors():
@@ -34,10 +35,18 @@ def buffer_cells(corner):
     return f".include {bench.ROOT / 'cells' / 'ccii.spice'}\n"
 
 
-def deck(corner, ac_file):
-    # The trim code only scales C1 and C2 together, so it moves f0 and leaves the fitted Q alone to
-    # first order. A fixed mid code (16) is used at every corner instead of a trim search.
-    code = "".join(f"vc{i} c{i} 0 {corner.vdd * ((CODE >> i) & 1):g}\n" for i in range(5))
+def search_code(corner):
+    """The code that the calibration path's search finds at this corner.
+
+    The conveyors' excess phase acts on Q through omega0 times their delay, so Q is judged at the code
+    the filter runs at rather than at mid code.
+    """
+    cells = "".join(f".include {bench.ROOT / 'cells' / (name + '.spice')}\n" for name in PATH_CELLS)
+    return calibration.search(corner, extra=cells)[0]
+
+
+def deck(corner, ac_file, trim_code):
+    code = "".join(f"vc{i} c{i} 0 {corner.vdd * ((trim_code >> i) & 1):g}\n" for i in range(5))
     bias = "".join(f"iib_{pin} ib_{pin} 0 {IB_A:g}\n" for pin in ("s", "1", "2", "0", "t", "out", "ret"))
     return (f"section B alone, driven by section A's output resistors and loaded by the output conveyor\n"
             f".include {corner.header}\n"
@@ -76,13 +85,15 @@ def deck(corner, ac_file):
 def main():
     corner = bench.Corner()
     ac_file = corner.dir / "section_b_ac.txt"
-    bench.run(corner, deck(corner, ac_file), "section_b", minutes=9)
+    trim_code = search_code(corner)
+    bench.run(corner, deck(corner, ac_file, trim_code), "section_b", minutes=9)
     data = bench.read_columns(ac_file, 6)
     freqs = data[:, 0]
     current_in = data[:, 1] + 1j * data[:, 2]
     current_out = data[:, 4] + 1j * data[:, 5]
     band = (freqs > FIT_BAND_HZ[0]) & (freqs < FIT_BAND_HZ[1])
     fit = measure.fit_biquad(freqs[band], (current_out / current_in)[band])
+    bench.say("code", trim_code)
     bench.say("q", fit["q"])
     bench.say("f0_mhz", fit["f0"] / 1e6)
     bench.say("zero_mhz", fit["fz"] / 1e6)

@@ -12,6 +12,17 @@ CONFIG = "crossings/invel.toml"
 NAME = "crossings"
 BENCHES = ["ccii", "trim", "comparator", "replica", "filter", "whole"]
 CORNERS = ["slow_cold_high", "fast_hot_low", "fast_wcs", "slow_bcs"]
+# the conveyors' slowest and fastest points, where section B's Q moves most
+SPEED_CORNERS = ["slow_hot_low", "fast_cold_high"]
+SPEED_BENCHES = ["ccii", "filter"]
+# corner, process, supply, temperature, passives
+CORNER_ROWS = [("slow_cold_high", "ss", "1.32 V", "-20 C", "wcs"), ("fast_hot_low", "ff", "1.08 V", "85 C", "bcs"),
+               ("fast_wcs", "ff", "1.2 V", "27 C", "wcs"), ("slow_bcs", "ss", "1.2 V", "27 C", "bcs"),
+               ("slow_hot_low", "ss", "1.08 V", "85 C", "wcs"), ("fast_cold_high", "ff", "1.32 V", "-20 C", "bcs")]
+
+
+def corners_of(bench):
+    return CORNERS + (SPEED_CORNERS if bench in SPEED_BENCHES else [])
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -41,28 +52,28 @@ def report(results):
              "do not edit by hand. Each block's shortest bench was run once at nominal mismatch, from "
              "crossings/invel.toml, at corners of the specification's ranges that the three locked "
              "corners do not reach.", "",
-             "| Corner | Process | Supply | Temperature | rppd, cap_cmim |", "|---|---|---|---|---|",
-             "| slow_cold_high | ss | 1.32 V | -20 C | wcs |",
-             "| fast_hot_low | ff | 1.08 V | 85 C | bcs |",
-             "| fast_wcs | ff | 1.2 V | 27 C | wcs |",
-             "| slow_bcs | ss | 1.2 V | 27 C | bcs |", ""]
+             "| Corner | Process | Supply | Temperature | rppd, cap_cmim |", "|---|---|---|---|---|"]
+    lines += [f"| {' | '.join(row)} |" for row in CORNER_ROWS]
+    lines += ["", f"The last two, the conveyors' slowest and fastest points, run the {' and '.join(SPEED_BENCHES)} "
+              "benches only.", ""]
     failed = []
     for bench in BENCHES:
         runs = results[bench]
+        corners = corners_of(bench)
         names = []
-        for corner in CORNERS:
+        for corner in corners:
             names += [n for n in runs[corner]["figures"] if n not in names]
-        lines += [f"## {bench}", "", "| Figure | " + " | ".join(CORNERS) + " |",
-                  "|---|" + "---|" * len(CORNERS)]
+        lines += [f"## {bench}", "", "| Figure | " + " | ".join(corners) + " |",
+                  "|---|" + "---|" * len(corners)]
         for name in names:
-            cells = [runs[corner]["figures"].get(name, "-") for corner in CORNERS]
+            cells = [runs[corner]["figures"].get(name, "-") for corner in corners]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         lines.append("")
-        verdicts = [f"- {corner}: {row}" for corner in CORNERS for row in runs[corner]["rows"]]
+        verdicts = [f"- {corner}: {row}" for corner in corners for row in runs[corner]["rows"]]
         if verdicts:
             lines += ["Rows as signoff judged them at each crossing:", ""] + verdicts + [""]
         # signoff sim also exits non-zero on a missed row, so only a run without figures counts as failed
-        for corner in CORNERS:
+        for corner in corners:
             run = runs[corner]
             if not run["figures"]:
                 failed.append(f"{bench} at {corner}")
@@ -79,7 +90,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
     # the whole bench first, since its runs take ten times the others'
-    pairs = sorted(((bench, corner) for bench in BENCHES for corner in CORNERS), key=lambda pair: pair[0] != "whole")
+    pairs = sorted(((bench, corner) for bench in BENCHES for corner in corners_of(bench)),
+                   key=lambda pair: pair[0] != "whole")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = list(pool.map(lambda pair: run_crossing(*pair), pairs))
     results = {bench: {} for bench in BENCHES}

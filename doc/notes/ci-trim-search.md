@@ -17,14 +17,30 @@ devices. A filter run at typical went from 215 s to 66 s, hd3 from 401 s to 187 
 181 s to 55 s (`signoff sim` at typical, one at a time). The whole bench still runs the controller on
 the whole top cell, since that is its purpose.
 
-## The same search five times a corner
-After the calibration-window issue, the sign-off run of .ci/run on a clean clone at commit 50a72fd
-took 1781 s and 156.0 core-minutes, over the 150 of CI's budget. The replica bench had gained two
-delayed windows a corner and the fault reset_ungated reruns it at every corner, but the largest
-waste was older: at each nominal corner the filter, hd3, noise, model and whole benches each ran the
-same trim search on the calibration path (43 to 54 s each), differing only in what they read from it.
-They now run one deck with every reading (invel/calibration.py, path_search), once a corner and
-sample; the first bench to reach it runs ngspice and the others wait on a lock and read its output
-(invel/bench.py, run_shared), keyed by the deck and the text of every file that it includes, so a
-patched cell of a planted fault or a mismatch sample's header gives a run of its own. The next run
-(commit 8a9922c) gave the same value of every row, in 1548 s and 134.6 core-minutes.
+## Over the core budget after the calibration-window issue
+The sign-off run of .ci/run on a clean clone at commit 50a72fd took 1781 s and 156.0 core-minutes, over
+the 150 of CI's budget. The replica bench had gained two delayed windows a corner, and the fault
+reset_ungated reruns it at every corner. The whole bench took 910 to 1080 s a corner and hd3 335 to
+394 s.
+
+A first fix let the filter, hd3, noise, model and whole benches read one trim search a corner from a
+record keyed by the deck and its files (134.6 core-minutes at commit 8a9922c, every figure equal). It
+was taken out, since benches share no results and write no cache.
+
+The fix that stands shortens the two longest transients:
+
+- The whole bench runs its 5 MHz and 60 MHz tones at once, 20 uA peak each so that their sum peaks at
+  the hd3 row's 40 uA, and reads both in one 200 ns window that starts 200 ns after them. Every mixing
+  product is a multiple of 5 MHz, so none leaks into either bin. The transient ends at 1.2 us instead
+  of 1.55 us. At typical and slow (`signoff sim` whole) rejection was 47.26 and 48.43 dB against 47.28
+  and 48.40 dB with the tones in turn, the phase at 5 MHz -36.97 and -37.06 deg against -36.89 and
+  -37.06 deg, and the runs took 699 and 756 s against 1001 and 1079 s.
+- The hd3 transient takes steps of at most 1 ns, as the whole bench does, instead of the 0.2 ns that
+  its print step implied. At typical hd3 was -58.374 dBc against -58.369 dBc and took 179 s against
+  251 s (the bench's deck run alone).
+
+We also looked at the top cell's operating point, which takes about 25 s of each .ac run through
+dynamic gmin stepping (2661 iterations), and about 3 s of each search trial. Direct Newton does not
+converge from zero, and nodesets of the switch driver, comparator, replica, bias or either section
+alone did not help; only a nodeset of every node converged at once (12 iterations). Source stepping
+took 16 to 18 s against 25 s, too little to change how the operating point is found.
