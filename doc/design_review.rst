@@ -262,7 +262,7 @@ delays them.
        reset cycle, and a late dec_cyc can no longer open the strobe.
      - Row ramp_delay on the replica bench, the ramp at the code found with the controller's outputs
        0.95 ns against 0.10 ns after the clock: +0.012 / +0.017 / -0.008% (typical / slow / fast,
-       sign-off run of .ci/run on a clean clone at commit 8a9922c). The planted fault reset_ungated puts the old term back and loses 16%
+       sign-off run of .ci/run on a clean clone at commit af32bfb). The planted fault reset_ungated puts the old term back and loses 16%
        of the swing at typical; the sign-off's fault check catches it on ramp_delay.
    * - 23
      - The code depended on the controller's delay. The whole bench ran the controller at about
@@ -274,7 +274,7 @@ delays them.
        does.
      - Rows code_offset (whole circuit's code less the search's) and ramp16 (trial 16's ramp, whole
        circuit less search) on the whole bench: codes 14 / 6 / 25 in both, ramp16 -0.51 / -1.15 /
-       -1.17 mV against 1 mV (sign-off run of .ci/run on a clean clone at commit 8a9922c). ramp16 is listed in signoff/pending.
+       -1.17 mV against 1 mV (sign-off run of .ci/run on a clean clone at commit af32bfb). ramp16 is listed in signoff/pending.
    * - 24
      - The replica's corner spread. The reset pulse, a 174 to 378 ps gap in the swap, the ramp switch
        opening before MI and vcm sagging where MV and MI overlapped added to +3.1% of the slow
@@ -285,5 +285,5 @@ delays them.
        charge no longer moves vcm and vref. The R1 units were refitted on the new window.
      - Rows rc_error (8 samples at each corner) and rc_error_nominal on the filter bench, R1 C1 at the
        balance against its target. Nominal -0.37 / +0.96 / -1.04% against 0.5%, and 8 of 24 samples
-       outside 1% (-2.51 to +3.17%), sign-off run of .ci/run on a clean clone at commit 8a9922c; both listed in signoff/pending. The swap's own charge is the largest term left: holding the swap off lowers
+       outside 1% (-2.51 to +3.17%), sign-off run of .ci/run on a clean clone at commit af32bfb; both listed in signoff/pending. The swap's own charge is the largest term left: holding the swap off lowers
        the swing at code 16 by 3.5 / 7.7 / 1.7%. The model bench prints the edge's budget by term.

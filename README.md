@@ -45,7 +45,7 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 8a9922c on
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit af32bfb on
 25 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
 slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
@@ -64,7 +64,7 @@ signoff/pending with the replica's R1 C1 rows, trial 16's ramp and the core's Q.
 | Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 47.3 dB | whole |
 | Calibration time | at most 48 cycles | 22.5 cycles | whole |
 | Supply current, idle after calibration | at most 8 mA | 4.68 mA | whole |
-| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -36.9 deg | whole |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.0 deg | whole |
 | Code found by the controller | the search's on the calibration path | 14, as the search (balance 14.83) | whole, filter |
 | Trial 16's ramp, whole circuit less the search | within 1 mV | -0.51 mV | whole |
 | Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.012% | replica |
@@ -77,7 +77,7 @@ signoff/pending with the replica's R1 C1 rows, trial 16's ramp and the core's Q.
 | Controller outputs unknown after reset | 0 | 0 | logic |
 | Routed controller, setup / hold slack at slow and fast, 5% derate | at least 0 ns | 10.96 / 0.13 ns | flow |
 | Routed controller, routing and DRC violations | 0 | 0 | flow |
-| Q of section B alone, extracted | 2.886 to 3.190 | 2.50 | section_b |
+| Q of section B alone, extracted, at the code found | 2.886 to 3.190 | 2.48 | section_b |
 
 The noise figure is an estimate from .noise at the idle operating point, because ngspice has
 no periodic noise analysis. The model's figure compares its edge with the transistors' at the same

@@ -78,7 +78,7 @@ the search's. Two causes were found by probing both decks at slow around trial 1
 |---|---|---|---|
 | 8 | every phase from clk_d, R1 refitted | -1.75 / -0.41 / -2.19% | filter bench, nominal corners |
 | 9 | R1 refitted again | -0.42 / +0.92 / -0.88% | filter bench, nominal corners |
-| 10 | reset tap on its own ladder, search from the reset tap, shortfall re-centred | -0.37 / +0.96 / -1.04%; over 8 samples a corner -1.46 to +0.12 / -2.51 to +3.17 / -1.69 to -0.49% | filter bench, sign-off run of .ci/run on a clean clone at commit 8a9922c |
+| 10 | reset tap on its own ladder, search from the reset tap, shortfall re-centred | -0.37 / +0.96 / -1.04%; over 8 samples a corner -1.46 to +0.12 / -2.51 to +3.17 / -1.69 to -0.49% | filter bench, sign-off run of .ci/run on a clean clone at commit af32bfb |
 | 11 | ramp-side swap gates as large as the sense side (16 and 32 um), so that their channel charge would cancel the sense side's | balance 1.5 to 2.6 codes lower, spread slow against typical +1.9% and fast -0.8%, worse | replica bench, nominal corners; not kept |
 
 The spread follows the swap's charge, which is 3.5 / 7.7 / 1.7% of the swing at code 16 against branch b
@@ -90,7 +90,7 @@ alone integrating the whole window, while the rest of the terms move the other w
 | 1 | both at the routed controller delay, first switch driver | -1.59 / -0.84 / -2.36 mV | 8 / 0 / 18 against 8 / 0 / 19 | `signoff sim` whole |
 | 2 | every phase from clk_d | -0.60 / +0.26 / -1.47 mV | 12 / 5 / 23 against 13 / 5 / 23 | `signoff sim` whole |
 | 3 | reset tap on its own ladder; the search starts trial 16 from the reset tap and each later trial where the last ended | -0.57 / -1.15 / -1.30 mV | 14 / 6 / 25 in both | `signoff sim` whole |
-| 4 | the search steps the code lines with rst_cyc from the last trial's code | -0.51 / -1.15 / -1.17 mV | 14 / 6 / 25 in both | sign-off run of .ci/run on a clean clone at commit 8a9922c |
+| 4 | the search steps the code lines with rst_cyc from the last trial's code | -0.51 / -1.15 / -1.17 mV | 14 / 6 / 25 in both | sign-off run of .ci/run on a clean clone at commit af32bfb |
 
 The start of trial 16 differs by -0.69 / -2.64 / -0.55 mV in the same run, so at slow most of the
 gap is in the state before the first window, and the window itself adds less than the start
