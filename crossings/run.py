@@ -4,6 +4,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,15 +16,19 @@ CORNERS = ["slow_cold_high", "fast_hot_low", "fast_wcs", "slow_bcs"]
 # the conveyors' slowest and fastest points, where section B's Q moves most
 SPEED_CORNERS = ["slow_hot_low", "fast_cold_high"]
 SPEED_BENCHES = ["ccii", "filter"]
-# corner, process, supply, temperature, passives
-CORNER_ROWS = [("slow_cold_high", "ss", "1.32 V", "-20 C", "wcs"), ("fast_hot_low", "ff", "1.08 V", "85 C", "bcs"),
-               ("fast_wcs", "ff", "1.2 V", "27 C", "wcs"), ("slow_bcs", "ss", "1.2 V", "27 C", "bcs"),
-               ("slow_hot_low", "ss", "1.08 V", "85 C", "wcs"), ("fast_cold_high", "ff", "1.32 V", "-20 C", "bcs")]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def corners_of(bench):
     return CORNERS + (SPEED_CORNERS if bench in SPEED_BENCHES else [])
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def corner_rows():
+    """Process, supply, temperature and passives of each crossing, from its configuration."""
+    with open(ROOT / CONFIG, "rb") as handle:
+        found = {c["name"]: c for c in tomllib.load(handle)["corner"]}
+    return [(name, found[name]["process"], f"{found[name]['vdd']:g} V", f"{found[name]['temp']:g} C",
+             found[name]["res"]) for name in CORNERS + SPEED_CORNERS]
 
 
 def run_crossing(bench, corner):
@@ -53,7 +58,7 @@ def report(results):
              "crossings/invel.toml, at corners of the specification's ranges that the three locked "
              "corners do not reach.", "",
              "| Corner | Process | Supply | Temperature | rppd, cap_cmim |", "|---|---|---|---|---|"]
-    lines += [f"| {' | '.join(row)} |" for row in CORNER_ROWS]
+    lines += [f"| {' | '.join(row)} |" for row in corner_rows()]
     lines += ["", f"The last two, the conveyors' slowest and fastest points, run the {' and '.join(SPEED_BENCHES)} "
               "benches only.", ""]
     failed = []
