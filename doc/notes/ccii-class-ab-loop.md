@@ -1,0 +1,213 @@
+# CCII loop with a floating class-AB pair
+
+The conveyor's loop no longer has a current-mode pull drive. The folded cascode's output branch runs
+from the PMOS cascode (node `ap`, the push gates) through a floating class-AB pair to the NMOS
+mirror cascode (node `an`, the pull gates), so both output gates sit on high-impedance nodes of the
+first stage and no diode node is left in the loop. The floating PMOS and NMOS set the idle current
+by two translinear loops against replicas in the bias cell: one finger of the push device with its
+cascode over the floating PMOS's replica, and one finger of the pull device with its cascode under
+the floating NMOS's replica. A 500 fF capacitor ties `ap` to `an` above 100 MHz. The cell keeps
+attempt 3 below.
+
+This loop is not in cells/ccii.spice on main yet. It was built on the branch ccii-loop (last commit
+01da438), and it lands together with the drawn core redrawn around it, since section B's layout
+script still places the second landing's conveyor and its LVS compares against cells/ccii.spice.
+Every figure below is from that branch.
+
+The replica conveyor keeps the second landing's loop in cells/replica.spice, under its own names
+(replica_bias, replica_input, replica_drive, replica_branch), so calibration does not move. The
+replica bench gives the same figures as before the split (`signoff sim signoff/invel.toml replica
+--corner typical`: swing_mv 386.277, ramp_delay_pct 0.0121689, balance_code 14.8324).
+
+## Stack at ss, -20 C, 1.08 V
+
+The push Vsg, the pull Vgs and the floating pair's drop share the supply. From the gm/ID tables at
+ss, -20 C (`python3 sizing/size_ccii.py`, tables from `make tables` at Vds 0.4 V):
+
+| Case | Push Vsg | Pull Vgs | Left for the floating pair |
+|---|---|---|---|
+| gm/ID 15, L 0.5 um both | 0.531 V | 0.430 V | 0.119 V |
+| As sized, 50 uA (push 20 x 0.2 um, pull 10 x 0.3 um) | 0.563 V | 0.449 V | 0.068 V |
+
+The floating pair runs in weak inversion, where 3 to 4 kT/q (65 to 87 mV at -20 C) saturates it,
+so the pair still works at ss, but the idle current settles near 31 uA there instead of 50 uA.
+
+The floating PMOS's gate is the harder node. It must sit at vdda less the push Vsg less the
+floating PMOS's Vsg, which the tables put at 0.010 V at ss, -20 C with the sizes above. No current
+sink fits under a diode stack there, and a first bias with a weak-inversion sink let the idle
+current fall from 50 uA at typical to 17 uA at ss. The gate is therefore set by a small loop: the
+push replica's current is copied into node `c` against 10 uA, and an NMOS follower drives the gate
+from `c`. The follower's own sink may leave saturation, since the loop takes up its error. The gate
+sits at 0.01 V (ss, -20 C), 0.29 V (typical) and 0.58 V (fast).
+
+## Compensation by variant
+
+Each variant is compensated for the resistors it drives in the filter, taken as drawn so that they
+follow the corner's sheet resistance. The bench loads them with 50 fF of wire as before.
+
+| Variant | Heaviest load | Lightest load | Output branch | Compensation |
+|---|---|---|---|---|
+| ccii (CCII S) | section B's summing node, 765 ohm | section A's summing node with the 20 kohm source, 1.24 kohm | five fingers, 50 uA idle | 100 fF and 1 kohm from `ap` to the input pair's tail |
+| ccii_single (CCII 1, output) | output conveyor, 1.22 kohm | CCII 1 of section B, 4.33 kohm | twelve fingers, 120 uA idle | Miller, 270 fF and 1 kohm from `ap` to X |
+| ccii_follower (CCII 2, 0, T, vret) | CCII 2 of section B, 1.48 kohm | X open (section A's CCII T drives 92 kohm, the vret buffers an open node) | twelve fingers, 120 uA idle | Miller, 220 fF and 1 kohm, and 1.5 kohm with 500 fF from X to vss |
+
+The tail follows X at half its swing, so a capacitor returned there compensates the two-copy
+variant without taking any current from X, and its copies stay exact in phase. The single variant
+cannot do the same. At 4.33 kohm its X pole falls near 400 MHz, and neither a capacitor on `ap`
+nor one to the tail brought the margin there above 10 deg with the heavy-load crossing above
+150 MHz. A source follower from X driving the Miller capacitor took no current from X either, but
+at 40 to 80 uA its own pole left the light-load loop near 1 GHz with no margin. So the single
+variant has Miller compensation to X, whose current its copy does not see, and a wide output
+branch, whose gm keeps its heavy-load crossing up under the Miller capacitor. The follower has no
+copy, so a series RC on X makes its open X look like 1.5 kohm to the loop.
+
+## Bench
+
+benches/ccii.sp now breaks the loop of each variant at its heaviest load with 0 and +/-70 uA
+through X (from a current source, so the load carries no DC) and at its lightest load, and prints
+per variant the lowest crossing (ugf_ccii_mhz, ugf_single_mhz, ugf_follower_mhz), the lowest margin
+at the heaviest load (pm_*_heavy_deg) and the margin at the lightest (pm_*_light_deg). The Y-to-X
+phase at 21.5 MHz is printed for each variant at its heaviest load, at idle and with 70 uA into
+and out of X. r_out is printed for every coefficient copy (z1 and z2 of ccii, z1 of ccii_single)
+at both ends of the window, with the lowest as rout_min_mohm. phase_margin_deg keeps its meaning,
+the worst over every variant and bias point at the heaviest load, with the replica at 1.2 kohm.
+The loop gain is still swept from 10 Hz. With X open the loop's dominant pole sits near 20 kHz,
+and a scratch sweep from 100 kHz read the follower's open-X margin some 80 deg high.
+
+benches/ccii_copy.sp is a short .op and .ac deck of one CCII S and one CCII 1 of section B on their
+resistors. It prints each copy's small-signal gain at 1 MHz and its phase against the current into
+X at 21.5 MHz. Its spread comes from `--samples`.
+
+## Attempts
+
+### Attempt 1
+
+What changed: the loop above, with tail 120 uA, folding sources 105 uA and five-finger output
+branches (50 uA idle) on every variant. Compensation: 100 fF and 1 kohm to the tail (ccii), Miller
+300 fF and 1 kohm (single), Miller 250 fF and 1 kohm with 1.5 kohm and 500 fF on X (follower).
+
+Commands, from the project root:
+- corners: `signoff sim signoff/invel.toml ccii --corner typical,slow,fast -j 3`
+- slowest speed point: `signoff sim signoff/invel.toml ccii --corner slow --at temp=85 --at vdd=1.08`
+- copies: `signoff sim signoff/invel.toml ccii_copy --corner typical,slow,fast -j 3`, and
+  `signoff sim signoff/invel.toml ccii_copy --corner typical --samples 20 -j 4`
+
+| Figure | Typical | Slow | Fast | ss, 85 C, 1.08 V |
+|---|---|---|---|---|
+| crossing at the heaviest load, ccii / single / follower, MHz | 367 / 243 / 262 | 327 / 207 / 220 | 340 / 242 / 262 | 258 / 165 / 180 |
+| margin at the heaviest load, ccii / single / follower, deg | 61.4 / 63.6 / 58.5 | 63.7 / 69.6 / 64.0 | 67.2 / 64.6 / 57.3 | 67.3 / 67.7 / 61.1 |
+| margin at the lightest load, ccii / single / follower, deg | 49.2 / 49.9 / 49.5 | 53.1 / 47.7 / 49.0 | 52.2 / 50.3 / 46.5 | 60.2 / 54.6 / 51.3 |
+| phase_margin_deg (locked row, at least 45) | 58.5 | 63.7 | 57.3 | 61.1 |
+| Y-to-X at 21.5 MHz, idle, ccii / single / follower, deg | -4.37 / -5.84 / -4.37 | -4.61 / -6.24 / -4.70 | -4.64 / -5.82 / -4.37 | -5.95 / -8.12 / -6.15 |
+| same, +70 uA, deg | -2.86 / -4.18 / -3.22 | -3.36 / -5.00 / -3.85 | -3.89 / -4.67 / -3.55 | -3.82 / -5.75 / -4.46 |
+| same, -70 uA, deg | -3.85 / -5.62 / -4.20 | -4.15 / -6.03 / -4.53 | -4.16 / -5.69 / -4.25 | -5.19 / -7.77 / -5.87 |
+| copy phase at 21.5 MHz, z1 / z2 / single, deg | -0.016 / -0.016 / +1.87 | -0.013 / -0.013 / +2.17 | -0.032 / -0.032 / +1.48 | |
+| lowest r_out over the window, Mohm | 0.151 | 0.213 | 0.119 | 0.083 |
+| R_X at the window's ends and middle, ohm | 5.4 to 8.5 | 6.1 to 8.8 | 20 to 36 | 10 to 16 |
+| idle current, ccii / single / follower, uA | 417 / 367 / 318 | 340 / 309 / 278 | 499 / 425 / 352 | 384 / 344 / 304 |
+
+Copy gain over 20 samples at typical: sigma 1.35% (z1), 1.49% (z2) and 1.50% (single); copy phase
+sigma 0.03 to 0.04 deg for ccii and 0.30 deg for the single variant.
+
+At the filter's 13 conveyors (2 ccii, 3 single, 8 follower) the idle current is 4.47 mA at typical.
+
+Met: every margin at the heaviest and lightest loads at the three corners and at the slowest point,
+the two-copy variant's crossing (367 / 327 MHz against 350 / 250), its Y-to-X phase within
+-5 deg, 0.3 deg between corners and 1.5 deg of idle at +/-70 uA, and the follower's phase within
+-5 deg at the three corners. Missed: the single and follower crossings (243 and 262 MHz at typical,
+207 and 220 MHz at slow), the single variant's Y-to-X phase (-5.8 to -6.2 deg) and copy phase
+(+1.5 to +2.2 deg), the copy sigma (1.35 to 1.50% against 1%), r_out (0.12 to 0.21 Mohm against
+1 Mohm) and R_X at the fast corner. The two-copy variant with X open oscillates (margin -33 to
+-39 deg, ring_ccii_uv near 1 V); it only ever drives a summing node.
+
+### Attempt 2
+
+What changed: the single and follower variants get a wide output branch, ten fingers of the push
+and pull devices against the replica's one (100 uA idle), and less Miller capacitance (240 fF on
+the single variant, 200 fF on the follower). Their heavy-load crossing was held down by the Miller
+capacitor, which at a heavy load only adds to `ap`, and more output gm raises it without moving
+the light-load crossing, which the Miller capacitor sets. The two-copy variant is unchanged.
+
+Commands as for attempt 1.
+
+| Figure | Typical | Slow | Fast | ss, 85 C, 1.08 V |
+|---|---|---|---|---|
+| crossing at the heaviest load, ccii / single / follower, MHz | 367 / 357 / 399 | 327 / 312 / 344 | 340 / 346 / 386 | 258 / 248 / 275 |
+| margin at the heaviest load, ccii / single / follower, deg | 61.4 / 62.2 / 59.8 | 63.7 / 64.8 / 63.3 | 67.2 / 62.0 / 57.6 | 67.3 / 67.7 / 64.3 |
+| margin at the lightest load, ccii / single / follower, deg | 49.2 / 44.98 / 48.7 | 53.1 / 45.0 / 50.3 | 52.2 / 45.2 / 46.0 | 60.2 / 54.1 / 55.6 |
+| Y-to-X at 21.5 MHz, idle, ccii / single / follower, deg | -4.37 / -3.98 / -2.92 | -4.61 / -4.24 / -3.13 | -4.64 / -4.10 / -3.01 | -5.95 / -5.49 / -4.07 |
+| same, +70 uA, deg | -2.86 / -3.62 / -2.69 | -3.36 / -3.82 / -2.87 | -3.89 / -3.89 / -2.86 | -3.82 / -4.87 / -3.66 |
+| same, -70 uA, deg | -3.85 / -3.96 / -2.91 | -4.15 / -4.27 / -3.15 | -4.16 / -4.07 / -2.98 | -5.19 / -5.46 / -4.05 |
+| copy phase at 21.5 MHz, z1 / z2 / single, deg | -0.016 / -0.016 / +0.74 | -0.013 / -0.013 / +0.87 | -0.032 / -0.032 / +0.57 | |
+| lowest r_out over the window, Mohm | 0.075 | 0.106 | 0.060 | 0.041 |
+| R_X at the window's ends and middle, ohm | 5.4 to 8.5 | 6.1 to 8.8 | 20 to 36 | 10 to 16 |
+| idle current, ccii / single / follower, uA | 417 / 465 / 367 | 340 / 371 / 309 | 499 / 567 / 423 | 384 / 424 / 344 |
+
+Copy gain over 20 samples at typical: sigma 1.35% (z1), 1.49% (z2) and 1.09% (single); copy phase
+sigma 0.12 deg for the single variant. The filter's 13 conveyors idle at 5.16 mA at typical.
+
+Met: every crossing (357 MHz and more at typical, 312 MHz and more at slow, 248 MHz and more at the
+slowest point), every heavy-load margin, and every Y-to-X phase at the three corners (-2.9 to
+-4.6 deg, 0.3 deg or less between corners, at most 1.5 deg from idle at +/-70 uA). Missed: the
+single variant's light-load margin by 0.02 deg at typical (44.98 deg), its copy phase (+0.57 to
++0.87 deg), the copy sigma, r_out (0.06 to 0.11 Mohm, lower than attempt 1 since the single
+variant's z branch now carries 100 uA) and R_X at the fast corner.
+
+The low gain at the fast corner, and so R_X, comes from the folding cascode: at ff, 85 C the push
+Vsg falls to 0.43 V and `ap` rises to 0.89 V, the folding source takes 0.37 V and leaves the
+cascode 0.06 V. A wider cascode bias diode raised the fast corner's DC loop gain from 27 to 37 dB
+but put the folding source out of saturation at ss, -20 C and cost the light-load margins 4 deg at
+fast (scratch runs, not kept).
+
+### Attempt 3
+
+What changed: the wide output branch goes from ten to twelve fingers (120 uA idle) and the Miller
+capacitors to 270 fF (single) and 220 fF (follower), which buys the single variant's light-load
+margin back without losing its heavy-load crossing. The copy of the single variant also gains
+area. The two-copy variant is unchanged.
+
+Commands as for attempt 1.
+
+| Figure | Typical | Slow | Fast | ss, 85 C, 1.08 V |
+|---|---|---|---|---|
+| crossing at the heaviest load, ccii / single / follower, MHz | 367 / 350 / 401 | 327 / 309 / 350 | 340 / 337 / 387 | 258 / 242 / 276 |
+| margin at the heaviest load, ccii / single / follower, deg | 61.4 / 66.1 / 63.2 | 63.7 / 68.4 / 66.6 | 67.2 / 65.2 / 60.5 | 67.3 / 71.6 / 67.8 |
+| margin at the lightest load, ccii / single / follower, deg | 49.2 / 50.6 / 53.2 | 53.1 / 50.5 / 54.7 | 52.2 / 50.9 / 50.4 | 60.2 / 60.1 / 60.4 |
+| phase_margin_deg (locked row, at least 45) | 61.4 | 63.7 | 59.8 | 67.3 |
+| Y-to-X at 21.5 MHz, idle, ccii / single / follower, deg | -4.37 / -4.18 / -3.03 | -4.61 / -4.45 / -3.24 | -4.64 / -4.31 / -3.12 | -5.95 / -5.76 / -4.21 |
+| same, +70 uA, deg | -2.86 / -3.92 / -2.87 | -3.36 / -4.12 / -3.04 | -3.89 / -4.15 / -3.03 | -3.82 / -5.30 / -3.92 |
+| same, -70 uA, deg | -3.85 / -4.18 / -3.02 | -4.15 / -4.50 / -3.27 | -4.16 / -4.29 / -3.11 | -5.19 / -5.76 / -4.21 |
+| copy phase at 21.5 MHz, z1 / z2 / single, deg | -0.016 / -0.016 / +0.69 | -0.013 / -0.013 / +0.81 | -0.032 / -0.032 / +0.53 | |
+| lowest r_out over the window, Mohm | 0.063 | 0.089 | 0.050 | 0.034 |
+| r_out of the two-copy variant's z1 and z2, Mohm | 0.15 to 0.29 | 0.21 to 0.40 | 0.12 to 0.23 | |
+| R_X at the window's ends and middle, ohm | 5.4 to 8.5 | 6.1 to 8.8 | 20 to 36 | 10 to 16 |
+| idle current, ccii / single / follower, uA | 417 / 504 / 386 | 340 / 396 / 321 | 499 / 624 / 451 | 384 / 456 / 360 |
+
+Copy gain over 20 samples at typical: sigma 1.35% (z1), 1.49% (z2) and 1.01% (single); copy phase
+sigma 0.03 to 0.04 deg (ccii) and 0.11 deg (single). The filter's 13 conveyors idle at 5.44 mA at
+typical, against 4.67 mA for the second landing's. The replica bench is unchanged (swing_mv
+386.277, ramp_delay_pct 0.0121689, balance_code 14.8324).
+
+## Where the targets stand
+
+Against the targets, with attempt 3:
+
+| Target | Status |
+|---|---|
+| crossing at the heaviest load, at least 350 MHz typical and 250 MHz slow | met, 350 to 401 MHz typical, 309 to 350 MHz slow, 242 MHz or more at ss, 85 C, 1.08 V |
+| margin at least 45 deg at the heaviest and lightest loads | met, 49.2 deg worst (two-copy variant on 1.24 kohm at typical) |
+| Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-3.0 to -4.6 deg); -5.8 and -6.0 deg at ss, 85 C, 1.08 V |
+| within 1.5 deg between corners | met, 0.3 deg at most |
+| within 2 deg of idle at +/-70 uA | met, 1.5 deg at most |
+| copy gain sigma at most 1%, aim 0.8% | missed, 1.35 and 1.49% (ccii), 1.01% (single) |
+| copy phase within 0.5 deg of X | met by ccii (0.03 deg), missed by the single variant (+0.53 to +0.81 deg), whose Miller current X does not share with its copy |
+| r_out at least 1 Mohm over the window | missed, 0.12 to 0.40 Mohm (ccii), 0.05 to 0.17 Mohm (single) |
+
+The copies stay short and at gm/ID near 14 because their gates are the dominant node: the
+two-copy variant's crossing at typical has 5% to spare, and pull devices of 6 um2 at gm/ID 8 do
+not fit the stack at ss, -20 C. The push cascode leaves saturation at the window's top (0.11 V of
+Vds against 0.16 V of Vdsat at typical), and the pull device and its cascode at L 0.3 um give the
+NMOS side only 0.3 Mohm. A separate push-cascode bias that balanced both ends cost the two-copy
+variant 40 MHz of crossing at typical and 60 MHz at slow, and longer cascodes put a pole into the
+X branch, which is inside the loop (scratch runs, not kept). R_X at the fast corner is the folding
+cascode's, described under attempt 2. The two-copy variant with X open still oscillates.
