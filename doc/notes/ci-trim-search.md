@@ -43,8 +43,9 @@ The sign-off run of .ci/run on a clean clone at commit 2b1d8ef, with both change
 137.4 core-minutes; every row's figure was that of the run at 50a72fd except rejection (47.26 / 48.43 /
 47.75 dB against 47.28 / 48.40 / 47.63 dB) and hd3 (within 0.01 dB). Judging section B alone at the
 search's code then added a trim search a corner to the biquad_hq configuration. The run at commit
-af32bfb took 1438 s and 119.6 core-minutes with the same figures. The two runs differ by 18
-core-minutes for the same work: during the first, other simulations shared the machine.
+af32bfb took 1438 s and 119.6 core-minutes with the same figures. The run at commit 0ab2174, with the
+same benches, took 1437 s and 131.4 core-minutes, so runs of the same work spread by about 18
+core-minutes, and the first of them shared the machine with other simulations.
 
 We also looked at the top cell's operating point, which takes about 25 s of each .ac run through
 dynamic gmin stepping (2661 iterations), and about 3 s of each search trial. Direct Newton does not
