@@ -28,23 +28,6 @@ XMM2 k2 e1 vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e
 
 .ends ccii_input
 
-.subckt ccii_input_precise y xs a ib nb ncp ncn vdda vss
-
-* INPUT PAIR AND FOLDED CASCODE, LARGE DEVICES
-XMT tail nb vss vss sg13_lv_nmos w=19.2u l=0.5u ng=8 as=3.264e-12 ad=3.264e-12 ps=2.192e-05 pd=2.192e-05 $ size_ccii MT
-XM1 f1 xs tail vss sg13_lv_nmos w=18u l=2u ng=6 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii PM1: 36 um2 for about 0.9 mV of pair offset
-XM2 f2 y tail vss sg13_lv_nmos w=18u l=2u ng=6 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii PM1
-XMS1 f1 ib vdda vdda sg13_lv_pmos w=28u l=0.5u ng=4 as=4.76e-12 ad=4.76e-12 ps=2.936e-05 pd=2.936e-05 $ size_ccii MS1: kept at the L of the ib diode so the ratio holds
-XMS2 f2 ib vdda vdda sg13_lv_pmos w=28u l=0.5u ng=4 as=4.76e-12 ad=4.76e-12 ps=2.936e-05 pd=2.936e-05 $ size_ccii MS1
-XMC1 e1 ncp f1 vdda sg13_lv_pmos w=10u l=0.2u ng=2 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MC1
-XMC2 a ncp f2 vdda sg13_lv_pmos w=10u l=0.2u ng=2 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MC1
-XMK1 e1 ncn k1 vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MK1
-XMK2 a ncn k2 vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MK1
-XMM1 k1 e1 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii PMM1: long and strongly inverted, so little offset is referred to the pair
-XMM2 k2 e1 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii PMM1
-
-.ends ccii_input_precise
-
 .subckt ccii_drive a g nb vdda vss
 
 * PULL DRIVE
@@ -118,21 +101,3 @@ XCC a cz cap_cmim w=16u l=16u $ about 380 fF, set by the margin at light loads r
 XRZ cz x vss rppd w=0.5u l=0.5u b=0 $ about 0.4 kohm, which keeps an open X on the follower from ringing
 
 .ends ccii_follower
-
-.subckt ccii_replica y x xs z1 ib vdda vss
-
-* LOOP
-xbias ib nb ncp ncn vdda vss ccii_bias
-* The X and z1 branches are swapped outside the cell, so they stay identical in devices and load.
-xinput y xs a ib nb ncp ncn vdda vss ccii_input_precise
-xdrive a g nb vdda vss ccii_drive
-
-* OUTPUT BRANCHES
-xbx x a g ncp ncn vdda vss ccii_branch
-xbz1 z1 a g ncp ncn vdda vss ccii_branch
-
-* MILLER COMPENSATION
-XCC a cz cap_cmim w=19u l=19u $ about 540 fF, for the slower large input pair
-XRZ cz x vss rppd w=0.5u l=2u b=0 $ about 1.2 kohm
-
-.ends ccii_replica
