@@ -28,7 +28,7 @@ cal: setup
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: setup tables layout
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py $(if $(BENCHES),--benches $(BENCHES))
 
 # the model's trim sweeps and Monte Carlo at the three corners, outside CI; writes doc/model.md and its plots
 model: setup layout

@@ -101,7 +101,9 @@ Other targets are `make tables`, `make size` (prints every device's W, L, gm/ID 
 `make layout` (the drawn core's GDS in build/layout), `make kit-rules` (our own check of LU.b and the
 wide-metal spacing rules on it), `make corners` (the whole sign-off run), `make cal` (the replica's
 trim search at the three corners), `make crossings` (each block's shortest bench at the crossings
-of the specification's ranges, outside CI, written to doc/crossings.md), `make model` (the model's
+of the specification's ranges, outside CI, written to doc/crossings.md; `make crossings
+BENCHES=ccii,filter` runs a subset and marks the other benches' sections as kept from their last
+run), `make model` (the model's
 trim sweeps and Monte Carlo, outside CI, written to doc/model.md), `make datasheet` (the datasheet's
 curves and its results table from the last `make corners`) and `make flow` (the controller through
 the kit's OpenROAD flow, which the flow bench also runs). CI runs .ci/run, which
