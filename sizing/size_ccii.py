@@ -26,36 +26,36 @@ ROWS = [
     # PUSH LOOP
     ("MRP", "pmos", 4.0, 0.2, FINGER, "push replica, one finger"),
     ("MRPC", "pmos", 4.0, 0.2, FINGER, "push cascode replica, one finger"),
-    ("MRFP", "pmos", 20.0, 0.13, FINGER, "floating PMOS replica, own well"),
+    ("MRFP", "pmos", 40.0, 0.13, FINGER, "floating PMOS replica, own well"),
     ("MRQ", "pmos", 4.0, 0.2, FINGER, "copy of the push replica into c"),
     ("MSC", "nmos", 2.4, 0.5, IB, "10 uA against the copy"),
     ("MFW", "nmos", 4.0, 0.13, IB, "follower onto the floating PMOS's gate"),
     ("MSF", "nmos", 2.4, 0.5, IB, "follower sink, may leave saturation at ss"),
     # PULL LOOP
     ("MSN", "pmos", 4.0, 0.5, IB, "10 uA into the pull stack"),
-    ("MRFN", "nmos", 20.0, 0.13, FINGER, "floating NMOS replica"),
+    ("MRFN", "nmos", 40.0, 0.13, FINGER, "floating NMOS replica"),
     ("MRNC", "nmos", 3.0, 0.3, FINGER, "pull cascode replica, one finger"),
     ("MRN", "nmos", 2.0, 0.3, FINGER, "pull replica, one finger"),
     # INPUT STAGE
     ("MT", "nmos", 28.8, 0.5, TAIL, "tail, twelve tail diodes"),
-    ("M1", "nmos", 12.0, 0.5, TAIL / 2, "input pair, xs side"),
-    ("M2", "nmos", 12.0, 0.5, TAIL / 2, "input pair, y side"),
+    ("M1", "nmos", 24.0, 0.2, TAIL / 2, "input pair, xs side"),
+    ("M2", "nmos", 24.0, 0.2, TAIL / 2, "input pair, y side"),
     ("MS1", "pmos", 42.0, 0.5, FOLD, "folding source"),
     ("MC1", "pmos", 15.0, 0.2, FOLD - TAIL / 2, "folding cascode"),
     ("MK1", "nmos", 7.5, 0.3, FOLD - TAIL / 2, "mirror cascode"),
-    ("MM1", "nmos", 7.5, 0.5, FOLD - TAIL / 2, "wide-swing mirror"),
-    ("MFP", "pmos", 45.0, 0.13, FLOAT, "floating PMOS, own well, ap to an"),
-    ("MFN", "nmos", 45.0, 0.13, FLOAT, "floating NMOS, an to ap"),
+    ("MM1", "nmos", 3.0, 0.13, FOLD - TAIL / 2, "wide-swing mirror, short for a pole above 1 GHz"),
+    ("MFP", "pmos", 90.0, 0.13, FLOAT, "floating PMOS, own well, ap to an"),
+    ("MFN", "nmos", 90.0, 0.13, FLOAT, "floating NMOS, an to ap"),
     # OUTPUT BRANCH OF CCII, FIVE FINGERS
     ("MP", "pmos", 20.0, 0.2, 5 * FINGER, "push device"),
     ("MPC", "pmos", 20.0, 0.2, 5 * FINGER, "push cascode"),
     ("MN", "nmos", 10.0, 0.3, 5 * FINGER, "pull device"),
     ("MNC", "nmos", 15.0, 0.3, 5 * FINGER, "pull cascode"),
-    # WIDE OUTPUT BRANCH, TWELVE FINGERS
-    ("MPW", "pmos", 48.0, 0.2, 12 * FINGER, "push device"),
-    ("MPCW", "pmos", 48.0, 0.2, 12 * FINGER, "push cascode"),
-    ("MNW", "nmos", 24.0, 0.3, 12 * FINGER, "pull device"),
-    ("MNCW", "nmos", 36.0, 0.3, 12 * FINGER, "pull cascode"),
+    # WIDE OUTPUT BRANCH, FOURTEEN FINGERS
+    ("MPW", "pmos", 56.0, 0.2, 14 * FINGER, "push device"),
+    ("MPCW", "pmos", 56.0, 0.2, 14 * FINGER, "push cascode"),
+    ("MNW", "nmos", 28.0, 0.3, 14 * FINGER, "pull device"),
+    ("MNCW", "nmos", 42.0, 0.3, 14 * FINGER, "pull cascode"),
 ]
 
 # The replica conveyor in cells/replica.spice keeps the second landing's loop, and its comments name
@@ -76,7 +76,7 @@ STACK_CASES = [
     # label, push W and L, pull W and L, current; None for W means gm/ID 15
     ("gm/ID 15, L 0.5 um both", None, 0.5, None, 0.5, 5 * FINGER),
     ("As sized, 50 uA (push 20 x 0.2 um, pull 10 x 0.3 um)", 20.0, 0.2, 10.0, 0.3, 5 * FINGER),
-    ("As sized, 120 uA (push 48 x 0.2 um, pull 24 x 0.3 um)", 48.0, 0.2, 24.0, 0.3, 12 * FINGER),
+    ("As sized, 140 uA (push 56 x 0.2 um, pull 28 x 0.3 um)", 56.0, 0.2, 28.0, 0.3, 14 * FINGER),
 ]
 
 
@@ -118,7 +118,7 @@ def stack():
 def floating_gate():
     """Floating PMOS gate at ss, -20 C, 1.08 V: vdda less the push Vsg less the floating PMOS's Vsg."""
     push = abs(vgs_at("pmos", 0.2, FINGER / 4.0))
-    floating = abs(vgs_at("pmos", 0.13, FINGER / 20.0))
+    floating = abs(vgs_at("pmos", 0.13, FINGER / 40.0))
     return VDD_LOW - push - floating
 
 
