@@ -180,6 +180,33 @@ XDL cm vdda xcell ylevel={vcm-0.13}
 XDM cm vdda xcell ylevel={vcm}
 XDH cm vdda xcell ylevel={vcm+0.13}
 
+.subckt xsingle cm vdda
+Vy y 0 {vcm}
+Xdut y x x z1 ib vdda 0 ccii_single
+Ib ib 0 10u
+Vax xo x 0
+Iinj 0 xo 0 ac 1
+Rl xo cm {rsweep}
+Cl xo 0 50f
+Vaz z1 cm 0
+.ends xsingle
+XDS cm vdda xsingle
+
+* COPY OF CCII 1 WITH X FOLLOWING Y
+* As in section B, Y carries the signal and X drives R1, so the Miller current that X carries is in the
+* X current but not in the copy.
+.subckt fsingle cm vdda params: len=1u
+Vy yin 0 {vcm} ac 1
+Ry yin y 1k
+Xdut y x x z1 ib vdda 0 ccii_single
+Ib ib 0 10u
+Vax xo x 0
+XRl xo cm 0 rppd w=1u l={len} b=0
+Cl xo 0 50f
+Vaz z1 cm 0
+.ends fsingle
+XFS cm vdda fsingle len={len_single_light}
+
 * Z OUTPUT RESISTANCE AT THE WINDOW'S ENDS
 .subckt zccii cm vdda params: level=0.6 len=1u
 Vy y 0 {vcm}
@@ -267,7 +294,7 @@ echo "idd_follower_ua = $&idd_follower_ua"
 echo "idd_replica_ua = $&idd_replica_ua"
 echo "idd_conveyors_ma = $&idd_conveyors_ma"
 
-save v(xl0.x) v(xl0.xs) v(xlp.x) v(xlp.xs) v(xln.x) v(xln.xs) v(xll.x) v(xll.xs) v(xlo.x) v(xlo.xs) v(xs0.x) v(xs0.xs) v(xsp.x) v(xsp.xs) v(xsn.x) v(xsn.xs) v(xsl.x) v(xsl.xs) v(xf0.x) v(xf0.xs) v(xfp.x) v(xfp.xs) v(xfn.x) v(xfn.xs) v(xfl.x) v(xfl.xs) v(xp0.x) v(xp0.xs) v(xpp.x) v(xpp.xs) v(xpn.x) v(xpn.xs) v(xb0.x) v(xb0.y) v(xbp.x) v(xbp.y) v(xbn.x) v(xbn.y) v(xbs0.x) v(xbs0.y) v(xbsp.x) v(xbsp.y) v(xbsn.x) v(xbsn.y) v(xbf0.x) v(xbf0.y) v(xbfp.x) v(xbfp.y) v(xbfn.x) v(xbfn.y) v(xdl.x) v(xdm.x) v(xdh.x) i(v.xdl.vax) i(v.xdm.vax) i(v.xdh.vax) i(v.xdm.vaz) i(v.xzl.vz1) i(v.xzl.vz2) i(v.xzh.vz1) i(v.xzh.vz2) i(v.xzsl.vz1) i(v.xzsh.vz1)
+save v(xl0.x) v(xl0.xs) v(xlp.x) v(xlp.xs) v(xln.x) v(xln.xs) v(xll.x) v(xll.xs) v(xlo.x) v(xlo.xs) v(xs0.x) v(xs0.xs) v(xsp.x) v(xsp.xs) v(xsn.x) v(xsn.xs) v(xsl.x) v(xsl.xs) v(xf0.x) v(xf0.xs) v(xfp.x) v(xfp.xs) v(xfn.x) v(xfn.xs) v(xfl.x) v(xfl.xs) v(xp0.x) v(xp0.xs) v(xpp.x) v(xpp.xs) v(xpn.x) v(xpn.xs) v(xb0.x) v(xb0.y) v(xbp.x) v(xbp.y) v(xbn.x) v(xbn.y) v(xbs0.x) v(xbs0.y) v(xbsp.x) v(xbsp.y) v(xbsn.x) v(xbsn.y) v(xbf0.x) v(xbf0.y) v(xbfp.x) v(xbfp.y) v(xbfn.x) v(xbfn.y) v(xdl.x) v(xdm.x) v(xdh.x) i(v.xdl.vax) i(v.xdm.vax) i(v.xdh.vax) i(v.xdm.vaz) i(v.xds.vax) i(v.xds.vaz) i(v.xfs.vax) i(v.xfs.vaz) i(v.xzl.vz1) i(v.xzl.vz2) i(v.xzh.vz1) i(v.xzh.vz2) i(v.xzsl.vz1) i(v.xzsh.vz1)
 ac dec 40 10 20G
 
 * LOOP GAIN AND MARGIN
@@ -309,6 +336,9 @@ let pm_ccii_light_deg = pm_xll
 let pm_single_light_deg = pm_xsl
 let pm_follower_light_deg = pm_xfl
 let margin_open_ccii_deg = pm_xlo
+let ugf_heavy_mhz = min(ugf_ccii_mhz, min(ugf_single_mhz, ugf_follower_mhz))
+let pm_heavy_deg = min(pm_ccii_heavy_deg, min(pm_single_heavy_deg, pm_follower_heavy_deg))
+let pm_light_deg = min(pm_ccii_light_deg, min(pm_single_light_deg, pm_follower_light_deg))
 
 * Y TO X AT 21.5 MHZ
 foreach cell xb0 xbp xbn xbs0 xbsp xbsn xbf0 xbfp xbfn
@@ -329,6 +359,8 @@ let yx_phase_follower_out_deg = yx_xbfn
 let yx_shift_ccii_deg = max(abs(yx_xbp - yx_xb0), abs(yx_xbn - yx_xb0))
 let yx_shift_single_deg = max(abs(yx_xbsp - yx_xbs0), abs(yx_xbsn - yx_xbs0))
 let yx_shift_follower_deg = max(abs(yx_xbfp - yx_xbf0), abs(yx_xbfn - yx_xbf0))
+let yx_idle_deg = min(yx_xb0, min(yx_xbs0, yx_xbf0))
+let yx_shift_deg = max(yx_shift_ccii_deg, max(yx_shift_single_deg, yx_shift_follower_deg))
 let gyx_db = db(v(xb0.x)/v(xb0.y))
 let gyx_edge = gyx_db[0] - 3
 meas ac bw_yx when gyx_db=gyx_edge fall=1 > /dev/null
@@ -355,6 +387,16 @@ meas ac bw_xz when gxz_db=gxz_edge fall=1 > /dev/null
 let bw_xz_ghz = bw_xz/1e9
 let gxz_ph = 180/pi*cph(gxz)
 meas ac xz_phase_deg find gxz_ph at=21.5e6 > /dev/null
+let gxz_single_ph = 180/pi*cph(-i(v.xds.vaz)/i(v.xds.vax))
+meas ac xz_phase_single_deg find gxz_single_ph at=21.5e6 > /dev/null
+let copy_phase_deg = max(abs(xz_phase_deg), abs(xz_phase_single_deg))
+
+* COPY OF CCII 1 WITH X FOLLOWING Y
+let gfs = -i(v.xfs.vaz)/i(v.xfs.vax)
+let gain_follow_single = mag(gfs[0])
+let gfs_ph = 180/pi*cph(gfs)
+meas ac follow_phase_single_deg find gfs_ph at=21.5e6 > /dev/null
+let copy_follow_phase_deg = abs(follow_phase_single_deg)
 
 * Z OUTPUT RESISTANCE
 let rout_z1_lo_mohm = 1e-6/mag(i(v.xzl.vz1)[0])
@@ -378,6 +420,9 @@ echo "pm_ccii_light_deg = $&pm_ccii_light_deg"
 echo "pm_single_light_deg = $&pm_single_light_deg"
 echo "pm_follower_light_deg = $&pm_follower_light_deg"
 echo "margin_open_ccii_deg = $&margin_open_ccii_deg"
+echo "ugf_heavy_mhz = $&ugf_heavy_mhz"
+echo "pm_heavy_deg = $&pm_heavy_deg"
+echo "pm_light_deg = $&pm_light_deg"
 echo "yx_phase_deg = $&yx_phase_deg"
 echo "yx_phase_in_deg = $&yx_phase_in_deg"
 echo "yx_phase_out_deg = $&yx_phase_out_deg"
@@ -390,6 +435,8 @@ echo "yx_phase_follower_out_deg = $&yx_phase_follower_out_deg"
 echo "yx_shift_ccii_deg = $&yx_shift_ccii_deg"
 echo "yx_shift_single_deg = $&yx_shift_single_deg"
 echo "yx_shift_follower_deg = $&yx_shift_follower_deg"
+echo "yx_idle_deg = $&yx_idle_deg"
+echo "yx_shift_deg = $&yx_shift_deg"
 echo "bw_yx_ghz = $&bw_yx_ghz"
 echo "rx_lo_ohm = $&rx_lo_ohm"
 echo "rx_mid_ohm = $&rx_mid_ohm"
@@ -399,6 +446,11 @@ echo "zx_deg = $&zx_deg"
 echo "gain_xz = $&gain_xz"
 echo "bw_xz_ghz = $&bw_xz_ghz"
 echo "xz_phase_deg = $&xz_phase_deg"
+echo "xz_phase_single_deg = $&xz_phase_single_deg"
+echo "copy_phase_deg = $&copy_phase_deg"
+echo "gain_follow_single = $&gain_follow_single"
+echo "follow_phase_single_deg = $&follow_phase_single_deg"
+echo "copy_follow_phase_deg = $&copy_follow_phase_deg"
 echo "rout_z1_lo_mohm = $&rout_z1_lo_mohm"
 echo "rout_z1_hi_mohm = $&rout_z1_hi_mohm"
 echo "rout_z2_lo_mohm = $&rout_z2_lo_mohm"
