@@ -46,11 +46,11 @@ ROWS = [
     ("MM1", "nmos", 3.0, 0.13, FOLD - TAIL / 2, "wide-swing mirror, short for a pole above 1 GHz"),
     ("MFP", "pmos", 90.0, 0.13, FLOAT, "floating PMOS, own well, ap to an"),
     ("MFN", "nmos", 90.0, 0.13, FLOAT, "floating NMOS, an to ap"),
-    # OUTPUT BRANCH OF CCII, FIVE FINGERS
-    ("MP", "pmos", 20.0, 0.2, 5 * FINGER, "push device"),
-    ("MPC", "pmos", 20.0, 0.2, 5 * FINGER, "push cascode"),
-    ("MN", "nmos", 10.0, 0.3, 5 * FINGER, "pull device"),
-    ("MNC", "nmos", 15.0, 0.3, 5 * FINGER, "pull cascode"),
+    # OUTPUT BRANCH OF CCII, EIGHT FINGERS, FIVE-FINGER CASCODES
+    ("MP", "pmos", 32.0, 0.2, 8 * FINGER, "push device"),
+    ("MPC", "pmos", 20.0, 0.2, 8 * FINGER, "push cascode"),
+    ("MN", "nmos", 16.0, 0.3, 8 * FINGER, "pull device, over eight 2 kohm units"),
+    ("MNC", "nmos", 15.0, 0.3, 8 * FINGER, "pull cascode"),
     # WIDE OUTPUT BRANCH, FOURTEEN FINGERS
     ("MPW", "pmos", 56.0, 0.2, 14 * FINGER, "push device"),
     ("MPCW", "pmos", 56.0, 0.2, 14 * FINGER, "push cascode"),
@@ -72,11 +72,13 @@ REPLICA_ROWS = [
 
 # STACK AT SS, -20 C, 1.08 V
 VDD_LOW = 1.08
+DEGENERATION = 2e3 * FINGER   # V, one 2 kohm unit under each pull finger of the ccii variant
 STACK_CASES = [
-    # label, push W and L, pull W and L, current; None for W means gm/ID 15
-    ("gm/ID 15, L 0.5 um both", None, 0.5, None, 0.5, 5 * FINGER),
-    ("As sized, 50 uA (push 20 x 0.2 um, pull 10 x 0.3 um)", 20.0, 0.2, 10.0, 0.3, 5 * FINGER),
-    ("As sized, 140 uA (push 56 x 0.2 um, pull 28 x 0.3 um)", 56.0, 0.2, 28.0, 0.3, 14 * FINGER),
+    # label, push W and L, pull W and L, current, pull degeneration; None for W means gm/ID 15
+    ("gm/ID 15, L 0.5 um both", None, 0.5, None, 0.5, 5 * FINGER, 0.0),
+    ("As sized, 80 uA (push 32 x 0.2 um, pull 16 x 0.3 um, 20 mV)", 32.0, 0.2, 16.0, 0.3, 8 * FINGER,
+     DEGENERATION),
+    ("As sized, 140 uA (push 56 x 0.2 um, pull 28 x 0.3 um)", 56.0, 0.2, 28.0, 0.3, 14 * FINGER, 0.0),
 ]
 
 
@@ -104,14 +106,14 @@ def devices():
 def stack():
     """Push Vsg, pull Vgs and what is left for the floating pair, per case."""
     rows = []
-    for label, push_w, push_l, pull_w, pull_l, current in STACK_CASES:
+    for label, push_w, push_l, pull_w, pull_l, current, drop in STACK_CASES:
         if push_w is None:
             push = lookup.point("pmos", push_l, 15.0, "ss")["vgs"]
             pull = lookup.point("nmos", pull_l, 15.0, "ss")["vgs"]
         else:
             push = vgs_at("pmos", push_l, current / push_w)
             pull = vgs_at("nmos", pull_l, current / pull_w)
-        rows.append((label, abs(push), abs(pull), VDD_LOW - abs(push) - abs(pull)))
+        rows.append((label, abs(push), abs(pull) + drop, VDD_LOW - abs(push) - abs(pull) - drop))
     return rows
 
 
@@ -124,9 +126,9 @@ def floating_gate():
 
 def main():
     print("Stack at ss, -20 C, 1.08 V (tables at Vds 0.4 V)")
-    print(f"| {'Case':<56} | Push Vsg | Pull Vgs | Left for the floating pair |")
+    print(f"| {'Case':<62} | Push Vsg | Pull Vgs and degeneration | Left for the floating pair |")
     for label, push, pull, left in stack():
-        print(f"| {label:<56} | {push:.3f} V  | {pull:.3f} V  | {left:.3f} V |")
+        print(f"| {label:<62} | {push:.3f} V  | {pull:.3f} V | {left:.3f} V |")
     print(f"Floating PMOS gate, table with the well on the source: {floating_gate():.3f} V")
 
 

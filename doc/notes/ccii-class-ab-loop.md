@@ -7,12 +7,12 @@ first stage and no diode node is left in the loop. The floating PMOS and NMOS se
 by two translinear loops against replicas in the bias cell: one finger of the push device with its
 cascode over the floating PMOS's replica, and one finger of the pull device with its cascode under
 the floating NMOS's replica. A 500 fF capacitor ties `ap` to `an` above 100 MHz. The cell keeps
-attempt 3 below.
+attempt 4 below.
 
-This loop is not in cells/ccii.spice on main yet. It was built on the branch ccii-loop (last commit
-01da438), and it lands together with the drawn core redrawn around it, since section B's layout
-script still places the second landing's conveyor and its LVS compares against cells/ccii.spice.
-Every figure below is from that branch.
+Attempts 1 to 3 were built on the branch ccii-loop (last commit 01da438, which is not on this
+machine). The loop was rebuilt on the branch ccii-loop2 at the sizes of attempt 3, and attempt 4 was
+made there. It lands together with the drawn core redrawn around it, since section B's layout script
+still places the second landing's conveyor and its LVS compares against cells/ccii.spice.
 
 The replica conveyor keeps the second landing's loop in cells/replica.spice, under its own names
 (replica_bias, replica_input, replica_drive, replica_branch), so calibration does not move. The
@@ -77,6 +77,34 @@ and a scratch sweep from 100 kHz read the follower's open-X margin some 80 deg h
 benches/ccii_copy.sp is a short .op and .ac deck of one CCII S and one CCII 1 of section B on their
 resistors. It prints each copy's small-signal gain at 1 MHz and its phase against the current into
 X at 21.5 MHz. Its spread comes from `--samples`.
+
+Each target is printed as one figure and held by a row in signoff/invel.toml:
+
+| Row | Figure | Bar |
+|---|---|---|
+| ccii_speed | ccii.ugf_heavy_mhz, lowest crossing of the three variants at the heaviest load and every bias point | at least 350 MHz, typical |
+| ccii_speed_slow | same | at least 250 MHz, slow and fast |
+| ccii_stability (locked) | ccii.phase_margin_deg, lowest margin at the heaviest load | at least 45 deg |
+| ccii_margin_light | ccii.pm_light_deg, lowest margin at the lightest load | at least 45 deg |
+| ccii_phase | ccii.yx_idle_deg, worst Y-to-X phase at 21.5 MHz at idle | at least -5 deg |
+| ccii_phase_load | ccii.yx_shift_deg, largest move of that phase with +/-70 uA | at most 2 deg |
+| ccii_copy_phase | ccii.copy_phase_deg, largest copy phase against a current into X | at most 0.5 deg |
+| ccii_copy_phase_follow | ccii.copy_follow_phase_deg, CCII 1's copy phase with X following Y into 4.33 kohm | at most 0.5 deg |
+| ccii_rout | ccii.rout_min_mohm | at least 1 Mohm |
+| ccii_copy_sigma_s1, _s2, _single | ccii_copy.copy_*_gain, sigma over mean of 20 samples at typical | at most 1% |
+
+The spread of the idle Y-to-X phase between corners (at most 1.5 deg) is read from the three corners'
+runs, since one run of the bench sees one corner. The slowest speed point (200 MHz at ss, 85 C,
+1.08 V) belongs to `make crossings` and has no row here.
+
+Note that `signoff sim` applies every row at each corner it is given, so ccii_speed shows as missed
+at slow and fast there. Its bar holds at typical only.
+
+The second copy-phase row was added because CCII 1 of section B does not see a current into X. Its
+X follows Y (the C1 node) and drives R1, so the single variant's Miller current, about jωCc times
+the X voltage, is in the X current and not in the copy. At 21.5 MHz, 270 fF and 4.33 kohm give
+ωCcR1 = 0.158, which is 9.0 deg. The bench reads 11.6 deg at typical, and a copy gain of 1.046 at
+1 MHz, which is the X branch's own output conductance (about 94 kohm) under the swing of X.
 
 ## Attempts
 
@@ -188,26 +216,139 @@ sigma 0.03 to 0.04 deg (ccii) and 0.11 deg (single). The filter's 13 conveyors i
 typical, against 4.67 mA for the second landing's. The replica bench is unchanged (swing_mv
 386.277, ramp_delay_pct 0.0121689, balance_code 14.8324).
 
+### Rebuild at the sizes of attempt 3
+
+The loop was rebuilt on the branch ccii-loop2 (commit d1f9600) with the input pair at 24/0.2 um,
+the floating pair and its replicas doubled, the short mirror, 75 fF to the tail, 240 fF of Miller
+capacitance on the follower and a fourteen-finger wide branch. Its figures come close to attempt 3
+but do not equal it, and the netlist of attempt 3 is not on this machine to compare against.
+
+Commands, from the project root:
+- corners: `signoff sim signoff/invel.toml ccii --corner typical`, and the same at slow and fast
+- copies: `signoff sim signoff/invel.toml ccii_copy --corner typical --samples 20`
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| crossing at the heaviest load, ccii / single / follower, MHz | 361 / 356 / 384 | 297 / 294 / 314 | 354 / 364 / 397 |
+| margin at the heaviest load, ccii / single / follower, deg | 62.5 / 61.6 / 60.8 | 65.0 / 63.5 / 63.5 | 66.2 / 60.2 / 57.4 |
+| margin at the lightest load, ccii / single / follower, deg | 47.6 / 47.6 / 52.7 | 54.3 / 48.0 / 54.3 | 48.0 / 46.1 / 48.6 |
+| Y-to-X at 21.5 MHz, idle, ccii / single / follower, deg | -4.03 / -3.61 / -2.82 | -4.71 / -4.09 / -3.20 | -4.04 / -3.52 / -2.73 |
+| largest move of Y-to-X with +/-70 uA, deg | 1.45 | 1.47 | 0.90 |
+| copy phase against a current into X, ccii / single, deg | -0.013 / +0.41 | -0.011 / | -0.018 / |
+| lowest r_out over the window, Mohm | 0.075 | 0.120 | 0.053 |
+| r_out of the two-copy variant's z1 and z2, Mohm | 0.21 to 0.26 | 0.34 to 0.40 | 0.15 to 0.18 |
+| the filter's 13 conveyors, mA | 6.06 | 4.68 | 7.55 |
+
+Copy gain over 20 samples at typical: sigma 1.85% (z1), 1.58% (z2) and 1.07% (single, X following
+Y), 1.21% for the single variant against a current into X. CCII 1's copy with X following Y leads
+by 11.6 deg at typical.
+
+We measured where the copy sigma comes from by leaving mismatch on one device kind of the output
+branches and off on every other device (scratch decks of ccii_copy, seeds 1 to 20). With mismatch on
+the pull devices alone the copies spread by 1.42% (z1), 1.75% (z2) and 0.52% (single), and with it
+on the push devices alone by 0.52%, 0.57% and 0.51%. The five-finger pull device of the two-copy
+variant (3 um2, 50 uA) sets its copies, since the kit's NMOS threshold mismatch (3.9 mV um) is near
+twice the PMOS one (2.2 mV um).
+
+### Attempt 4
+
+What changed, in the two-copy variant only:
+- The pull devices of its three branches and its pull replica finger sit on equal rppd units of
+  2 kohm (w 0.5 um, l 3.66 um), one under each 10 uA finger, so 20 mV at idle. The pull replica's
+  source became a pin of ccii_bias, so the single and follower variants return it to vss and keep
+  their branches as they were.
+- Its output branch went from five to eight fingers (80 uA idle), and its cascodes kept five fingers.
+
+The stack at ss, -20 C, 1.08 V leaves 0.048 V for the floating pair with the degeneration
+(`python3 sizing/size_ccii.py`), against 0.068 V without it.
+
+The search, each point a scratch run of the ccii bench at typical with the copies over 20 samples:
+
+| Pull degeneration | Fingers (device / cascode) | To the tail | ccii crossing, MHz | Lightest-load margin, deg | Copy sigma z1 / z2 |
+|---|---|---|---|---|---|
+| none | 5 / 5 | 75 fF, 1 kohm | 361 | 47.6 | 1.85 / 1.58% |
+| 40 mV, every variant | 5 / 5 | 75 fF, 1 kohm | 240 | 54.4 | 1.08 / 0.89% |
+| 40 mV | 5 / 5 | 40 fF, 1 kohm | 263 | 47.2 | |
+| 40 mV | 8 / 8 | 40 fF, 1 kohm | 351 | 38.0 | 0.90 / 0.73% |
+| 40 mV | 8 / 8 | 60 fF, 1 kohm | 338 | 41.9 | |
+| 25 mV | 8 / 8 | 75 fF, 1 kohm | 368 | 42.5 | |
+| 14 mV | 8 / 8 | 75 fF, 1 kohm | 394 | 40.9 | |
+| 25 mV | 8 / 5 | 75 fF, 1 kohm | 336 | 46.0 | |
+| 20 mV | 8 / 5 | 75 fF, 1 kohm | 352 | 45.3 | 0.95 / 0.82% |
+
+With 40 mV on the wide branch too, the single variant fell to 324 MHz and the follower to 346 MHz,
+so the single and follower variants kept their branches. A later zero in the tail network (3 kohm
+with 60 or 75 fF) lowered the lightest-load margin by 0.6 to 1.8 deg. More tail current (160 uA,
+with folding sources of 125 uA) took the 25 mV, five-finger-cascode point from 336 to 394 MHz and
+its lightest-load margin from 46.0 to 37.5 deg, so input-stage current buys no margin at 1.24 kohm.
+Going back from eight to five cascode fingers, which takes drain capacitance off X, moved the 25 mV
+point from 368 MHz and 42.5 deg to 336 MHz and 46.0 deg.
+
+Commands, from the project root:
+- corners: `signoff sim signoff/invel.toml ccii --corner typical,slow,fast -j 2`
+- copies: `signoff sim signoff/invel.toml ccii_copy --corner typical --samples 20 -j 2`
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| crossing at the heaviest load, ccii / single / follower, MHz | 352 / 356 / 384 | 316 / 294 / 314 | 300 / 364 / 397 |
+| margin at the heaviest load, ccii / single / follower, deg | 64.7 / 61.6 / 60.8 | 66.9 / 63.5 / 63.5 | 66.0 / 60.2 / 57.4 |
+| margin at the lightest load, ccii / single / follower, deg | 45.3 / 47.6 / 52.7 | 50.2 / 48.0 / 54.3 | 48.0 / 46.1 / 48.6 |
+| phase_margin_deg (locked row, at least 45) | 60.8 | 63.5 | 57.4 |
+| Y-to-X at 21.5 MHz, idle, ccii / single / follower, deg | -3.81 / -3.61 / -2.82 | -4.41 / -4.09 / -3.20 | -3.92 / -3.52 / -2.73 |
+| same, +70 uA, deg | -3.18 / -3.28 / -2.61 | -3.91 / -3.62 / -2.90 | -3.98 / -3.33 / -2.60 |
+| same, -70 uA, deg | -3.84 / -3.82 / -2.96 | -4.19 / -4.44 / -3.43 | -3.95 / -3.66 / -2.82 |
+| largest move of Y-to-X with +/-70 uA, deg | 0.63 | 0.50 | 0.19 |
+| copy phase against a current into X, ccii / single, deg | -0.016 / +0.41 | -0.013 / +0.54 | -0.024 / +0.32 |
+| CCII 1's copy with X following Y, phase at 21.5 MHz / gain at 1 MHz | 11.6 deg / 1.046 | 13.8 deg / 1.032 | 9.7 deg / 1.059 |
+| r_out of the two-copy variant's z1 and z2, Mohm | 0.14 to 0.18 | 0.23 to 0.30 | 0.096 to 0.12 |
+| r_out of the single variant's z1, Mohm | 0.075 to 0.092 | 0.12 to 0.14 | 0.053 to 0.064 |
+| R_X at the window's ends and middle, ohm | 2.9 to 3.7 | 2.9 to 8.4 | 5.5 to 7.3 |
+| idle current, ccii / single / follower, uA | 525 / 581 / 430 | 391 / 423 / 340 | 659 / 756 / 525 |
+| the filter's 13 conveyors, mA | 6.23 | 4.77 | 7.79 |
+
+Copy gain over 20 samples at typical: sigma 0.95% (z1), 0.82% (z2) and 0.84% (single, X following
+Y), 0.90% for the single variant against a current into X. The single variant did not change, so
+its move from 1.07% is the spread of a 20-sample estimate (about 16%), as the other devices now draw
+other random numbers. The idle Y-to-X phase spreads by 0.60 deg (ccii), 0.57 deg (single) and
+0.47 deg (follower) over the three corners.
+
+What it gave: the two-copy variant's copies fall from 1.85 / 1.58% to 0.95 / 0.82% at the cost of
+its speed margin. Its crossing at typical is 352 MHz against 350, and its lightest-load margin
+45.3 deg against 45. At the fast corner the two-copy variant's crossing fell from 354 to 300 MHz,
+which the 250 MHz bar still covers.
+
+### Attempt 5
+
+What changed: the two-copy variant's cascodes at twice their length (push cascode 40/0.4 um, pull
+cascode 30/0.6 um) on top of attempt 4, for r_out. Scratch run of the ccii bench at typical, not
+kept.
+
+What it gave: r_out of z1 and z2 rose from 0.14 to 0.18 Mohm to 0.19 to 0.28 Mohm, while the
+crossing fell to 348 MHz and the lightest-load margin to 36.4 deg. The longer cascodes are on X as
+well, where their pole is inside the loop. A tenfold r_out needs the cascodes' gain raised
+(gain-boosted cascodes), which we did not build.
+
 ## Where the targets stand
 
-Against the targets, with attempt 3:
+Against the targets, with attempt 4:
 
 | Target | Status |
 |---|---|
-| crossing at the heaviest load, at least 350 MHz typical and 250 MHz slow | met, 350 to 401 MHz typical, 309 to 350 MHz slow, 242 MHz or more at ss, 85 C, 1.08 V |
-| margin at least 45 deg at the heaviest and lightest loads | met, 49.2 deg worst (two-copy variant on 1.24 kohm at typical) |
-| Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-3.0 to -4.6 deg); -5.8 and -6.0 deg at ss, 85 C, 1.08 V |
-| within 1.5 deg between corners | met, 0.3 deg at most |
-| within 2 deg of idle at +/-70 uA | met, 1.5 deg at most |
-| copy gain sigma at most 1%, aim 0.8% | missed, 1.35 and 1.49% (ccii), 1.01% (single) |
-| copy phase within 0.5 deg of X | met by ccii (0.03 deg), missed by the single variant (+0.53 to +0.81 deg), whose Miller current X does not share with its copy |
-| r_out at least 1 Mohm over the window | missed, 0.12 to 0.40 Mohm (ccii), 0.05 to 0.17 Mohm (single) |
+| crossing at the heaviest load, at least 350 MHz typical and 250 MHz slow | met, 352 to 384 MHz typical, 294 to 316 MHz slow, 300 MHz or more at fast |
+| margin at least 45 deg at the heaviest and lightest loads | met, 45.3 deg worst (two-copy variant on 1.24 kohm at typical) |
+| Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-2.7 to -4.4 deg) |
+| within 1.5 deg between corners | met, 0.60 deg at most |
+| within 2 deg of idle at +/-70 uA | met, 0.63 deg at most |
+| copy gain sigma at most 1%, aim 0.8% | met at typical, 0.95 / 0.82% (ccii) and 0.84% (single), over 20 samples |
+| copy phase within 0.5 deg of X, against a current into X | met by ccii (0.02 deg), missed by the single variant at slow (+0.54 deg) |
+| copy phase within 0.5 deg of X, CCII 1 with X following Y | missed, +9.7 to +13.8 deg, from the Miller current into X |
+| r_out at least 1 Mohm over the window | missed, 0.096 to 0.30 Mohm (ccii), 0.053 to 0.14 Mohm (single) |
 
-The copies stay short and at gm/ID near 14 because their gates are the dominant node: the
-two-copy variant's crossing at typical has 5% to spare, and pull devices of 6 um2 at gm/ID 8 do
-not fit the stack at ss, -20 C. The push cascode leaves saturation at the window's top (0.11 V of
-Vds against 0.16 V of Vdsat at typical), and the pull device and its cascode at L 0.3 um give the
-NMOS side only 0.3 Mohm. A separate push-cascode bias that balanced both ends cost the two-copy
-variant 40 MHz of crossing at typical and 60 MHz at slow, and longer cascodes put a pole into the
-X branch, which is inside the loop (scratch runs, not kept). R_X at the fast corner is the folding
-cascode's, described under attempt 2. The two-copy variant with X open still oscillates.
+The two-copy variant now has 0.6% of crossing and 0.3 deg of margin to spare at typical, so its
+copies cannot gain more area or degeneration without a faster loop. The single variant's copy phase
+with X following Y comes from its Miller compensation to X, which attempt 1 could not move to the
+tail at 4.33 kohm. At attempt 3 the push cascode left saturation at the window's top (0.11 V of Vds
+against 0.16 V of Vdsat at typical), and a separate push-cascode bias that balanced both ends cost
+the two-copy variant 40 MHz of crossing at typical and 60 MHz at slow (scratch runs, not kept). The
+two-copy variant with X open still oscillates (margin -40 to -46 deg); it only ever drives a summing
+node.
