@@ -312,6 +312,32 @@ its move from 1.07% is the spread of a 20-sample estimate (about 16%), as the ot
 other random numbers. The idle Y-to-X phase spreads by 0.60 deg (ccii), 0.57 deg (single) and
 0.47 deg (follower) over the three corners.
 
+Copy gain over 20 samples at slow: sigma 1.24% (z1), 1.17% (z2) and 1.37% (single); at fast 0.76%,
+0.65% and 0.77%. The single variant's copy with X following Y leads by 13.5 to 14.1 deg at slow and
+9.5 to 10.1 deg at fast.
+
+At the speed points of the operating range (`signoff sim crossings/invel.toml ccii --corner
+slow_hot_low --samples 0`, and fast_cold_high):
+
+| Figure | ss, 85 C, 1.08 V, wcs | ff, -20 C, 1.32 V, bcs |
+|---|---|---|
+| crossing at the heaviest load, ccii / single / follower, MHz | 273 / 255 / 273 | 390 / 473 / 516 |
+| margin at the heaviest load, ccii / single / follower, deg | 67.8 / 65.8 / 63.7 | 59.3 / 55.2 / 54.8 |
+| margin at the lightest load, ccii / single / follower, deg | 53.7 / 54.2 / 57.2 | 38.2 / 38.3 / 44.3 |
+| Y-to-X at 21.5 MHz, idle, ccii / single / follower, deg | -5.15 / -4.92 / -3.86 | -2.99 / -2.74 / -2.13 |
+| same, +70 uA, deg | -4.09 / -4.37 / -3.49 | -2.96 / -2.55 / -2.01 |
+| same, -70 uA, deg | -4.98 / -5.21 / -4.05 | -3.06 / -2.88 / -2.22 |
+| largest move of Y-to-X with +/-70 uA, deg | 1.06 | 0.19 |
+| copy phase against a current into X, ccii / single, deg | -0.023 / +0.58 | -0.014 / +0.29 |
+| CCII 1's copy with X following Y, phase / gain | 14.0 deg / 1.048 | 9.6 deg / 1.048 |
+| lowest r_out over the window, Mohm | 0.051 | 0.074 |
+| the filter's 13 conveyors, mA | 5.57 | 7.05 |
+
+The rebuild (d1f9600) gave the same single and follower figures there, and for the two-copy variant
+253 MHz, -5.60 deg at idle and a 2.17 deg move at ss, 85 C, 1.08 V, and 37.1 deg at the lightest load
+at ff, -20 C, 1.32 V (scratch runs of the same decks). So the lightest-load margins of 38 to 44 deg
+at ff, -20 C, 1.32 V belong to the loop as rebuilt, not to attempt 4.
+
 What it gave: the two-copy variant's copies fall from 1.85 / 1.58% to 0.95 / 0.82% at the cost of
 its speed margin. Its crossing at typical is 352 MHz against 350, and its lightest-load margin
 45.3 deg against 45. At the fast corner the two-copy variant's crossing fell from 354 to 300 MHz,
@@ -325,8 +351,17 @@ kept.
 
 What it gave: r_out of z1 and z2 rose from 0.14 to 0.18 Mohm to 0.19 to 0.28 Mohm, while the
 crossing fell to 348 MHz and the lightest-load margin to 36.4 deg. The longer cascodes are on X as
-well, where their pole is inside the loop. A tenfold r_out needs the cascodes' gain raised
-(gain-boosted cascodes), which we did not build.
+well, where their pole is inside the loop.
+
+A second scratch run put the longer cascodes on the two copies only and kept X's short. r_out of z1
+and z2 came to 0.19 to 0.27 Mohm at typical and 0.28 to 0.40 Mohm at slow, the copy phase against a
+current into X moved from -0.02 to -0.33 deg (typical) and -0.47 deg (slow), and the crossing fell
+to 333 MHz at typical. Not kept.
+
+A tenfold r_out needs the cascodes' gain raised. A booster that holds each copy's drain node at its
+X device's would also take out the single variant's 4.6% gain error with X following Y, but on the
+push side an NMOS-input booster must drive the cascode gate near 0.45 V from a source near 0.55 V,
+so it needs a folded stage of its own. We did not build it.
 
 ## Where the targets stand
 
@@ -334,12 +369,12 @@ Against the targets, with attempt 4:
 
 | Target | Status |
 |---|---|
-| crossing at the heaviest load, at least 350 MHz typical and 250 MHz slow | met, 352 to 384 MHz typical, 294 to 316 MHz slow, 300 MHz or more at fast |
-| margin at least 45 deg at the heaviest and lightest loads | met, 45.3 deg worst (two-copy variant on 1.24 kohm at typical) |
-| Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-2.7 to -4.4 deg) |
+| crossing at the heaviest load, at least 350 MHz typical, 250 MHz slow, 200 MHz at ss, 85 C, 1.08 V | met, 352 to 384 MHz typical, 294 to 316 MHz slow, 300 MHz or more at fast, 255 MHz or more at ss, 85 C, 1.08 V |
+| margin at least 45 deg at the heaviest and lightest loads | met at the three corners, 45.3 deg worst (two-copy variant on 1.24 kohm at typical); missed at ff, -20 C, 1.32 V, 38.2 / 38.3 / 44.3 deg at the lightest loads |
+| Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-2.7 to -4.4 deg); -5.15 deg (ccii) at ss, 85 C, 1.08 V |
 | within 1.5 deg between corners | met, 0.60 deg at most |
 | within 2 deg of idle at +/-70 uA | met, 0.63 deg at most |
-| copy gain sigma at most 1%, aim 0.8% | met at typical, 0.95 / 0.82% (ccii) and 0.84% (single), over 20 samples |
+| copy gain sigma at most 1%, aim 0.8% | met at typical, 0.95 / 0.82% (ccii) and 0.84% (single), over 20 samples; 1.17 to 1.37% at slow |
 | copy phase within 0.5 deg of X, against a current into X | met by ccii (0.02 deg), missed by the single variant at slow (+0.54 deg) |
 | copy phase within 0.5 deg of X, CCII 1 with X following Y | missed, +9.7 to +13.8 deg, from the Miller current into X |
 | r_out at least 1 Mohm over the window | missed, 0.096 to 0.30 Mohm (ccii), 0.053 to 0.14 Mohm (single) |
