@@ -338,6 +338,22 @@ The rebuild (d1f9600) gave the same single and follower figures there, and for t
 at ff, -20 C, 1.32 V (scratch runs of the same decks). So the lightest-load margins of 38 to 44 deg
 at ff, -20 C, 1.32 V belong to the loop as rebuilt, not to attempt 4.
 
+At the four other crossings of `make crossings` (`signoff sim crossings/invel.toml ccii --corner
+NAME --samples 0`), the two-copy variant's lightest-load margin misses wherever the loop runs cold
+or on wcs passives:
+
+| Crossing | Crossing at the heaviest load, ccii / single / follower, MHz | Heaviest-load margin, deg | Lightest-load margin, deg | Y-to-X idle, deg | Move at +/-70 uA, deg | Copy phase (single, into X), deg | Lowest r_out, Mohm | 13 conveyors, mA |
+|---|---|---|---|---|---|---|---|---|
+| ss, -20 C, 1.32 V, wcs | 453 / 408 / 434 | 59.2 / 61.9 / 64.0 | 37.4 / 46.1 / 55.2 | -3.20 / -3.30 / -2.63 | 0.73 | 0.44 | 0.111 | 5.82 |
+| ff, 85 C, 1.08 V, bcs | 265 / 314 / 345 | 70.8 / 61.8 / 58.0 | 53.6 / 47.4 / 48.9 | -4.63 / -4.01 / -3.08 | 0.32 | 0.36 | 0.031 | 6.84 |
+| ff, 27 C, 1.2 V, wcs | 367 / 394 / 420 | 60.5 / 64.3 / 65.3 | 38.6 / 51.0 / 58.1 | -3.35 / -3.52 / -2.81 | 0.22 | 0.41 | 0.061 | 6.87 |
+| ss, 27 C, 1.2 V, bcs | 311 / 327 / 359 | 65.2 / 58.7 / 55.6 | 52.2 / 42.2 / 45.3 | -4.40 / -3.71 / -2.83 | 1.13 | 0.41 | 0.094 | 5.66 |
+
+The rebuild gave 40.1 deg (ss, -20 C, 1.32 V) and 38.3 deg (ff, 27 C, 1.2 V) at the two-copy
+variant's lightest load, and the same single and follower figures. Where the margin misses, the
+heavy-load crossing is 367 to 453 MHz against 352 MHz at typical, so the lightest-load crossing sits
+that much higher as well.
+
 What it gave: the two-copy variant's copies fall from 1.85 / 1.58% to 0.95 / 0.82% at the cost of
 its speed margin. Its crossing at typical is 352 MHz against 350, and its lightest-load margin
 45.3 deg against 45. At the fast corner the two-copy variant's crossing fell from 354 to 300 MHz,
@@ -370,7 +386,7 @@ Against the targets, with attempt 4:
 | Target | Status |
 |---|---|
 | crossing at the heaviest load, at least 350 MHz typical, 250 MHz slow, 200 MHz at ss, 85 C, 1.08 V | met, 352 to 384 MHz typical, 294 to 316 MHz slow, 300 MHz or more at fast, 255 MHz or more at ss, 85 C, 1.08 V |
-| margin at least 45 deg at the heaviest and lightest loads | met at the three corners, 45.3 deg worst (two-copy variant on 1.24 kohm at typical); missed at ff, -20 C, 1.32 V, 38.2 / 38.3 / 44.3 deg at the lightest loads |
+| margin at least 45 deg at the heaviest and lightest loads | met at the three corners, 45.3 deg worst (two-copy variant on 1.24 kohm at typical); missed at the lightest loads at four crossings, 37.4 to 44.3 deg (ff, -20 C, 1.32 V; ss, -20 C, 1.32 V; ff, 27 C, 1.2 V, wcs; ss, 27 C, 1.2 V, bcs) |
 | Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-2.7 to -4.4 deg); -5.15 deg (ccii) at ss, 85 C, 1.08 V |
 | within 1.5 deg between corners | met, 0.60 deg at most |
 | within 2 deg of idle at +/-70 uA | met, 0.63 deg at most |
