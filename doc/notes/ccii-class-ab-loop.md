@@ -354,6 +354,11 @@ variant's lightest load, and the same single and follower figures. Where the mar
 heavy-load crossing is 367 to 453 MHz against 352 MHz at typical, so the lightest-load crossing sits
 that much higher as well.
 
+More capacitance to the tail does not close it. In scratch runs of the frozen netlist with 100 fF and
+150 fF in place of 75 fF, the two-copy variant gave 340 / 324 MHz and 48.9 / 54.0 deg at typical,
+40.7 / 44.1 deg at ss, -20 C, 1.32 V and 41.7 / 46.8 deg at ff, -20 C, 1.32 V, so the typical
+crossing falls below 350 MHz before the cold crossings reach 45 deg.
+
 What it gave: the two-copy variant's copies fall from 1.85 / 1.58% to 0.95 / 0.82% at the cost of
 its speed margin. Its crossing at typical is 352 MHz against 350, and its lightest-load margin
 45.3 deg against 45. At the fast corner the two-copy variant's crossing fell from 354 to 300 MHz,
