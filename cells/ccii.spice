@@ -193,9 +193,9 @@ xref px nx vbp vbn ib nb vdda vss ccii_reference_wide
 xbst1 p1 n1 gp1 gn1 vbp vbn ib nb vdda vss ccii_booster_wide
 
 * BUFFERED MILLER COMPENSATION
-* The Miller capacitor is driven from a follower of X, so the copy carries the same current as X. X is
-* coupled to the follower's gate, which is held at vdda through rhigh, because a follower tied to X at
-* DC leaves its sink out of saturation at ss, -20 C.
+* The Miller capacitor is driven from a follower of X, so its current no longer enters X and misses
+* the copy. X is coupled to the follower's gate, which is held at vdda through rhigh, because a
+* follower tied to X at DC leaves its sink out of saturation at ss, -20 C.
 XCK x xg cap_cmim w=11.55u l=11.55u $ about 200 fF
 XRK xg vdda vss rhigh w=0.5u l=110u b=0 $ about 300 kohm, corner near 2.5 MHz
 XMF vdda xg xf vss sg13_lv_nmos w=20u l=0.13u ng=4 $ follower

@@ -7,7 +7,7 @@ first stage and no diode node is left in the loop. The floating PMOS and NMOS se
 by two translinear loops against replicas in the bias cell: one finger of the push device with its
 cascode over the floating PMOS's replica, and one finger of the pull device with its cascode under
 the floating NMOS's replica. A 500 fF capacitor ties `ap` to `an` above 100 MHz. The cell keeps
-attempt 6 below.
+attempt 7 below.
 
 Attempts 1 to 3 were built on the branch ccii-loop (last commit 01da438, which is not on this
 machine). The loop was rebuilt on the branch ccii-loop2 at the sizes of attempt 3, and attempt 4 was
@@ -48,18 +48,24 @@ follow the corner's sheet resistance. The bench loads them with 50 fF of wire as
 | Variant | Heaviest load | Lightest load | Output branch | Compensation |
 |---|---|---|---|---|
 | ccii (CCII S) | section B's summing node, 765 ohm | section A's summing node with the 20 kohm source, 1.24 kohm | eight fingers, 80 uA idle, 23 mV of pull degeneration | 60 fF and 1 kohm from `ap` to the input pair's tail |
-| ccii_single (CCII 1, output) | output conveyor, 1.22 kohm | CCII 1 of section B, 4.33 kohm | twelve fingers, 120 uA idle | Miller, 270 fF and 1 kohm from `ap` to X |
-| ccii_follower (CCII 2, 0, T, vret) | CCII 2 of section B, 1.48 kohm | X open (section A's CCII T drives 92 kohm, the vret buffers an open node) | twelve fingers, 120 uA idle | Miller, 220 fF and 1 kohm, and 1.5 kohm with 500 fF from X to vss |
+| ccii_single (CCII 1, output) | output conveyor, 1.22 kohm | CCII 1 of section B, 4.33 kohm | fourteen fingers, 120 uA idle | Miller, 335 fF from `ap` to a follower of X (100 uA), X coupled to the follower's gate through 200 fF |
+| ccii_follower (CCII 2, 0, T, vret) | CCII 2 of section B, 1.48 kohm | X open (section A's CCII T drives 92 kohm, the vret buffers an open node) | fourteen fingers, 120 uA idle | Miller, 220 fF and 1 kohm, and 1.5 kohm with 500 fF from X to vss |
 
 The tail follows X at half its swing, so a capacitor returned there compensates the two-copy
 variant without taking any current from X, and its copies stay exact in phase. The single variant
 cannot do the same. At 4.33 kohm its X pole falls near 400 MHz, and neither a capacitor on `ap`
 nor one to the tail brought the margin there above 10 deg with the heavy-load crossing above
-150 MHz. A source follower from X driving the Miller capacitor took no current from X either, but
-at 40 to 80 uA its own pole left the light-load loop near 1 GHz with no margin. So the single
-variant has Miller compensation to X, whose current its copy does not see, and a wide output
-branch, whose gm keeps its heavy-load crossing up under the Miller capacitor. The follower has no
-copy, so a series RC on X makes its open X look like 1.5 kohm to the loop.
+150 MHz. Its loop needs Miller feedback from X, which keeps the crossing the same at both loads.
+
+The Miller capacitor is therefore driven by an NMOS follower of X rather than by X, so the copy
+carries the same current as X apart from X's own capacitance. The follower's gate is coupled to X
+through 200 fF and held at vdda through 300 kohm of rhigh (corner near 2.5 MHz). A follower tied
+to X at DC put its source at 59 mV at ss, -20 C, 1.08 V, where its sink left saturation and the
+lightest-load margin fell to 32.7 deg. The follower's own resistance acts as the zero resistor,
+so no resistor is placed in series with the capacitor, and 300 ohm there took the lightest-load
+margin from 43.5 to 2.4 deg (attempt 7). The follower costs 120 uA a conveyor at typical.
+
+The follower variant has no copy, so a series RC on X makes its open X look like 1.5 kohm to the loop.
 
 ## Regulated copies
 
@@ -125,8 +131,9 @@ at slow and fast there. Its bar holds at typical only.
 The second copy-phase row was added because CCII 1 of section B does not see a current into X. Its
 X follows Y (the C1 node) and drives R1, so the single variant's Miller current, about jωCc times
 the X voltage, is in the X current and not in the copy. At 21.5 MHz, 270 fF and 4.33 kohm give
-ωCcR1 = 0.158, which is 9.0 deg. The bench reads 11.6 deg at typical, and a copy gain of 1.046 at
+ωCcR1 = 0.158, which is 9.0 deg. The bench read 11.6 deg at typical, and a copy gain of 1.046 at
 1 MHz, which is the X branch's own output conductance (about 94 kohm) under the swing of X.
+Attempt 7 drives the capacitor from a follower instead, and the bench reads 3.8 deg.
 
 ## Attempts
 
@@ -532,26 +539,132 @@ two-copy variant's crossing there is 249.8 MHz (the slowest point's bar is 200 M
 crossings/invel.toml applies the slow corner's 250 MHz row there too, which attempt 4 met at
 255 MHz), and the lightest-load margins at the cold and wcs crossings stay at 38.3 to 41.0 deg.
 
+### Attempt 7
+
+What changed, on top of attempt 6: the single variant's Miller network. Its 270 fF and 1 kohm from
+`ap` to X gave way to 335 fF from `ap` to the source of an NMOS follower (20 / 0.13 um, four
+fingers) whose gate is coupled to X through 200 fF and held at vdda through 300 kohm of rhigh
+(0.5 / 110 um), with a 100 uA sink (24 / 0.5 um, ten tail diodes). No other cell changed.
+
+Section B's CCII 1 had a Y-to-z feedthrough of about 385 fF at 20 MHz, from the Miller current
+and X's own capacitance entering X and not the copy. The target was the copy with X following Y
+(copy_follow_phase_deg) at 6 deg or less, which halves that feedthrough.
+
+Each probe is a scratch run of the single variant's part of the ccii bench (build/a7 of the
+worktree, `./run.sh TAG NETLIST CORNER`, the bench deck cut to the single variant's cells, same
+figures as the full bench for attempt 6). Figures at typical unless named:
+
+| Probe | Network | Heavy crossing, MHz | Heavy / light margin, deg | Copy with X following Y, deg |
+|---|---|---|---|---|
+| attempt 6 | 270 fF and 1 kohm to X | 354.7 | 59.8 / 46.6 | 12.7 |
+| f100r0 | follower from X at DC, 100 uA, 270 fF to its source | 413 | 64.2 / 43.5 | 3.70 |
+| f100r1 | the same with 1 kohm in series | 667 | 47.3 / -24.7 | 3.70 |
+| f100c270r3 | the same with 300 ohm in series | 474 | 65.3 / 2.4 | 3.70 |
+| f100c320 | f100r0 with 320 fF | 379 | 69.3 / 53.1 | 3.68 |
+| f100c320, slow | | 356 | 64.4 / 32.7 | 5.22 |
+| f100c370 | f100r0 with 370 fF | 351 | 73.6 / 61.2 | 3.67 |
+| f60c300 | follower at 60 uA, 300 fF | 420 | 69.3 / 25.5 | 3.65 |
+| m100t75 | 100 fF and 1 kohm to X, 75 fF and 1 kohm to the tail | 502 | 42.0 / 17.4 | 6.89 |
+| m135t150 | 135 fF and 1 kohm to X, 150 fF and 1 kohm to the tail | 449 | 52.2 / 31.3 | 8.12 |
+| ac1 | follower coupled through 200 fF, gate at vdda through rhigh, 320 fF | 389 | 66.1 / 48.2 | 3.82 |
+| ac1, slow | | 319 | 70.0 / 50.6 | 4.85 |
+| ac1, ss, -20 C, 1.32 V, wcs | | 431 | 66.7 / 47.5 | 3.89 |
+| ac1, ff, -20 C, 1.32 V, bcs | | 517 | 58.4 / 35.9 | 3.38 |
+| n60, n100, n130 | ac1 with 60, 100 or 130 fF from the follower's source into X's push cascode source | 426 to 478 | 54.4 to 62.6 / -13.9 to 7.2 | 2.50 to 0.96 |
+| n60c450, n100c600 | n60 and n100 with 450 and 600 fF | 353, 316 | 73.8, 80.2 / 18.4, 5.6 | 2.47, 1.56 |
+| n60r2, n60nx | n60 through 2 kohm, n60 into the pull cascode source | 421, 408 | 61.9, 63.1 / 24.1, 29.3 | 2.50, 2.48 |
+| ac2 | ac1 with the follower at 80 uA | 398 | 67.1 / 44.5 | 3.80 |
+| ac3 | ac2 with 150 fF of coupling | 404 | 66.5 / 41.6 | 3.80 |
+| ac4 | ac1 with 150 fF of coupling and 340 fF | 383 | 67.4 / 49.4 | 3.81 |
+| ac5 | ac1 with 350 fF | 372 | 68.8 / 53.1 | 3.81 |
+| ac6 | ac1 with 380 fF | 356 | 71.2 / 57.5 | 3.80 |
+| ac7 (kept) | ac1 with 335 fF | 380 | 67.5 / 50.6 | 3.81 |
+| d1 | ac7 with an ideal 300 kohm in place of rhigh | 375 | 68.4 / 53.3 | 3.67 |
+| d2 | ac7 with the follower's gate on vdda, nothing on X | 646 | 24.8 / -19.4 | 3.29 |
+
+What the probes measured:
+- A follower from X takes the Miller current out of X. The copy's lead fell from 12.7 to 3.7 deg,
+  whatever the capacitor, and the follower's own resistance is a sufficient zero resistor. Any
+  resistor in series cost the lightest-load margin.
+- Tied to X at DC, the follower's source sat at 59 mV at slow (ss, -20 C, 1.08 V, X at mid
+  window), so its sink left saturation and the lightest-load margin fell to 32.7 deg. Coupled
+  through a capacitor with its gate at vdda, the source sits one Vgs below vdda at every corner,
+  and the slow margin came to 50.6 deg.
+- Less follower current (80 uA) or a smaller coupling capacitor (150 fF) cost 2 to 7 deg of
+  lightest-load margin and did not move the copy's phase.
+- More Miller capacitance raised the lightest-load margin at ff, -20 C, 1.32 V (35.9 deg at 320 fF,
+  40.7 at 350, 45.2 at 380) and lowered the Y-to-X phase at ss, 85 C, 1.08 V (-4.76, -5.07,
+  -5.39 deg). At 335 fF both equal attempt 6's figures there (38.3 and -4.91 deg).
+- Feeding the follower's output back into X's cascode source through a capacitor cancelled X's own
+  capacitance (0.96 deg at 130 fF), but the path is inside the loop and put the lightest-load
+  crossing near 950 MHz with no margin, for any Miller capacitance tried.
+- A small Miller capacitor to X with a tail network (m100t75, m135t150) kept 6.9 to 8.1 deg and
+  lost the margin.
+- Of the 3.81 deg left at typical, 3.29 deg stays with nothing from the network on X (d2), rhigh's
+  own capacitance gives 0.14 deg (d1), and the rest is the follower's gate node seen through the
+  coupling capacitor. With the Miller current gone, the copy against a current into X moved from
+  +0.16 to -0.26 deg at typical, since that current no longer offsets X's own capacitance.
+
+Commands, from the project root, on commit 3407246 (the next commit changes only a comment in the
+netlist):
+- corners: `signoff sim signoff/invel.toml ccii --corner typical,slow,fast -j 2`
+- copies: `signoff sim signoff/invel.toml ccii_copy --corner typical --samples 20 -j 2`, and the
+  same at slow and fast
+- crossings: `signoff sim crossings/invel.toml ccii --corner slow_hot_low,fast_cold_high,slow_cold_high,fast_hot_low,fast_wcs,slow_bcs --samples 0 -j 2`
+
+The single variant, attempt 7 (attempt 6 in parentheses):
+
+| Figure | Typical | Slow | Fast | ss, 85 C, 1.08 V, wcs | ff, -20 C, 1.32 V, bcs |
+|---|---|---|---|---|---|
+| crossing at the heaviest load, MHz | 380 (355) | 311 (295) | 390 (361) | 269 (255) | 506 (468) |
+| margin at the heaviest load, deg | 67.5 (59.8) | 71.4 (60.7) | 65.2 (59.3) | 73.0 (63.7) | 59.9 (53.9) |
+| margin at the lightest load, deg | 50.6 (46.6) | 53.1 (45.9) | 49.4 (46.1) | 61.6 (52.7) | 38.3 (38.3) |
+| Y-to-X at 21.5 MHz, idle, deg | -3.59 (-3.58) | -4.08 (-4.02) | -3.44 (-3.50) | -4.91 (-4.87) | -2.71 (-2.73) |
+| largest move of Y-to-X with +/-70 uA, deg | 0.34 | 0.46 | 0.20 | 0.57 | 0.20 |
+| copy phase against a current into X, deg | -0.26 (0.16) | -0.33 (0.18) | -0.28 (0.06) | -0.49 (0.11) | -0.22 (0.08) |
+| copy with X following Y, phase / gain | 3.81 deg / 1.007 (12.7) | 4.85 deg / 1.002 (15.0) | 3.83 deg / 1.024 (11.1) | 5.47 deg / 1.014 (15.7) | 3.38 deg / 1.021 (10.5) |
+| idle current, uA | 759 (640) | 591 (489) | 945 (810) | 669 (560) | 871 (738) |
+| the filter's 13 conveyors, mA | 6.94 (6.58) | 5.47 (5.17) | 8.51 (8.11) | 6.22 (5.90) | 7.83 (7.43) |
+
+At the other crossings the single variant crosses at 421 MHz (ss, -20 C, 1.32 V), 338 MHz
+(ff, 85 C, 1.08 V), 407 MHz (ff, 27 C, 1.2 V, wcs) and 350 MHz (ss, 27 C, 1.2 V, bcs), with
+lightest-load margins of 50.2, 51.4, 55.4 and 46.4 deg (45.3, 47.0, 50.7 and 41.0 at attempt 6)
+and the copy with X following Y at 3.89, 4.02, 4.31 and 3.45 deg. r_out and the copy gain sigma
+do not change (0.99979 / 0.950 / 0.566% at typical, 1.18 / 1.19 / 0.84% at slow, 0.97 / 0.90 /
+0.89% at fast). The other two variants do not change.
+
+What it gave: the copy's lead with X following Y fell to 3.4 to 5.5 deg over the three corners and
+the six crossings, against 10.5 to 15.7 deg for attempt 6 at the corners and speed points. At 4.33
+kohm that leaves about 30% of the feedthrough at typical (tan 3.81 deg over tan 12.7 deg). Every
+ccii row that attempt 6 meets at typical, slow and fast still holds, and the row misses are the same
+(ccii_copy_phase_follow, ccii_rout at fast, the two-copy variant's copy sigma at slow). At the
+crossings the single variant's lightest-load margin at ss, 27 C, 1.2 V, bcs is now met, so
+ccii_margin_light misses at three crossings instead of four. The copy phase against a current into X
+at ss, 85 C, 1.08 V (-0.49 deg) is now the worst of the variants and within 0.01 deg of its bar. The
+filter's conveyors draw 0.36 mA more at typical (6.94 mA). The section_b, filter, layout and model
+benches were not run on attempt 7, and layout/biquad_hq.py was not changed.
+
 ## Where the targets stand
 
-Against the targets, with attempt 6:
+Against the targets, with attempt 7:
 
 | Target | Status |
 |---|---|
 | crossing at the heaviest load, at least 350 MHz typical, 250 MHz slow, 200 MHz at ss, 85 C, 1.08 V | met, 355 to 384 MHz typical, 283 to 314 MHz slow, 301 MHz or more at fast, 249.8 MHz or more at ss, 85 C, 1.08 V |
-| margin at least 45 deg at the heaviest and lightest loads | met at the three corners, 45.4 deg worst (two-copy variant on 1.24 kohm at typical); missed at the lightest loads at four crossings, 38.3 to 41.0 deg (ff, -20 C, 1.32 V; ss, -20 C, 1.32 V; ff, 27 C, 1.2 V, wcs; ss, 27 C, 1.2 V, bcs) |
+| margin at least 45 deg at the heaviest and lightest loads | met at the three corners, 45.4 deg worst (two-copy variant on 1.24 kohm at typical); missed at the lightest loads at three crossings, 38.3 to 39.7 deg (ff, -20 C, 1.32 V; ss, -20 C, 1.32 V; ff, 27 C, 1.2 V, wcs) |
 | Y-to-X at 21.5 MHz no worse than -5 deg at idle | met at the three corners (-2.7 to -4.2 deg) and at ss, 85 C, 1.08 V (-4.91 deg) |
-| within 1.5 deg between corners | met, 0.53 deg at most |
+| within 1.5 deg between corners | met, 0.64 deg at most (single variant) |
 | within 2 deg of idle at +/-70 uA | met, 0.51 deg at most at the corners, 0.99 deg at the crossings |
 | copy gain sigma at most 1%, aim 0.8% | met at typical, 0.99979 / 0.950% (ccii) and 0.565% (single), over 20 samples, and at fast; the two-copy variant misses at slow (1.18 / 1.19%) |
-| copy phase within 0.5 deg of X, against a current into X | met, 0.32 deg at most (two-copy variant at slow) |
-| copy phase within 0.5 deg of X, CCII 1 with X following Y | missed, +10.5 to +15.7 deg, from the Miller current and X's own capacitance |
+| copy phase within 0.5 deg of X, against a current into X | met, 0.33 deg at most at the corners (single variant at slow) and 0.49 deg at ss, 85 C, 1.08 V |
+| copy phase within 0.5 deg of X, CCII 1 with X following Y | missed, +3.4 to +5.5 deg over the corners and crossings, from X's own capacitance and the follower's gate node |
 | r_out at least 1 Mohm over the window | met at typical and slow (1.05 and 1.01 Mohm, single variant at the window's top), missed at fast (0.94 Mohm) and at 85 C on 1.08 V (0.28 to 0.38 Mohm) |
 
 The two-copy variant has 1.3% of crossing, 0.4 deg of margin and no copy sigma to spare at typical,
 so its copies cannot gain more degeneration without a faster loop. The single variant's copy phase
-with X following Y is about 10 deg of Miller current and about 2.5 deg of X's own capacitance at
-4.33 kohm (6a), so moving the compensation alone cannot meet 0.5 deg. r_out at 85 C on 1.08 V is
-set by the push cascodes' Vds at the window's top, which a lower push cascode bias would raise at
-the cost measured at attempt 3 (40 MHz of crossing at typical, scratch runs, not kept). The
-two-copy variant with X open still oscillates; it only ever drives a summing node.
+with X following Y is 3.29 deg with nothing of the network on X and 3.81 deg with it at typical
+(attempt 7). Cancelling X's own capacitance from the follower reached 0.96 deg but left the loop
+without margin at the lightest load, so the compensation alone does not meet 0.5 deg. r_out at 85 C
+on 1.08 V is set by the push cascodes' Vds at the window's top, which a lower push cascode bias
+would raise at the cost measured at attempt 3 (40 MHz of crossing at typical, scratch runs, not
+kept). The two-copy variant with X open still oscillates; it only ever drives a summing node.
