@@ -61,19 +61,22 @@ def main():
     control = ("ac dec 80 100k 400meg\n"
                + f"wrdata {ac_file} {' '.join(saves)}\n")
 
-    # UNCALIBRATED EDGE
-    # Its row is judged at the nominal corners alone, and a mismatch sample's header loads the kit's
-    # mismatch libraries. At the reset code one slow sample found no operating point in 10 minutes.
-    # The code sources are vd0..vd4, so the reset code needs only an alter, and its edge stays below
-    # 100 MHz over the whole span.
-    nominal = "_mismatch" not in Path(corner.header).read_text()
-    if nominal:
-        control += ("".join(f"alter vd{i} dc = {corner.vdd * ((RESET_CODE >> i) & 1):g}\n" for i in range(5))
-                    + "ac dec 80 1meg 100meg\n"
-                    + f"wrdata {uncal_file} v(iout) v(iin)\n")
     stimulus = "iac inret iin dc 0 ac 1\n"
     deck = bench.top_deck(corner, "filter response after calibration", stimulus, control, saves, code)
     bench.run(corner, deck, "filter")
+
+    # UNCALIBRATED EDGE
+    # Its row is judged at the nominal corners alone, and a mismatch sample's header loads the kit's
+    # mismatch libraries. The reset code runs as a deck of its own: an alter of the code sources after
+    # the first .ac left the regulated copies' operating point unsolved at fast for over 14 minutes.
+    # Its edge stays below 100 MHz over the whole span.
+    nominal = "_mismatch" not in Path(corner.header).read_text()
+    if nominal:
+        control = ("ac dec 80 1meg 100meg\n"
+                   + f"wrdata {uncal_file} v(iout) v(iin)\n")
+        deck = bench.top_deck(corner, "filter response at the reset code", stimulus, control,
+                              ["v(iout)", "v(iin)"], RESET_CODE)
+        bench.run(corner, deck, "reset_code")
 
     data = bench.read_columns(ac_file, 3 * len(nodes))
     freqs = data[:, 0]

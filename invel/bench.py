@@ -73,9 +73,11 @@ def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False):
             f"vload loadret 0 {corner.vcm:.4f}\n"
             f"rload loadret iout {LOAD_OHM:g}{noisy}\n"
             f"* The window flip-flop and the floating ramp have no operating point of their own, and some\n"
-            f"* slow mismatch samples found none without these. The shunt draws well under 1 nA a node.\n"
+            f"* slow mismatch samples found none without these. The shunt draws about 1 nA a node. At\n"
+            f"* 1e10 ohm gmin and source stepping failed at fast on the reset code with the regulated\n"
+            f"* copies, and the transient operating point ran past 14 minutes.\n"
             f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n"
-            f".option rshunt=1e10\n"
+            f".option rshunt=1e9\n"
             f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
             f"{control_section(saves, control)}")
 

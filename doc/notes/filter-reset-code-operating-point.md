@@ -1,0 +1,25 @@
+# Reset-code operating point at fast
+
+## What we saw
+With the regulated copies in every conveyor, the filter bench at fast (schematic conveyors, extracted
+section B, code 25 found by the search) solved its calibrated .ac in about a minute, by source
+stepping after gmin stepping failed. The uncalibrated .ac that follows, at the reset code, ran past
+the bench's 14 minutes (`signoff sim signoff/invel.toml filter --corner fast --samples 0`, 25 December
+2026, on the conveyor of attempt 7). Typical and slow finished both.
+
+## What we tried
+Each on the reset-code deck alone, at fast, one ngspice thread:
+
+| Change | Result |
+|---|---|
+| alter of the code sources after the first .ac (as the bench did) | gmin and source stepping failed, transient operating point past 14 minutes |
+| a deck of its own at the reset code | the same |
+| the code walked down from 25 one bit at a time, an operating point at each | 25 solved, the next failed into the transient operating point |
+| gminsteps and srcsteps at 100, itl1 at 400 | transient operating point, stopped after 3 minutes |
+| .nodeset of every section node at vcm | transient operating point, stopped after 2 minutes |
+| rshunt 1e9 instead of 1e10 | solved by source stepping, 73 s in all |
+
+## Fix
+The top-level decks shunt every node by 1 Gohm (`.option rshunt=1e9` in invel/bench.py), and the
+reset code runs as a deck of its own. The shunt draws about 1 nA a node, which is 0.1% of a coefficient
+copy's 1 Mohm and shifts section B's Q by well under 0.01%.
