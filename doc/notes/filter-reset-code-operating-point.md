@@ -15,8 +15,8 @@ Each on the reset-code deck alone, at fast, one ngspice thread:
 | alter of the code sources after the first .ac (as the bench did) | gmin and source stepping failed, transient operating point past 14 minutes |
 | a deck of its own at the reset code | the same |
 | the code walked down from 25 one bit at a time, an operating point at each | 25 solved, the next failed into the transient operating point |
-| gminsteps and srcsteps at 100, itl1 at 400 | transient operating point, stopped after 3 minutes |
-| .nodeset of every section node at vcm | transient operating point, stopped after 2 minutes |
+| gminsteps and srcsteps at 100, itl1 at 400 | transient operating point, stopped after 8 minutes |
+| .nodeset of every section node at vcm | transient operating point, stopped after 3 minutes |
 | rshunt 1e9 instead of 1e10 | solved by source stepping, 73 s in all |
 
 ## Fix
