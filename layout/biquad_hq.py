@@ -430,7 +430,7 @@ def draw_conveyor(layout, kit, variant, path):
     # channel nets
     nets = []
     for net, _, _ in nfeet + pfeet:
-        if net not in nets and net not in RAILS.values():
+        if net not in nets:
             nets.append(net)
     for d in passives:
         nets += [n for n in d.nodes[:2] if n not in nets]
@@ -456,8 +456,6 @@ def draw_conveyor(layout, kit, variant, path):
     reach = {net: [] for net in nets}
     for feet, y0, sign in ((nfeet, y_nmos, 1), (pfeet, y_pmos, -1)):
         for net, x, y in feet:
-            if net in RAILS.values():
-                fail(f"layout: {variant} has a {net} terminal off its rail")
             foot = y0 + sign * y
             draw.wire_v("metal2", x, foot, track[net])
             draw.via("metal2", x, track[net], pad=STUB)
@@ -472,6 +470,15 @@ def draw_conveyor(layout, kit, variant, path):
     for d in passives:
         if d.model == "cap_cmim":
             x = draw_mim(draw, kit, d, x, track, reach)
+
+    # rail tracks down or up to their rails at the right end, clear of the rows and passives
+    for net, rail_y in (("vss", 0.5), ("vdda", height - 0.5)):
+        if net in track:
+            draw.wire_v("metal2", x, track[net], rail_y)
+            draw.via("metal2", x, track[net], pad=STUB)
+            draw.via("metal1", x, rail_y, pad=0.3)
+            reach[net].append(x)
+            x += 1.0
     width = x + 1.0
 
     # ports leave upwards on Metal4, over the rows only, where no other Metal4 is drawn
@@ -503,7 +510,7 @@ def draw_rppd(draw, kit, device, x, top, track, reach):
     """A resistor standing below the channel, its ends going up to their tracks on Metal2."""
     length, width = device.size("l"), device.size("w")
     cell = kit.pcell("rppd", w=f"{width:.4g}u", l=f"{length:.4g}u", b="0")
-    y0 = top - length - 0.6
+    y0 = max(top - length - 0.6, 1.8)
     left = parity_column(x + 0.2, False)
     body = left + 0.8
     draw.place(cell, body, y0)
