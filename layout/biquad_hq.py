@@ -203,9 +203,11 @@ class Kit:
 
 # MOS STRIPS
 class Strip:
-    """One row of MOS fingers with one gate and one source net, whose drains may belong to several devices.
+    """One row of MOS fingers on one gate, whose drains may belong to several devices.
 
     Drawn with the channel side up: active from -h to 0, gate bar above it, source bar below it.
+    The source is one net, or a list of nets with one for each device when every device has a
+    resistor of its own under its source.
     """
 
     def __init__(self, kind, members, gate, source, units):
@@ -214,6 +216,7 @@ class Strip:
         self.gate = gate
         self.source = source
         self.units = units          # (member index, width per finger, length, fingers) left to right
+        self.own_sources = isinstance(source, list)
 
 
 def drain_via(draw, x, y):
@@ -236,13 +239,21 @@ BAR_PITCH = 0.45
 
 
 def strip_depth(kit, strip):
-    """Active height, and the depth that the drain bars need: short fingers with several drains
-    get their drain stripes drawn on below the active."""
+    """Active height, the depth that the drain bars need and the drain bars' pitch. Short fingers
+    with several drains get their drain stripes drawn on below the active, and the source bars
+    of devices with sources of their own come under the drain bars."""
     _, width, length, fingers = strip.units[0]
     height = kit.active_height(kit.mos(strip.kind, width * fingers, length, fingers))
     count = len(strip.members)
     pitch = BAR_PITCH if count == 1 else max(BAR_PITCH, (height - 0.7) / (count - 1))
-    return height, max(height, 0.35 + (count - 1) * pitch + 0.25), pitch
+    depth = max(height, 0.35 + (count - 1) * pitch + 0.25)
+    if strip.own_sources:
+        depth += count * BAR_PITCH + 0.2
+    return height, depth, pitch
+
+
+def source_bar(depth, member):
+    return snap(-depth + 0.45 + member * BAR_PITCH)
 
 
 def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
@@ -251,16 +262,14 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
     terminals = []
     gate_column = parity_column(x0 + 0.2, odd)
     x = gate_column + 0.55
-    stripes = []              # (x1, x2, net, drain owner or None for a source)
+    stripes = []              # (x1, x2, device or None for a dummy, drain)
     poly = []
     dummies = []
     for member, width, length, fingers in strip.units:
         cell = kit.mos(strip.kind, width * fingers, length, fingers)
         draw.place(cell, x, -height)
         for index, (s1, s2) in enumerate(kit.stripes(cell)):
-            drain = index % 2 and member is not None
-            stripes.append((x + s1, x + s2, strip.members[member] if drain else strip.source,
-                            member if drain else None))
+            stripes.append((x + s1, x + s2, member, bool(index % 2) and member is not None))
         for p1, p2 in kit.fingers(cell):
             (dummies if member is None else poly).append((x + p1, x + p2))
         x += cell.bbox().right / 1000 + (0.5 if strip.kind == "pmos" else 0.3)
@@ -279,38 +288,54 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
     terminals.append((strip.gate, gate_column, 0.33))
 
     # source bar below the fingers
-    sources = [s for s in stripes if s[3] is None]
-    drains = [s for s in stripes if s[3] is not None]
+    sources = [s for s in stripes if not s[3]]
+    drains = [s for s in stripes if s[3]]
     bar_bottom = -depth - 0.56
-    for s1, s2, _, _ in sources:
+    tied = [s for s in sources if s[2] is None] if strip.own_sources else sources
+    for s1, s2, _, _ in tied:
         draw.box("metal1", s1, bar_bottom, s2, -height + 0.1)
-    draw.box("metal1", min(s[0] for s in sources), bar_bottom, max(s[1] for s in sources), -depth - 0.30)
+    if not strip.own_sources:
+        draw.box("metal1", min(s[0] for s in sources), bar_bottom, max(s[1] for s in sources), -depth - 0.30)
     for p1, p2 in dummies:
         # dummy gates reach down under the source bar and take its net through a contact
         centre = (p1 + p2) / 2
         half = max(p2 - p1, 0.30) / 2
         draw.box("gatpoly", centre - half, bar_bottom - 0.02, centre + half, -height - 0.1)
         draw.box("cont", centre - 0.08, bar_bottom + 0.05, centre + 0.08, bar_bottom + 0.21)
-    if depth > height:
+    drain_depth = depth - len(strip.members) * BAR_PITCH - 0.2 if strip.own_sources else depth
+    if drain_depth > height:
         for s1, s2, _, _ in drains:
-            draw.box("metal1", s1, -depth, s2, -height + 0.1)
+            draw.box("metal1", s1, -drain_depth, s2, -height + 0.1)
+    if strip.own_sources:
+        for p1, p2 in dummies:
+            left = max(s[0] for s in tied if s[1] <= p1)
+            right = min(s[1] for s in tied if s[0] >= p2)
+            draw.box("metal1", left, bar_bottom, right, -depth - 0.30)
 
     # drain bars, lowest bar to the furthest column so that no stub crosses a bar
     count = len(strip.members)
     column = parity_column(active_right + 0.45, odd)
-    for member, net in enumerate(strip.members):
-        y = snap(-height / 2 if count == 1 else -0.35 - member * pitch)
-        for s1, s2, _, owner in drains:
-            if owner == member:
-                centre = (s1 + s2) / 2
-                drain_via(draw, centre, y)
-        first = min(s[0] for s in drains if s[3] == member)
-        draw.wire_h("metal2", first + 0.08 - 0.045, column + member * 2 * COLUMN, y)
-        terminals.append((net, column + member * 2 * COLUMN, y))
-    column += count * 2 * COLUMN
+    bars = [(net, snap(-height / 2 if count == 1 else -0.35 - member * pitch), True)
+            for member, net in enumerate(strip.members)]
+    if strip.own_sources:
+        bars += [(net, source_bar(depth, count - 1 - member), False)
+                 for member, net in enumerate(strip.source)]
+    for index, (net, y, drain) in enumerate(bars):
+        member = index % count
+        ends = [s for s in stripes if s[2] == member and s[3] == drain]
+        for s1, s2, _, _ in ends:
+            if not drain:
+                draw.box("metal1", s1, y, s2, -height + 0.1)
+            drain_via(draw, (s1 + s2) / 2, y)
+        draw.wire_h("metal2", ends[0][0] + 0.08 - 0.045, column + index * 2 * COLUMN, y)
+        terminals.append((net, column + index * 2 * COLUMN, y))
+    column += len(bars) * 2 * COLUMN
 
     # source to the rail, or up a riser beside the strip
-    if strip.source == rail:
+    if strip.own_sources:
+        for s1, s2, _, _ in tied:
+            draw.box("metal1", s1, rail_y, s2, bar_bottom)
+    elif strip.source == rail:
         draw.box("metal1", min(s[0] for s in sources), rail_y, max(s[1] for s in sources), -depth - 0.30)
     else:
         draw.box("metal1", max(s[1] for s in sources) - 0.1, bar_bottom, column + 0.1, -depth - 0.30)
@@ -319,6 +344,30 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
         terminals.append((strip.source, column, 0.75))
         column += 2 * COLUMN
     return column, terminals
+
+
+def matched_units(devices, strip):
+    """The rppd units under the sources of a strip's devices, in the order of their fingers, and a
+    shorted dummy unit at each end."""
+    resistors = [d for d in devices if d.model == "rppd"]
+    chains = []
+    for source in strip.source:
+        found, todo = [], [source]
+        while todo:
+            net = todo.pop()
+            for device in resistors:
+                if device not in found and net in device.nodes[:2]:
+                    found.append(device)
+                    todo += [n for n in device.nodes[:2] if n != net and n not in RAILS.values()]
+        chains.append(found)
+    units = {(d.size("w"), d.size("l")) for chain in chains for d in chain}
+    if not all(chains) or len(units) != 1 or len({len(chain) for chain in chains}) != 1:
+        fail(f"layout: the source resistors of {', '.join(strip.members)} are not equal units")
+    rail = next(n for d in chains[0] for n in d.nodes[:2] if n in RAILS.values())
+    dummy = Device("dummy", [rail, rail, "vss"], "rppd", chains[0][0].params)
+    remaining = [list(chain) for chain in chains]
+    order = [remaining[member].pop(0) for member in interleave(chains, len(chains[0]))]
+    return [dummy] + order + [dummy]
 
 
 def interleave(members, fingers):
@@ -356,8 +405,14 @@ def strips_of(kit, devices, kind):
         fingers = {int(d.params.get("ng", "1")) for d in present}
         lengths = {d.size("l") for d in present}
         gates = {d.nodes[1] for d in present}
-        sources = {d.nodes[2] for d in present}
-        if len(widths) > 1 or len(fingers) > 1 or len(lengths) > 1 or len(gates) > 1 or sources != {rail}:
+        sources = [d.nodes[2] for d in present]
+        if set(sources) == {rail}:
+            source = rail
+        elif len(set(sources)) == len(present) and rail not in sources:
+            source = sources
+        else:
+            source = None
+        if len(widths) > 1 or len(fingers) > 1 or len(lengths) > 1 or len(gates) > 1 or source is None:
             fail(f"layout: {', '.join(d.name for d in present)} can't be drawn together")
         width, count, length = widths.pop(), fingers.pop(), lengths.pop()
         # fingers in pairs around a shared drain where the count allows, for half the drain junction
@@ -367,7 +422,7 @@ def strips_of(kit, devices, kind):
         units = [(None, width, length, 1)] + [(member, width, length, pair)
                                               for member in interleave(present, count // pair)] \
             + [(None, width, length, 1)]
-        strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), rail, units)
+        strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), source, units)
         strip.rank = (len(ROW_PLACE), 0)
         strips.append(strip)
         used.update(d.name for d in present)
@@ -425,7 +480,9 @@ def draw_conveyor(layout, kit, variant, path):
     prow, pfeet, pwidth, pbottom = draw_row(layout, kit, f"{variant}_pmos", pstrips, True)
     cell = layout.create_cell(variant)
     draw = Draw(layout, cell)
-    passives = [d for d in devices if d.model in ("rppd", "cap_cmim")]
+    banks = [matched_units(devices, s) for s in nstrips + pstrips if s.own_sources]
+    matched = [d for bank in banks for d in bank]
+    passives = matched + [d for d in devices if d.model in ("rppd", "cap_cmim") and d not in matched]
 
     # channel nets
     nets = []
