@@ -217,6 +217,7 @@ class Strip:
         self.source = source
         self.units = units          # (member index, width per finger, length, fingers) left to right
         self.own_sources = isinstance(source, list)
+        self.well = None            # source net of a PMOS in a well of its own
 
 
 def drain_via(draw, x, y):
@@ -236,6 +237,7 @@ def parity_column(x, odd):
 
 
 BAR_PITCH = 0.45
+WELL_GAP = 1.8       # NWell to NWell of another net
 
 
 def strip_depth(kit, strip):
@@ -276,6 +278,7 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
     if not stripes:
         fail(f"layout: no stripes found in {strip.kind} {strip.units}")
     active_right = max(s[1] for s in stripes) + 0.07
+    strip.span = (min(s[0] for s in stripes) - 0.07, active_right)
 
     # gate bar above the fingers
     left_poly, right_poly = min(p[0] for p in poly), max(p[1] for p in poly)
@@ -340,6 +343,10 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
     else:
         draw.box("metal1", max(s[1] for s in sources) - 0.1, bar_bottom, column + 0.1, -depth - 0.30)
         draw.box("metal1", column - 0.1, bar_bottom, column + 0.1, 0.75)
+        if strip.well:
+            tap_top = bar_bottom - 0.3
+            draw.ntap(strip.span[0], strip.span[1], tap_top - 0.6, tap_top)
+            draw.box("metal1", strip.span[0], tap_top - 0.3, strip.span[1], bar_bottom + 0.1)
         draw.via("metal1", column, 0.75, pad=0.3)
         terminals.append((strip.source, column, 0.75))
         column += 2 * COLUMN
@@ -384,9 +391,17 @@ def interleave(members, fingers):
 # X device.
 GROUPS = [("xbx/MP", "xbz1/MP", "xbz2/MP"), ("xbx/MN", "xbz1/MN", "xbz2/MN")]
 RAILS = {"nmos": "vss", "pmos": "vdda"}
-# Order of the strips in each row, left to right. The branches and the input pair end up at the
-# right, beside Rz and the Miller capacitor, so that the X net stays short.
-ROW_PLACE = ["xbias/", "xdrive/", "xinput/", "xb"]
+# Strips of each row left to right, by the name of their first device. The branches and the input
+# pair stand at the right end, beside the compensation, so that the X net stays short.
+ROWS = {
+    "nmos": ["xbias/MB3", "xbias/MB6", "xbias/MB5", "xbias/MSC", "xbias/MSF", "xbias/MFW",
+             "xinput/MM1", "xinput/MM2", "xinput/MK1", "xinput/MK2", "xbias/MRFN", "xinput/MFN",
+             "xinput/MT", "xinput/M1", "xinput/M2", "xbias/MRNC", "xbias/MRN",
+             "xbx/MNC", "xbz1/MNC", "xbz2/MNC", "xbx/MN"],
+    "pmos": ["xbias/MB1", "xbias/MB2", "xbias/MB4", "xbias/MB7", "xbias/MSN", "xinput/MS1",
+             "xinput/MS2", "xinput/MC1", "xinput/MC2", "xbias/MRFP", "xinput/MFP", "xbias/MRQC",
+             "xbias/MRPC", "xbias/MRQ", "xbias/MRP", "xbx/MPC", "xbz1/MPC", "xbz2/MPC", "xbx/MP"],
+}
 Z_NETS = ("z1", "z2")    # bottom of the channel
 X_NETS = ("xs", "x")     # top of the channel, nearest to where the ports leave
 
@@ -395,6 +410,11 @@ def strips_of(kit, devices, kind):
     rail = RAILS[kind]
     mos = [d for d in devices if d.model == f"sg13_lv_{kind}"]
     names = {re.sub(r"(^|/)[xX]([^/]*)$", r"\1\2", d.name): d for d in mos}
+    place = {d.name: ROWS[kind].index(n) for n, d in names.items() if n in ROWS[kind]}
+    grouped = {n for group in GROUPS for n in group}
+    missing = [n for n, d in names.items() if d.name not in place and n not in grouped]
+    if missing:
+        fail(f"layout: no place in the {kind} row for {', '.join(missing)}")
     used = set()
     strips = []
     for group in GROUPS:
@@ -412,7 +432,9 @@ def strips_of(kit, devices, kind):
             source = sources
         else:
             source = None
-        if len(widths) > 1 or len(fingers) > 1 or len(lengths) > 1 or len(gates) > 1 or source is None:
+        bodies = {d.nodes[3] for d in present}
+        if len(widths) > 1 or len(fingers) > 1 or len(lengths) > 1 or len(gates) > 1 or source is None \
+                or bodies != {rail}:
             fail(f"layout: {', '.join(d.name for d in present)} can't be drawn together")
         width, count, length = widths.pop(), fingers.pop(), lengths.pop()
         # fingers in pairs around a shared drain where the count allows, for half the drain junction
@@ -423,7 +445,7 @@ def strips_of(kit, devices, kind):
                                               for member in interleave(present, count // pair)] \
             + [(None, width, length, 1)]
         strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), source, units)
-        strip.rank = (len(ROW_PLACE), 0)
+        strip.rank = place[present[0].name]
         strips.append(strip)
         used.update(d.name for d in present)
     for d in mos:
@@ -434,8 +456,11 @@ def strips_of(kit, devices, kind):
             drain, source = source, drain
         count = int(d.params.get("ng", "1"))
         strip = Strip(kind, [drain], gate, source, [(0, d.size("w") / count, d.size("l"), count)])
-        place = [i for i, prefix in enumerate(ROW_PLACE) if d.name.startswith(prefix)]
-        strip.rank = (place[0] if place else 0, 1 if gate in ("xs", "y") else 0)
+        strip.rank = place[d.name]
+        if d.nodes[3] != rail:
+            if kind != "pmos" or d.nodes[3] != source:
+                fail(f"layout: {d.name} has its body on {d.nodes[3]}")
+            strip.well = source
         strips.append(strip)
     return sorted(strips, key=lambda s: s.rank)
 
@@ -447,17 +472,32 @@ def draw_row(layout, kit, name, strips, odd):
     rail = RAILS[kind]
     deepest = max(strip_depth(kit, s)[1] for s in strips)
     rail_y = -deepest - 1.2
+    # a well of its own ends WELL_GAP above the row's well along the rail
+    for strip in strips:
+        if strip.well:
+            rail_y = min(rail_y, -strip_depth(kit, strip)[1] - 1.76 - WELL_GAP - 0.1)
     x = 0.0
     terminals = []
+    wells = []                # [left, right, own well's net or None]
     for strip in strips:
+        if wells and (strip.well or wells[-1][2]):
+            x = max(x, wells[-1][1] + WELL_GAP)
         x, feet = draw_strip(draw, kit, strip, x, odd, rail, rail_y)
         terminals += feet
+        left, right = strip.span[0] - 0.4, strip.span[1] + 0.4
+        if wells and not strip.well and not wells[-1][2]:
+            wells[-1][1] = right
+        else:
+            wells.append([left, right, strip.well])
     draw.box("metal1", -0.5, rail_y - 1.0, x + 0.5, rail_y)
     if kind == "nmos":
         draw.ptap(-0.4, x + 0.4, rail_y - 0.85, rail_y - 0.25)
     else:
         draw.ntap(-0.4, x + 0.4, rail_y - 0.85, rail_y - 0.25)
-        draw.box("nwell", -0.8, rail_y - 1.25, x + 0.8, 0.7)
+        draw.box("nwell", -0.8, rail_y - 1.25, x + 0.8, rail_y + 0.1)
+        for left, right, own in wells:
+            bottom = -strip_depth(kit, next(s for s in strips if s.well == own))[1] - 1.76 if own else rail_y
+            draw.box("nwell", left, bottom, right, 0.7)
     return cell, terminals, x, rail_y - 1.0
 
 
