@@ -15,7 +15,7 @@ XMB7 ncp ncp vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=2.04e-13 ad=2.04e-13 p
 * sets the gate, so the replica finger carries exactly 10 uA. The follower's sink may leave saturation.
 XMRP rp gp vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRP: one push finger
 XMRPC gp ncp rp vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRPC: one push cascode finger
-XMRFP vss vfp gp gp sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MRFP: floating PMOS over 2.25
+XMRFP vss vfp gp gp sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05 $ size_ccii MRFP: floating PMOS over 2.25
 XMRQ rq gp vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRQ: copy of the push replica
 XMRQC c ncp rq vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRPC
 XMSC c nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_ccii MSC: 10 uA against the copy
@@ -25,7 +25,7 @@ XCB c vss cap_cmim w=18.2u l=18.2u $ about 500 fF, push loop near 30 MHz
 
 * PULL LOOP
 XMSN vfn ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MSN: 10 uA into the stack
-XMRFN vfn vfn gn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MRFN: floating NMOS over 2.25
+XMRFN vfn vfn gn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05 $ size_ccii MRFN: floating NMOS over 2.25
 XMRNC gn ncn rn vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MRNC: one pull cascode finger
 XMRN rn gn vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_ccii MRN: one pull finger
 
@@ -35,22 +35,22 @@ XMRN rn gn vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-
 
 * INPUT PAIR AND FOLDED CASCODE
 XMT tail nb vss vss sg13_lv_nmos w=28.8u l=0.5u ng=12 as=4.896e-12 ad=4.896e-12 ps=3.288e-05 pd=3.288e-05 $ size_ccii MT: 120 uA from twelve tail diodes
-XM1 f1 xs tail vss sg13_lv_nmos w=12u l=0.5u ng=4 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ size_ccii M1
-XM2 f2 y tail vss sg13_lv_nmos w=12u l=0.5u ng=4 as=2.04e-12 ad=2.04e-12 ps=1.336e-05 pd=1.336e-05 $ size_ccii M1
+XM1 f1 xs tail vss sg13_lv_nmos w=24u l=0.2u ng=4 as=4.08e-12 ad=4.08e-12 ps=2.536e-05 pd=2.536e-05 $ size_ccii M1
+XM2 f2 y tail vss sg13_lv_nmos w=24u l=0.2u ng=4 as=4.08e-12 ad=4.08e-12 ps=2.536e-05 pd=2.536e-05 $ size_ccii M1
 XMS1 f1 ib vdda vdda sg13_lv_pmos w=42u l=0.5u ng=6 as=7.14e-12 ad=7.14e-12 ps=4.404e-05 pd=4.404e-05 $ size_ccii MS1: 105 uA, leaves 45 uA to fold
 XMS2 f2 ib vdda vdda sg13_lv_pmos w=42u l=0.5u ng=6 as=7.14e-12 ad=7.14e-12 ps=4.404e-05 pd=4.404e-05 $ size_ccii MS1
 XMC1 e1 ncp f1 vdda sg13_lv_pmos w=15u l=0.2u ng=3 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MC1
 XMC2 ap ncp f2 vdda sg13_lv_pmos w=15u l=0.2u ng=3 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MC1
 XMK1 e1 ncn k1 vss sg13_lv_nmos w=7.5u l=0.3u ng=2 as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 $ size_ccii MK1
 XMK2 an ncn k2 vss sg13_lv_nmos w=7.5u l=0.3u ng=2 as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 $ size_ccii MK1
-XMM1 k1 e1 vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 $ size_ccii MM1: wide-swing mirror, gate on the cascode drain
-XMM2 k2 e1 vss vss sg13_lv_nmos w=7.5u l=0.5u ng=2 as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 $ size_ccii MM1
+XMM1 k1 e1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MM1: wide-swing mirror, short so its pole stays above 1 GHz
+XMM2 k2 e1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MM1
 
 * FLOATING CLASS-AB PAIR
 * The floating PMOS and its replica sit in wells of their own, tied to their sources. With the well on
 * vdda the body effect put the gate below vss at ss, -20 C.
-XMFP an vfp ap ap sg13_lv_pmos w=45u l=0.13u ng=9 as=8.5e-12 ad=8.5e-12 ps=5.34e-05 pd=5.34e-05 $ size_ccii MFP: weak inversion, 22.5 uA idle
-XMFN ap vfn an vss sg13_lv_nmos w=45u l=0.13u ng=9 as=8.5e-12 ad=8.5e-12 ps=5.34e-05 pd=5.34e-05 $ size_ccii MFN: weak inversion, 22.5 uA idle
+XMFP an vfp ap ap sg13_lv_pmos w=90u l=0.13u ng=18 as=1.53e-11 ad=1.53e-11 ps=9.612e-05 pd=9.612e-05 $ size_ccii MFP: weak inversion, 22.5 uA idle
+XMFN ap vfn an vss sg13_lv_nmos w=90u l=0.13u ng=18 as=1.53e-11 ad=1.53e-11 ps=9.612e-05 pd=9.612e-05 $ size_ccii MFN: weak inversion, 22.5 uA idle
 XCF ap an cap_cmim w=18.2u l=18.2u $ about 500 fF, ties the push and pull gates above 100 MHz
 
 .ends ccii_input
@@ -89,7 +89,7 @@ xbz2 z2 ap an ncp ncn vdda vss ccii_branch
 * COMPENSATION TO THE TAIL
 * The tail follows X at half its swing, so this network takes no current from X and the copies stay in
 * phase with it.
-XCC ap cz cap_cmim w=8.1u l=8.1u $ about 100 fF
+XCC ap cz cap_cmim w=7.05u l=7.05u $ about 75 fF
 XRZ cz tail vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 
 .ends ccii
@@ -120,7 +120,7 @@ xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 xbx x ap an ncp ncn vdda vss ccii_branch_wide
 
 * MILLER COMPENSATION
-XCC ap cz cap_cmim w=12.05u l=12.05u $ about 220 fF
+XCC ap cz cap_cmim w=12.6u l=12.6u $ about 240 fF
 XRZ cz x vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 
 * X DAMPING
