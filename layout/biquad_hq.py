@@ -446,6 +446,7 @@ def strips_of(kit, devices, kind):
             + [(None, width, length, 1)]
         strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), source, units)
         strip.rank = place[present[0].name]
+        strip.names = [d.name for d in present]
         strips.append(strip)
         used.update(d.name for d in present)
     for d in mos:
@@ -516,6 +517,10 @@ def draw_conveyor(layout, kit, variant, path):
     nstrips, pstrips = strips_of(kit, devices, "nmos"), strips_of(kit, devices, "pmos")
     if any(p in Z_NETS for p in ports) and not any(len(s.members) > 1 for s in nstrips + pstrips):
         fail(f"layout: no z copy of {variant} is drawn with its X device, see GROUPS")
+    for strip in nstrips + pstrips:
+        if len(strip.members) > 1:
+            order = " ".join("D" if m is None else "ABC"[m] * fingers for m, _, _, fingers in strip.units)
+            print(f"layout: {variant} {', '.join(strip.names)} as A to {'ABC'[len(strip.names) - 1]}: {order}")
     nrow, nfeet, nwidth, nbottom = draw_row(layout, kit, f"{variant}_nmos", nstrips, False)
     prow, pfeet, pwidth, pbottom = draw_row(layout, kit, f"{variant}_pmos", pstrips, True)
     cell = layout.create_cell(variant)
