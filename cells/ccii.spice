@@ -67,11 +67,11 @@ XMN n an vss vss sg13_lv_nmos w=10u l=0.3u ng=5 as=2.04e-12 ad=2.04e-12 ps=1.404
 
 .subckt ccii_branch_wide out ap an ncp ncn vdda vss
 
-* PUSH AND PULL, TWELVE FINGERS
-XMP p ap vdda vdda sg13_lv_pmos w=48u l=0.2u ng=12 as=8.16e-12 ad=8.16e-12 ps=5.208e-05 pd=5.208e-05 $ size_ccii MPW
-XMPC out ncp p vdda sg13_lv_pmos w=48u l=0.2u ng=12 as=8.16e-12 ad=8.16e-12 ps=5.208e-05 pd=5.208e-05 $ size_ccii MPCW
-XMNC out ncn n vss sg13_lv_nmos w=36u l=0.3u ng=12 as=6.12e-12 ad=6.12e-12 ps=4.008e-05 pd=4.008e-05 $ size_ccii MNCW
-XMN n an vss vss sg13_lv_nmos w=24u l=0.3u ng=12 as=4.08e-12 ad=4.08e-12 ps=2.808e-05 pd=2.808e-05 $ size_ccii MNW
+* PUSH AND PULL, FOURTEEN FINGERS
+XMP p ap vdda vdda sg13_lv_pmos w=56u l=0.2u ng=14 as=9.52e-12 ad=9.52e-12 ps=6.076e-05 pd=6.076e-05 $ size_ccii MPW
+XMPC out ncp p vdda sg13_lv_pmos w=56u l=0.2u ng=14 as=9.52e-12 ad=9.52e-12 ps=6.076e-05 pd=6.076e-05 $ size_ccii MPCW
+XMNC out ncn n vss sg13_lv_nmos w=42u l=0.3u ng=14 as=7.14e-12 ad=7.14e-12 ps=4.676e-05 pd=4.676e-05 $ size_ccii MNCW
+XMN n an vss vss sg13_lv_nmos w=28u l=0.3u ng=14 as=4.76e-12 ad=4.76e-12 ps=3.276e-05 pd=3.276e-05 $ size_ccii MNW
 
 .ends ccii_branch_wide
 
