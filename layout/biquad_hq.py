@@ -218,6 +218,7 @@ class Strip:
         self.units = units          # (member index, width per finger, length, fingers) left to right
         self.own_sources = isinstance(source, list)
         self.well = None            # source net of a PMOS in a well of its own
+        self.centres = {}           # gate centres of each member's fingers, once drawn
 
 
 def drain_via(draw, x, y):
@@ -274,6 +275,8 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
             stripes.append((x + s1, x + s2, member, bool(index % 2) and member is not None))
         for p1, p2 in kit.fingers(cell):
             (dummies if member is None else poly).append((x + p1, x + p2))
+            if member is not None:
+                strip.centres.setdefault(member, []).append(x + (p1 + p2) / 2)
         x += cell.bbox().right / 1000 + (0.5 if strip.kind == "pmos" else 0.3)
     if not stripes:
         fail(f"layout: no stripes found in {strip.kind} {strip.units}")
@@ -373,16 +376,55 @@ def matched_units(devices, strip):
     rail = next(n for d in chains[0] for n in d.nodes[:2] if n in RAILS.values())
     dummy = Device("dummy", [rail, rail, "vss"], "rppd", chains[0][0].params)
     remaining = [list(chain) for chain in chains]
-    order = [remaining[member].pop(0) for member in interleave(chains, len(chains[0]))]
+    members = interleave(chains, len(chains[0]))
+    order = [remaining[member].pop(0) for member in members]
+    strip.unit_order = "D " + " ".join("ABC"[member] for member in members) + " D"
     return [dummy] + order + [dummy]
 
 
-def interleave(members, fingers):
-    """Finger order of devices drawn together, mirrored each round: A B C C B A A B C ..."""
+def finger_units(members, count):
+    """(member, fingers) left to right for `members` devices of `count` fingers each, on one gate.
+
+    Fingers go in pairs around a shared drain where the count allows, for half the drain junction.
+    Where pairs can't share one centroid (seven pairs each of two devices), the order is taken
+    finger by finger, A B B A A B ..., and neighbouring fingers of one device are paired.
+    """
+    def spread(units):
+        position, centres = 0, {}
+        for member, fingers in units:
+            centres.setdefault(member, []).extend(position + k for k in range(fingers))
+            position += fingers
+        means = [sum(xs) / len(xs) for xs in centres.values()]
+        return max(means) - min(means)
+
+    if count % 2:
+        return [(member, 1) for member in interleave(range(members), count)]
+    pairs = [(member, 2) for member in interleave(range(members), count // 2)]
+    if spread(pairs) < 1e-9:
+        return pairs
+    runs = []
+    for member in interleave(range(members), count):
+        if runs and runs[-1][0] == member and runs[-1][1] < 2:
+            runs[-1] = (member, 2)
+        else:
+            runs.append((member, 1))
+    return runs if spread(runs) < spread(pairs) else pairs
+
+
+def interleave(members, rounds):
+    """Finger order of devices drawn together, mirrored each round: A B C C B A A B C ...
+
+    An odd number of rounds of an odd number of devices ends in one rotation a device instead
+    (A B C B C A C A B), which puts every centroid at the same place.
+    """
+    step = list(range(len(members)))
+    count = len(step)
+    rotated = count if count % 2 == 1 and rounds % 2 == 1 and count > 1 and rounds >= count else 0
     order = []
-    for round_index in range(fingers):
-        step = list(range(len(members)))
+    for round_index in range(rounds - rotated):
         order += step if round_index % 2 == 0 else step[::-1]
+    for shift in range(rotated):
+        order += step[shift:] + step[:shift]
     return order
 
 
@@ -437,12 +479,10 @@ def strips_of(kit, devices, kind):
                 or bodies != {rail}:
             fail(f"layout: {', '.join(d.name for d in present)} can't be drawn together")
         width, count, length = widths.pop(), fingers.pop(), lengths.pop()
-        # fingers in pairs around a shared drain where the count allows, for half the drain junction
-        pair = 2 if count % 2 == 0 else 1
         # a dummy finger at each end, its drain on the rail, so that every device sees the same
         # neighbours
-        units = [(None, width, length, 1)] + [(member, width, length, pair)
-                                              for member in interleave(present, count // pair)] \
+        units = [(None, width, length, 1)] + [(member, width, length, fingers)
+                                              for member, fingers in finger_units(len(present), count)] \
             + [(None, width, length, 1)]
         strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), source, units)
         strip.rank = place[present[0].name]
@@ -517,15 +557,23 @@ def draw_conveyor(layout, kit, variant, path):
     nstrips, pstrips = strips_of(kit, devices, "nmos"), strips_of(kit, devices, "pmos")
     if any(p in Z_NETS for p in ports) and not any(len(s.members) > 1 for s in nstrips + pstrips):
         fail(f"layout: no z copy of {variant} is drawn with its X device, see GROUPS")
+    nrow, nfeet, nwidth, nbottom = draw_row(layout, kit, f"{variant}_nmos", nstrips, False)
+    prow, pfeet, pwidth, pbottom = draw_row(layout, kit, f"{variant}_pmos", pstrips, True)
+
+    # finger order and each copy's centroid from its X device's
     for strip in nstrips + pstrips:
         if len(strip.members) > 1:
             order = " ".join("D" if m is None else "ABC"[m] * fingers for m, _, _, fingers in strip.units)
-            print(f"layout: {variant} {', '.join(strip.names)} as A to {'ABC'[len(strip.names) - 1]}: {order}")
-    nrow, nfeet, nwidth, nbottom = draw_row(layout, kit, f"{variant}_nmos", nstrips, False)
-    prow, pfeet, pwidth, pbottom = draw_row(layout, kit, f"{variant}_pmos", pstrips, True)
+            centre = {m: sum(xs) / len(xs) for m, xs in strip.centres.items()}
+            offsets = ", ".join(f"{'ABC'[m]} {round(centre[m] - centre[0], 3) + 0.0:+.3f} um" for m in sorted(centre) if m)
+            print(f"layout: {variant} {', '.join(strip.names)} as A to {'ABC'[len(strip.names) - 1]}: {order}"
+                  f" (centroid from A: {offsets})")
     cell = layout.create_cell(variant)
     draw = Draw(layout, cell)
     banks = [matched_units(devices, s) for s in nstrips + pstrips if s.own_sources]
+    for strip in nstrips + pstrips:
+        if strip.own_sources:
+            print(f"layout: {variant} source resistors of {', '.join(strip.names)}: {strip.unit_order}")
     matched = [d for bank in banks for d in bank]
     passives = matched + [d for d in devices if d.model in ("rppd", "cap_cmim") and d not in matched]
 
