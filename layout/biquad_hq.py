@@ -148,7 +148,15 @@ def read_subckt(path, name, flat=False):
         elif current:
             params = dict(w.split("=", 1) for w in words if "=" in w)
             plain = [w for w in words if "=" not in w]
-            bodies[current][1].append(Device(plain[0], plain[1:-1], plain[-1], params))
+            count = int(params.pop("m", "1"))
+            if count == 1:
+                bodies[current][1].append(Device(plain[0], plain[1:-1], plain[-1], params))
+            elif plain[-1] == "rppd":
+                # each of m resistors in parallel is a unit of its own
+                bodies[current][1].extend([Device(f"{plain[0]}.{k}", plain[1:-1], plain[-1], params)
+                                            for k in range(count)])
+            else:
+                fail(f"layout: {plain[0]} in {current} has m={count}, which only rppd may have")
     if name not in bodies:
         fail(f"layout: no subcircuit {name} in {path}")
 
