@@ -578,10 +578,23 @@ def draw_conveyor(layout, kit, variant, path):
                   f" (centroid from A: {offsets})")
     cell = layout.create_cell(variant)
     draw = Draw(layout, cell)
-    banks = [matched_units(devices, s) for s in nstrips + pstrips if s.own_sources]
-    for strip in nstrips + pstrips:
-        if strip.own_sources:
-            print(f"layout: {variant} source resistors of {', '.join(strip.names)}: {strip.unit_order}")
+    banked = [s for s in nstrips + pstrips if s.own_sources]
+    banks = [matched_units(devices, s) for s in banked]
+
+    # a replica's unit, equal to a bank's units and on its rail, goes to the bank's centre
+    for strip, bank in zip(banked, banks):
+        unit = (bank[1].size("w"), bank[1].size("l"))
+        rail = bank[0].nodes[0]
+        taken = [d for other in banks for d in other]
+        for d in devices:
+            if d.model == "rppd" and d not in taken and (d.size("w"), d.size("l")) == unit \
+                    and rail in d.nodes[:2]:
+                middle = len(bank) // 2
+                bank.insert(middle, d)
+                order = strip.unit_order.split()
+                strip.unit_order = " ".join(order[:middle] + ["R"] + order[middle:])
+                break
+        print(f"layout: {variant} source resistors of {', '.join(strip.names)}: {strip.unit_order}")
     matched = [d for bank in banks for d in bank]
     passives = matched + [d for d in devices if d.model in ("rppd", "cap_cmim") and d not in matched]
 
