@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/invel.toml
 CORNERS := typical slow fast
 
-.PHONY: setup tables size sim corners cal crossings model datasheet flow layout kit-rules test clean
+.PHONY: setup tables size sim corners cal crossings model datasheet flow layout layout-picture kit-rules test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -53,6 +53,10 @@ layout: build/layout/biquad_hq.gds
 
 build/layout/biquad_hq.gds: layout/biquad_hq.py cells/biquad_hq.spice cells/ccii.spice cells/trim_array.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_hq.py
+
+# the core's picture in the datasheet and the layout notes, redrawn with the GDS
+layout-picture:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_hq.py -rd png=layout/biquad_hq.png
 
 kit-rules: layout
 	$(PYTHON) layout/kit_rules.py build/layout/biquad_hq.gds
