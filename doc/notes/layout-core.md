@@ -8,9 +8,8 @@ widths, lengths or finger counts in those cells needs only a rerun of `make layo
 
 ![layout](../../layout/biquad_hq.png)
 
-The picture comes from the same build as the results below, drawn by
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad_hq.py -rd png=layout/biquad_hq.png
+The picture comes from the same build as the results below, drawn by `make layout-picture`
+(layout/biquad_hq.py with `-rd png=layout/biquad_hq.png`).
 
 ## Floor plan
 
@@ -25,10 +24,12 @@ in the gap between the two groups.
 Each conveyor is an NMOS row and a mirrored PMOS row around a channel of Metal3 tracks 1 um apart,
 one track a net. Every device terminal reaches its track on its own Metal2 column (NMOS on even
 columns, PMOS on odd ones, 0.5 um apart), so no two stubs meet. Ports leave the conveyor upwards on
-Metal4. The branches, the input pair, Rz and the Miller capacitor stand together at the right end,
-next to the resistor that X drives.
+Metal4. The rows are hand-placed by device name (ROWS in the script), and the floating PMOS and its
+replica sit in wells of their own, tied to their sources, 1.8 um from the row's well. The branches,
+the input pair, Rz and the Miller capacitor stand together at the right end, next to the resistor
+that X drives. Right of the rows stand the conveyor's rppd units and then its MIM capacitors.
 
-The core measures 801 x 121 um (9.7e4 um2 by signoff's area figure).
+The core measures 1339 x 135 um (1.81e5 um2 by signoff's area figure).
 
 ## Matching
 
@@ -36,10 +37,11 @@ The core measures 801 x 121 um (9.7e4 um2 by signoff's area figure).
 |---|---|
 | Trim array units | 4 x 8 core of 2.45 um units at 4.2 um pitch, bits grouped symmetrically about the centre, ring of 28 dummy units tied to the top plate, one bottom plate for units of one bit that touch |
 | Fixed part | one 15.25 um MIM beside the ring, its TopMetal1 strapped to the ring's first column |
-| Coefficient copies | the push and pull devices of the X branch and of each z branch are split into pairs of fingers around a shared drain (single fingers for an odd count) and interleaved A B C C B A (CCII S) and A B B A (CCII 1) on one gate bar, with a dummy finger at each end whose gate, source and drain are on the rail |
-| Resistors | rppd 1 um wide, each one straight segment standing upright, between two shorted dummies of its own length |
+| Coefficient copies | the push and pull devices of the X branch and of each z branch share one gate bar, with a dummy finger at each end whose gate, source and drain are on the rail, in an order that puts every copy's centroid on its X device's (orders in the note on the class-AB conveyor's layout) |
+| Pull degeneration | equal 2 kohm rppd units, eight a branch, in the order of the fingers between two shorted dummy units, with the pull replica's unit at the row's centre |
+| Section resistors | rppd 1 um wide, each one straight segment standing upright, between two shorted dummies of its own length |
 
-The resistors are not split into equal unit segments. Every segment of rppd carries its own two
+The section's resistors are not split into equal unit segments. Every segment of rppd carries its own two
 heads (35 ohm each at 1 um width), so a split resistor simulates higher than its single-segment
 schematic. Unit segments need the schematic to list each resistor as its series units.
 
@@ -58,11 +60,13 @@ Every port is labelled in the top cell on the metal that carries it.
 | Check | Command | Time |
 |---|---|---|
 | drawing | `make layout` | 3 s |
-| kit DRC, LVS, extraction, core_q at three corners, planted fault | `signoff run signoff/biquad_hq.toml` | about 1 min |
+| kit DRC, LVS, extraction, core_q at three corners, planted fault | `signoff run signoff/biquad_hq.toml` | its checks took 30 s and section_b 2 min on two jobs |
 | LU.b and wide-metal spacing, our own script | `make kit-rules` | under 1 s |
 
 The kit's deck runs on one thread. `signoff extract signoff/biquad_hq.toml biquad_hq` gives the match
-alone in a few seconds.
+alone in a few seconds. The extracted netlist that the model and the filter's refit read comes from
+`make layout && signoff extract signoff/invel.toml biquad_hq`, which writes
+build/extracted/biquad_hq.spice.
 
 The planted layout fault (tests/cases/faults/layout_code_order.patch) drives each trim switch from the
 code line of the mirrored bit, as a script that counts the code MSB first would. LVS finds it.
@@ -75,25 +79,30 @@ fails and with 2 when the GDS can't be read.
 
 ## Results
 
-From `signoff run signoff/biquad_hq.toml`, and `signoff sim signoff/biquad_hq.toml section_b
---schematic` at each corner, with the cells as of 24 December 2026, 06:11. LVS refuses ideal
-capacitors, so cells/biquad_hq.spice carries no estimated wire loads now that the core is drawn.
+From `signoff run signoff/biquad_hq.toml --only drc,lvs,pex,faults`, `make kit-rules` and `signoff
+sim signoff/biquad_hq.toml section_b --corner typical,slow,fast -j 2` (with and without
+`--schematic`) at commit aea1cd6, which holds the conveyor frozen at cfb6b91 and section B's
+resistors of 500886d. LVS refuses ideal capacitors, so cells/biquad_hq.spice carries no estimated
+wire loads now that the core is drawn.
 
 | Check | Result |
 |---|---|
 | kit DRC (KLayout deck, one thread) | 0 errors |
-| LVS (Magic and netgen) | match |
+| LVS (Magic and netgen) | match, 708 devices and 16 ports |
 | planted fault layout_code_order | caught by LVS |
-| LU.b, own script | worst 6.45 um (limit 20 um) |
+| extraction | 4426 fF of wiring |
+| LU.b, own script | worst 7.45 um (limit 20 um) |
 | wide-metal space, own script | Metal1 0.32 um (limit 0.22), Metal5 above 0.48 um, no wide line elsewhere near a neighbour |
 
-| Corner | Q, schematic | Q, extracted | f0, schematic | f0, extracted |
-|---|---|---|---|---|
-| typical | 2.556 | 2.512 | 20.02 MHz | 18.08 MHz |
-| slow | 2.517 | 2.498 | 16.74 MHz | 15.21 MHz |
-| fast | 2.704 | 2.624 | 23.99 MHz | 21.51 MHz |
+| Corner | Code | Q, schematic | Q, extracted | f0, schematic | f0, extracted |
+|---|---|---|---|---|---|
+| typical | 14 | 1.838 | 1.813 | 25.13 MHz | 22.23 MHz |
+| slow | 6 | 1.819 | 1.796 | 25.20 MHz | 22.26 MHz |
+| fast | 25 | 1.861 | 1.837 | 24.73 MHz | 21.94 MHz |
 
-The section is fitted from 2 to 100 MHz at the fixed code 16. core_q (2.886 to 3.190) is missed on
-the schematic and on the extracted core alike, and the layout takes 0.8 to 3.0% more off Q. The
-extracted f0 lies 9 to 10% below the schematic's at every corner, mostly from the MIM fringe of the
-2.45 um units (see the note on bit coupling), which the replica's schematic arrays do not have.
+The section is fitted at the code that the calibration path's search finds at each corner. core_q
+(2.886 to 3.190) is missed on the schematic and on the extracted core alike, and the layout takes
+1.3 to 1.4% more off Q. The extracted f0 lies 11.5% below the schematic's at every corner, mostly
+from the MIM fringe of the 2.45 um units (see the note on bit coupling), which the replica's
+schematic arrays do not have. The full `signoff run signoff/biquad_hq.toml` and the filter and whole
+benches were not run on this core.
