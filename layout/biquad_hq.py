@@ -148,7 +148,15 @@ def read_subckt(path, name, flat=False):
         elif current:
             params = dict(w.split("=", 1) for w in words if "=" in w)
             plain = [w for w in words if "=" not in w]
-            bodies[current][1].append(Device(plain[0], plain[1:-1], plain[-1], params))
+            count = int(params.pop("m", "1"))
+            if count == 1:
+                bodies[current][1].append(Device(plain[0], plain[1:-1], plain[-1], params))
+            elif plain[-1] == "rppd":
+                # each of m resistors in parallel is a unit of its own
+                bodies[current][1].extend([Device(f"{plain[0]}.{k}", plain[1:-1], plain[-1], params)
+                                            for k in range(count)])
+            else:
+                fail(f"layout: {plain[0]} in {current} has m={count}, which only rppd may have")
     if name not in bodies:
         fail(f"layout: no subcircuit {name} in {path}")
 
@@ -203,9 +211,11 @@ class Kit:
 
 # MOS STRIPS
 class Strip:
-    """One row of MOS fingers with one gate and one source net, whose drains may belong to several devices.
+    """One row of MOS fingers on one gate, whose drains may belong to several devices.
 
     Drawn with the channel side up: active from -h to 0, gate bar above it, source bar below it.
+    The source is one net, or a list of nets with one for each device when every device has a
+    resistor of its own under its source.
     """
 
     def __init__(self, kind, members, gate, source, units):
@@ -214,6 +224,9 @@ class Strip:
         self.gate = gate
         self.source = source
         self.units = units          # (member index, width per finger, length, fingers) left to right
+        self.own_sources = isinstance(source, list)
+        self.well = None            # source net of a PMOS in a well of its own
+        self.centres = {}           # gate centres of each member's fingers, once drawn
 
 
 def drain_via(draw, x, y):
@@ -233,16 +246,25 @@ def parity_column(x, odd):
 
 
 BAR_PITCH = 0.45
+WELL_GAP = 1.8       # NWell to NWell of another net
 
 
 def strip_depth(kit, strip):
-    """Active height, and the depth that the drain bars need: short fingers with several drains
-    get their drain stripes drawn on below the active."""
+    """Active height, the depth that the drain bars need and the drain bars' pitch. Short fingers
+    with several drains get their drain stripes drawn on below the active, and the source bars
+    of devices with sources of their own come under the drain bars."""
     _, width, length, fingers = strip.units[0]
     height = kit.active_height(kit.mos(strip.kind, width * fingers, length, fingers))
     count = len(strip.members)
     pitch = BAR_PITCH if count == 1 else max(BAR_PITCH, (height - 0.7) / (count - 1))
-    return height, max(height, 0.35 + (count - 1) * pitch + 0.25), pitch
+    depth = max(height, 0.35 + (count - 1) * pitch + 0.25)
+    if strip.own_sources:
+        depth += count * BAR_PITCH + 0.2
+    return height, depth, pitch
+
+
+def source_bar(depth, member):
+    return snap(-depth + 0.45 + member * BAR_PITCH)
 
 
 def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
@@ -251,22 +273,23 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
     terminals = []
     gate_column = parity_column(x0 + 0.2, odd)
     x = gate_column + 0.55
-    stripes = []              # (x1, x2, net, drain owner or None for a source)
+    stripes = []              # (x1, x2, device or None for a dummy, drain)
     poly = []
     dummies = []
     for member, width, length, fingers in strip.units:
         cell = kit.mos(strip.kind, width * fingers, length, fingers)
         draw.place(cell, x, -height)
         for index, (s1, s2) in enumerate(kit.stripes(cell)):
-            drain = index % 2 and member is not None
-            stripes.append((x + s1, x + s2, strip.members[member] if drain else strip.source,
-                            member if drain else None))
+            stripes.append((x + s1, x + s2, member, bool(index % 2) and member is not None))
         for p1, p2 in kit.fingers(cell):
             (dummies if member is None else poly).append((x + p1, x + p2))
+            if member is not None:
+                strip.centres.setdefault(member, []).append(x + (p1 + p2) / 2)
         x += cell.bbox().right / 1000 + (0.5 if strip.kind == "pmos" else 0.3)
     if not stripes:
         fail(f"layout: no stripes found in {strip.kind} {strip.units}")
     active_right = max(s[1] for s in stripes) + 0.07
+    strip.span = (min(s[0] for s in stripes) - 0.07, active_right)
 
     # gate bar above the fingers
     left_poly, right_poly = min(p[0] for p in poly), max(p[1] for p in poly)
@@ -279,54 +302,137 @@ def draw_strip(draw, kit, strip, x0, odd, rail, rail_y):
     terminals.append((strip.gate, gate_column, 0.33))
 
     # source bar below the fingers
-    sources = [s for s in stripes if s[3] is None]
-    drains = [s for s in stripes if s[3] is not None]
+    sources = [s for s in stripes if not s[3]]
+    drains = [s for s in stripes if s[3]]
     bar_bottom = -depth - 0.56
-    for s1, s2, _, _ in sources:
+    tied = [s for s in sources if s[2] is None] if strip.own_sources else sources
+    for s1, s2, _, _ in tied:
         draw.box("metal1", s1, bar_bottom, s2, -height + 0.1)
-    draw.box("metal1", min(s[0] for s in sources), bar_bottom, max(s[1] for s in sources), -depth - 0.30)
+    if not strip.own_sources:
+        draw.box("metal1", min(s[0] for s in sources), bar_bottom, max(s[1] for s in sources), -depth - 0.30)
     for p1, p2 in dummies:
         # dummy gates reach down under the source bar and take its net through a contact
         centre = (p1 + p2) / 2
         half = max(p2 - p1, 0.30) / 2
         draw.box("gatpoly", centre - half, bar_bottom - 0.02, centre + half, -height - 0.1)
         draw.box("cont", centre - 0.08, bar_bottom + 0.05, centre + 0.08, bar_bottom + 0.21)
-    if depth > height:
+    drain_depth = depth - len(strip.members) * BAR_PITCH - 0.2 if strip.own_sources else depth
+    if drain_depth > height:
         for s1, s2, _, _ in drains:
-            draw.box("metal1", s1, -depth, s2, -height + 0.1)
+            draw.box("metal1", s1, -drain_depth, s2, -height + 0.1)
+    if strip.own_sources:
+        for p1, p2 in dummies:
+            left = max(s[0] for s in tied if s[1] <= p1)
+            right = min(s[1] for s in tied if s[0] >= p2)
+            draw.box("metal1", left, bar_bottom, right, -depth - 0.30)
 
     # drain bars, lowest bar to the furthest column so that no stub crosses a bar
     count = len(strip.members)
     column = parity_column(active_right + 0.45, odd)
-    for member, net in enumerate(strip.members):
-        y = snap(-height / 2 if count == 1 else -0.35 - member * pitch)
-        for s1, s2, _, owner in drains:
-            if owner == member:
-                centre = (s1 + s2) / 2
-                drain_via(draw, centre, y)
-        first = min(s[0] for s in drains if s[3] == member)
-        draw.wire_h("metal2", first + 0.08 - 0.045, column + member * 2 * COLUMN, y)
-        terminals.append((net, column + member * 2 * COLUMN, y))
-    column += count * 2 * COLUMN
+    bars = [(net, snap(-height / 2 if count == 1 else -0.35 - member * pitch), True)
+            for member, net in enumerate(strip.members)]
+    if strip.own_sources:
+        bars += [(net, source_bar(depth, count - 1 - member), False)
+                 for member, net in enumerate(strip.source)]
+    for index, (net, y, drain) in enumerate(bars):
+        member = index % count
+        ends = [s for s in stripes if s[2] == member and s[3] == drain]
+        for s1, s2, _, _ in ends:
+            if not drain:
+                draw.box("metal1", s1, y, s2, -height + 0.1)
+            drain_via(draw, (s1 + s2) / 2, y)
+        draw.wire_h("metal2", ends[0][0] + 0.08 - 0.045, column + index * 2 * COLUMN, y)
+        terminals.append((net, column + index * 2 * COLUMN, y))
+    column += len(bars) * 2 * COLUMN
 
     # source to the rail, or up a riser beside the strip
-    if strip.source == rail:
+    if strip.own_sources:
+        for s1, s2, _, _ in tied:
+            draw.box("metal1", s1, rail_y, s2, bar_bottom)
+    elif strip.source == rail:
         draw.box("metal1", min(s[0] for s in sources), rail_y, max(s[1] for s in sources), -depth - 0.30)
     else:
         draw.box("metal1", max(s[1] for s in sources) - 0.1, bar_bottom, column + 0.1, -depth - 0.30)
         draw.box("metal1", column - 0.1, bar_bottom, column + 0.1, 0.75)
+        if strip.well:
+            tap_top = bar_bottom - 0.3
+            draw.ntap(strip.span[0], strip.span[1], tap_top - 0.6, tap_top)
+            draw.box("metal1", strip.span[0], tap_top - 0.3, strip.span[1], bar_bottom + 0.1)
         draw.via("metal1", column, 0.75, pad=0.3)
         terminals.append((strip.source, column, 0.75))
         column += 2 * COLUMN
     return column, terminals
 
 
-def interleave(members, fingers):
-    """Finger order of devices drawn together, mirrored each round: A B C C B A A B C ..."""
+def matched_units(devices, strip):
+    """The rppd units under the sources of a strip's devices, in the order of their fingers, and a
+    shorted dummy unit at each end."""
+    resistors = [d for d in devices if d.model == "rppd"]
+    chains = []
+    for source in strip.source:
+        found, todo = [], [source]
+        while todo:
+            net = todo.pop()
+            for device in resistors:
+                if device not in found and net in device.nodes[:2]:
+                    found.append(device)
+                    todo += [n for n in device.nodes[:2] if n != net and n not in RAILS.values()]
+        chains.append(found)
+    units = {(d.size("w"), d.size("l")) for chain in chains for d in chain}
+    if not all(chains) or len(units) != 1 or len({len(chain) for chain in chains}) != 1:
+        fail(f"layout: the source resistors of {', '.join(strip.members)} are not equal units")
+    rail = next(n for d in chains[0] for n in d.nodes[:2] if n in RAILS.values())
+    dummy = Device("dummy", [rail, rail, "vss"], "rppd", chains[0][0].params)
+    remaining = [list(chain) for chain in chains]
+    members = interleave(chains, len(chains[0]))
+    order = [remaining[member].pop(0) for member in members]
+    strip.unit_order = "D " + " ".join("ABC"[member] for member in members) + " D"
+    return [dummy] + order + [dummy]
+
+
+def finger_units(members, count):
+    """(member, fingers) left to right for `members` devices of `count` fingers each, on one gate.
+
+    Fingers go in pairs around a shared drain where the count allows, for half the drain junction.
+    Where pairs can't share one centroid (seven pairs each of two devices), the order is taken
+    finger by finger, A B B A A B ..., and neighbouring fingers of one device are paired.
+    """
+    def spread(units):
+        position, centres = 0, {}
+        for member, fingers in units:
+            centres.setdefault(member, []).extend(position + k for k in range(fingers))
+            position += fingers
+        means = [sum(xs) / len(xs) for xs in centres.values()]
+        return max(means) - min(means)
+
+    if count % 2:
+        return [(member, 1) for member in interleave(range(members), count)]
+    pairs = [(member, 2) for member in interleave(range(members), count // 2)]
+    if spread(pairs) < 1e-9:
+        return pairs
+    runs = []
+    for member in interleave(range(members), count):
+        if runs and runs[-1][0] == member and runs[-1][1] < 2:
+            runs[-1] = (member, 2)
+        else:
+            runs.append((member, 1))
+    return runs if spread(runs) < spread(pairs) else pairs
+
+
+def interleave(members, rounds):
+    """Finger order of devices drawn together, mirrored each round: A B C C B A A B C ...
+
+    An odd number of rounds of an odd number of devices ends in one rotation a device instead
+    (A B C B C A C A B), which puts every centroid at the same place.
+    """
+    step = list(range(len(members)))
+    count = len(step)
+    rotated = count if count % 2 == 1 and rounds % 2 == 1 and count > 1 and rounds >= count else 0
     order = []
-    for round_index in range(fingers):
-        step = list(range(len(members)))
+    for round_index in range(rounds - rotated):
         order += step if round_index % 2 == 0 else step[::-1]
+    for shift in range(rotated):
+        order += step[shift:] + step[:shift]
     return order
 
 
@@ -335,9 +441,17 @@ def interleave(members, fingers):
 # X device.
 GROUPS = [("xbx/MP", "xbz1/MP", "xbz2/MP"), ("xbx/MN", "xbz1/MN", "xbz2/MN")]
 RAILS = {"nmos": "vss", "pmos": "vdda"}
-# Order of the strips in each row, left to right. The branches and the input pair end up at the
-# right, beside Rz and the Miller capacitor, so that the X net stays short.
-ROW_PLACE = ["xbias/", "xdrive/", "xinput/", "xb"]
+# Strips of each row left to right, by the name of their first device. The branches and the input
+# pair stand at the right end, beside the compensation, so that the X net stays short.
+ROWS = {
+    "nmos": ["xbias/MB3", "xbias/MB6", "xbias/MB5", "xbias/MSC", "xbias/MSF", "xbias/MFW",
+             "xinput/MM1", "xinput/MM2", "xinput/MK1", "xinput/MK2", "xbias/MRFN", "xinput/MFN",
+             "xinput/MT", "xinput/M1", "xinput/M2", "xbias/MRNC", "xbias/MRN",
+             "xbx/MNC", "xbz1/MNC", "xbz2/MNC", "xbx/MN"],
+    "pmos": ["xbias/MB1", "xbias/MB2", "xbias/MB4", "xbias/MB7", "xbias/MSN", "xinput/MS1",
+             "xinput/MS2", "xinput/MC1", "xinput/MC2", "xbias/MRFP", "xinput/MFP", "xbias/MRQC",
+             "xbias/MRPC", "xbias/MRQ", "xbias/MRP", "xbx/MPC", "xbz1/MPC", "xbz2/MPC", "xbx/MP"],
+}
 Z_NETS = ("z1", "z2")    # bottom of the channel
 X_NETS = ("xs", "x")     # top of the channel, nearest to where the ports leave
 
@@ -346,6 +460,11 @@ def strips_of(kit, devices, kind):
     rail = RAILS[kind]
     mos = [d for d in devices if d.model == f"sg13_lv_{kind}"]
     names = {re.sub(r"(^|/)[xX]([^/]*)$", r"\1\2", d.name): d for d in mos}
+    place = {d.name: ROWS[kind].index(n) for n, d in names.items() if n in ROWS[kind]}
+    grouped = {n for group in GROUPS for n in group}
+    missing = [n for n, d in names.items() if d.name not in place and n not in grouped]
+    if missing:
+        fail(f"layout: no place in the {kind} row for {', '.join(missing)}")
     used = set()
     strips = []
     for group in GROUPS:
@@ -356,19 +475,26 @@ def strips_of(kit, devices, kind):
         fingers = {int(d.params.get("ng", "1")) for d in present}
         lengths = {d.size("l") for d in present}
         gates = {d.nodes[1] for d in present}
-        sources = {d.nodes[2] for d in present}
-        if len(widths) > 1 or len(fingers) > 1 or len(lengths) > 1 or len(gates) > 1 or sources != {rail}:
+        sources = [d.nodes[2] for d in present]
+        if set(sources) == {rail}:
+            source = rail
+        elif len(set(sources)) == len(present) and rail not in sources:
+            source = sources
+        else:
+            source = None
+        bodies = {d.nodes[3] for d in present}
+        if len(widths) > 1 or len(fingers) > 1 or len(lengths) > 1 or len(gates) > 1 or source is None \
+                or bodies != {rail}:
             fail(f"layout: {', '.join(d.name for d in present)} can't be drawn together")
         width, count, length = widths.pop(), fingers.pop(), lengths.pop()
-        # fingers in pairs around a shared drain where the count allows, for half the drain junction
-        pair = 2 if count % 2 == 0 else 1
         # a dummy finger at each end, its drain on the rail, so that every device sees the same
         # neighbours
-        units = [(None, width, length, 1)] + [(member, width, length, pair)
-                                              for member in interleave(present, count // pair)] \
+        units = [(None, width, length, 1)] + [(member, width, length, fingers)
+                                              for member, fingers in finger_units(len(present), count)] \
             + [(None, width, length, 1)]
-        strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), rail, units)
-        strip.rank = (len(ROW_PLACE), 0)
+        strip = Strip(kind, [d.nodes[0] for d in present], gates.pop(), source, units)
+        strip.rank = place[present[0].name]
+        strip.names = [d.name for d in present]
         strips.append(strip)
         used.update(d.name for d in present)
     for d in mos:
@@ -379,8 +505,11 @@ def strips_of(kit, devices, kind):
             drain, source = source, drain
         count = int(d.params.get("ng", "1"))
         strip = Strip(kind, [drain], gate, source, [(0, d.size("w") / count, d.size("l"), count)])
-        place = [i for i, prefix in enumerate(ROW_PLACE) if d.name.startswith(prefix)]
-        strip.rank = (place[0] if place else 0, 1 if gate in ("xs", "y") else 0)
+        strip.rank = place[d.name]
+        if d.nodes[3] != rail:
+            if kind != "pmos" or d.nodes[3] != source:
+                fail(f"layout: {d.name} has its body on {d.nodes[3]}")
+            strip.well = source
         strips.append(strip)
     return sorted(strips, key=lambda s: s.rank)
 
@@ -392,17 +521,32 @@ def draw_row(layout, kit, name, strips, odd):
     rail = RAILS[kind]
     deepest = max(strip_depth(kit, s)[1] for s in strips)
     rail_y = -deepest - 1.2
+    # a well of its own ends WELL_GAP above the row's well along the rail
+    for strip in strips:
+        if strip.well:
+            rail_y = min(rail_y, -strip_depth(kit, strip)[1] - 1.76 - WELL_GAP - 0.1)
     x = 0.0
     terminals = []
+    wells = []                # [left, right, own well's net or None]
     for strip in strips:
+        if wells and (strip.well or wells[-1][2]):
+            x = max(x, wells[-1][1] + WELL_GAP)
         x, feet = draw_strip(draw, kit, strip, x, odd, rail, rail_y)
         terminals += feet
+        left, right = strip.span[0] - 0.4, strip.span[1] + 0.4
+        if wells and not strip.well and not wells[-1][2]:
+            wells[-1][1] = right
+        else:
+            wells.append([left, right, strip.well])
     draw.box("metal1", -0.5, rail_y - 1.0, x + 0.5, rail_y)
     if kind == "nmos":
         draw.ptap(-0.4, x + 0.4, rail_y - 0.85, rail_y - 0.25)
     else:
         draw.ntap(-0.4, x + 0.4, rail_y - 0.85, rail_y - 0.25)
-        draw.box("nwell", -0.8, rail_y - 1.25, x + 0.8, 0.7)
+        draw.box("nwell", -0.8, rail_y - 1.25, x + 0.8, rail_y + 0.1)
+        for left, right, own in wells:
+            bottom = -strip_depth(kit, next(s for s in strips if s.well == own))[1] - 1.76 if own else rail_y
+            draw.box("nwell", left, bottom, right, 0.7)
     return cell, terminals, x, rail_y - 1.0
 
 
@@ -423,14 +567,41 @@ def draw_conveyor(layout, kit, variant, path):
         fail(f"layout: no z copy of {variant} is drawn with its X device, see GROUPS")
     nrow, nfeet, nwidth, nbottom = draw_row(layout, kit, f"{variant}_nmos", nstrips, False)
     prow, pfeet, pwidth, pbottom = draw_row(layout, kit, f"{variant}_pmos", pstrips, True)
+
+    # finger order and each copy's centroid from its X device's
+    for strip in nstrips + pstrips:
+        if len(strip.members) > 1:
+            order = " ".join("D" if m is None else "ABC"[m] * fingers for m, _, _, fingers in strip.units)
+            centre = {m: sum(xs) / len(xs) for m, xs in strip.centres.items()}
+            offsets = ", ".join(f"{'ABC'[m]} {round(centre[m] - centre[0], 3) + 0.0:+.3f} um" for m in sorted(centre) if m)
+            print(f"layout: {variant} {', '.join(strip.names)} as A to {'ABC'[len(strip.names) - 1]}: {order}"
+                  f" (centroid from A: {offsets})")
     cell = layout.create_cell(variant)
     draw = Draw(layout, cell)
-    passives = [d for d in devices if d.model in ("rppd", "cap_cmim")]
+    banked = [s for s in nstrips + pstrips if s.own_sources]
+    banks = [matched_units(devices, s) for s in banked]
+
+    # a replica's unit, equal to a bank's units and on its rail, goes to the bank's centre
+    for strip, bank in zip(banked, banks):
+        unit = (bank[1].size("w"), bank[1].size("l"))
+        rail = bank[0].nodes[0]
+        taken = [d for other in banks for d in other]
+        for d in devices:
+            if d.model == "rppd" and d not in taken and (d.size("w"), d.size("l")) == unit \
+                    and rail in d.nodes[:2]:
+                middle = len(bank) // 2
+                bank.insert(middle, d)
+                order = strip.unit_order.split()
+                strip.unit_order = " ".join(order[:middle] + ["R"] + order[middle:])
+                break
+        print(f"layout: {variant} source resistors of {', '.join(strip.names)}: {strip.unit_order}")
+    matched = [d for bank in banks for d in bank]
+    passives = matched + [d for d in devices if d.model in ("rppd", "cap_cmim") and d not in matched]
 
     # channel nets
     nets = []
     for net, _, _ in nfeet + pfeet:
-        if net not in nets and net not in RAILS.values():
+        if net not in nets:
             nets.append(net)
     for d in passives:
         nets += [n for n in d.nodes[:2] if n not in nets]
@@ -456,8 +627,6 @@ def draw_conveyor(layout, kit, variant, path):
     reach = {net: [] for net in nets}
     for feet, y0, sign in ((nfeet, y_nmos, 1), (pfeet, y_pmos, -1)):
         for net, x, y in feet:
-            if net in RAILS.values():
-                fail(f"layout: {variant} has a {net} terminal off its rail")
             foot = y0 + sign * y
             draw.wire_v("metal2", x, foot, track[net])
             draw.via("metal2", x, track[net], pad=STUB)
@@ -472,6 +641,15 @@ def draw_conveyor(layout, kit, variant, path):
     for d in passives:
         if d.model == "cap_cmim":
             x = draw_mim(draw, kit, d, x, track, reach)
+
+    # rail tracks down or up to their rails at the right end, clear of the rows and passives
+    for net, rail_y in (("vss", 0.5), ("vdda", height - 0.5)):
+        if net in track:
+            draw.wire_v("metal2", x, track[net], rail_y)
+            draw.via("metal2", x, track[net], pad=STUB)
+            draw.via("metal1", x, rail_y, pad=0.3)
+            reach[net].append(x)
+            x += 1.0
     width = x + 1.0
 
     # ports leave upwards on Metal4, over the rows only, where no other Metal4 is drawn
@@ -503,7 +681,7 @@ def draw_rppd(draw, kit, device, x, top, track, reach):
     """A resistor standing below the channel, its ends going up to their tracks on Metal2."""
     length, width = device.size("l"), device.size("w")
     cell = kit.pcell("rppd", w=f"{width:.4g}u", l=f"{length:.4g}u", b="0")
-    y0 = top - length - 0.6
+    y0 = max(top - length - 0.6, 1.8)
     left = parity_column(x + 0.2, False)
     body = left + 0.8
     draw.place(cell, body, y0)
