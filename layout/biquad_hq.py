@@ -438,19 +438,35 @@ def interleave(members, rounds):
 
 # CONVEYOR
 # Devices drawn together share gate and source, and each z copy sits finger by finger with its
-# X device.
-GROUPS = [("xbx/MP", "xbz1/MP", "xbz2/MP"), ("xbx/MN", "xbz1/MN", "xbz2/MN")]
+# X device. The mirror pairs of the reference and of each booster stand side by side, one
+# finger each in the same orientation.
+REGULATORS = ("xref", "xbst1", "xbst2")
+GROUPS = [("xbx/MP", "xbz1/MP", "xbz2/MP"), ("xbx/MN", "xbz1/MN", "xbz2/MN")] \
+    + [(f"{r}/MDP", f"{r}/MMP") for r in REGULATORS] + [(f"{r}/MDN", f"{r}/MMN") for r in REGULATORS]
 RAILS = {"nmos": "vss", "pmos": "vdda"}
+
+
+def regulator(instance, kind):
+    """Strips of a reference or booster, left of the cascode it serves: sensing device, mirror
+    pair, current source."""
+    names = ("MBN", "MDP", "MLN") if kind == "nmos" else ("MBP", "MDN", "MLP")
+    return [f"{instance}/{name}" for name in names]
+
+
 # Strips of each row left to right, by the name of their first device. The branches and the input
-# pair stand at the right end, beside the compensation, so that the X net stays short.
+# pair stand at the right end, beside the compensation, so that the X net stays short. The
+# reference stands with the X branch's cascode and each booster with its copy's.
 ROWS = {
     "nmos": ["xbias/MB3", "xbias/MB6", "xbias/MB5", "xbias/MSC", "xbias/MSF", "xbias/MFW",
              "xinput/MM1", "xinput/MM2", "xinput/MK1", "xinput/MK2", "xbias/MRFN", "xinput/MFN",
              "xinput/MT", "xinput/M1", "xinput/M2", "xbias/MRNC", "xbias/MRN",
-             "xbx/MNC", "xbz1/MNC", "xbz2/MNC", "xbx/MN"],
+             *regulator("xref", "nmos"), "xbx/MNC", *regulator("xbst1", "nmos"), "xbz1/MNC",
+             *regulator("xbst2", "nmos"), "xbz2/MNC", "xbx/MN"],
     "pmos": ["xbias/MB1", "xbias/MB2", "xbias/MB4", "xbias/MB7", "xbias/MSN", "xinput/MS1",
              "xinput/MS2", "xinput/MC1", "xinput/MC2", "xbias/MRFP", "xinput/MFP", "xbias/MRQC",
-             "xbias/MRPC", "xbias/MRQ", "xbias/MRP", "xbx/MPC", "xbz1/MPC", "xbz2/MPC", "xbx/MP"],
+             "xbias/MRPC", "xbias/MRQ", "xbias/MRP",
+             *regulator("xref", "pmos"), "xbx/MPC", *regulator("xbst1", "pmos"), "xbz1/MPC",
+             *regulator("xbst2", "pmos"), "xbz2/MPC", "xbx/MP"],
 }
 Z_NETS = ("z1", "z2")    # bottom of the channel
 X_NETS = ("xs", "x")     # top of the channel, nearest to where the ports leave
@@ -563,7 +579,8 @@ class Drawn:
 def draw_conveyor(layout, kit, variant, path):
     ports, devices = read_subckt(path, variant, flat=True)
     nstrips, pstrips = strips_of(kit, devices, "nmos"), strips_of(kit, devices, "pmos")
-    if any(p in Z_NETS for p in ports) and not any(len(s.members) > 1 for s in nstrips + pstrips):
+    copied = [s for s in nstrips + pstrips if len(s.members) > 1 and s.names[0].startswith("xbx/")]
+    if any(p in Z_NETS for p in ports) and not copied:
         fail(f"layout: no z copy of {variant} is drawn with its X device, see GROUPS")
     nrow, nfeet, nwidth, nbottom = draw_row(layout, kit, f"{variant}_nmos", nstrips, False)
     prow, pfeet, pwidth, pbottom = draw_row(layout, kit, f"{variant}_pmos", pstrips, True)
