@@ -28,7 +28,10 @@ columns, PMOS on odd ones, 0.5 um apart), so no two stubs meet. Ports leave the 
 Metal4. The branches, the input pair, Rz and the Miller capacitor stand together at the right end,
 next to the resistor that X drives.
 
-The core measures 801 x 121 um (9.7e4 um2 by signoff's area figure).
+The reference of CCII S and CCII 1 and the booster of each z copy stand in the same rows, each just
+left of the cascode strips that it serves (note: drawn core with regulated copies).
+
+The core measures 1469 x 150 um (2.2e5 um2 by signoff's area figure).
 
 ## Matching
 
@@ -37,6 +40,7 @@ The core measures 801 x 121 um (9.7e4 um2 by signoff's area figure).
 | Trim array units | 4 x 8 core of 2.45 um units at 4.2 um pitch, bits grouped symmetrically about the centre, ring of 28 dummy units tied to the top plate, one bottom plate for units of one bit that touch |
 | Fixed part | one 15.25 um MIM beside the ring, its TopMetal1 strapped to the ring's first column |
 | Coefficient copies | the push and pull devices of the X branch and of each z branch are split into pairs of fingers around a shared drain (single fingers for an odd count) and interleaved A B C C B A (CCII S) and A B B A (CCII 1) on one gate bar, with a dummy finger at each end whose gate, source and drain are on the rail |
+| Reference and boosters | each mirror pair (MDP with MMP, MDN with MMN) one finger a device side by side on one gate bar in the same orientation, a dummy finger at each end, the same strip order in the reference and every booster |
 | Resistors | rppd 1 um wide, each one straight segment standing upright, between two shorted dummies of its own length |
 
 The resistors are not split into equal unit segments. Every segment of rppd carries its own two
