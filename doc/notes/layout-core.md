@@ -29,7 +29,10 @@ replica sit in wells of their own, tied to their sources, 1.8 um from the row's 
 the input pair, Rz and the Miller capacitor stand together at the right end, next to the resistor
 that X drives. Right of the rows stand the conveyor's rppd units and then its MIM capacitors.
 
-The core measures 1339 x 135 um (1.81e5 um2 by signoff's area figure).
+The reference of CCII S and CCII 1 and the booster of each z copy stand in the same rows, each just
+left of the cascode strips that it serves (note: drawn core with regulated copies).
+
+The core measures 1469 x 150 um (2.2e5 um2 by signoff's area figure).
 
 ## Matching
 
@@ -39,6 +42,7 @@ The core measures 1339 x 135 um (1.81e5 um2 by signoff's area figure).
 | Fixed part | one 15.25 um MIM beside the ring, its TopMetal1 strapped to the ring's first column |
 | Coefficient copies | the push and pull devices of the X branch and of each z branch share one gate bar, with a dummy finger at each end whose gate, source and drain are on the rail, in an order that puts every copy's centroid on its X device's (orders in the note on the class-AB conveyor's layout) |
 | Pull degeneration | equal 2 kohm rppd units, eight a branch, in the order of the fingers between two shorted dummy units, with the pull replica's unit at the row's centre |
+| Reference and boosters | each mirror pair (MDP with MMP, MDN with MMN) one finger a device side by side on one gate bar in the same orientation, a dummy finger at each end, the same strip order in the reference and every booster |
 | Section resistors | rppd 1 um wide, each one straight segment standing upright, between two shorted dummies of its own length |
 
 The section's resistors are not split into equal unit segments. Every segment of rppd carries its own two
