@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import math
 import os
@@ -29,6 +30,8 @@ SEED = 20
 INSTANCES = 20           # mismatch draws of each block in the deck of the sigmas
 TARGET_HZ = 20.6e6
 LIMIT = 0.04
+DIP_DB = 0.5             # a dip past the edge level puts the -0.5 dB point inside the passband
+COPY_SEARCH = (0.0, 0.05, 1e-4)      # copy sigma range and resolution of the search
 REPLICA_LOAD_OHM = 1.2e3     # X load of the replica conveyor in the offset deck, as in the ccii bench
 WORK = ROOT / "build" / "model"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "invel" / "spec" / "values.csv"
@@ -230,38 +233,92 @@ def budget_of(run, filt, resistors):
     return dict(terms, balance=balance, on_target=on_target)
 
 
-def sample_filter(filt, sigmas, rng):
+def copy_spread(sigmas, copy_sigma=None):
+    """CCII S's copy covariance and CCII 1's copy sigma, from the deck or all at copy_sigma.
+
+    With copy_sigma the deck's correlation between S's two copies is kept, since both share the X
+    device. The output copy sets no coefficient and keeps the deck's sigma.
+    """
+    cov = np.asarray(sigmas["ccii_cov"], dtype=float)
+    if copy_sigma is None:
+        return cov, sigmas["single_sigma"]
+    if not math.isfinite(copy_sigma) or copy_sigma < 0:
+        raise ValueError(f"model: copy sigma {copy_sigma!r} is not a finite positive fraction")
+    spread = np.sqrt(np.diag(cov))
+    return cov / np.outer(spread, spread) * copy_sigma ** 2, copy_sigma
+
+
+def sample_filter(filt, sigmas, rng, copy_sigma=None):
     """One mismatch draw of the coefficient copies, the section resistors and the capacitor nodes."""
+    cov, single = copy_spread(sigmas, copy_sigma)
+
     def section(part, key):
-        gains = rng.multivariate_normal(sigmas["ccii_mean"], sigmas["ccii_cov"])
+        gains = rng.multivariate_normal(sigmas["ccii_mean"], cov)
         resistors = {name: getattr(part, name).scaled(1 + sigmas["resistors"][key + name] * rng.standard_normal())
                      for name in bench.RESISTORS}
         # C1 and C2 are sums of independent arrays
         c_scale = tuple(1 + sigmas["array_sigma"] / math.sqrt(n) * rng.standard_normal()
                         for n in (part.arrays_c1, part.arrays_c2))
-        return replace(part, s=part.s.scaled(list(gains)),
-                       one=part.one.scaled([1 + sigmas["single_sigma"] * rng.standard_normal()]),
+        return replace(part, s=part.s.scaled(list(gains)), one=part.one.scaled([1 + single * rng.standard_normal()]),
                        c_scale=c_scale, **resistors)
 
     out = filt.out.scaled([1 + sigmas["single_sigma"] * rng.standard_normal()])
     return replace(filt, a=section(filt.a, "a"), b=section(filt.b, "b"), out=out)
 
 
-def monte_carlo(filt, replica, sigmas, comparator_v, vcm, rng):
-    edges, codes, failures = [], [], 0
+def monte_carlo(filt, replica, sigmas, comparator_v, vcm, rng, copy_sigma=None):
+    """Edge, code and passband dip of each sample, and the count of samples without an edge.
+
+    copy_sigma sets every coefficient copy's gain sigma in place of the deck's.
+    """
+    edges, codes, dips, failures = [], [], [], 0
     for _ in range(SAMPLES):
-        sampled = sample_filter(filt, sigmas, rng)
+        sampled = sample_filter(filt, sigmas, rng, copy_sigma)
         r_scale = 1 + sigmas["replica_r_sigma"] * rng.standard_normal()
         charge = (1 + sigmas["replica_offset_v"] * rng.standard_normal() / vcm) / r_scale
         c_scale = 1 + sigmas["array_sigma"] / math.sqrt(model_blocks.REPLICA_ARRAYS) * rng.standard_normal()
         code = replica.search(offset=comparator_v * rng.standard_normal(), c_scale=c_scale, charge_scale=charge)
         codes.append(code)
+        gain = model.response(sampled, code)
+        dips.append(measure.dip(sampled.freqs, gain))
         try:
-            edges.append(model.edge(sampled, code))
+            edges.append(measure.edge(sampled.freqs, gain))
         except ValueError:
             failures += 1
             edges.append(float("nan"))
-    return np.array(edges), np.array(codes), failures
+    return np.array(edges), np.array(codes), failures, np.array(dips)
+
+
+def largest_copy_sigma(filt, replica, sigmas, comparator_v, vcm, seed, span=COPY_SEARCH, allowed=0):
+    """The largest common copy sigma at which no more than allowed samples dip past DIP_DB, by bisection.
+
+    Every trial draws the same samples from seed, so the copies' deviations scale with the sigma and the
+    count of dipping samples rises with it. Returns the sigma (None when exact copies already dip more) and
+    the trials as (sigma, dipping samples, deepest dip in dB, samples outside the edge limit).
+    """
+    trials = []
+
+    def dipping(copy_sigma):
+        edges, _, _, dips = monte_carlo(filt, replica, sigmas, comparator_v, vcm, np.random.default_rng(seed),
+                                        copy_sigma)
+        outside = int(np.sum(~(np.abs(edges / TARGET_HZ - 1) <= LIMIT)))
+        trials.append((copy_sigma, int(np.sum(dips > DIP_DB)), float(dips.max()), outside))
+        say(f"copy sigma {100 * copy_sigma:.3f}%: {trials[-1][1]} of {SAMPLES} samples dip past {DIP_DB} dB "
+            f"(deepest {trials[-1][2]:.3f} dB), {outside} outside the edge limit")
+        return trials[-1][1] > allowed
+
+    low, high, resolution = span
+    if dipping(low):
+        return None, trials
+    if not dipping(high):
+        return high, trials
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if dipping(middle):
+            high = middle
+        else:
+            low = middle
+    return low, trials
 
 
 # TRIM SWEEP
@@ -492,10 +549,69 @@ def write_doc(config, results, comparator, samples, source, failures, started):
     (DOC / "model.md").write_text("\n".join(lines) + "\n")
 
 
+def copy_search(config, corner, comparator_mv):
+    """The largest common copy sigma at one corner, from the model bench and the mismatch deck there."""
+    if comparator_mv is None:
+        comparator = comparator_sigma(config)[0]
+    else:
+        comparator = comparator_mv * 1e-3
+        say(f"comparator offset sigma {comparator_mv:g} mV as given")
+    run = run_bench(config, corner)
+    with_init(run)
+    rc, filt, _, _ = corner_model(run, corner)
+    replica, _ = replica_of(run, filt, rc)
+    sigmas = mismatch_sigmas(rc)
+    deck_sigma = np.sqrt(np.diag(sigmas["ccii_cov"]))
+    correlation = sigmas["ccii_cov"][0][1] / (deck_sigma[0] * deck_sigma[1])
+    say(f"{corner}: deck copy sigma S z1 / S z2 / CCII 1 {100 * deck_sigma[0]:.2f} / {100 * deck_sigma[1]:.2f} / "
+        f"{100 * sigmas['single_sigma']:.2f}%, S copies correlated {correlation:.2f}")
+    seed = SEED + CORNERS.index(corner)
+    nominal = model.response(filt, run["search"]["code"])
+    found, trials = largest_copy_sigma(filt, replica, sigmas, comparator, rc.vcm, seed)
+    # with dips at exact copies, the sigma that adds none to them still says how much the copies take
+    exact = trials[0][1]
+    adding = largest_copy_sigma(filt, replica, sigmas, comparator, rc.vcm, seed, allowed=exact)[0] if exact else found
+    edges, _, _, dips = monte_carlo(filt, replica, sigmas, comparator, rc.vcm, np.random.default_rng(seed))
+    result = {"corner": corner, "code": run["search"]["code"], "largest_copy_sigma": found,
+              "dipping_at_exact_copies": exact, "largest_copy_sigma_adding_none": adding,
+              "nominal_dip_db": measure.dip(filt.freqs, nominal), "nominal_ripple_db": measure.ripple(filt.freqs, nominal),
+              "nominal_edge_mhz": measure.edge(filt.freqs, nominal) / 1e6, "deck_copy_sigma": deck_sigma.tolist(),
+              "deck_single_sigma": sigmas["single_sigma"], "copy_correlation": correlation,
+              "deck_dipping": int(np.sum(dips > DIP_DB)),
+              "deck_outside": int(np.sum(~(np.abs(edges / TARGET_HZ - 1) <= LIMIT))),
+              "comparator_v": comparator, "seed": seed, "samples": SAMPLES, "sigmas": sigmas,
+              "trials": trials}
+    (WORK / f"copy_search_{corner}.json").write_text(json.dumps(result, indent=1))
+    say(f"{corner}: nominal code {result['code']}, edge {result['nominal_edge_mhz']:.3f} MHz, ripple "
+        f"{result['nominal_ripple_db']:.3f} dB, dip {result['nominal_dip_db']:.3f} dB")
+    say(f"{corner}: with the deck's copy sigmas {result['deck_dipping']} of {SAMPLES} samples dip past {DIP_DB} dB "
+        f"and {result['deck_outside']} fall outside the edge limit")
+    if found is None:
+        say(f"{corner}: {exact} samples dip past {DIP_DB} dB with exact copies; the largest copy sigma that "
+            f"adds none to them is {100 * adding:.2f}%")
+    else:
+        say(f"{corner}: largest copy sigma with no sample dipping past {DIP_DB} dB: {100 * found:.2f}%"
+            + (" (the top of the search)" if found >= COPY_SEARCH[1] else ""))
+    return result
+
+
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 invel/model_sweep.py CONFIG")
-    config = sys.argv[1]
+    parser = argparse.ArgumentParser(description="The model's trim sweeps and Monte Carlo at the three corners, "
+                                     "or the largest coefficient copy sigma at one corner.")
+    parser.add_argument("config")
+    parser.add_argument("--copy-search", metavar="CORNER", choices=CORNERS,
+                        help="only search the largest copy sigma at this corner, leaving doc/model.md alone")
+    parser.add_argument("--comparator-mv", type=float,
+                        help="comparator offset sigma in mV for --copy-search, instead of running its bench")
+    arguments = parser.parse_args()
+    config = arguments.config
+    if arguments.copy_search:
+        WORK.mkdir(parents=True, exist_ok=True)
+        try:
+            copy_search(config, arguments.copy_search, arguments.comparator_mv)
+        except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+            sys.exit(f"model sweep: {error}")
+        return
     started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")
     if WORK.exists():
         shutil.rmtree(WORK)
@@ -520,7 +636,7 @@ def main():
             points[int(run["figures"]["code"])] = run["figures"]["transistor_edge_mhz"] * 1e6
             rng = np.random.default_rng(SEED + index)
             offset = comparator[0] if np.isfinite(comparator[0]) else 0.0
-            edges, codes, misses = monte_carlo(filt, replica, sigmas, offset, rc.vcm, rng)
+            edges, codes, misses, _ = monte_carlo(filt, replica, sigmas, offset, rc.vcm, rng)
         except (RuntimeError, ValueError, SystemExit, subprocess.TimeoutExpired) as error:
             failures.append(f"{corner}: {error}")
             say(f"{corner} failed: {error}")

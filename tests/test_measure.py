@@ -82,6 +82,22 @@ def test_ripple_reference_is_one_megahertz():
     assert measure.ripple(freqs, step) == pytest.approx(20 * math.log10(2), abs=1e-6)
 
 
+def test_dip_of_prototype_and_of_a_notch():
+    freqs = sweep()
+    # the prototype's 0.2 dB of ripple lies above its 1 MHz gain, not below it
+    assert measure.dip(freqs, prototype(freqs)) == pytest.approx(0.0065, abs=0.002)
+    level_db = np.where((freqs > 12e6) & (freqs < 14e6), -0.7, 0.0)
+    assert measure.dip(freqs, 10 ** (level_db / 20)) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_dip_ignores_peaks_and_the_band_above():
+    freqs = sweep()
+    for level_db in (np.where(freqs > 10e6, 2.0, 0.0), np.where(freqs > 19e6, -3.0, 0.0)):
+        assert measure.dip(freqs, 10 ** (level_db / 20)) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.dip(freqs[freqs < 15e6], prototype(freqs[freqs < 15e6]))
+
+
 def test_stopband_must_be_covered():
     freqs = sweep(hi=100e6)
     with pytest.raises(ValueError):
