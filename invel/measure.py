@@ -65,7 +65,7 @@ def dip(freqs, gain, hi_hz=18e6, reference_hz=REFERENCE_HZ):
     """Deepest gain below the reference from the lowest swept frequency to hi_hz, in dB (positive)."""
     freqs, gain = _checked(freqs, gain)
     rel = relative_db(freqs, gain, reference_hz)
-    return float(max(-_band(freqs, rel, freqs[0], hi_hz).min(), 0.0))
+    return float(max(0.0, -_band(freqs, rel, freqs[0], hi_hz).min()))
 
 
 def attenuation(freqs, gain, lo_hz=40e6, hi_hz=200e6, reference_hz=REFERENCE_HZ):

@@ -68,10 +68,11 @@ def figures_of(log):
 
 
 # BENCH RUNS
-def run_bench(config, corner):
+def run_bench(config, corner, schematic=False):
     """The model bench at one corner through signoff, in a folder of its own."""
     out = WORK / f"signoff_{corner}"
     command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(out)]
+    command += ["--schematic"] if schematic else []
     say(" ".join(command))
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     (WORK / f"signoff_{corner}.log").write_text(result.stdout + result.stderr)
@@ -549,14 +550,14 @@ def write_doc(config, results, comparator, samples, source, failures, started):
     (DOC / "model.md").write_text("\n".join(lines) + "\n")
 
 
-def copy_search(config, corner, comparator_mv):
+def copy_search(config, corner, comparator_mv, schematic=False):
     """The largest common copy sigma at one corner, from the model bench and the mismatch deck there."""
     if comparator_mv is None:
         comparator = comparator_sigma(config)[0]
     else:
         comparator = comparator_mv * 1e-3
         say(f"comparator offset sigma {comparator_mv:g} mV as given")
-    run = run_bench(config, corner)
+    run = run_bench(config, corner, schematic)
     with_init(run)
     rc, filt, _, _ = corner_model(run, corner)
     replica, _ = replica_of(run, filt, rc)
@@ -579,7 +580,7 @@ def copy_search(config, corner, comparator_mv):
               "deck_single_sigma": sigmas["single_sigma"], "copy_correlation": correlation,
               "deck_dipping": int(np.sum(dips > DIP_DB)),
               "deck_outside": int(np.sum(~(np.abs(edges / TARGET_HZ - 1) <= LIMIT))),
-              "comparator_v": comparator, "seed": seed, "samples": SAMPLES, "sigmas": sigmas,
+              "comparator_v": comparator, "schematic": schematic, "seed": seed, "samples": SAMPLES, "sigmas": sigmas,
               "trials": trials}
     (WORK / f"copy_search_{corner}.json").write_text(json.dumps(result, indent=1))
     say(f"{corner}: nominal code {result['code']}, edge {result['nominal_edge_mhz']:.3f} MHz, ripple "
@@ -603,12 +604,14 @@ def main():
                         help="only search the largest copy sigma at this corner, leaving doc/model.md alone")
     parser.add_argument("--comparator-mv", type=float,
                         help="comparator offset sigma in mV for --copy-search, instead of running its bench")
+    parser.add_argument("--schematic", action="store_true",
+                        help="run the model bench on section B's schematic in place of its extracted layout")
     arguments = parser.parse_args()
     config = arguments.config
     if arguments.copy_search:
         WORK.mkdir(parents=True, exist_ok=True)
         try:
-            copy_search(config, arguments.copy_search, arguments.comparator_mv)
+            copy_search(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return
@@ -626,7 +629,7 @@ def main():
     results = {}
     for index, corner in enumerate(CORNERS):
         try:
-            run = run_bench(config, corner)
+            run = run_bench(config, corner, arguments.schematic)
             with_init(run)
             rc, filt, _, resistors = corner_model(run, corner)
             replica, rms = replica_of(run, filt, rc)
