@@ -1,4 +1,4 @@
-.subckt ccii_bias ib nb ncp ncn vdda vss
+.subckt ccii_bias ib nb ncp ncn vfp vfn vdda vss
 
 * IB MIRRORS AND CASCODE BIAS
 XMB1 ib ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MB1: ib diode, 10 uA
@@ -9,95 +9,124 @@ XMB5 ncn ncn vss vss sg13_lv_nmos w=0.25u l=0.5u ng=1 as=8.5e-14 ad=8.5e-14 ps=1
 XMB6 ncp nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_ccii MB6: copy of the tail diode
 XMB7 ncp ncp vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ size_ccii MB7: narrow, one Vdsat below the cascodes
 
+* PUSH LOOP
+* The floating PMOS's gate sits within a few tens of mV of vss at ss, -20 C, where no sink fits under a
+* diode stack. The push replica's current is copied into c against 10 uA instead, and a follower from c
+* sets the gate, so the replica finger carries exactly 10 uA. The follower's sink may leave saturation.
+XMRP rp gp vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRP: one push finger
+XMRPC gp ncp rp vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRPC: one push cascode finger
+XMRFP vss vfp gp gp sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05 $ size_ccii MRFP: floating PMOS over 2.25
+XMRQ rq gp vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRQ: copy of the push replica
+XMRQC c ncp rq vdda sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MRPC
+XMSC c nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_ccii MSC: 10 uA against the copy
+XMFW vdda c vfp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MFW: follower onto the floating PMOS's gate
+XMSF vfp nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=8.16e-13 ad=8.16e-13 ps=5.48e-06 pd=5.48e-06 $ size_ccii MSF: follower sink
+XCB c vss cap_cmim w=18.2u l=18.2u $ about 500 fF, push loop near 30 MHz
+
+* PULL LOOP
+XMSN vfn ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MSN: 10 uA into the stack
+XMRFN vfn vfn gn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05 $ size_ccii MRFN: floating NMOS over 2.25
+XMRNC gn ncn rn vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MRNC: one pull cascode finger
+XMRN rn gn vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_ccii MRN: one pull finger
+
 .ends ccii_bias
 
-.subckt ccii_input y xs a ib nb ncp ncn vdda vss
+.subckt ccii_input y xs ap an tail ib nb ncp ncn vfp vfn vdda vss
 
 * INPUT PAIR AND FOLDED CASCODE
-XMT tail nb vss vss sg13_lv_nmos w=19.2u l=0.5u ng=8 as=3.264e-12 ad=3.264e-12 ps=2.192e-05 pd=2.192e-05 $ size_ccii MT: 80 uA from eight tail diodes
-XM1 f1 xs tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii M1: L 0.5 keeps Vgs low for the tail at ss
-XM2 f2 y tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii M1
-XMS1 f1 ib vdda vdda sg13_lv_pmos w=28u l=0.5u ng=4 as=4.76e-12 ad=4.76e-12 ps=2.936e-05 pd=2.936e-05 $ size_ccii MS1: 70 uA, leaves 30 uA to fold
-XMS2 f2 ib vdda vdda sg13_lv_pmos w=28u l=0.5u ng=4 as=4.76e-12 ad=4.76e-12 ps=2.936e-05 pd=2.936e-05 $ size_ccii MS1
-XMC1 e1 ncp f1 vdda sg13_lv_pmos w=10u l=0.2u ng=2 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MC1: short, so the folding node stays fast
-XMC2 a ncp f2 vdda sg13_lv_pmos w=10u l=0.2u ng=2 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MC1
-XMK1 e1 ncn k1 vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MK1
-XMK2 a ncn k2 vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MK1
-XMM1 k1 e1 vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MM1: wide-swing mirror, gate on the cascode drain
-XMM2 k2 e1 vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 $ size_ccii MM1
+XMT tail nb vss vss sg13_lv_nmos w=28.8u l=0.5u ng=12 as=4.896e-12 ad=4.896e-12 ps=3.288e-05 pd=3.288e-05 $ size_ccii MT: 120 uA from twelve tail diodes
+XM1 f1 xs tail vss sg13_lv_nmos w=24u l=0.2u ng=4 as=4.08e-12 ad=4.08e-12 ps=2.536e-05 pd=2.536e-05 $ size_ccii M1
+XM2 f2 y tail vss sg13_lv_nmos w=24u l=0.2u ng=4 as=4.08e-12 ad=4.08e-12 ps=2.536e-05 pd=2.536e-05 $ size_ccii M1
+XMS1 f1 ib vdda vdda sg13_lv_pmos w=42u l=0.5u ng=6 as=7.14e-12 ad=7.14e-12 ps=4.404e-05 pd=4.404e-05 $ size_ccii MS1: 105 uA, leaves 45 uA to fold
+XMS2 f2 ib vdda vdda sg13_lv_pmos w=42u l=0.5u ng=6 as=7.14e-12 ad=7.14e-12 ps=4.404e-05 pd=4.404e-05 $ size_ccii MS1
+XMC1 e1 ncp f1 vdda sg13_lv_pmos w=15u l=0.2u ng=3 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MC1
+XMC2 ap ncp f2 vdda sg13_lv_pmos w=15u l=0.2u ng=3 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MC1
+XMK1 e1 ncn k1 vss sg13_lv_nmos w=7.5u l=0.3u ng=2 as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 $ size_ccii MK1
+XMK2 an ncn k2 vss sg13_lv_nmos w=7.5u l=0.3u ng=2 as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 $ size_ccii MK1
+XMM1 k1 e1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MM1: wide-swing mirror, short so its pole stays above 1 GHz
+XMM2 k2 e1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MM1
+
+* FLOATING CLASS-AB PAIR
+* The floating PMOS and its replica sit in wells of their own, tied to their sources. With the well on
+* vdda the body effect put the gate below vss at ss, -20 C.
+XMFP an vfp ap ap sg13_lv_pmos w=90u l=0.13u ng=18 as=1.53e-11 ad=1.53e-11 ps=9.612e-05 pd=9.612e-05 $ size_ccii MFP: weak inversion, 22.5 uA idle
+XMFN ap vfn an vss sg13_lv_nmos w=90u l=0.13u ng=18 as=1.53e-11 ad=1.53e-11 ps=9.612e-05 pd=9.612e-05 $ size_ccii MFN: weak inversion, 22.5 uA idle
+XCF ap an cap_cmim w=18.2u l=18.2u $ about 500 fF, ties the push and pull gates above 100 MHz
 
 .ends ccii_input
 
-.subckt ccii_drive a g nb vdda vss
+.subckt ccii_branch out ap an ncp ncn vdda vss
 
-* PULL DRIVE
-* The pull device carries twice (I0 - Iq), where Iq flows in a copy of the push device.
-* The idle current then follows from ratios alone: two thirds of I0 in every push and pull device.
-XMQ m a vdda vdda sg13_lv_pmos w=14u l=0.2u ng=4 as=2.38e-12 ad=2.38e-12 ps=1.536e-05 pd=1.536e-05 $ size_ccii MQ: same as the push device, senses its gate
-XMI0 m nb vss vss sg13_lv_nmos w=14.4u l=0.5u ng=6 as=2.448e-12 ad=2.448e-12 ps=1.644e-05 pd=1.644e-05 $ size_ccii MI0: I0 = 60 uA, so the pull tops out at 120 uA
-XMPD m m vdda vdda sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 $ size_ccii MPD: short, for a fast pull path
-XMPD2 g m vdda vdda sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 $ size_ccii MPD
-XMND g g vss vss sg13_lv_nmos w=3u l=0.5u ng=2 as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 $ size_ccii MND: half of the pull device
-
-.ends ccii_drive
-
-.subckt ccii_branch out a g ncp ncn vdda vss
-
-* PUSH AND PULL
-XMP p a vdda vdda sg13_lv_pmos w=14u l=0.2u ng=4 as=2.38e-12 ad=2.38e-12 ps=1.536e-05 pd=1.536e-05 $ size_ccii MP: 40 uA idle, L 0.2 for matching at little cost in speed
-XMPC out ncp p vdda sg13_lv_pmos w=17u l=0.2u ng=4 as=2.89e-12 ad=2.89e-12 ps=1.836e-05 pd=1.836e-05 $ size_ccii MPC: same Vds on the push device in every branch
-XMN n g vss vss sg13_lv_nmos w=6u l=0.5u ng=4 as=1.02e-12 ad=1.02e-12 ps=7.36e-06 pd=7.36e-06 $ size_ccii MN: 40 uA idle, L 0.5 for matching, gate on a diode node
-XMNC out ncn n vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4e-12 ad=3.4e-12 ps=2.136e-05 pd=2.136e-05 $ size_ccii MNC: L 0.5 for r_out, wide for headroom at 120 uA
+* PUSH AND PULL, FIVE FINGERS
+XMP p ap vdda vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MP: 10 uA a finger
+XMPC out ncp p vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MPC
+XMNC out ncn n vss sg13_lv_nmos w=15u l=0.3u ng=5 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii MNC
+XMN n an vss vss sg13_lv_nmos w=10u l=0.3u ng=5 as=2.04e-12 ad=2.04e-12 ps=1.404e-05 pd=1.404e-05 $ size_ccii MN: 10 uA a finger
 
 .ends ccii_branch
+
+.subckt ccii_branch_wide out ap an ncp ncn vdda vss
+
+* PUSH AND PULL, FOURTEEN FINGERS
+XMP p ap vdda vdda sg13_lv_pmos w=56u l=0.2u ng=14 as=9.52e-12 ad=9.52e-12 ps=6.076e-05 pd=6.076e-05 $ size_ccii MPW
+XMPC out ncp p vdda sg13_lv_pmos w=56u l=0.2u ng=14 as=9.52e-12 ad=9.52e-12 ps=6.076e-05 pd=6.076e-05 $ size_ccii MPCW
+XMNC out ncn n vss sg13_lv_nmos w=42u l=0.3u ng=14 as=7.14e-12 ad=7.14e-12 ps=4.676e-05 pd=4.676e-05 $ size_ccii MNCW
+XMN n an vss vss sg13_lv_nmos w=28u l=0.3u ng=14 as=4.76e-12 ad=4.76e-12 ps=3.276e-05 pd=3.276e-05 $ size_ccii MNW
+
+.ends ccii_branch_wide
 
 .subckt ccii y x xs z1 z2 ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vdda vss ccii_bias
-xinput y xs a ib nb ncp ncn vdda vss ccii_input
-xdrive a g nb vdda vss ccii_drive
+xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCHES
-xbx x a g ncp ncn vdda vss ccii_branch
-xbz1 z1 a g ncp ncn vdda vss ccii_branch
-xbz2 z2 a g ncp ncn vdda vss ccii_branch
+xbx x ap an ncp ncn vdda vss ccii_branch
+xbz1 z1 ap an ncp ncn vdda vss ccii_branch
+xbz2 z2 ap an ncp ncn vdda vss ccii_branch
 
-* MILLER COMPENSATION
-XCC a cz cap_cmim w=16u l=16u $ about 380 fF, set by the margin at light loads rather than at 1.2 kohm
-XRZ cz x vss rppd w=0.5u l=0.5u b=0 $ about 0.4 kohm, which keeps an open X on the follower from ringing
+* COMPENSATION TO THE TAIL
+* The tail follows X at half its swing, so this network takes no current from X and the copies stay in
+* phase with it.
+XCC ap cz cap_cmim w=7.05u l=7.05u $ about 75 fF
+XRZ cz tail vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 
 .ends ccii
 
 .subckt ccii_single y x xs z1 ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vdda vss ccii_bias
-xinput y xs a ib nb ncp ncn vdda vss ccii_input
-xdrive a g nb vdda vss ccii_drive
+xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCHES
-xbx x a g ncp ncn vdda vss ccii_branch
-xbz1 z1 a g ncp ncn vdda vss ccii_branch
+xbx x ap an ncp ncn vdda vss ccii_branch_wide
+xbz1 z1 ap an ncp ncn vdda vss ccii_branch_wide
 
 * MILLER COMPENSATION
-XCC a cz cap_cmim w=16u l=16u $ about 380 fF, set by the margin at light loads rather than at 1.2 kohm
-XRZ cz x vss rppd w=0.5u l=0.5u b=0 $ about 0.4 kohm, which keeps an open X on the follower from ringing
+XCC ap cz cap_cmim w=13.4u l=13.4u $ about 270 fF
+XRZ cz x vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 
 .ends ccii_single
 
 .subckt ccii_follower y x xs ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vdda vss ccii_bias
-xinput y xs a ib nb ncp ncn vdda vss ccii_input
-xdrive a g nb vdda vss ccii_drive
+xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
-* OUTPUT BRANCHES
-xbx x a g ncp ncn vdda vss ccii_branch
+* OUTPUT BRANCH
+xbx x ap an ncp ncn vdda vss ccii_branch_wide
 
 * MILLER COMPENSATION
-XCC a cz cap_cmim w=16u l=16u $ about 380 fF, set by the margin at light loads rather than at 1.2 kohm
-XRZ cz x vss rppd w=0.5u l=0.5u b=0 $ about 0.4 kohm, which keeps an open X on the follower from ringing
+XCC ap cz cap_cmim w=12.6u l=12.6u $ about 240 fF
+XRZ cz x vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
+
+* X DAMPING
+* An open X (the vret buffers, section A's CCII T on 92 kohm) looks like 1.5 kohm to the loop above
+* a few tens of MHz.
+XCD x xd cap_cmim w=18.2u l=18.2u $ about 500 fF
+XRD xd vss vss rppd w=0.5u l=2.65u b=0 $ about 1.5 kohm
 
 .ends ccii_follower

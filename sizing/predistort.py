@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import math
 import os
@@ -22,6 +23,7 @@ KNOBS = [("A", "R1"), ("A", "R2"), ("B", "R1"), ("B", "R2")]
 STEP = 0.02
 WORK = ROOT / "build" / "predistort"
 SUPPLY = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
+JOBS = 2                 # ngspice runs at a time, each on one thread
 # section B's own prototype Q
 B_Q = 3.038
 # weights of the edge and of section B's Q against the passband; a heavier Q weight raised the ripple above 0.6 dB
@@ -41,20 +43,48 @@ def scaled(values, p, knobs):
     return new
 
 
+def subckt(text, cell):
+    return re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+
+
+def with_lengths(text, cell, values):
+    """text with the length of each section resistor of cell drawn for its value in values."""
+    found = subckt(text, cell)
+    if not found:
+        sys.exit(f"predistort: no subcircuit {cell}")
+    body = found.group(0)
+    for name, ohms in values.items():
+        length = size_biquad.rppd_length(ohms)
+        body, count = re.subn(rf"^(x{name.lower()}\s+\S+\s+\S+\s+\S+\s+rppd\s+w=\S+\s+l=)\S+",
+                              rf"\g<1>{length:.3f}u", body, flags=re.M)
+        if count != 1:
+            sys.exit(f"predistort: no x{name.lower()} in {cell}")
+    return text[:found.start()] + body + text[found.end():]
+
+
+def extracted(netlist, cell):
+    """Whether the run's netlist holds cell as an extracted layout, whose resistors the fit cannot resize.
+
+    A schematic section there (signoff sim --schematic) has its trim arrays as instances and is resized
+    in a copy of the netlist.
+    """
+    found = subckt(netlist, cell)
+    return bool(found) and "trim_array" not in found.group(0)
+
+
 def response(values, run, tag):
     """Cascade response and section B's fit at one corner, with the given section resistors."""
     from invel import bench, measure
+    netlist = (run["dir"] / "cells.spice").read_text()
     for key, cell in CELLS.items():
-        text = (ROOT / "cells" / f"{cell}.spice").read_text()
-        for name, ohms in values[key].items():
-            length = size_biquad.rppd_length(ohms)
-            text, count = re.subn(rf"^(x{name.lower()}\s+\S+\s+\S+\s+\S+\s+rppd\s+w=\S+\s+l=)\S+",
-                                  rf"\g<1>{length:.3f}u", text, flags=re.M)
-            if count != 1:
-                sys.exit(f"predistort: no x{name.lower()} in {cell}")
-        (WORK / f"{cell}_{tag}.spice").write_text(text)
+        if subckt(netlist, cell) and not extracted(netlist, cell):
+            netlist = with_lengths(netlist, cell, values[key])
+        else:
+            text = with_lengths((ROOT / "cells" / f"{cell}.spice").read_text(), cell, values[key])
+            (WORK / f"{cell}_{tag}.spice").write_text(text)
+    (WORK / f"cells_{tag}.spice").write_text(netlist)
     os.environ.update(SIGNOFF_DIR=str(WORK), SIGNOFF_HEADER=str(run["dir"] / "header.spice"),
-                      SIGNOFF_NETLIST=str(run["dir"] / "cells.spice"), SIGNOFF_VDD=str(run["vdd"]),
+                      SIGNOFF_NETLIST=str(WORK / f"cells_{tag}.spice"), SIGNOFF_VDD=str(run["vdd"]),
                       SIGNOFF_CORNER=run["corner"], SPICE_USERINIT_DIR=str(run["init"]))
     corner = bench.Corner()
     nodes = ["iout", "iin", "xdut.sab", "xdut.sbo"] + [f"xdut.x{k}.{n}" for k in "ab" for n in ("x0", "xt")]
@@ -87,8 +117,7 @@ def response(values, run, tag):
     k = np.argmin(np.abs(f - 1e6))
     error = (np.log(np.abs(h[band] / h[k])) - np.log(np.abs(measure.prototype(f[band]) / measure.prototype(f[k])))) \
         * np.sqrt(f[band] / 10e6)
-    passband = (f >= 1e6) & (f <= 18e6)
-    figures["dip"] = float(-np.min(measure.relative_db(f, h)[passband]))
+    figures["dip"] = measure.dip(f, h)
     terms = [EDGE_WEIGHT * math.log(figures["edge"] / 20.6),
              SECTION_WEIGHT * math.log(fit["q"] / B_Q),
              DIP_WEIGHT * max(figures["dip"], 0.0) / 8.686]
@@ -117,31 +146,39 @@ def read_run(path):
 def main():
     # each RUN_DIR is a filter bench run folder (build/signoff/.../spec/filter/CORNER), copied aside with
     # the bench's spice folder so that later runs of the bench do not empty it
-    if len(sys.argv) < 3:
-        sys.exit("usage: python3 sizing/predistort.py ITERATIONS RUN_DIR [RUN_DIR ...]")
-    iterations = int(sys.argv[1])
-    runs = [read_run(path) for path in sys.argv[2:]]
+    parser = argparse.ArgumentParser(description="Refit the section resistor knobs on the filter's transistors.")
+    parser.add_argument("iterations", type=int)
+    parser.add_argument("runs", nargs="+", metavar="RUN_DIR")
+    parser.add_argument("--knobs", type=float, nargs=4, metavar=("A_R1", "A_R2", "B_R1", "B_R2"),
+                        help="start from these knob factors on top of the drawn predistortion")
+    arguments = parser.parse_args()
+    runs = [read_run(path) for path in arguments.runs]
 
     # an extracted section B takes its resistors from the layout netlist, so only section A's knobs can move
     knobs = KNOBS
-    if any(".subckt biquad_hq " in (run["dir"] / "cells.spice").read_text() for run in runs):
+    if any(extracted((run["dir"] / "cells.spice").read_text(), "biquad_hq") for run in runs):
         knobs = [knob for knob in KNOBS if knob[0] == "A"]
         print("section B is extracted: its resistors are held", flush=True)
     WORK.mkdir(parents=True, exist_ok=True)
-    start = {key: size_biquad.section(key, predistorted=False)[2] for key in CELLS}
-    p = np.log([size_biquad.PREDISTORTION[key][name] for key, name in knobs])
-    for iteration in range(iterations + 1):
-        trials = [p] + [p + STEP * np.eye(len(knobs))[j] for j in range(len(knobs))]
-        jobs = [(scaled(start, q, knobs), run, f"{iteration}_{j}_{run['corner']}")
+    prototype = {key: size_biquad.section(key, predistorted=False)[2] for key in CELLS}
+    drawn = {key: size_biquad.section(key)[2] for key in CELLS}
+    given = dict(zip(KNOBS, arguments.knobs or [1.0] * len(KNOBS)))
+    p = np.log([given[knob] for knob in knobs])
+    for iteration in range(arguments.iterations + 1):
+        # the last pass needs no Jacobian
+        trials = [p] + ([p + STEP * np.eye(len(knobs))[j] for j in range(len(knobs))]
+                        if iteration < arguments.iterations else [])
+        jobs = [(scaled(drawn, q, knobs), run, f"{iteration}_{j}_{run['corner']}")
                 for j, q in enumerate(trials) for run in runs]
-        with ProcessPoolExecutor(min(len(jobs), 5)) as pool:
+        with ProcessPoolExecutor(min(len(jobs), JOBS)) as pool:
             results = list(pool.map(response, *zip(*jobs)))
         per_trial = [results[j * len(runs):(j + 1) * len(runs)] for j in range(len(trials))]
         errors = [np.concatenate([r[0] for r in trial]) for trial in per_trial]
         for run, (_, figures) in zip(runs, per_trial[0]):
             print(iteration, run["corner"], {k: round(x, 3) for k, x in figures.items()}, flush=True)
-        print(iteration, f"rms {np.sqrt(np.mean(errors[0] ** 2)):.4f}", flush=True)
-        if iteration == iterations:
+        print(iteration, f"rms {np.sqrt(np.mean(errors[0] ** 2)):.4f}, knobs "
+              + ", ".join(f"{key} {name} {math.exp(x):.4f}" for (key, name), x in zip(knobs, p)), flush=True)
+        if iteration == arguments.iterations:
             break
 
         # damped Gauss-Newton step, at most 0.1 in any log factor
@@ -149,8 +186,8 @@ def main():
         damping = 0.02 * np.mean(np.sum(jacobian ** 2, axis=0))
         step = np.linalg.solve(jacobian.T @ jacobian + damping * np.eye(len(knobs)), -jacobian.T @ errors[0])
         p = p + step * min(1.0, 0.1 / np.max(np.abs(step)))
-    fitted = scaled(start, p, knobs)
-    factors = {key: {n: round(fitted[key][n] / start[key][n], 4) for n in start[key]} for key in CELLS}
+    fitted = scaled(drawn, p, knobs)
+    factors = {key: {n: round(fitted[key][n] / prototype[key][n], 4) for n in prototype[key]} for key in CELLS}
     print(json.dumps(factors))
     for key, cell in CELLS.items():
         for name, ohms in fitted[key].items():
