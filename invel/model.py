@@ -407,6 +407,12 @@ def without_rout(conveyor):
     return replace(conveyor, y_out=[1j * np.asarray(y).imag for y in conveyor.y_out])
 
 
+def with_rout(conveyor, factor):
+    """Each z output with its conductance and its Y-to-z feedthrough divided by factor, capacitance kept."""
+    return replace(conveyor, y_out=[np.asarray(y).real / factor + 1j * np.asarray(y).imag for y in conveyor.y_out],
+                   gammas=[np.asarray(g) / factor for g in conveyor.gammas])
+
+
 def balance_code(trials):
     """Fractional code where the replica ramp ends on the reference tap, from (code, ramp, tap) trials."""
     return calibration.balance_code([{"code": code, "end": ramp, "reference": tap} for code, ramp, tap in trials])

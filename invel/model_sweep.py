@@ -68,18 +68,24 @@ def figures_of(log):
 
 
 # BENCH RUNS
-def run_bench(config, corner, schematic=False):
-    """The model bench at one corner through signoff, in a folder of its own."""
+def run_bench(config, corner, schematic=False, reuse=False):
+    """The model bench at one corner through signoff, in a folder of its own.
+
+    With reuse, a finished run already in that folder is read back instead.
+    """
     out = WORK / f"signoff_{corner}"
-    command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(out)]
-    command += ["--schematic"] if schematic else []
-    say(" ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    (WORK / f"signoff_{corner}.log").write_text(result.stdout + result.stderr)
     folder = out / "spec" / "model" / corner
-    if result.returncode != 0 or not (folder / "command.log").exists():
-        raise RuntimeError(f"signoff sim model at {corner} failed (exit {result.returncode}), see "
-                           f"{WORK / f'signoff_{corner}.log'}")
+    if reuse and (folder / "command.log").exists():
+        say(f"reusing the model bench run in {folder}")
+    else:
+        command = ["signoff", "sim", "-j", "1", config, "model", "--corner", corner, "--out", str(out)]
+        command += ["--schematic"] if schematic else []
+        say(" ".join(command))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        (WORK / f"signoff_{corner}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not (folder / "command.log").exists():
+            raise RuntimeError(f"signoff sim model at {corner} failed (exit {result.returncode}), see "
+                               f"{WORK / f'signoff_{corner}.log'}")
     figures = figures_of(folder / "command.log")
     for name in ("edge_error_pct", "model_edge_mhz", "transistor_edge_mhz", "code", "model_inoise_na",
                  "transistor_inoise_na"):
@@ -550,17 +556,139 @@ def write_doc(config, results, comparator, samples, source, failures, started):
     (DOC / "model.md").write_text("\n".join(lines) + "\n")
 
 
-def copy_search(config, corner, comparator_mv, schematic=False):
-    """The largest common copy sigma at one corner, from the model bench and the mismatch deck there."""
-    if comparator_mv is None:
-        comparator = comparator_sigma(config)[0]
-    else:
-        comparator = comparator_mv * 1e-3
-        say(f"comparator offset sigma {comparator_mv:g} mV as given")
-    run = run_bench(config, corner, schematic)
+# MODEL REFIT
+# The same knobs as sizing/predistort.py: R1 alone, and R2 with R16, with R12 following both so that
+# the zeros stay. The cost holds the stopband, the ripple, the edge centred between the extreme corners
+# and inside EDGE_SPREAD at each, and then pulls section B's own Q towards its prototype.
+REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2")]
+REFIT_RIPPLE_DB = 0.28
+# the model's sweep ends at 60 MHz, so the stopband is read from 40 to 60 MHz, where the model sits
+# about 1 dB below the transistors
+REFIT_ATTEN_DB = 35.0
+EDGE_SPREAD = 0.025
+B_Q = 3.038
+Q_WEIGHT = 1.0
+REFIT_ITERATIONS = 300
+REFIT_RESTARTS = 3
+
+
+def refitted(filt, p):
+    """The filter with the resistor knobs p (natural log of each knob's factor) applied."""
+    scales = {"a": {name: 1.0 for name in model.RESISTOR_NAMES}, "b": {name: 1.0 for name in model.RESISTOR_NAMES}}
+    for (key, knob), x in zip(REFIT_KNOBS, p):
+        for name in (["r1", "r12"] if knob == "R1" else ["r2", "r16", "r12"]):
+            scales[key][name] *= math.exp(x)
+
+    def section(key, part):
+        return replace(part, **{name: getattr(part, name).scaled(scales[key][name]) for name in model.RESISTOR_NAMES})
+
+    return replace(filt, a=section("a", filt.a), b=section("b", filt.b))
+
+
+def section_q(filt, code, key="b"):
+    """Q of one section alone, driven by a current into its summing node, fitted from 2 to 100 MHz."""
+    band = (filt.freqs > 2e6) & (filt.freqs < 100e6)
+    out = model.section_response(getattr(filt, key), 2 * math.pi * filt.freqs, code, 0.0)["out"]
+    return measure.fit_biquad(filt.freqs[band], out[band])["q"]
+
+
+def nominal_figures(filt, code):
+    gain = model.response(filt, code)
+    try:
+        edge = measure.edge(filt.freqs, gain) / 1e6
+    except ValueError:
+        edge = float("nan")
+    return {"edge_mhz": edge, "ripple_db": measure.ripple(filt.freqs, gain), "dip_db": measure.dip(filt.freqs, gain),
+            "atten_db": measure.attenuation(filt.freqs, gain, 40e6, filt.freqs[-1]), "b_q": section_q(filt, code)}
+
+
+def refit_cost(filters, codes, p):
+    figures = [nominal_figures(refitted(filt, p), code) for filt, code in zip(filters, codes)]
+    edges = np.array([f["edge_mhz"] * 1e6 for f in figures])
+    if not np.all(np.isfinite(edges)):
+        return 1e3
+    centre = 0.5 * (edges.max() + edges.min())
+    cost = 100 * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
+    cost += 100 * max(0.0, max(f["ripple_db"] for f in figures) - REFIT_RIPPLE_DB)
+    cost += 30 * abs(math.log(centre / TARGET_HZ)) + 300 * max(0.0, np.abs(edges / TARGET_HZ - 1).max() - EDGE_SPREAD)
+    return cost + Q_WEIGHT * np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
+
+
+def nelder_mead(cost, start, step=0.05, iterations=REFIT_ITERATIONS):
+    points = [np.array(start, dtype=float)] + [start + step * row for row in np.eye(len(start))]
+    values = [cost(x) for x in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points, values = [points[i] for i in order], [values[i] for i in order]
+        centroid = np.mean(points[:-1], axis=0)
+        reflected = 2 * centroid - points[-1]
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = 3 * centroid - 2 * points[-1]
+            grown = cost(expanded)
+            points[-1], values[-1] = (expanded, grown) if grown < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = 0.5 * (centroid + points[-1])
+            shrunk = cost(contracted)
+            if shrunk < values[-1]:
+                points[-1], values[-1] = contracted, shrunk
+            else:
+                points = [points[0] + 0.5 * (x - points[0]) for x in points]
+                values = [cost(x) for x in points]
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def model_refit(filters, codes):
+    """Common resistor knobs over the corners, by a simplex search on the model alone."""
+    p = np.zeros(len(REFIT_KNOBS))
+    # a fresh simplex around the best point, since the cost has shallow valleys that one simplex stalls in
+    for restart in range(REFIT_RESTARTS):
+        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q), p, step=0.1)
+        say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(p))
+    return p
+
+
+def knob_text(p):
+    return ", ".join(f"{key.upper()} {knob} {math.exp(x):.4f}" for (key, knob), x in zip(REFIT_KNOBS, p))
+
+
+# COPY SEARCH
+def corner_context(config, corner, schematic, reuse, rout_factor=1.0):
+    run = run_bench(config, corner, schematic, reuse)
     with_init(run)
-    rc, filt, _, _ = corner_model(run, corner)
+    rc, filt, _, resistors = corner_model(run, corner)
+    if rout_factor != 1.0:
+        filt = model.with_conveyors(filt, lambda conveyor: model.with_rout(conveyor, rout_factor))
+        say(f"{corner}: every z output's conductance and Y-to-z feedthrough divided by {rout_factor:g}")
     replica, _ = replica_of(run, filt, rc)
+    budget = budget_of(run, filt, resistors)
+    say(f"{corner}: edge budget " + ", ".join(f"{name} {budget[name]:+.2f}%" for name in model.BUDGET_TERMS)
+        + f" (balance code {budget['balance']:.2f}, on target {budget['on_target']:.2f})")
+    return {"corner": corner, "run": run, "rc": rc, "filt": filt, "replica": replica, "budget": budget}
+
+
+def copy_search(context, comparator, schematic=False, knobs=None):
+    """The largest common copy sigma at one corner, from the model bench and the mismatch deck there.
+
+    knobs (from model_refit) resize the section resistors of the model before the search.
+    """
+    corner, run, rc, replica = context["corner"], context["run"], context["rc"], context["replica"]
+    filt = context["filt"] if knobs is None else refitted(context["filt"], knobs)
+    budget = context["budget"]
+    if knobs is not None:
+        factors = {key: {name: value for name, value in section.items()}
+                   for key, section in model_blocks.predistortion_factors().items()}
+        for (key, knob), x in zip(REFIT_KNOBS, knobs):
+            for name in (["r1", "r12"] if knob == "R1" else ["r2", "r16", "r12"]):
+                factors[key][name] *= math.exp(x)
+        budget = dict(model.edge_budget(filt, run["search"]["code"], budget["balance"], budget["on_target"], factors),
+                      balance=budget["balance"], on_target=budget["on_target"])
+        say(f"{corner}: refitted edge budget "
+            + ", ".join(f"{name} {budget[name]:+.2f}%" for name in model.BUDGET_TERMS))
+    with_init(run)
     sigmas = mismatch_sigmas(rc)
     deck_sigma = np.sqrt(np.diag(sigmas["ccii_cov"]))
     correlation = sigmas["ccii_cov"][0][1] / (deck_sigma[0] * deck_sigma[1])
@@ -580,8 +708,10 @@ def copy_search(config, corner, comparator_mv, schematic=False):
               "deck_single_sigma": sigmas["single_sigma"], "copy_correlation": correlation,
               "deck_dipping": int(np.sum(dips > DIP_DB)),
               "deck_outside": int(np.sum(~(np.abs(edges / TARGET_HZ - 1) <= LIMIT))),
-              "comparator_v": comparator, "schematic": schematic, "seed": seed, "samples": SAMPLES, "sigmas": sigmas,
-              "trials": trials}
+              "comparator_v": comparator, "budget": budget, "schematic": schematic, "seed": seed, "samples": SAMPLES,
+              "knobs": None if knobs is None else {f"{key.upper()} {knob}": math.exp(x)
+                                                   for (key, knob), x in zip(REFIT_KNOBS, knobs)},
+              "sigmas": sigmas, "trials": trials}
     (WORK / f"copy_search_{corner}.json").write_text(json.dumps(result, indent=1))
     say(f"{corner}: nominal code {result['code']}, edge {result['nominal_edge_mhz']:.3f} MHz, ripple "
         f"{result['nominal_ripple_db']:.3f} dB, dip {result['nominal_dip_db']:.3f} dB")
@@ -596,12 +726,57 @@ def copy_search(config, corner, comparator_mv, schematic=False):
     return result
 
 
+def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, reuse=False, factors=None,
+                  rout_factor=1.0):
+    """The copy search at each corner, on the section resistors as built, refitted on the model, or with
+    the knob factors given (on top of size_biquad's predistortion)."""
+    if comparator_mv is None:
+        comparator = comparator_sigma(config)[0]
+    else:
+        comparator = comparator_mv * 1e-3
+        say(f"comparator offset sigma {comparator_mv:g} mV as given")
+    if not math.isfinite(rout_factor) or rout_factor <= 0:
+        raise ValueError(f"--rout-factor must be finite and positive, not {rout_factor}")
+    contexts = [corner_context(config, corner, schematic, reuse, rout_factor) for corner in corners]
+    filters = [c["filt"] for c in contexts]
+    codes = [c["run"]["search"]["code"] for c in contexts]
+    for context, filt, code in zip(contexts, filters, codes):
+        say(f"{context['corner']} as built: " + figure_text(nominal_figures(filt, code)))
+    knobs = None
+    if refit:
+        knobs = model_refit(filters, codes)
+    elif factors:
+        if len(factors) != len(REFIT_KNOBS) or not all(math.isfinite(x) and x > 0 for x in factors):
+            raise ValueError(f"--knobs takes {len(REFIT_KNOBS)} finite positive factors, not {factors}")
+        knobs = np.log(factors)
+        say("knobs as given: " + knob_text(knobs))
+    if knobs is not None:
+        for context, filt, code in zip(contexts, filters, codes):
+            say(f"{context['corner']} with the knobs: " + figure_text(nominal_figures(refitted(filt, knobs), code)))
+    return [copy_search(context, comparator, schematic, knobs) for context in contexts]
+
+
+def figure_text(figures):
+    return ", ".join(f"{name} {value:.3f}" for name, value in figures.items())
+
+
 def main():
     parser = argparse.ArgumentParser(description="The model's trim sweeps and Monte Carlo at the three corners, "
                                      "or the largest coefficient copy sigma at one corner.")
     parser.add_argument("config")
-    parser.add_argument("--copy-search", metavar="CORNER", choices=CORNERS,
-                        help="only search the largest copy sigma at this corner, leaving doc/model.md alone")
+    parser.add_argument("--copy-search", metavar="CORNER", choices=CORNERS, nargs="+",
+                        help="only search the largest copy sigma at these corners, leaving doc/model.md alone")
+    parser.add_argument("--refit", action="store_true",
+                        help="with --copy-search, refit the four section resistor knobs on the model over the "
+                        "corners given before the search")
+    parser.add_argument("--knobs", type=float, nargs=4, metavar=("A_R1", "A_R2", "B_R1", "B_R2"),
+                        help="with --copy-search, scale the section resistors by these knob factors (R1 with R12, "
+                        "R2 with R16 and R12) on top of the drawn predistortion")
+    parser.add_argument("--rout-factor", type=float, default=1.0,
+                        help="with --copy-search, divide every z output's conductance and Y-to-z feedthrough by "
+                        "this factor (a conveyor with that much more r_out)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="with --copy-search, read back a model bench run already in build/model")
     parser.add_argument("--comparator-mv", type=float,
                         help="comparator offset sigma in mV for --copy-search, instead of running its bench")
     parser.add_argument("--schematic", action="store_true",
@@ -611,7 +786,8 @@ def main():
     if arguments.copy_search:
         WORK.mkdir(parents=True, exist_ok=True)
         try:
-            copy_search(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic)
+            copy_searches(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic,
+                          arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return

@@ -653,3 +653,13 @@ def test_read_search_refuses_a_missing_or_garbled_record(tmp_path, garble):
     garble(path)
     with pytest.raises(ValueError):
         model_blocks.read_search(path)
+
+
+def test_with_rout_divides_the_conductance_and_the_feedthrough():
+    n = FREQS.size
+    conveyor = model.ideal_conveyor(n, 1)
+    conveyor = replace(conveyor, y_out=[np.full(n, 1e-5 + 1e-4j)], gammas=[np.full(n, 2e-5 + 0j)])
+    better = model.with_rout(conveyor, 4.0)
+    assert np.allclose(better.y_out[0], 2.5e-6 + 1e-4j)
+    assert np.allclose(better.gammas[0], 5e-6)
+    assert np.allclose(better.copies[0], conveyor.copies[0])

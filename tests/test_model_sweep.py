@@ -71,3 +71,27 @@ def test_allowed_samples_are_those_that_dip_with_exact_copies(monkeypatch):
     deepest = np.abs(np.random.default_rng(3).standard_normal(model_sweep.SAMPLES))[3:].max()
     assert draws.max() == 0.0
     assert model_sweep.DIP_DB / (40 * deepest) - model_sweep.COPY_SEARCH[2] <= found <= model_sweep.DIP_DB / (40 * deepest)
+
+
+def test_refitted_scales_each_knob_with_the_resistors_that_follow_it():
+    from test_model import ideal_filter
+    filt = ideal_filter()
+    knobs = np.log([1.05, 0.98, 1.0, 1.1])
+    fitted = model_sweep.refitted(filt, knobs)
+    expected = {"a": {"r1": 1.05, "r2": 0.98, "r16": 0.98, "rt": 1.0, "r12": 1.05 * 0.98},
+                "b": {"r1": 1.0, "r2": 1.1, "r16": 1.1, "rt": 1.0, "r12": 1.1}}
+    for key in ("a", "b"):
+        for name, factor in expected[key].items():
+            before = getattr(getattr(filt, key), name).ohms
+            after = getattr(getattr(fitted, key), name).ohms
+            assert np.allclose(after, before * factor)
+
+
+def test_model_refit_takes_back_a_detuned_section_a():
+    from test_model import ideal_filter
+    filt = ideal_filter()
+    detuned = model_sweep.refitted(filt, np.log([1.03, 1.0, 1.0, 1.0]))
+    knobs = model_sweep.model_refit([detuned], [0])
+    figures = model_sweep.nominal_figures(model_sweep.refitted(detuned, knobs), 0)
+    assert abs(figures["edge_mhz"] / 20.6 - 1) < 0.005
+    assert figures["ripple_db"] < 0.3
