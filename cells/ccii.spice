@@ -1,4 +1,4 @@
-.subckt ccii_bias ib nb ncp ncn vfp vfn vdda vss
+.subckt ccii_bias ib nb ncp ncn vfp vfn dn vdda vss
 
 * IB MIRRORS AND CASCODE BIAS
 XMB1 ib ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MB1: ib diode, 10 uA
@@ -24,10 +24,12 @@ XMSF vfp nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=8.16e-13 ad=8.16e-13 ps=5
 XCB c vss cap_cmim w=18.2u l=18.2u $ about 500 fF, push loop near 30 MHz
 
 * PULL LOOP
+* The pull replica's source is a pin, so each variant returns it through the same degeneration unit as
+* its own pull fingers.
 XMSN vfn ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MSN: 10 uA into the stack
 XMRFN vfn vfn gn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05 $ size_ccii MRFN: floating NMOS over 2.25
 XMRNC gn ncn rn vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MRNC: one pull cascode finger
-XMRN rn gn vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_ccii MRN: one pull finger
+XMRN rn gn dn vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_ccii MRN: one pull finger
 
 .ends ccii_bias
 
@@ -57,11 +59,16 @@ XCF ap an cap_cmim w=18.2u l=18.2u $ about 500 fF, ties the push and pull gates 
 
 .subckt ccii_branch out ap an ncp ncn vdda vss
 
-* PUSH AND PULL, FIVE FINGERS
-XMP p ap vdda vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MP: 10 uA a finger
-XMPC out ncp p vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MPC
-XMNC out ncn n vss sg13_lv_nmos w=15u l=0.3u ng=5 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii MNC
-XMN n an vss vss sg13_lv_nmos w=10u l=0.3u ng=5 as=2.04e-12 ad=2.04e-12 ps=1.404e-05 pd=1.404e-05 $ size_ccii MN: 10 uA a finger
+* PUSH AND PULL, EIGHT FINGERS
+* The cascodes keep five fingers. Eight put enough drain capacitance on X to cost 3.5 deg of margin
+* at the lightest load.
+XMP p ap vdda vdda sg13_lv_pmos w=32u l=0.2u ng=8 as=5.44e-12 ad=5.44e-12 ps=3.472e-05 pd=3.472e-05 $ size_ccii MP: 10 uA a finger
+XMPC out ncp p vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MPC: 16 uA a finger
+XMNC out ncn n vss sg13_lv_nmos w=15u l=0.3u ng=5 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii MNC: 16 uA a finger
+XMN n an dn vss sg13_lv_nmos w=16u l=0.3u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_ccii MN: 10 uA a finger
+
+* PULL DEGENERATION
+XRDN dn vss vss rppd w=0.5u l=3.66u b=0 m=8 $ eight 2 kohm units, 20 mV at idle
 
 .ends ccii_branch
 
@@ -78,7 +85,8 @@ XMN n an vss vss sg13_lv_nmos w=28u l=0.3u ng=14 as=4.76e-12 ad=4.76e-12 ps=3.27
 .subckt ccii y x xs z1 z2 ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xbias ib nb ncp ncn vfp vfn dn vdda vss ccii_bias
+XRDN dn vss vss rppd w=0.5u l=3.66u b=0 $ one 2 kohm unit under the pull replica
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCHES
@@ -97,7 +105,7 @@ XRZ cz tail vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 .subckt ccii_single y x xs z1 ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xbias ib nb ncp ncn vfp vfn vss vdda vss ccii_bias
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCHES
@@ -113,7 +121,7 @@ XRZ cz x vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 .subckt ccii_follower y x xs ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xbias ib nb ncp ncn vfp vfn vss vdda vss ccii_bias
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCH

@@ -12,16 +12,15 @@ PROTOTYPE = {
     "B": {"R1": 5.25e3, "C1": 4.29e-12, "R2": 1.2e3, "C2": 2.03e-12, "R16": 1.23e3, "RT": 2.0e3, "R12": 6.38e3},
 }
 # PREDISTORTION OVER THE CORNERS
-# The conveyors' excess phase, R_X and the node parasitics shift both sections in ways that the replica
-# does not see. These factors on the prototype values come from sizing/predistort.py: damped
-# Gauss-Newton steps on the prototype's magnitude from 1 to 24 MHz at typical, slow and fast together,
-# each at the code its search found, then all scaled by 1.008 to centre the edge between the slow and
-# fast corners, and by 0.983 for the drawn section B, whose extracted core put the typical edge 3.3% low.
-# Section A was then fitted again around the extracted section B, with a term for the deepest passband
-# dip at each corner. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# The conveyors' z outputs, R_X and the node parasitics shift both sections in ways that the replica
+# does not see. The knobs (R1 with R12, and R2 with R16 and R12) come from a simplex search on the
+# model over typical, slow and fast at the codes their searches found (invel/model_sweep.py --refit),
+# checked on the transistors with sizing/predistort.py. Section B's z outputs hold its Q near 1.9, so
+# section A carries part of B's peak. RT of section B keeps the 0.983 scale of the drawn core.
+# The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 1.1283, "R2": 1.043, "R16": 1.043, "RT": 1.0, "R12": 1.1768},
-    "B": {"R1": 0.8344, "R2": 1.1704, "R16": 1.1704, "RT": 0.9909, "R12": 0.9857},
+    "A": {"R1": 0.663, "R2": 0.7018, "R16": 0.7018, "RT": 1.0, "R12": 0.4652},
+    "B": {"R1": 0.6824, "R2": 1.3847, "R16": 1.3847, "RT": 0.9909, "R12": 0.9536},
 }
 
 
