@@ -559,14 +559,16 @@ def write_doc(config, results, comparator, samples, source, failures, started):
 # MODEL REFIT
 # The same knobs as sizing/predistort.py: R1 alone, and R2 with R16, with R12 following both so that
 # the zeros stay. The cost holds the ripple and the edge, centred between the extreme corners and inside
-# EDGE_SPREAD at each, then raises the stopband to REFIT_ATTEN_DB, and last pulls section B's own Q
-# towards its prototype.
+# EDGE_SPREAD at each, then raises the stopband to REFIT_ATTEN_DB, keeps the ripple out of the passband
+# dip, and last pulls section B's own Q towards its prototype.
 REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2")]
 REFIT_RIPPLE_DB = 0.28
 # the model's sweep ends at 60 MHz, so the stopband is read from 40 to 60 MHz, where the model sits
 # about 1 dB below the transistors
 REFIT_ATTEN_DB = 36.0
 ATTEN_WEIGHT = 1.0       # per dB short
+# a nominal dip is what mismatch deepens past the edge level, so the copy target falls with it
+DIP_WEIGHT = 3.0         # per dB of the deepest corner's dip
 EDGE_SPREAD = 0.025
 B_Q = 3.038
 Q_WEIGHT = 1.0
@@ -612,6 +614,7 @@ def refit_cost(filters, codes, p):
     centre = 0.5 * (edges.max() + edges.min())
     cost = 100 * max(0.0, max(f["ripple_db"] for f in figures) - REFIT_RIPPLE_DB)
     cost += ATTEN_WEIGHT * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
+    cost += DIP_WEIGHT * max(f["dip_db"] for f in figures)
     cost += 30 * abs(math.log(centre / TARGET_HZ)) + 300 * max(0.0, np.abs(edges / TARGET_HZ - 1).max() - EDGE_SPREAD)
     return cost + Q_WEIGHT * np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
 

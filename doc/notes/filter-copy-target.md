@@ -13,11 +13,13 @@ it, and no speed factor is assumed. The section resistors drawn for the old loop
 from the prototype on the new one, so the four predistortion knobs (A R1, A R2, B R1, B R2) were
 refitted on the model over the three corners before each search.
 
-The refit is a simplex search, restarted twice around its best point. Its cost holds, in this order,
-the stopband at 35 dB or more from 40 MHz to the model's 60 MHz, the worst nominal ripple at 0.28 dB
-or less, the edges' centre between the extreme corners on 20.6 MHz with every nominal edge within
-2.5% of 20.6 MHz, and last pulls section B's own Q towards 3.038. The model reads the stopband about
-1 dB below the transistors (35.5 against 36.4 dB at typical as built).
+The refit is a simplex search, restarted twice around its best point. Its cost holds the worst
+nominal ripple at 0.28 dB or less and the edges' centre between the extreme corners on 20.6 MHz with
+every nominal edge within 2.5% of 20.6 MHz. It then raises the stopband from 40 MHz to the model's
+60 MHz towards 36 dB, keeps the ripple out of the passband dip, and last pulls section B's own Q
+towards 3.038. The model reads the stopband about 1 dB below the transistors (35.5 against 36.4 dB
+at typical as built). The searches on the conveyor at d1f9600 below ran before the dip term was added,
+with the stopband held first in the second and later columns.
 
 Each Monte Carlo sample draws every copy at the common sigma, with the correlation between CCII S's
 two copies kept from the mismatch deck, together with the section resistors, the trim arrays, the
@@ -61,10 +63,39 @@ of the first column give edges of 20.36 / 20.14 / 21.16 MHz, ripple of 0.17 / 0.
 attenuation of 31.6 / 30.6 / 32.2 dB, below the specification's 35 dB (sizing/predistort.py with
 `--knobs` and no iteration, on the three filter bench runs above).
 
-The copy target is 0.88%, the figure of a conveyor with the plan's r_out, set by the typical corner.
-On the conveyor as it stands the figure is 0.97%, but only for a predistortion that misses the
-stopband by 2.8 to 4.4 dB. A conveyor with three times its r_out needs 0.60%, because its refit puts
-section B's Q closer to the prototype and leaves a 0.15 dB dip at typical and slow.
+On this conveyor the figure is 0.97%, but only for a predistortion that misses the stopband by 2.8
+to 4.4 dB. With the plan's r_out it is 0.88%. With three times the r_out it is 0.60%, because that
+refit leaves a nominal dip of 0.15 dB at typical and slow, which mismatch deepens first.
+
+## Frozen conveyor
+The conveyor was then frozen at its attempt 4 (ccii-loop2 at cfb6b91), with copies of 0.90 / 0.67 /
+0.70% at typical, 1.40 / 1.20 / 1.04% at slow and 0.72 / 0.42 / 0.50% at fast in the mismatch deck
+(S z1 / S z2 / CCII 1). Its z outputs are no better: r_out of 0.18 / 0.29 / 0.12 Mohm for the two-copy
+conveyor and the same 0.091 / 0.145 / 0.065 Mohm for CCII 1. The model bench was run again on the
+cells with the section resistors of the second transistor fit (note: Filter peaked by 2 dB with the
+calibration right), and the searches used the cost with the dip term. The first column takes the
+cells as they are. The other two refit the knobs, given on top of those cells.
+
+| Figure (typical / slow / fast) | Cells as drawn | r_out x3 | r_out x11 |
+|---|---|---|---|
+| Knobs A R1, A R2, B R1, B R2 | 1, 1, 1, 1 | 1.328, 1.347, 1.176, 0.979 | 1.387, 1.416, 1.118, 1.062 |
+| Nominal edge (MHz) | 20.29 / 20.09 / 20.94 | 20.44 / 20.76 / 20.53 | 20.45 / 20.92 / 20.27 |
+| Ripple (dB) | 0.18 / 0.20 / 0.26 | 0.11 / 0.10 / 0.14 | 0.13 / 0.28 / 0.18 |
+| Dip (dB) | 0.04 / 0.10 / 0.00 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Stopband 40 to 60 MHz (dB) | 29.8 / 28.9 / 31.4 | 40.4 / 40.3 / 40.3 | 41.4 / 41.2 / 41.2 |
+| Section B's Q | 1.88 / 1.88 / 1.90 | 2.35 / 2.38 / 2.35 | 2.37 / 2.42 / 2.36 |
+| Outside the edge window, exact copies (of 2000) | 104 / 791 / 30 | 44 / 2 / 0 | 29 / 0 / 8 |
+| Dipping at the deck's copy sigmas (of 2000) | 0 / 1 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Largest copy sigma (%) | 1.24 / 0.95 / 2.28 | 0.81 / 1.20 / 1.51 | 0.94 / 1.39 / 1.46 |
+
+The copy target is 0.81%, the smallest figure among the refits that hold the stopband, set by the
+typical corner with three times the frozen conveyor's r_out. With the plan's r_out it is 0.94%. On
+the frozen conveyor as it stands it is 0.95%, set by the slow corner, but only with a stopband near
+30 dB. The slow corner's copies in the mismatch deck (1.40 and 1.20%) are above all three.
+
+Before the dip term the same refits put the ripple into the dip (0.16 to 0.28 dB at the corners).
+They gave 0.01 / 0.25 / 0.22% with three times the r_out, where two samples at typical and one at
+slow dipped even with exact copies, and 0.19 / 0.16 / 0.50% with eleven times.
 
 ## Cause
 The z outputs set both the spread over the corners and the ceiling on section B's Q. The model's
@@ -83,4 +114,7 @@ since its edge was not centred.
 ## Limits
 - Section B is the schematic, so its drawn wiring is not in these figures.
 - The model's sweep ends at 60 MHz, so the stopband above it is not held by the refit.
-- The knobs are the model's. The transistor refit is recorded in the predistortion note.
+- The knobs are the model's. The transistor refit is recorded in the predistortion note
+  (Filter peaked by 2 dB with the calibration right).
+- The r_out columns are what-ifs of the model, with the copies, the loop and every other term of the
+  conveyor as measured.

@@ -23,3 +23,45 @@ at typical gives an edge of 20.75 MHz, 0.49 dB of ripple and 38.6 dB of attenuat
 The edge moves about 1.8 times as fast as the resistor scale, because the response still has a peak
 near the edge. That raises the edge's sensitivity to everything the replica does not see, so the
 corners will need faster conveyors rather than more predistortion.
+
+## Refits on the conveyor with a floating class-AB pair
+The class-AB loop with a floating pair (ccii-loop2 at cfb6b91, frozen at its attempt 4) is fast
+enough that the factors fitted for the old loop overcorrect it. On the schematic core the filter bench
+gave 3.03 / 3.23 / 2.78 dB of ripple (typical / slow / fast) with section B fitted at Q 2.06 / 2.03 /
+2.09 and 25.1 / 25.2 / 24.7 MHz, so the -0.5 dB point fell into the passband dip at 10.1 / 9.6 /
+10.6 MHz (`signoff sim signoff/invel.toml filter --corner C --samples 0 --schematic`).
+
+The four knobs (A R1, A R2, B R1, B R2) were refitted on the model first and then checked on the
+transistors, since the model bench put the model within 0.5% of the transistors' edge and one
+transistor pass over the three corners takes about two minutes. The model's refit is a simplex search
+over the three corners (invel/model_sweep.py `--refit`, see the note on the copy target), and the check
+is sizing/predistort.py with `--knobs` and no iteration on the filter bench runs above.
+
+| Fit | Knobs A R1, A R2, B R1, B R2 on the old factors | Edge (MHz) | Ripple (dB) | Attenuation (dB) | Section B alone, Q | Codes |
+|---|---|---|---|---|---|---|
+| As built | 1, 1, 1, 1 | 10.05 / 9.58 / 10.58 | 3.03 / 3.23 / 2.78 | 36.4 / 35.4 / 38.0 | not run | 14 / 6 / 25 |
+| 1, ripple 0.28 dB in the model | 0.596, 0.694, 0.873, 1.145 | 20.41 / 20.16 / 21.08 | 0.16 / 0.17 / 0.30 | 30.8 / 29.8 / 31.6 | 1.90 / 1.87 / 1.92 | 14 / 6 / 25 |
+| 2, ripple 0.26 dB in the model | 0.588, 0.673, 0.818, 1.183 | 20.38 / 20.17 / 21.03 | 0.17 / 0.18 / 0.28 | 30.7 / 29.7 / 30.9 | 1.84 / 1.82 / 1.86 | 14 / 6 / 25 |
+
+The figures are the filter bench's (`signoff sim signoff/invel.toml filter --corner C --samples 0
+--schematic`) and the section_b bench's (`signoff sim signoff/biquad_hq.toml section_b --corner
+typical,slow,fast --schematic`), at the codes that the calibration path's search found. Fit 1 at
+typical found no operating point on the filter bench (Newton ended in NaN after gmin and source
+stepping). The same deck converged with a .nodeset of every section node at vcm, and its figures in
+the table come from that run. Fit 2 converged without it. The cells carry fit 2, with factors
+A 0.663, 0.7018, 0.7018, 1.0, 0.4652 and B 0.6824, 1.3847, 1.3847, 0.9909, 0.9536 on R1, R2,
+R16, RT and R12.
+
+Fit 2 holds the ripple at 0.3 dB or less and centres the edge between the slow and fast corners
+(20.60 MHz), but misses the specification's 35 dB of attenuation by 4.1 to 5.3 dB, and section B's
+Q stays at 1.82 to 1.86 against 2.886 to 3.190. We measured the cause in the model. The z outputs'
+conductance and their Y-to-z feedthrough hold section B's Q near 2 and make it spread over the
+corners, because CCII 1's copy has r_out of only 0.091 / 0.145 / 0.065 Mohm and CCII S's copies
+0.18 / 0.29 / 0.12 Mohm. Section A then has to carry part of section B's missing peak, which moves
+its pole up towards its notch and lifts the stopband. With both terms divided by 3 in the model, the
+refit on top of fit 2 (knobs 1.33, 1.35, 1.18, 0.98) gives 40 dB in the model's stopband, 0.14 dB of
+ripple or less, section B at Q 2.35 and the edges within 1.6% of each other (note: Coefficient copy
+target from the model). On the conveyor at d1f9600, whose z outputs are alike, a model fit that pulled
+section B's Q up to 2.6 kept the ripple but spread the nominal edges to 19.66 and 21.54 MHz, outside
+the window, and no fit with four knobs held 35 dB (the model's refit with the stopband first gave
+0.83 dB of ripple and edges near 18.7 MHz).
