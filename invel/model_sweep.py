@@ -646,14 +646,24 @@ def nelder_mead(cost, start, step=0.05, iterations=REFIT_ITERATIONS):
     return points[best], values[best]
 
 
-def model_refit(filters, codes):
-    """Common resistor knobs over the corners, by a simplex search on the model alone."""
-    p = np.zeros(len(REFIT_KNOBS))
+def model_refit(filters, codes, sections=("a", "b")):
+    """Common resistor knobs of the given sections over the corners, by a simplex search on the model alone.
+
+    The other section's knobs stay at 1, as for a drawn section B whose resistors are in its layout.
+    """
+    free = [index for index, (key, _) in enumerate(REFIT_KNOBS) if key in sections]
+
+    def full(q):
+        p = np.zeros(len(REFIT_KNOBS))
+        p[free] = q
+        return p
+
+    q = np.zeros(len(free))
     # a fresh simplex around the best point, since the cost has shallow valleys that one simplex stalls in
     for restart in range(REFIT_RESTARTS):
-        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q), p, step=0.1)
-        say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(p))
-    return p
+        q, cost = nelder_mead(lambda x: refit_cost(filters, codes, full(x)), q, step=0.1)
+        say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(full(q)))
+    return full(q)
 
 
 def knob_text(p):
@@ -749,7 +759,8 @@ def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, 
         say(f"{context['corner']} as built: " + figure_text(nominal_figures(filt, code)))
     knobs = None
     if refit:
-        knobs = model_refit(filters, codes)
+        # a drawn section B keeps its resistors, so only section A's knobs move
+        knobs = model_refit(filters, codes, ("a", "b") if schematic else ("a",))
     elif factors:
         if len(factors) != len(REFIT_KNOBS) or not all(math.isfinite(x) and x > 0 for x in factors):
             raise ValueError(f"--knobs takes {len(REFIT_KNOBS)} finite positive factors, not {factors}")
@@ -772,8 +783,8 @@ def main():
     parser.add_argument("--copy-search", metavar="CORNER", choices=CORNERS, nargs="+",
                         help="only search the largest copy sigma at these corners, leaving doc/model.md alone")
     parser.add_argument("--refit", action="store_true",
-                        help="with --copy-search, refit the four section resistor knobs on the model over the "
-                        "corners given before the search")
+                        help="with --copy-search, refit the section resistor knobs on the model over the corners "
+                        "given before the search (section A's alone when section B is drawn)")
     parser.add_argument("--knobs", type=float, nargs=4, metavar=("A_R1", "A_R2", "B_R1", "B_R2"),
                         help="with --copy-search, scale the section resistors by these knob factors (R1 with R12, "
                         "R2 with R16 and R12) on top of the drawn predistortion")

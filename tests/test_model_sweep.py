@@ -95,3 +95,12 @@ def test_model_refit_takes_back_a_detuned_section_a():
     figures = model_sweep.nominal_figures(model_sweep.refitted(detuned, knobs), 0)
     assert abs(figures["edge_mhz"] / 20.6 - 1) < 0.005
     assert figures["ripple_db"] < 0.3
+
+
+def test_model_refit_holds_the_sections_left_out():
+    from test_model import ideal_filter
+    filt = ideal_filter()
+    detuned = model_sweep.refitted(filt, np.log([1.03, 1.0, 1.02, 1.0]))
+    knobs = model_sweep.model_refit([detuned], [0], sections=("a",))
+    assert knobs[2] == 0.0 and knobs[3] == 0.0
+    assert np.any(knobs[:2] != 0.0)
