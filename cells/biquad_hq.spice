@@ -8,11 +8,11 @@ x0 v2 x0 x0 ib_0 vdda vss ccii_follower     ; DC path through R16
 xt t xt xt ib_t vdda vss ccii_follower      ; zero path through R12
 
 * RESISTORS
-xr1 x1 s vss rppd w=1u l=13.51u b=0      ; size_biquad B R1, 3541 ohm, predistorted
-xr2 x2 s vss rppd w=1u l=6.53u b=0      ; size_biquad B R2, 1748 ohm, predistorted
-xr16 x0 out vss rppd w=1u l=6.70u b=0  ; size_biquad B R16, 1792 ohm, predistorted
+xr1 x1 s vss rppd w=1u l=18.44u b=0      ; size_biquad B R1, 4807 ohm, predistorted
+xr2 x2 s vss rppd w=1u l=4.04u b=0      ; size_biquad B R2, 1109 ohm, predistorted
+xr16 x0 out vss rppd w=1u l=4.15u b=0  ; size_biquad B R16, 1137 ohm, predistorted
 xrt t vret vss rppd w=1u l=7.44u b=0    ; size_biquad B RT, 1982 ohm, predistorted
-xr12 xt out vss rppd w=1u l=23.41u b=0  ; size_biquad B R12, 6084 ohm, predistorted
+xr12 xt out vss rppd w=1u l=20.12u b=0  ; size_biquad B R12, 5239 ohm, predistorted
 
 * C1, 9 TRIM ARRAYS
 xc1_0 v1 c0 c1 c2 c3 c4 vss trim_array

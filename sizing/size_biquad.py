@@ -14,13 +14,14 @@ PROTOTYPE = {
 # PREDISTORTION OVER THE CORNERS
 # The conveyors' z outputs, R_X and the node parasitics shift both sections in ways that the replica
 # does not see. The knobs (R1 with R12, and R2 with R16 and R12) come from a simplex search on the
-# model over typical, slow and fast at the codes their searches found (invel/model_sweep.py --refit),
-# checked on the transistors with sizing/predistort.py. Section B's z outputs hold its Q near 1.9, so
-# section A carries part of B's peak. RT of section B keeps the 0.983 scale of the drawn core.
-# The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# model of the drawn core at typical and fast, at the codes their searches found (invel/model_sweep.py
+# --refit), checked on the transistors with section B redrawn and extracted. The drawn core's wiring
+# puts section B 11% lower than its schematic, so section A's knobs alone could not centre the edge.
+# RT of section B keeps the 0.983 scale of the earlier drawn core. The replica puts every array 2%
+# above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 0.663, "R2": 0.7018, "R16": 0.7018, "RT": 1.0, "R12": 0.4652},
-    "B": {"R1": 0.6824, "R2": 1.3847, "R16": 1.3847, "RT": 0.9909, "R12": 0.9536},
+    "A": {"R1": 0.7224, "R2": 0.7775, "R16": 0.7775, "RT": 1.0, "R12": 0.5615},
+    "B": {"R1": 0.9265, "R2": 0.8783, "R16": 0.8783, "RT": 0.9909, "R12": 0.8212},
 }
 
 

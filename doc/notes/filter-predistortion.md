@@ -65,3 +65,41 @@ target from the model). On the conveyor at d1f9600, whose z outputs are alike, a
 section B's Q up to 2.6 kept the ripple but spread the nominal edges to 19.66 and 21.54 MHz, outside
 the window, and no fit with four knobs held 35 dB (the model's refit with the stopband first gave
 0.83 dB of ripple and edges near 18.7 MHz).
+
+## Refits around the drawn section B
+The core drawn from fit 2 (layout at aea1cd6, DRC and LVS clean in its own run) puts section B alone
+at Q 1.81 / 1.80 / 1.84 and 22.2 / 22.3 / 21.9 MHz on codes 14 / 6 / 25, against 1.84 / 1.82 / 1.86
+and 25.1 / 25.2 / 24.7 MHz on the schematic. With fit 2's section A the filter bench on the extracted
+core gives edges of 19.40 / 19.26 / 19.75 MHz, below the window at every corner, ripple of
+0.52 / 0.48 / 0.68 dB and attenuation of 28.5 / 27.8 / 29.1 dB. We ran these in a scratch copy of
+this branch with the layout script of aea1cd6 (`make layout`, then `signoff sim signoff/invel.toml
+filter --corner C --samples 0` and `signoff sim signoff/biquad_hq.toml section_b --corner
+typical,slow,fast`, both on the extraction that signoff makes of the drawn core).
+
+Section A's two knobs cannot centre the edge around this section B. The model bench on the extracted
+core, refitted with section B held (invel/model_sweep.py `--refit` without `--schematic`), reached at
+best 19.37 / 19.76 MHz at typical and fast, with 0.16 / 0.28 dB of ripple, but only by taking A R1 to
+0.06 of its factor, which drops the model's stopband to 24 dB. That fit was not tried on the
+transistors. The model bench at slow gave no figures on the extracted core. Its first run exceeded
+the bench's 6 minutes after the transistor .ac, and a second with patience 3 (in the scratch copy of
+the configuration only) ended with "Transient op failed, timestep too small" in its own top-cell deck.
+So the later refits used typical and fast in the model, and slow on the transistors alone.
+
+Fits 3 and 4 moved all four knobs, with section B redrawn in the scratch copy by the same layout
+script (DRC and LVS not run there), and are given on top of fit 2.
+
+| Fit | Knobs A R1, A R2, B R1, B R2 on fit 2 | Edge (MHz) | Ripple (dB) | Attenuation (dB) | Section B alone, Q | Codes |
+|---|---|---|---|---|---|---|
+| 2 on the drawn core | 1, 1, 1, 1 | 19.40 / 19.26 / 19.75 | 0.52 / 0.48 / 0.68 | 28.5 / 27.8 / 29.1 | 1.81 / 1.80 / 1.84 | 14 / 6 / 25 |
+| 3, ripple 0.28 dB in the model | 1.130, 1.108, 1.347, 0.643 | 20.15 / 19.71 / 21.10 | 0.15 / 0.21 / 0.31 | 27.2 / 26.4 / 28.2 | 2.36 / 2.30 / 2.41 | 14 / 6 / 25 |
+| 4, ripple 0.25 dB in the model, every knob then x0.9945 | 1.090, 1.108, 1.358, 0.634 | 20.19 / 19.70 / 21.20 | 0.13 / 0.20 / 0.27 | 26.9 / 26.1 / 27.8 | 2.38 / 2.31 / 2.42 | 14 / 6 / 25 |
+
+The cells carry fit 4, with factors A 0.7224, 0.7775, 0.7775, 1.0, 0.5615 and B 0.9265, 0.8783,
+0.8783, 0.9909, 0.8212 on R1, R2, R16, RT and R12, so section B has to be drawn again from them.
+
+Fit 4 holds the ripple at 0.27 dB or less and raises section B's Q by a third, but the slow edge
+stays 0.4% below the window and the fast one sits 2.9% above 20.6 MHz. The common scale that centred
+fit 3 moved the fast edge up by 0.45% and the slow edge down by 0.07%. At 18 MHz the slow response is
+0.43 dB below the fast one (-0.19 against +0.24 dB), which is the z outputs' spread of section B's Q,
+so no common knob moves both corners into the window. The attenuation falls further, to 26.1 to 27.8 dB
+against 35 dB. Both misses have the measured cause of the fits above, the z outputs of the conveyor.
