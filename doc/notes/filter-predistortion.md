@@ -48,9 +48,8 @@ The figures are the filter bench's (`signoff sim signoff/invel.toml filter --cor
 typical,slow,fast --schematic`), at the codes that the calibration path's search found. Fit 1 at
 typical found no operating point on the filter bench (Newton ended in NaN after gmin and source
 stepping). The same deck converged with a .nodeset of every section node at vcm, and its figures in
-the table come from that run. Fit 2 converged without it. The cells carry fit 2, with factors
-A 0.663, 0.7018, 0.7018, 1.0, 0.4652 and B 0.6824, 1.3847, 1.3847, 0.9909, 0.9536 on R1, R2,
-R16, RT and R12.
+the table come from that run. Fit 2 converged without it. Its factors were A 0.663, 0.7018, 0.7018, 1.0, 0.4652 and
+B 0.6824, 1.3847, 1.3847, 0.9909, 0.9536 on R1, R2, R16, RT and R12, and the core was drawn from it.
 
 Fit 2 holds the ripple at 0.3 dB or less and centres the edge between the slow and fast corners
 (20.60 MHz), but misses the specification's 35 dB of attenuation by 4.1 to 5.3 dB, and section B's
@@ -67,7 +66,7 @@ the window, and no fit with four knobs held 35 dB (the model's refit with the st
 0.83 dB of ripple and edges near 18.7 MHz).
 
 ## Refits around the drawn section B
-The core drawn from fit 2 (layout at aea1cd6, DRC and LVS clean in its own run) puts section B alone
+The core drawn from fit 2 (layout at aea1cd6, whose own run gave zero DRC errors and an LVS match) puts section B alone
 at Q 1.81 / 1.80 / 1.84 and 22.2 / 22.3 / 21.9 MHz on codes 14 / 6 / 25, against 1.84 / 1.82 / 1.86
 and 25.1 / 25.2 / 24.7 MHz on the schematic. With fit 2's section A the filter bench on the extracted
 core gives edges of 19.40 / 19.26 / 19.75 MHz, below the window at every corner, ripple of
@@ -86,7 +85,8 @@ the configuration only) ended with "Transient op failed, timestep too small" in 
 So the later refits used typical and fast in the model, and slow on the transistors alone.
 
 Fits 3 and 4 moved all four knobs, with section B redrawn in the scratch copy by the same layout
-script (DRC and LVS not run there), and are given on top of fit 2.
+script, and are given on top of fit 2. For fit 4, `signoff run signoff/biquad_hq.toml` in the scratch
+copy passed DRC, LVS, extraction and its fault, with core_q open, and `make kit-rules` passed.
 
 | Fit | Knobs A R1, A R2, B R1, B R2 on fit 2 | Edge (MHz) | Ripple (dB) | Attenuation (dB) | Section B alone, Q | Codes |
 |---|---|---|---|---|---|---|
@@ -98,8 +98,8 @@ The cells carry fit 4, with factors A 0.7224, 0.7775, 0.7775, 1.0, 0.5615 and B 
 0.8783, 0.9909, 0.8212 on R1, R2, R16, RT and R12, so section B has to be drawn again from them.
 
 Fit 4 holds the ripple at 0.27 dB or less and raises section B's Q by a third, but the slow edge
-stays 0.4% below the window and the fast one sits 2.9% above 20.6 MHz. The common scale that centred
-fit 3 moved the fast edge up by 0.45% and the slow edge down by 0.07%. At 18 MHz the slow response is
+stays 0.4% below the window and the fast one sits 2.9% above 20.6 MHz. From fit 3 to fit 4 the fast
+edge rose by 0.45% and the slow edge fell by 0.07%. At 18 MHz the slow response is
 0.43 dB below the fast one (-0.19 against +0.24 dB), which is the z outputs' spread of section B's Q,
 so no common knob moves both corners into the window. The attenuation falls further, to 26.1 to 27.8 dB
 against 35 dB. Both misses have the measured cause of the fits above, the z outputs of the conveyor.
