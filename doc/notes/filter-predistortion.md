@@ -101,5 +101,6 @@ Fit 4 holds the ripple at 0.27 dB or less and raises section B's Q by a third, b
 stays 0.4% below the window and the fast one sits 2.9% above 20.6 MHz. From fit 3 to fit 4 the fast
 edge rose by 0.45% and the slow edge fell by 0.07%. At 18 MHz the slow response is
 0.43 dB below the fast one (-0.19 against +0.24 dB), which is the z outputs' spread of section B's Q,
-so no common knob moves both corners into the window. The attenuation falls further, to 26.1 to 27.8 dB
-against 35 dB. Both misses have the measured cause of the fits above, the z outputs of the conveyor.
+so no common knob moves both corners into the window. A fifth fit, fit 4 with A R1 and R12 raised by 4% on the same drawn section B, gave 19.68 / 21.15 MHz
+and 0.22 / 0.30 dB at slow and fast, and was not kept. The attenuation falls further, to 26.1 to
+27.8 dB against 35 dB. Both misses have the measured cause of the fits above, the z outputs of the conveyor.
