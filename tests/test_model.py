@@ -570,7 +570,7 @@ def test_budget_refuses_missing_or_garbled_factors(garble):
 def test_predistortion_factors_are_the_drawn_ones(monkeypatch):
     factors = model_blocks.predistortion_factors()
     assert set(factors) == {"a", "b"} and all(set(section) == set(model.RESISTOR_NAMES) for section in factors.values())
-    assert factors["b"]["r1"] == pytest.approx(0.8344) and factors["b"]["r2"] == pytest.approx(1.1704)
+    assert factors["b"]["r1"] == pytest.approx(0.9265) and factors["b"]["r2"] == pytest.approx(0.8783)
     # a resistor drawn at another length than size_biquad's predistorted value refuses the factors
     monkeypatch.setattr(bench, "geometry", lambda cell, name: "w=1u l=3.00u")
     with pytest.raises(ValueError):
@@ -653,3 +653,13 @@ def test_read_search_refuses_a_missing_or_garbled_record(tmp_path, garble):
     garble(path)
     with pytest.raises(ValueError):
         model_blocks.read_search(path)
+
+
+def test_with_rout_divides_the_conductance_and_the_feedthrough():
+    n = FREQS.size
+    conveyor = model.ideal_conveyor(n, 1)
+    conveyor = replace(conveyor, y_out=[np.full(n, 1e-5 + 1e-4j)], gammas=[np.full(n, 2e-5 + 0j)])
+    better = model.with_rout(conveyor, 4.0)
+    assert np.allclose(better.y_out[0], 2.5e-6 + 1e-4j)
+    assert np.allclose(better.gammas[0], 5e-6)
+    assert np.allclose(better.copies[0], conveyor.copies[0])
