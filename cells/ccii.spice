@@ -1,4 +1,4 @@
-.subckt ccii_bias ib nb ncp ncn vfp vfn vdda vss
+.subckt ccii_bias ib nb ncp ncn vfp vfn dn vdda vss
 
 * IB MIRRORS AND CASCODE BIAS
 XMB1 ib ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MB1: ib diode, 10 uA
@@ -24,10 +24,12 @@ XMSF vfp nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=8.16e-13 ad=8.16e-13 ps=5
 XCB c vss cap_cmim w=18.2u l=18.2u $ about 500 fF, push loop near 30 MHz
 
 * PULL LOOP
+* The pull replica's source is a pin, so each variant returns it through the same degeneration unit as
+* its own pull fingers.
 XMSN vfn ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 $ size_ccii MSN: 10 uA into the stack
 XMRFN vfn vfn gn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8e-12 ad=6.8e-12 ps=4.272e-05 pd=4.272e-05 $ size_ccii MRFN: floating NMOS over 2.25
 XMRNC gn ncn rn vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06 $ size_ccii MRNC: one pull cascode finger
-XMRN rn gn vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_ccii MRN: one pull finger
+XMRN rn gn dn vss sg13_lv_nmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_ccii MRN: one pull finger
 
 .ends ccii_bias
 
@@ -55,17 +57,22 @@ XCF ap an cap_cmim w=18.2u l=18.2u $ about 500 fF, ties the push and pull gates 
 
 .ends ccii_input
 
-.subckt ccii_branch out ap an ncp ncn vdda vss
+.subckt ccii_branch out ap an ncp ncn p n vdda vss
 
-* PUSH AND PULL, FIVE FINGERS
-XMP p ap vdda vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MP: 10 uA a finger
-XMPC out ncp p vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MPC
-XMNC out ncn n vss sg13_lv_nmos w=15u l=0.3u ng=5 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii MNC
-XMN n an vss vss sg13_lv_nmos w=10u l=0.3u ng=5 as=2.04e-12 ad=2.04e-12 ps=1.404e-05 pd=1.404e-05 $ size_ccii MN: 10 uA a finger
+* PUSH AND PULL, EIGHT FINGERS
+* The cascodes keep five fingers. Eight put enough drain capacitance on X to cost 3.5 deg of margin
+* at the lightest load.
+XMP p ap vdda vdda sg13_lv_pmos w=32u l=0.2u ng=8 as=5.44e-12 ad=5.44e-12 ps=3.472e-05 pd=3.472e-05 $ size_ccii MP: 10 uA a finger
+XMPC out ncp p vdda sg13_lv_pmos w=20u l=0.2u ng=5 as=4.08e-12 ad=4.08e-12 ps=2.604e-05 pd=2.604e-05 $ size_ccii MPC: 16 uA a finger
+XMNC out ncn n vss sg13_lv_nmos w=15u l=0.3u ng=5 as=3.06e-12 ad=3.06e-12 ps=2.004e-05 pd=2.004e-05 $ size_ccii MNC: 16 uA a finger
+XMN n an dn vss sg13_lv_nmos w=16u l=0.3u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_ccii MN: 10 uA a finger
+
+* PULL DEGENERATION
+XRDN dn vss vss rppd w=0.5u l=4.2u b=0 m=8 $ eight 2.3 kohm units, 23 mV at idle
 
 .ends ccii_branch
 
-.subckt ccii_branch_wide out ap an ncp ncn vdda vss
+.subckt ccii_branch_wide out ap an ncp ncn p n vdda vss
 
 * PUSH AND PULL, FOURTEEN FINGERS
 XMP p ap vdda vdda sg13_lv_pmos w=56u l=0.2u ng=14 as=9.52e-12 ad=9.52e-12 ps=6.076e-05 pd=6.076e-05 $ size_ccii MPW
@@ -75,21 +82,98 @@ XMN n an vss vss sg13_lv_nmos w=28u l=0.3u ng=14 as=4.76e-12 ad=4.76e-12 ps=3.27
 
 .ends ccii_branch_wide
 
+.subckt ccii_reference p n vbp vbn ib nb vdda vss
+
+* PUSH REFERENCE
+* Each reference repeats its booster's current path, so the push and pull sources meet their own kind
+* and the copies' cascode sources settle within 7 mV of the X branch's (typical).
+XMLP q ib vdda vdda sg13_lv_pmos w=8u l=2u ng=1 $ about 7 uA
+XMDP q q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMMP vbp q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMBP vbp vbp p vdda sg13_lv_pmos w=8u l=0.5u ng=1 $ weak inversion, sets the copies' offset
+
+* PULL REFERENCE
+XMLN qn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
+XMDN qn qn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMMN vbn qn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMBN vbn vbn n vss sg13_lv_nmos w=8u l=0.5u ng=1 $ weak inversion, sets the copies' offset
+
+.ends ccii_reference
+
+.subckt ccii_booster p n gp gn vbp vbn ib nb vdda vss
+
+* PUSH CASCODE BOOSTER
+* A common-gate stage folded through a mirror, since an inverting stage does not fit between the push
+* source and its cascode gate at 1.08 V.
+XMBP dp vbp p vdda sg13_lv_pmos w=8u l=0.5u ng=1 $ weak inversion, sets the copies' offset
+XMDP dp dp vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMMP gp dp vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMLP gp ib vdda vdda sg13_lv_pmos w=8u l=2u ng=1 $ about 7 uA
+
+* PULL CASCODE BOOSTER
+XMBN dn vbn n vss sg13_lv_nmos w=8u l=0.5u ng=1 $ weak inversion, sets the copies' offset
+XMDN dn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMMN gn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMLN gn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
+
+.ends ccii_booster
+
+.subckt ccii_reference_wide p n vbp vbn ib nb vdda vss
+
+* PUSH REFERENCE
+XMLP q ib vdda vdda sg13_lv_pmos w=8u l=2u ng=1 $ about 7 uA
+XMDP q q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMMP vbp q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMBP vbp vbp p vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ half width, keeps the single variant's crossing
+
+* PULL REFERENCE
+XMLN qn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
+XMDN qn qn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMMN vbn qn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMBN vbn vbn n vss sg13_lv_nmos w=4u l=0.5u ng=1 $ half width, keeps the single variant's crossing
+
+.ends ccii_reference_wide
+
+.subckt ccii_booster_wide p n gp gn vbp vbn ib nb vdda vss
+
+* PUSH CASCODE BOOSTER
+* A common-gate stage folded through a mirror, since an inverting stage does not fit between the push
+* source and its cascode gate at 1.08 V.
+XMBP dp vbp p vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ half width, keeps the single variant's crossing
+XMDP dp dp vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMMP gp dp vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
+XMLP gp ib vdda vdda sg13_lv_pmos w=8u l=2u ng=1 $ about 7 uA
+
+* PULL CASCODE BOOSTER
+XMBN dn vbn n vss sg13_lv_nmos w=4u l=0.5u ng=1 $ half width, keeps the single variant's crossing
+XMDN dn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMMN gn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
+XMLN gn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
+
+.ends ccii_booster_wide
+
 .subckt ccii y x xs z1 z2 ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xbias ib nb ncp ncn vfp vfn dn vdda vss ccii_bias
+XRDN dn vss vss rppd w=0.5u l=4.2u b=0 $ one 2.3 kohm unit under the pull replica
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCHES
-xbx x ap an ncp ncn vdda vss ccii_branch
-xbz1 z1 ap an ncp ncn vdda vss ccii_branch
-xbz2 z2 ap an ncp ncn vdda vss ccii_branch
+xbx x ap an ncp ncn px nx vdda vss ccii_branch
+xbz1 z1 ap an gp1 gn1 p1 n1 vdda vss ccii_branch
+xbz2 z2 ap an gp2 gn2 p2 n2 vdda vss ccii_branch
+
+* REGULATED COPIES
+* The boosters hold each copy's cascode sources at the X branch's, for r_out above 1 Mohm over the window.
+xref px nx vbp vbn ib nb vdda vss ccii_reference
+xbst1 p1 n1 gp1 gn1 vbp vbn ib nb vdda vss ccii_booster
+xbst2 p2 n2 gp2 gn2 vbp vbn ib nb vdda vss ccii_booster
 
 * COMPENSATION TO THE TAIL
 * The tail follows X at half its swing, so this network takes no current from X and the copies stay in
 * phase with it.
-XCC ap cz cap_cmim w=7.05u l=7.05u $ about 75 fF
+XCC ap cz cap_cmim w=6.32u l=6.32u $ about 60 fF
 XRZ cz tail vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 
 .ends ccii
@@ -97,12 +181,16 @@ XRZ cz tail vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 .subckt ccii_single y x xs z1 ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xbias ib nb ncp ncn vfp vfn vss vdda vss ccii_bias
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCHES
-xbx x ap an ncp ncn vdda vss ccii_branch_wide
-xbz1 z1 ap an ncp ncn vdda vss ccii_branch_wide
+xbx x ap an ncp ncn px nx vdda vss ccii_branch_wide
+xbz1 z1 ap an gp1 gn1 p1 n1 vdda vss ccii_branch_wide
+
+* REGULATED COPY
+xref px nx vbp vbn ib nb vdda vss ccii_reference_wide
+xbst1 p1 n1 gp1 gn1 vbp vbn ib nb vdda vss ccii_booster_wide
 
 * MILLER COMPENSATION
 XCC ap cz cap_cmim w=13.4u l=13.4u $ about 270 fF
@@ -113,11 +201,11 @@ XRZ cz x vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 .subckt ccii_follower y x xs ib vdda vss
 
 * LOOP
-xbias ib nb ncp ncn vfp vfn vdda vss ccii_bias
+xbias ib nb ncp ncn vfp vfn vss vdda vss ccii_bias
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT BRANCH
-xbx x ap an ncp ncn vdda vss ccii_branch_wide
+xbx x ap an ncp ncn px nx vdda vss ccii_branch_wide
 
 * MILLER COMPENSATION
 XCC ap cz cap_cmim w=12.6u l=12.6u $ about 240 fF

@@ -557,26 +557,30 @@ def write_doc(config, results, comparator, samples, source, failures, started):
 
 
 # MODEL REFIT
-# The same knobs as sizing/predistort.py: R1 alone, and R2 with R16, with R12 following both so that
-# the zeros stay. The cost holds the stopband, the ripple, the edge centred between the extreme corners
-# and inside EDGE_SPREAD at each, and then pulls section B's own Q towards its prototype.
-REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2")]
-REFIT_RIPPLE_DB = 0.28
-# the model's sweep ends at 60 MHz, so the stopband is read from 40 to 60 MHz, where the model sits
-# about 1 dB below the transistors
-REFIT_ATTEN_DB = 35.0
-EDGE_SPREAD = 0.025
+# The same knobs as sizing/predistort.py: R1 with R12, and R2 with R16 and R12, so that the zeros stay,
+# and then R12 alone, which moves each section's zero. The cost holds the stopband and every corner's
+# edge inside EDGE_BAND, then lowers the worst ripple, and last pulls section B's own Q towards its
+# prototype.
+REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2"), ("a", "R12"), ("b", "R12")]
+KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"]}
+# The model reads the stopband to 200 MHz only with --wide, else to its sweep's 60 MHz end. At 40.0 MHz
+# it is interpolated, because the filter bench's grid has no point between 39.95 and 41.11 MHz and the
+# response falls about 2.5 dB a MHz there.
+REFIT_ATTEN_DB = 35.3
+EDGE_BAND = (19.95, 21.25)  # MHz, inside the 4% window
+RIPPLE_WEIGHT = 10.0        # per dB of the worst corner's ripple
 B_Q = 3.038
-Q_WEIGHT = 1.0
-REFIT_ITERATIONS = 300
+Q_WEIGHT = 0.5
+REFIT_ITERATIONS = 250
 REFIT_RESTARTS = 3
+WIDE_BLOCK_SWEEP = "ac dec 40 1meg 300meg"
 
 
 def refitted(filt, p):
     """The filter with the resistor knobs p (natural log of each knob's factor) applied."""
     scales = {"a": {name: 1.0 for name in model.RESISTOR_NAMES}, "b": {name: 1.0 for name in model.RESISTOR_NAMES}}
     for (key, knob), x in zip(REFIT_KNOBS, p):
-        for name in (["r1", "r12"] if knob == "R1" else ["r2", "r16", "r12"]):
+        for name in KNOB_RESISTORS[knob]:
             scales[key][name] *= math.exp(x)
 
     def section(key, part):
@@ -599,7 +603,14 @@ def nominal_figures(filt, code):
     except ValueError:
         edge = float("nan")
     return {"edge_mhz": edge, "ripple_db": measure.ripple(filt.freqs, gain), "dip_db": measure.dip(filt.freqs, gain),
-            "atten_db": measure.attenuation(filt.freqs, gain, 40e6, filt.freqs[-1]), "b_q": section_q(filt, code)}
+            "atten_db": stopband(filt.freqs, gain), "b_q": section_q(filt, code)}
+
+
+def stopband(freqs, gain):
+    """Least attenuation from 40.0 MHz to 200 MHz or the sweep's end, with 40.0 MHz itself interpolated."""
+    rel = measure.relative_db(freqs, gain, measure.REFERENCE_HZ)
+    at_edge = np.interp(np.log(40e6), np.log(freqs), rel)
+    return min(-at_edge, measure.attenuation(freqs, gain, 40e6, min(200e6, freqs[-1])))
 
 
 def refit_cost(filters, codes, p):
@@ -607,14 +618,13 @@ def refit_cost(filters, codes, p):
     edges = np.array([f["edge_mhz"] * 1e6 for f in figures])
     if not np.all(np.isfinite(edges)):
         return 1e3
-    centre = 0.5 * (edges.max() + edges.min())
     cost = 100 * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
-    cost += 100 * max(0.0, max(f["ripple_db"] for f in figures) - REFIT_RIPPLE_DB)
-    cost += 30 * abs(math.log(centre / TARGET_HZ)) + 300 * max(0.0, np.abs(edges / TARGET_HZ - 1).max() - EDGE_SPREAD)
+    cost += 100 * (max(0.0, EDGE_BAND[0] - edges.min() / 1e6) + max(0.0, edges.max() / 1e6 - EDGE_BAND[1]))
+    cost += RIPPLE_WEIGHT * max(f["ripple_db"] for f in figures)
     return cost + Q_WEIGHT * np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
 
 
-def nelder_mead(cost, start, step=0.05, iterations=REFIT_ITERATIONS):
+def nelder_mead(cost, start, step=0.05, iterations=300):
     points = [np.array(start, dtype=float)] + [start + step * row for row in np.eye(len(start))]
     values = [cost(x) for x in points]
     for _ in range(iterations):
@@ -641,18 +651,32 @@ def nelder_mead(cost, start, step=0.05, iterations=REFIT_ITERATIONS):
     return points[best], values[best]
 
 
-def model_refit(filters, codes):
+def model_refit(filters, codes, start=None):
     """Common resistor knobs over the corners, by a simplex search on the model alone."""
-    p = np.zeros(len(REFIT_KNOBS))
+    p = np.zeros(len(REFIT_KNOBS)) if start is None else np.array(start, dtype=float)
     # a fresh simplex around the best point, since the cost has shallow valleys that one simplex stalls in
     for restart in range(REFIT_RESTARTS):
-        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q), p, step=0.1)
+        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q), p, step=0.1, iterations=REFIT_ITERATIONS)
         say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(p))
     return p
 
 
 def knob_text(p):
     return ", ".join(f"{key.upper()} {knob} {math.exp(x):.4f}" for (key, knob), x in zip(REFIT_KNOBS, p))
+
+
+def wide_model(run, corner):
+    """The corner's model from its block decks swept again to 300 MHz, for the stopband."""
+    rc = RunCorner(run["folder"], corner, run["vdd"], WORK / f"wide_{corner}")
+    files = {group: rc.dir / f"model_blocks_{group}.txt" for group in ("conveyors", "resistors", "arrays")}
+    sweep = model_blocks.SWEEP
+    model_blocks.SWEEP = WIDE_BLOCK_SWEEP
+    try:
+        deck, groups = model_blocks.block_deck(rc, files)
+    finally:
+        model_blocks.SWEEP = sweep
+    bench.run(rc, deck, "model_blocks", minutes=6)
+    return model_blocks.read_blocks(rc, files, groups)[0]
 
 
 # COPY SEARCH
@@ -682,7 +706,7 @@ def copy_search(context, comparator, schematic=False, knobs=None):
         factors = {key: {name: value for name, value in section.items()}
                    for key, section in model_blocks.predistortion_factors().items()}
         for (key, knob), x in zip(REFIT_KNOBS, knobs):
-            for name in (["r1", "r12"] if knob == "R1" else ["r2", "r16", "r12"]):
+            for name in KNOB_RESISTORS[knob]:
                 factors[key][name] *= math.exp(x)
         budget = dict(model.edge_budget(filt, run["search"]["code"], budget["balance"], budget["on_target"], factors),
                       balance=budget["balance"], on_target=budget["on_target"])
@@ -727,10 +751,12 @@ def copy_search(context, comparator, schematic=False, knobs=None):
 
 
 def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, reuse=False, factors=None,
-                  rout_factor=1.0):
+                  rout_factor=1.0, refit_only=False, wide=False):
     """The copy search at each corner, on the section resistors as built, refitted on the model, or with
     the knob factors given (on top of size_biquad's predistortion)."""
-    if comparator_mv is None:
+    if refit_only:
+        comparator = None
+    elif comparator_mv is None:
         comparator = comparator_sigma(config)[0]
     else:
         comparator = comparator_mv * 1e-3
@@ -739,20 +765,29 @@ def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, 
         raise ValueError(f"--rout-factor must be finite and positive, not {rout_factor}")
     contexts = [corner_context(config, corner, schematic, reuse, rout_factor) for corner in corners]
     filters = [c["filt"] for c in contexts]
+    if wide:
+        filters = [wide_model(c["run"], c["corner"]) for c in contexts]
+        say(f"the refit and its figures read the block decks swept again ({WIDE_BLOCK_SWEEP})")
+        if rout_factor != 1.0:
+            filters = [model.with_conveyors(f, lambda conveyor: model.with_rout(conveyor, rout_factor)) for f in filters]
     codes = [c["run"]["search"]["code"] for c in contexts]
     for context, filt, code in zip(contexts, filters, codes):
         say(f"{context['corner']} as built: " + figure_text(nominal_figures(filt, code)))
     knobs = None
-    if refit:
-        knobs = model_refit(filters, codes)
-    elif factors:
+    if factors:
         if len(factors) != len(REFIT_KNOBS) or not all(math.isfinite(x) and x > 0 for x in factors):
             raise ValueError(f"--knobs takes {len(REFIT_KNOBS)} finite positive factors, not {factors}")
         knobs = np.log(factors)
         say("knobs as given: " + knob_text(knobs))
+    if refit:
+        knobs = model_refit(filters, codes, knobs)
     if knobs is not None:
         for context, filt, code in zip(contexts, filters, codes):
             say(f"{context['corner']} with the knobs: " + figure_text(nominal_figures(refitted(filt, knobs), code)))
+        (WORK / "refit_knobs.json").write_text(json.dumps(
+            {f"{key.upper()} {knob}": math.exp(x) for (key, knob), x in zip(REFIT_KNOBS, knobs)}, indent=1))
+    if refit_only:
+        return []
     return [copy_search(context, comparator, schematic, knobs) for context in contexts]
 
 
@@ -769,12 +804,17 @@ def main():
     parser.add_argument("--refit", action="store_true",
                         help="with --copy-search, refit the four section resistor knobs on the model over the "
                         "corners given before the search")
-    parser.add_argument("--knobs", type=float, nargs=4, metavar=("A_R1", "A_R2", "B_R1", "B_R2"),
+    parser.add_argument("--knobs", type=float, nargs=len(REFIT_KNOBS),
+                        metavar=tuple(f"{key.upper()}_{knob}" for key, knob in REFIT_KNOBS),
                         help="with --copy-search, scale the section resistors by these knob factors (R1 with R12, "
-                        "R2 with R16 and R12) on top of the drawn predistortion")
+                        "R2 with R16 and R12, R12 alone) on top of the drawn predistortion; with --refit, its start")
+    parser.add_argument("--wide", action="store_true",
+                        help="with --copy-search, refit and print the figures on the block decks swept to 300 MHz")
     parser.add_argument("--rout-factor", type=float, default=1.0,
                         help="with --copy-search, divide every z output's conductance and Y-to-z feedthrough by "
                         "this factor (a conveyor with that much more r_out)")
+    parser.add_argument("--refit-only", action="store_true",
+                        help="with --copy-search, stop after the refit or the knobs given, before the search")
     parser.add_argument("--reuse", action="store_true",
                         help="with --copy-search, read back a model bench run already in build/model")
     parser.add_argument("--comparator-mv", type=float,
@@ -787,7 +827,8 @@ def main():
         WORK.mkdir(parents=True, exist_ok=True)
         try:
             copy_searches(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic,
-                          arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor)
+                          arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor,
+                          arguments.refit_only, arguments.wide)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return

@@ -18,8 +18,10 @@ sys.path.insert(0, str(ROOT / "sizing"))
 import size_biquad  # noqa: E402
 
 CELLS = {"A": "biquad_lq", "B": "biquad_hq"}
-# R1 alone, and R2 with R16; R12 follows both so that the zero stays
-KNOBS = [("A", "R1"), ("A", "R2"), ("B", "R1"), ("B", "R2")]
+# R1 alone, and R2 with R16, with R12 following both so that the zero stays; then R12 alone, which moves
+# the zero
+KNOBS = [("A", "R1"), ("A", "R2"), ("B", "R1"), ("B", "R2"), ("A", "R12"), ("B", "R12")]
+KNOB_RESISTORS = {"R1": ["R1", "R12"], "R2": ["R2", "R16", "R12"], "R12": ["R12"]}
 STEP = 0.02
 WORK = ROOT / "build" / "predistort"
 SUPPLY = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
@@ -37,8 +39,7 @@ DIP_WEIGHT = 3.0
 def scaled(values, p, knobs):
     new = {key: dict(section) for key, section in values.items()}
     for (key, name), x in zip(knobs, p):
-        names = ["R1", "R12"] if name == "R1" else ["R2", "R16", "R12"]
-        for n in names:
+        for n in KNOB_RESISTORS[name]:
             new[key][n] *= np.exp(x)
     return new
 
@@ -149,7 +150,7 @@ def main():
     parser = argparse.ArgumentParser(description="Refit the section resistor knobs on the filter's transistors.")
     parser.add_argument("iterations", type=int)
     parser.add_argument("runs", nargs="+", metavar="RUN_DIR")
-    parser.add_argument("--knobs", type=float, nargs=4, metavar=("A_R1", "A_R2", "B_R1", "B_R2"),
+    parser.add_argument("--knobs", type=float, nargs=len(KNOBS), metavar=tuple(f"{key}_{name}" for key, name in KNOBS),
                         help="start from these knob factors on top of the drawn predistortion")
     arguments = parser.parse_args()
     runs = [read_run(path) for path in arguments.runs]

@@ -12,16 +12,16 @@ PROTOTYPE = {
     "B": {"R1": 5.25e3, "C1": 4.29e-12, "R2": 1.2e3, "C2": 2.03e-12, "R16": 1.23e3, "RT": 2.0e3, "R12": 6.38e3},
 }
 # PREDISTORTION OVER THE CORNERS
-# The conveyors' excess phase, R_X and the node parasitics shift both sections in ways that the replica
-# does not see. These factors on the prototype values come from sizing/predistort.py: damped
-# Gauss-Newton steps on the prototype's magnitude from 1 to 24 MHz at typical, slow and fast together,
-# each at the code its search found, then all scaled by 1.008 to centre the edge between the slow and
-# fast corners, and by 0.983 for the drawn section B, whose extracted core put the typical edge 3.3% low.
-# Section A was then fitted again around the extracted section B, with a term for the deepest passband
-# dip at each corner. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# The conveyors' Y-to-z feedthrough, R_X and the node parasitics shift both sections in ways that the
+# replica does not see. The knobs (R1 with R12, R2 with R16 and R12, and R12 alone) come from a simplex
+# search on the model over typical, slow and fast at the codes their searches found, with the model's
+# block decks swept to 300 MHz so that the stopband is held from 40.0 to 200 MHz, then checked on the
+# transistors with sizing/predistort.py. CCII 1's feedthrough holds section B's Q near 1.2 at this
+# stopband, so section A carries most of the peak. RT of section B keeps the 0.983 scale of the drawn
+# core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 1.1283, "R2": 1.043, "R16": 1.043, "RT": 1.0, "R12": 1.1768},
-    "B": {"R1": 0.8344, "R2": 1.1704, "R16": 1.1704, "RT": 0.9909, "R12": 0.9857},
+    "A": {"R1": 1.3325, "R2": 0.3268, "R16": 0.3268, "RT": 1.0, "R12": 0.5486},
+    "B": {"R1": 0.2848, "R2": 3.7558, "R16": 3.7558, "RT": 0.9909, "R12": 1.4026},
 }
 
 
