@@ -14,14 +14,16 @@ PROTOTYPE = {
 # PREDISTORTION OVER THE CORNERS
 # The conveyors' Y-to-z feedthrough, R_X and the node parasitics shift both sections in ways that the
 # replica does not see. The knobs (R1 with R12, R2 with R16 and R12, and R12 alone) come from a simplex
-# search on the model over typical, slow and fast at the codes their searches found, with the model's
-# block decks swept to 300 MHz so that the stopband is held from 40.0 to 200 MHz, then checked on the
-# transistors with sizing/predistort.py. CCII 1's feedthrough holds section B's Q near 1.2 at this
-# stopband, so section A carries most of the peak. RT of section B keeps the 0.983 scale of the drawn
-# core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# search on the model over typical, slow and fast at the codes their searches found, with the drawn
+# section B's extracted arrays and wiring, the block decks swept to 300 MHz so that the stopband is held
+# from 40.0 to 200 MHz, and every X current under 65 uA at the bench's input. The drawn core's v1 and v2
+# carry 10% and 14% more capacitance than the schematic's, so section B's R1 and R2 sit about 9% below
+# a schematic fit. CCII 1's feedthrough holds section B's Q near 0.8 at this stopband, and section A
+# carries most of the peak. RT of section B keeps the 0.983 scale of the drawn core. The replica puts
+# every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 1.3325, "R2": 0.3268, "R16": 0.3268, "RT": 1.0, "R12": 0.5486},
-    "B": {"R1": 0.2848, "R2": 3.7558, "R16": 3.7558, "RT": 0.9909, "R12": 1.4026},
+    "A": {"R1": 1.4507, "R2": 0.3116, "R16": 0.3116, "RT": 1.0, "R12": 0.5273},
+    "B": {"R1": 0.2652, "R2": 3.4372, "R16": 3.4372, "RT": 0.9909, "R12": 1.5431},
 }
 
 
