@@ -17,7 +17,7 @@ PROTOTYPE = {
 # search on the model over typical, slow and fast at the codes their searches found, with the drawn
 # section B's extracted arrays and wiring, the block decks swept to 300 MHz so that the stopband is held
 # from 40.0 to 200 MHz, and every X current under 65 uA at the bench's input. The drawn core's v1 and v2
-# carry 10% and 14% more capacitance than the schematic's, so section B's R1 and R2 sit about 9% below
+# carry 12% and 14% more capacitance than the schematic's, so section B's R1 and R2 sit about 9% below
 # a schematic fit. CCII 1's feedthrough holds section B's Q near 0.8 at this stopband, and section A
 # carries most of the peak. RT of section B keeps the 0.983 scale of the drawn core. The replica puts
 # every array 2% above the prototype C (size_replica EDGE_CENTRE).

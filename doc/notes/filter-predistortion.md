@@ -83,9 +83,9 @@ swept to 60 MHz put A's R12 at 0.31 and gave 21.4 to 21.9 dB at 200 MHz on the t
 | Section B's Q in the cascade | 1.20 / 1.18 / 1.22 | 0.80 / 0.79 / 0.81 |
 | Section B alone, section_b bench | 1.21 / 1.18 / 1.22 | 0.80 / 0.79 / 0.81 |
 
-The factors are on the prototype values (size_biquad.PREDISTORTION). Fit 2 is the one in the cells.
-Its largest X current is 66 uA (CCII S of section A at typical), inside the 70 uA the conveyors are
-sized for. The attenuation at 40.0 MHz is interpolated from sizing/predistort.py's sweep, 40 points a
+The factors are on the prototype values (size_biquad.PREDISTORTION). Fit 2 was drawn, and fit 4 below
+replaced it in the cells. Fit 2's largest X current is 66 uA (CCII S of section A at typical), inside
+the 70 uA the conveyors are sized for. The attenuation at 40.0 MHz is interpolated from sizing/predistort.py's sweep, 40 points a
 decade, on the transistors.
 
 Fit 1 came from the sweep's refit cost run in a scratch script on the block decks swept to 300 MHz,
@@ -98,8 +98,8 @@ term does not hold B up.
 Fit 2 was made with a cost that held the edges inside 19.95 to 21.25 MHz but did not centre them, so
 they sit 2% below 20.6 MHz. The centring term was then put back (CENTRE_WEIGHT, as the earlier cost
 had it). Started from fit 2 on the model, it gives edges of 20.20 / 20.01 / 20.42 MHz and ripple of
-0.96 / 0.85 / 1.02 dB, with section B's knobs moved by up to 5%. Fit 2 stays in section B, which is
-being redrawn from it, and section A takes the rest when it is refitted around the drawn section B.
+0.96 / 0.85 / 1.02 dB, with section B's knobs moved by up to 5%. Fit 2 was kept for the drawing of
+section B, and the refit around the drawn core follows.
 
 The commands were:
 
@@ -116,11 +116,62 @@ The model bench runs were made on the cells before any refit. The model reads th
 from the cells in the tree, so --knobs are on top of those. The feedthrough run had fit 2 in the
 cells, and its knobs put the start back on the old predistortion.
 
+## Around the drawn section B
+The core drawn with fit 2's resistors (afae9ab of the layout branch) puts section B alone at f0 19.04 /
+19.07 / 19.01 MHz against 21.61 / 21.73 / 21.51 MHz on the schematic (section_b bench, codes 14 / 6 /
+25), with its Q unchanged at 0.80 / 0.78 / 0.80. On the filter bench the edge fell to 17.33 / 16.90 MHz
+at typical and slow, with ripple of 1.33 / 1.41 dB and 32.7 / 31.7 dB of attenuation. The model bench
+on the drawn core reads it within 0.4 / 0.8% (edge_error_pct). In that model, v1 and v2 carry 4.43 and
+2.01 pF at code 14 against 3.97 and 1.76 pF for the schematic, so C1 and C2 are 12% and 14% larger.
+The layout's extracted node capacitance (459 fF on v1 and 263 fF on v2) accounts for it, while the
+other nodes' wiring moves section B's f0 by less than 1%.
+
+Section A alone cannot take this back. A refit of its three knobs on that model, section B held, left
+the edges at 19.07 / 18.88 / 19.35 MHz with ripple of 2.22 / 1.95 / 2.42 dB. Both sections were
+therefore refitted on the model of the drawn core, and checked on a redraw of the core in a scratch
+copy (the layout script of afae9ab on the new cells, `make layout`, `signoff extract`). The cost now
+also holds every X current below 65 uA at the bench's 40 uA input peak, since a first refit put A's
+R2 at 472 ohm.
+
+| Figure (typical / slow / fast) | Fit 2, drawn | Fit 3, redrawn | Fit 4, redrawn |
+|---|---|---|---|
+| Factors A R1, A R2, A R12 | 1.3325, 0.3268, 0.5486 | 1.3885, 0.3033, 0.4880 | 1.4507, 0.3116, 0.5273 |
+| Factors B R1, B R2, B R12 | 0.2848, 3.7558, 1.4026 | 0.2584, 3.4628, 1.5139 | 0.2652, 3.4372, 1.5431 |
+| Edge (MHz) | 17.33 / 16.90 / none | none / 19.84 / not run | 20.15 / 19.85 / 20.42 |
+| Ripple (dB) | 1.33 / 1.41 / none | none / 0.85 / not run | 1.20 / 1.04 / 1.28 |
+| Attenuation, bench (dB) | 32.7 / 31.7 / none | none / 34.70 / not run | 36.57 / 35.40 / 36.71 |
+| Attenuation at 40.0 MHz (dB) | not read | none / 35.55 / not run | 36.86 / 36.12 / 38.20 |
+| Section B's Q in the cascade | 0.79 / 0.78 / none | none / 0.78 / not run | 0.80 / 0.79 / 0.81 |
+| core_q, extracted (section_b) | 0.80 / 0.78 / 0.80 | not run | 0.80 / 0.79 / 0.81 |
+| Largest X current (uA) | 65.6 | 63.8 (slow) | 64.8 |
+
+Fit 3 held 35.3 dB on the model, which read slow 0.6 dB above the transistors at 53 MHz, between the
+notches. Fit 4 is the same refit at 36 dB from fit 3 and is the one in the cells. Its edges lie inside
+the window, and section B's f0 is back at 20.63 / 20.67 / 20.59 MHz. The fast column of fit 2 and the
+typical column of fit 3 have no figures, because the whole filter's operating point ran past the
+bench's 14 minutes. On the drawn core at fast, ngspice's gmin and source stepping both failed and it
+fell back to a transient operating point. With the schematic core at fast, gmin stepping fails with
+fits 1 and 2 and with the old predistortion, and source stepping completes.
+
+The commands were, in the scratch copy:
+
+    make layout && signoff extract signoff/invel.toml biquad_hq
+    signoff sim -j 1 signoff/invel.toml model --corner CORNER --out build/model/signoff_CORNER
+    signoff sim -j 2 signoff/invel.toml filter --corner typical,slow,fast --samples 0 --out build/runs/filterN
+    signoff sim -j 1 signoff/biquad_hq.toml section_b --corner typical,slow,fast --out build/runs/section_bN
+
+The model bench at fast ran past its 6 minutes in the transistors' .ac of the whole filter, after its
+block decks had finished. The refit was therefore run from a short script that calls the sweep's
+wide_model and model_refit on the three folders' block decks and searches, in place of
+`model_sweep.py --copy-search`, which needs the bench's printed figures.
+
 ## Not met
 - Ripple, against the specification's 0.6 dB and the 0.3 dB that the edge budget needs, at every
-  corner. No resistor set found holds it with the stopband and the edge (table above).
+  corner: 1.20 / 1.04 / 1.28 dB with fit 4 on the redrawn core. No resistor set found holds it with
+  the stopband, the edge and the X currents (tables above).
 - Section B's own Q, 0.79 to 0.81 against 2.886 to 3.190.
-- The stopband at exactly 40.0 MHz at slow, 34.95 dB. The bench reads 35.14 dB at 41.11 MHz.
+- Section B in the cells (fit 4) differs from the drawn core of afae9ab, which has fit 2. The figures
+  of fit 4 are from a scratch redraw and need the layout branch's redraw and its checks.
 
 The fix lies in the conveyor. CCII 1's Y-to-z feedthrough must come down to half of today's 48 uS at
 20 MHz, or section B's C1 must grow by about half, for all the targets to hold together.
