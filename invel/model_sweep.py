@@ -558,9 +558,9 @@ def write_doc(config, results, comparator, samples, source, failures, started):
 
 # MODEL REFIT
 # The same knobs as sizing/predistort.py: R1 with R12, and R2 with R16 and R12, so that the zeros stay,
-# and then R12 alone, which moves each section's zero. The cost holds the stopband and every corner's
-# edge inside EDGE_BAND, then centres the edges on the target and lowers the worst ripple, and last pulls
-# section B's own Q towards its prototype.
+# and then R12 alone, which moves each section's zero. The cost holds the stopband, every corner's edge
+# inside EDGE_BAND and the X currents, then centres the edges on the target and lowers the worst ripple,
+# and last pulls section B's own Q towards its prototype.
 REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2"), ("a", "R12"), ("b", "R12")]
 KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"]}
 # The model reads the stopband to 200 MHz only with --wide, else to its sweep's 60 MHz end. At 40.0 MHz
