@@ -557,30 +557,38 @@ def write_doc(config, results, comparator, samples, source, failures, started):
 
 
 # MODEL REFIT
-# The same knobs as sizing/predistort.py: R1 alone, and R2 with R16, with R12 following both so that
-# the zeros stay. The cost holds the ripple and the edge, centred between the extreme corners and inside
-# EDGE_SPREAD at each, then raises the stopband to REFIT_ATTEN_DB, keeps the ripple out of the passband
-# dip, and last pulls section B's own Q towards its prototype.
-REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2")]
-REFIT_RIPPLE_DB = 0.28
-# the model's sweep ends at 60 MHz, so the stopband is read from 40 to 60 MHz, where the model sits
-# about 1 dB below the transistors
+# The same knobs as sizing/predistort.py: R1 with R12, and R2 with R16 and R12, so that the zeros stay,
+# and then R12 alone, which moves each section's zero. The cost holds the stopband, every corner's edge
+# inside EDGE_BAND and the X currents, then centres the edges on the target and lowers the worst ripple,
+# and last pulls section B's own Q towards its prototype.
+REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2"), ("a", "R12"), ("b", "R12")]
+KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"]}
+# The model reads the stopband to 200 MHz only with --wide, else to its sweep's 60 MHz end. At 40.0 MHz
+# it is interpolated, because the filter bench's grid has no point between 39.95 and 41.11 MHz and the
+# response falls about 2.5 dB a MHz there.
+# The model read the stopband at slow 0.35 dB above the transistors at 40.0 MHz with the schematic core
+# and 0.6 dB above at 53 MHz with the drawn one.
 REFIT_ATTEN_DB = 36.0
-ATTEN_WEIGHT = 1.0       # per dB short
-# a nominal dip is what mismatch deepens past the edge level, so the copy target falls with it
-DIP_WEIGHT = 3.0         # per dB of the deepest corner's dip
-EDGE_SPREAD = 0.025
+EDGE_BAND = (19.95, 21.25)  # MHz, inside the 4% window
+RIPPLE_WEIGHT = 10.0        # per dB of the worst corner's ripple
+# The conveyors are sized for 70 uA at the filter bench's 40 uA input peak. The model's estimate reads
+# up to 2 uA below the bench's, so it is held 5 uA below.
+X_INPUT_PEAK_A = 40e-6
+X_CURRENT_UA = 65.0
+X_CURRENT_WEIGHT = 1.0      # per uA over
+CENTRE_WEIGHT = 30.0        # per unit of log between the extreme corners' centre and the target
 B_Q = 3.038
-Q_WEIGHT = 1.0
-REFIT_ITERATIONS = 300
+Q_WEIGHT = 0.5
+REFIT_ITERATIONS = 250
 REFIT_RESTARTS = 3
+WIDE_BLOCK_SWEEP = "ac dec 40 1meg 300meg"
 
 
 def refitted(filt, p):
     """The filter with the resistor knobs p (natural log of each knob's factor) applied."""
     scales = {"a": {name: 1.0 for name in model.RESISTOR_NAMES}, "b": {name: 1.0 for name in model.RESISTOR_NAMES}}
     for (key, knob), x in zip(REFIT_KNOBS, p):
-        for name in (["r1", "r12"] if knob == "R1" else ["r2", "r16", "r12"]):
+        for name in KNOB_RESISTORS[knob]:
             scales[key][name] *= math.exp(x)
 
     def section(key, part):
@@ -603,7 +611,32 @@ def nominal_figures(filt, code):
     except ValueError:
         edge = float("nan")
     return {"edge_mhz": edge, "ripple_db": measure.ripple(filt.freqs, gain), "dip_db": measure.dip(filt.freqs, gain),
-            "atten_db": measure.attenuation(filt.freqs, gain, 40e6, filt.freqs[-1]), "b_q": section_q(filt, code)}
+            "atten_db": stopband(filt.freqs, gain), "b_q": section_q(filt, code), "ix_ua": peak_x_current(filt, code)}
+
+
+def peak_x_current(filt, code):
+    """Largest current through a section resistor up to 100 MHz, in uA at the filter bench's input peak.
+
+    The summing node and the next section's input are taken as virtual ground.
+    """
+    omega = 2 * math.pi * filt.freqs
+    a = model.section_response(filt.a, omega, code, 1 / bench.SOURCE_OHM)
+    b = model.section_response(filt.b, omega, code, a["y_out"] + 1j * omega * filt.wire["sab"], {"s": a["out"]})
+    i_in = 1 - a["v_s"] / bench.SOURCE_OHM
+    peaks = []
+    for part, state in ((filt.a, a), (filt.b, b)):
+        into_s = state["v_s"]
+        for across, resistor in ((state["v1"] - into_s, part.r1), (state["v2"] - into_s, part.r2),
+                                 (state["v2"], part.r16), (state["t"], part.rt)):
+            peaks.append(np.max(np.abs(across / resistor.ohms / i_in)[filt.freqs <= 100e6]))
+    return 1e6 * X_INPUT_PEAK_A * max(peaks)
+
+
+def stopband(freqs, gain):
+    """Least attenuation from 40.0 MHz to 200 MHz or the sweep's end, with 40.0 MHz itself interpolated."""
+    rel = measure.relative_db(freqs, gain, measure.REFERENCE_HZ)
+    at_edge = np.interp(np.log(40e6), np.log(freqs), rel)
+    return min(-at_edge, measure.attenuation(freqs, gain, 40e6, min(200e6, freqs[-1])))
 
 
 def refit_cost(filters, codes, p):
@@ -612,14 +645,15 @@ def refit_cost(filters, codes, p):
     if not np.all(np.isfinite(edges)):
         return 1e3
     centre = 0.5 * (edges.max() + edges.min())
-    cost = 100 * max(0.0, max(f["ripple_db"] for f in figures) - REFIT_RIPPLE_DB)
-    cost += ATTEN_WEIGHT * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
-    cost += DIP_WEIGHT * max(f["dip_db"] for f in figures)
-    cost += 30 * abs(math.log(centre / TARGET_HZ)) + 300 * max(0.0, np.abs(edges / TARGET_HZ - 1).max() - EDGE_SPREAD)
+    cost = 100 * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
+    cost += 100 * (max(0.0, EDGE_BAND[0] - edges.min() / 1e6) + max(0.0, edges.max() / 1e6 - EDGE_BAND[1]))
+    cost += CENTRE_WEIGHT * abs(math.log(centre / TARGET_HZ))
+    cost += RIPPLE_WEIGHT * max(f["ripple_db"] for f in figures)
+    cost += X_CURRENT_WEIGHT * max(0.0, max(f["ix_ua"] for f in figures) - X_CURRENT_UA)
     return cost + Q_WEIGHT * np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
 
 
-def nelder_mead(cost, start, step=0.05, iterations=REFIT_ITERATIONS):
+def nelder_mead(cost, start, step=0.05, iterations=300):
     points = [np.array(start, dtype=float)] + [start + step * row for row in np.eye(len(start))]
     values = [cost(x) for x in points]
     for _ in range(iterations):
@@ -646,28 +680,49 @@ def nelder_mead(cost, start, step=0.05, iterations=REFIT_ITERATIONS):
     return points[best], values[best]
 
 
-def model_refit(filters, codes, sections=("a", "b")):
-    """Common resistor knobs of the given sections over the corners, by a simplex search on the model alone.
+def model_refit(filters, codes, start=None, sections="ab"):
+    """Common resistor knobs over the corners, by a simplex search on the model alone.
 
-    The other section's knobs stay at 1, as for a drawn section B whose resistors are in its layout.
+    Only the knobs of the sections given move; the others stay at start.
     """
-    free = [index for index, (key, _) in enumerate(REFIT_KNOBS) if key in sections]
+    p = np.zeros(len(REFIT_KNOBS)) if start is None else np.array(start, dtype=float)
+    free = np.array([key in sections for key, _ in REFIT_KNOBS])
 
-    def full(q):
-        p = np.zeros(len(REFIT_KNOBS))
-        p[free] = q
-        return p
+    def cost(q):
+        full = p.copy()
+        full[free] = q
+        return refit_cost(filters, codes, full)
 
-    q = np.zeros(len(free))
     # a fresh simplex around the best point, since the cost has shallow valleys that one simplex stalls in
     for restart in range(REFIT_RESTARTS):
-        q, cost = nelder_mead(lambda x: refit_cost(filters, codes, full(x)), q, step=0.1)
-        say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(full(q)))
-    return full(q)
+        q, value = nelder_mead(cost, p[free], step=0.1, iterations=REFIT_ITERATIONS)
+        p[free] = q
+        say(f"refit {restart}: cost {value:.4f}, knobs " + knob_text(p))
+    return p
 
 
 def knob_text(p):
     return ", ".join(f"{key.upper()} {knob} {math.exp(x):.4f}" for (key, knob), x in zip(REFIT_KNOBS, p))
+
+
+def wide_model(run, corner):
+    """The corner's model from its block decks swept again to 300 MHz, for the stopband."""
+    rc = RunCorner(run["folder"], corner, run["vdd"], WORK / f"wide_{corner}")
+    sweep = model_blocks.SWEEP
+    model_blocks.SWEEP = WIDE_BLOCK_SWEEP
+    try:
+        files, groups = model_blocks.run_blocks(rc)
+    finally:
+        model_blocks.SWEEP = sweep
+    return model_blocks.read_blocks(rc, files, groups)[0]
+
+
+def single_feedthrough(filt, factor):
+    """The filter with CCII 1's Y-to-z feedthrough divided by factor in both sections."""
+    def section(part):
+        return replace(part, one=replace(part.one, gammas=[g / factor for g in part.one.gammas]))
+
+    return replace(filt, a=section(filt.a), b=section(filt.b))
 
 
 # COPY SEARCH
@@ -697,7 +752,7 @@ def copy_search(context, comparator, schematic=False, knobs=None):
         factors = {key: {name: value for name, value in section.items()}
                    for key, section in model_blocks.predistortion_factors().items()}
         for (key, knob), x in zip(REFIT_KNOBS, knobs):
-            for name in (["r1", "r12"] if knob == "R1" else ["r2", "r16", "r12"]):
+            for name in KNOB_RESISTORS[knob]:
                 factors[key][name] *= math.exp(x)
         budget = dict(model.edge_budget(filt, run["search"]["code"], budget["balance"], budget["on_target"], factors),
                       balance=budget["balance"], on_target=budget["on_target"])
@@ -742,10 +797,12 @@ def copy_search(context, comparator, schematic=False, knobs=None):
 
 
 def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, reuse=False, factors=None,
-                  rout_factor=1.0):
+                  rout_factor=1.0, refit_only=False, wide=False, feedthrough_factor=1.0, sections="ab"):
     """The copy search at each corner, on the section resistors as built, refitted on the model, or with
     the knob factors given (on top of size_biquad's predistortion)."""
-    if comparator_mv is None:
+    if refit_only:
+        comparator = None
+    elif comparator_mv is None:
         comparator = comparator_sigma(config)[0]
     else:
         comparator = comparator_mv * 1e-3
@@ -754,21 +811,32 @@ def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, 
         raise ValueError(f"--rout-factor must be finite and positive, not {rout_factor}")
     contexts = [corner_context(config, corner, schematic, reuse, rout_factor) for corner in corners]
     filters = [c["filt"] for c in contexts]
+    if wide:
+        filters = [wide_model(c["run"], c["corner"]) for c in contexts]
+        say(f"the refit and its figures read the block decks swept again ({WIDE_BLOCK_SWEEP})")
+        if rout_factor != 1.0:
+            filters = [model.with_conveyors(f, lambda conveyor: model.with_rout(conveyor, rout_factor)) for f in filters]
+    if feedthrough_factor != 1.0:
+        filters = [single_feedthrough(f, feedthrough_factor) for f in filters]
+        say(f"CCII 1's Y-to-z feedthrough divided by {feedthrough_factor:g} in both sections")
     codes = [c["run"]["search"]["code"] for c in contexts]
     for context, filt, code in zip(contexts, filters, codes):
         say(f"{context['corner']} as built: " + figure_text(nominal_figures(filt, code)))
     knobs = None
-    if refit:
-        # a drawn section B keeps its resistors, so only section A's knobs move
-        knobs = model_refit(filters, codes, ("a", "b") if schematic else ("a",))
-    elif factors:
+    if factors:
         if len(factors) != len(REFIT_KNOBS) or not all(math.isfinite(x) and x > 0 for x in factors):
             raise ValueError(f"--knobs takes {len(REFIT_KNOBS)} finite positive factors, not {factors}")
         knobs = np.log(factors)
         say("knobs as given: " + knob_text(knobs))
+    if refit:
+        knobs = model_refit(filters, codes, knobs, sections)
     if knobs is not None:
         for context, filt, code in zip(contexts, filters, codes):
             say(f"{context['corner']} with the knobs: " + figure_text(nominal_figures(refitted(filt, knobs), code)))
+        (WORK / "refit_knobs.json").write_text(json.dumps(
+            {f"{key.upper()} {knob}": math.exp(x) for (key, knob), x in zip(REFIT_KNOBS, knobs)}, indent=1))
+    if refit_only:
+        return []
     return [copy_search(context, comparator, schematic, knobs) for context in contexts]
 
 
@@ -783,14 +851,23 @@ def main():
     parser.add_argument("--copy-search", metavar="CORNER", choices=CORNERS, nargs="+",
                         help="only search the largest copy sigma at these corners, leaving doc/model.md alone")
     parser.add_argument("--refit", action="store_true",
-                        help="with --copy-search, refit the section resistor knobs on the model over the corners "
-                        "given before the search (section A's alone when section B is drawn)")
-    parser.add_argument("--knobs", type=float, nargs=4, metavar=("A_R1", "A_R2", "B_R1", "B_R2"),
+                        help="with --copy-search, refit the four section resistor knobs on the model over the "
+                        "corners given before the search")
+    parser.add_argument("--knobs", type=float, nargs=len(REFIT_KNOBS),
+                        metavar=tuple(f"{key.upper()}_{knob}" for key, knob in REFIT_KNOBS),
                         help="with --copy-search, scale the section resistors by these knob factors (R1 with R12, "
-                        "R2 with R16 and R12) on top of the drawn predistortion")
+                        "R2 with R16 and R12, R12 alone) on top of the drawn predistortion; with --refit, its start")
+    parser.add_argument("--feedthrough-factor", type=float, default=1.0,
+                        help="with --copy-search, divide CCII 1's Y-to-z feedthrough by this factor before the refit")
+    parser.add_argument("--sections", choices=["a", "b", "ab"], default="ab",
+                        help="with --refit, the sections whose knobs move (a drawn section B keeps its own)")
+    parser.add_argument("--wide", action="store_true",
+                        help="with --copy-search, refit and print the figures on the block decks swept to 300 MHz")
     parser.add_argument("--rout-factor", type=float, default=1.0,
                         help="with --copy-search, divide every z output's conductance and Y-to-z feedthrough by "
                         "this factor (a conveyor with that much more r_out)")
+    parser.add_argument("--refit-only", action="store_true",
+                        help="with --copy-search, stop after the refit or the knobs given, before the search")
     parser.add_argument("--reuse", action="store_true",
                         help="with --copy-search, read back a model bench run already in build/model")
     parser.add_argument("--comparator-mv", type=float,
@@ -803,7 +880,9 @@ def main():
         WORK.mkdir(parents=True, exist_ok=True)
         try:
             copy_searches(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic,
-                          arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor)
+                          arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor,
+                          arguments.refit_only, arguments.wide, arguments.feedthrough_factor,
+                          arguments.sections)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return

@@ -12,16 +12,18 @@ PROTOTYPE = {
     "B": {"R1": 5.25e3, "C1": 4.29e-12, "R2": 1.2e3, "C2": 2.03e-12, "R16": 1.23e3, "RT": 2.0e3, "R12": 6.38e3},
 }
 # PREDISTORTION OVER THE CORNERS
-# The conveyors' z outputs, R_X and the node parasitics shift both sections in ways that the replica
-# does not see. The knobs (R1 with R12, and R2 with R16 and R12) come from a simplex search on the
-# model of the drawn core at typical and fast, at the codes their searches found (invel/model_sweep.py
-# --refit), checked on the transistors with section B redrawn and extracted. The drawn core's wiring
-# puts section B 11% lower than its schematic, so section A's knobs alone could not centre the edge.
-# RT of section B keeps the 0.983 scale of the earlier drawn core. The replica puts every array 2%
-# above the prototype C (size_replica EDGE_CENTRE).
+# The conveyors' Y-to-z feedthrough, R_X and the node parasitics shift both sections in ways that the
+# replica does not see. The knobs (R1 with R12, R2 with R16 and R12, and R12 alone) come from a simplex
+# search on the model over typical, slow and fast at the codes their searches found, with the drawn
+# section B's extracted arrays and wiring, the block decks swept to 300 MHz so that the stopband is held
+# from 40.0 to 200 MHz, and every X current under 65 uA at the bench's input. The drawn core's v1 and v2
+# carry 12% and 14% more capacitance than the schematic's, so section B's R1 and R2 sit about 9% below
+# a schematic fit. CCII 1's feedthrough holds section B's Q near 0.8 at this stopband, and section A
+# carries most of the peak. RT of section B keeps the 0.983 scale of the drawn core. The replica puts
+# every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 0.7224, "R2": 0.7775, "R16": 0.7775, "RT": 1.0, "R12": 0.5615},
-    "B": {"R1": 0.9265, "R2": 0.8783, "R16": 0.8783, "RT": 0.9909, "R12": 0.8212},
+    "A": {"R1": 1.4507, "R2": 0.3116, "R16": 0.3116, "RT": 1.0, "R12": 0.5273},
+    "B": {"R1": 0.2652, "R2": 3.4372, "R16": 3.4372, "RT": 0.9909, "R12": 1.5431},
 }
 
 
