@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -455,13 +456,14 @@ def regulator(instance, kind):
 
 # Strips of each row left to right, by the name of their first device. The branches and the input
 # pair stand at the right end, beside the compensation, so that the X net stays short. The
-# reference stands with the X branch's cascode and each booster with its copy's.
+# reference stands with the X branch's cascode and each booster with its copy's. The single variant's
+# Miller follower and its sink stand right of the X branch, next to the two MIMs they drive.
 ROWS = {
     "nmos": ["xbias/MB3", "xbias/MB6", "xbias/MB5", "xbias/MSC", "xbias/MSF", "xbias/MFW",
              "xinput/MM1", "xinput/MM2", "xinput/MK1", "xinput/MK2", "xbias/MRFN", "xinput/MFN",
              "xinput/MT", "xinput/M1", "xinput/M2", "xbias/MRNC", "xbias/MRN",
              *regulator("xref", "nmos"), "xbx/MNC", *regulator("xbst1", "nmos"), "xbz1/MNC",
-             *regulator("xbst2", "nmos"), "xbz2/MNC", "xbx/MN"],
+             *regulator("xbst2", "nmos"), "xbz2/MNC", "xbx/MN", "MF", "MFS"],
     "pmos": ["xbias/MB1", "xbias/MB2", "xbias/MB4", "xbias/MB7", "xbias/MSN", "xinput/MS1",
              "xinput/MS2", "xinput/MC1", "xinput/MC2", "xbias/MRFP", "xinput/MFP", "xbias/MRQC",
              "xbias/MRPC", "xbias/MRQ", "xbias/MRP",
@@ -578,6 +580,9 @@ class Drawn:
 
 def draw_conveyor(layout, kit, variant, path):
     ports, devices = read_subckt(path, variant, flat=True)
+    unknown = {d.model for d in devices} - {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
+    if unknown:
+        fail(f"layout: {variant} holds {', '.join(sorted(unknown))}, which the conveyor cell does not draw")
     nstrips, pstrips = strips_of(kit, devices, "nmos"), strips_of(kit, devices, "pmos")
     copied = [s for s in nstrips + pstrips if len(s.members) > 1 and s.names[0].startswith("xbx/")]
     if any(p in Z_NETS for p in ports) and not copied:
@@ -613,7 +618,7 @@ def draw_conveyor(layout, kit, variant, path):
                 break
         print(f"layout: {variant} source resistors of {', '.join(strip.names)}: {strip.unit_order}")
     matched = [d for bank in banks for d in bank]
-    passives = matched + [d for d in devices if d.model in ("rppd", "cap_cmim") and d not in matched]
+    passives = matched + [d for d in devices if d.model in ("rppd", "rhigh", "cap_cmim") and d not in matched]
 
     # channel nets
     nets = []
@@ -667,6 +672,9 @@ def draw_conveyor(layout, kit, variant, path):
             draw.via("metal1", x, rail_y, pad=0.3)
             reach[net].append(x)
             x += 1.0
+    for d in passives:
+        if d.model == "rhigh":
+            x = draw_rhigh(draw, kit, d, x, height, track, reach)
     width = x + 1.0
 
     # ports leave upwards on Metal4, over the rows only, where no other Metal4 is drawn
@@ -715,6 +723,43 @@ def draw_rppd(draw, kit, device, x, top, track, reach):
     draw.via("metal2", centre, track[high], pad=STUB)
     reach[high].append(centre)
     return body + width + 1.5
+
+
+SEGMENT_PITCH = 1.5
+
+
+def draw_rhigh(draw, kit, device, x, height, track, reach):
+    """A long resistor from a net to vdda at the right end of the cell, as an odd number of equal
+    segments in series over the cell's height, joined end to end on Metal1. The first node leaves
+    at the bottom left up to its track and the last segment's top goes straight to the rail."""
+    length, width = device.size("l"), device.size("w")
+    if device.nodes[1] != "vdda":
+        fail(f"layout: {device.name} has no end on vdda, which its drawing needs")
+    y0 = 1.8
+    room = height - 1.0 - 0.9 - y0
+    count = math.ceil(length / room - 1e-9)
+    count += 1 - count % 2
+    segment = snap(length / count)
+    if abs(segment * count - length) > 1e-3 * length:
+        fail(f"layout: {device.name} does not split into {count} equal segments")
+    print(f"layout: {device.name} as {count} segments of {segment:g} um in series")
+    cell = kit.pcell(device.model, w=f"{width:.4g}u", l=f"{segment:.4g}u", b="0")
+    left = parity_column(x + 0.2, False)
+    body = left + 0.8
+    for k in range(count):
+        draw.place(cell, body + k * SEGMENT_PITCH, y0)
+        if k:
+            y = y0 + segment + 0.13 if k % 2 else y0 - 0.43
+            draw.box("metal1", body + (k - 1) * SEGMENT_PITCH + 0.02, y, body + k * SEGMENT_PITCH + width - 0.02, y + 0.3)
+    low = device.nodes[0]
+    draw.box("metal1", left - 0.15, y0 - 0.43, body + width - 0.02, y0 - 0.13)
+    draw.via("metal1", left, y0 - 0.28, pad=0.3)
+    draw.wire_v("metal2", left, y0 - 0.28, track[low])
+    draw.via("metal2", left, track[low], pad=STUB)
+    reach[low].append(left)
+    last = body + (count - 1) * SEGMENT_PITCH
+    draw.box("metal1", last + 0.02, y0 + segment + 0.13, last + width - 0.02, height - 0.5)
+    return last + width + 1.5
 
 
 def draw_mim(draw, kit, device, x, track, reach):
