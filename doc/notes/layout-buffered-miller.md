@@ -51,8 +51,13 @@ Sum of the extracted capacitances on each net, both with model-copy6 3b41f1b's r
 | CCII 1's xg | | 20.7 fF |
 | CCII 1's xf | | 23.2 fF |
 
-The 20.7 fF on xg includes the bottom plate of XCK and the xg track from MF's gate to XRK. It lies
-across the 200 fF coupling from X, which the conveyor's own bench does not have.
+With section B's resistors refitted on this conveyor (model-copy7 07e11d9: R1 4624 ohm, R2 1514 ohm,
+R16 1551 ohm, R12 7259 ohm) the core keeps its size, 1509.8 x 149.7 um, because the resistor banks
+are as wide as before and stand under the channel. s carries 95.6 fF and out 63.2 fF, and the
+other nets above are unchanged.
+
+Of the 20.7 fF on xg, 4.5 fF is to X and 13.4 fF to vss. The part to vss divides the coupling from X
+through XCK (about 200 fF), and the conveyor's own bench does not have it.
 
 ## Checks
 
@@ -64,5 +69,6 @@ across the 200 fF coupling from X, which the conveyor's own bench does not have.
 | LU.b and wide-metal space | `make kit-rules` | pass, worst tie distance 9.45 um (limit 20 um), Metal1 space 0.32 um (limit 0.22 um) |
 | extraction for the benches | `make layout && signoff extract signoff/invel.toml biquad_hq` | build/extracted/biquad_hq.spice written |
 
-The same checks passed on the working netlist of attempt 7 before it was frozen (XCC at 320 fF)
+These results hold for 71684b3's conveyor with model-copy6's resistors and again with model-copy7
+07e11d9's. The same checks passed on the working netlist of attempt 7 before it was frozen (XCC at 320 fF)
 and on 3407246. The benches were not run on the extracted core here.
