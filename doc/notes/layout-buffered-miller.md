@@ -51,10 +51,12 @@ Sum of the extracted capacitances on each net, both with model-copy6 3b41f1b's r
 | CCII 1's xg | | 20.7 fF |
 | CCII 1's xf | | 23.2 fF |
 
-With section B's resistors refitted on this conveyor (model-copy7 07e11d9: R1 4624 ohm, R2 1514 ohm,
-R16 1551 ohm, R12 7259 ohm) the core keeps its size, 1509.8 x 149.7 um, because the resistor banks
-are as wide as before and stand under the channel. s carries 95.6 fF and out 63.2 fF, and the
-other nets above are unchanged.
+Section B's resistors were refitted on this conveyor twice, first on the schematic (model-copy7
+07e11d9: R1 4624 ohm, R2 1514 ohm, R16 1551 ohm, R12 7259 ohm) and then on the extracted core
+(0ac5bd0: R1 4528 ohm, R2 1209 ohm, R16 1239 ohm, R12 6448 ohm). The core keeps its size with
+both, 1509.8 x 149.7 um, because the resistor banks are as wide as before and stand under the
+channel. With 0ac5bd0's resistors s carries 95.5 fF and out 62.9 fF (95.6 and 63.2 fF with
+07e11d9's), and the other nets above are unchanged.
 
 Of the 20.7 fF on xg, 4.5 fF is to X and 13.4 fF to vss. The part to vss divides the coupling from X
 through XCK (about 200 fF), and the conveyor's own bench does not have it.
@@ -70,5 +72,5 @@ through XCK (about 200 fF), and the conveyor's own bench does not have it.
 | extraction for the benches | `make layout && signoff extract signoff/invel.toml biquad_hq` | build/extracted/biquad_hq.spice written |
 
 These results hold for 71684b3's conveyor with model-copy6's resistors and again with model-copy7
-07e11d9's. The same checks passed on the working netlist of attempt 7 before it was frozen (XCC at 320 fF)
+07e11d9's and 0ac5bd0's. The same checks passed on the working netlist of attempt 7 before it was frozen (XCC at 320 fF)
 and on 3407246. The benches were not run on the extracted core here.
