@@ -743,7 +743,7 @@ def draw_rhigh(draw, kit, device, x, height, track, reach):
     if abs(segment * count - length) > 1e-3 * length:
         fail(f"layout: {device.name} does not split into {count} equal segments")
     print(f"layout: {device.name} as {count} segments of {segment:g} um in series")
-    cell = kit.pcell(device.model, w=f"{width:.4g}u", l=f"{segment:.4g}u", b="0")
+    cell = kit.pcell(device.model, w=f"{width:.4g}u", l=f"{segment:.6g}u", b="0")
     left = parity_column(x + 0.2, False)
     body = left + 0.8
     for k in range(count):
