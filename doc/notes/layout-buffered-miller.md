@@ -25,7 +25,9 @@ resistor 112 um tall), while the schematic gives XRK as one stripe of 110 um, so
 would not carry the schematic's size. The sign-off comparison merges resistors of one model and
 width in series, so the three segments match the one XRK. Each extra pair of ends adds two contact
 heads in the extracted netlist, 160 ohm each by the kit's model (rzspec over w), which is 0.64 kohm
-in all, about 0.2% of XRK.
+in all, about 0.2% of XRK. The first drawings rounded a segment's l to 36.66 um (109.98 um in
+all, also an LVS match). The script now passes 36.665 um to the PCell, and the extraction reads
+it back.
 
 The script stops with a message when a conveyor holds a device type that it does not draw, so a
 new device can no longer be left out of the layout without notice. f4aa9f3's conveyor still draws
