@@ -559,8 +559,8 @@ def write_doc(config, results, comparator, samples, source, failures, started):
 # MODEL REFIT
 # The same knobs as sizing/predistort.py: R1 with R12, and R2 with R16 and R12, so that the zeros stay,
 # and then R12 alone, which moves each section's zero. The cost holds the stopband and every corner's
-# edge inside EDGE_BAND, then lowers the worst ripple, and last pulls section B's own Q towards its
-# prototype.
+# edge inside EDGE_BAND, then centres the edges on the target and lowers the worst ripple, and last pulls
+# section B's own Q towards its prototype.
 REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2"), ("a", "R12"), ("b", "R12")]
 KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"]}
 # The model reads the stopband to 200 MHz only with --wide, else to its sweep's 60 MHz end. At 40.0 MHz
@@ -569,6 +569,7 @@ KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"
 REFIT_ATTEN_DB = 35.3
 EDGE_BAND = (19.95, 21.25)  # MHz, inside the 4% window
 RIPPLE_WEIGHT = 10.0        # per dB of the worst corner's ripple
+CENTRE_WEIGHT = 30.0        # per unit of log between the extreme corners' centre and the target
 B_Q = 3.038
 Q_WEIGHT = 0.5
 REFIT_ITERATIONS = 250
@@ -618,8 +619,10 @@ def refit_cost(filters, codes, p):
     edges = np.array([f["edge_mhz"] * 1e6 for f in figures])
     if not np.all(np.isfinite(edges)):
         return 1e3
+    centre = 0.5 * (edges.max() + edges.min())
     cost = 100 * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
     cost += 100 * (max(0.0, EDGE_BAND[0] - edges.min() / 1e6) + max(0.0, edges.max() / 1e6 - EDGE_BAND[1]))
+    cost += CENTRE_WEIGHT * abs(math.log(centre / TARGET_HZ))
     cost += RIPPLE_WEIGHT * max(f["ripple_db"] for f in figures)
     return cost + Q_WEIGHT * np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
 
@@ -677,6 +680,14 @@ def wide_model(run, corner):
         model_blocks.SWEEP = sweep
     bench.run(rc, deck, "model_blocks", minutes=6)
     return model_blocks.read_blocks(rc, files, groups)[0]
+
+
+def single_feedthrough(filt, factor):
+    """The filter with CCII 1's Y-to-z feedthrough divided by factor in both sections."""
+    def section(part):
+        return replace(part, one=replace(part.one, gammas=[g / factor for g in part.one.gammas]))
+
+    return replace(filt, a=section(filt.a), b=section(filt.b))
 
 
 # COPY SEARCH
@@ -751,7 +762,7 @@ def copy_search(context, comparator, schematic=False, knobs=None):
 
 
 def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, reuse=False, factors=None,
-                  rout_factor=1.0, refit_only=False, wide=False):
+                  rout_factor=1.0, refit_only=False, wide=False, feedthrough_factor=1.0):
     """The copy search at each corner, on the section resistors as built, refitted on the model, or with
     the knob factors given (on top of size_biquad's predistortion)."""
     if refit_only:
@@ -770,6 +781,9 @@ def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, 
         say(f"the refit and its figures read the block decks swept again ({WIDE_BLOCK_SWEEP})")
         if rout_factor != 1.0:
             filters = [model.with_conveyors(f, lambda conveyor: model.with_rout(conveyor, rout_factor)) for f in filters]
+    if feedthrough_factor != 1.0:
+        filters = [single_feedthrough(f, feedthrough_factor) for f in filters]
+        say(f"CCII 1's Y-to-z feedthrough divided by {feedthrough_factor:g} in both sections")
     codes = [c["run"]["search"]["code"] for c in contexts]
     for context, filt, code in zip(contexts, filters, codes):
         say(f"{context['corner']} as built: " + figure_text(nominal_figures(filt, code)))
@@ -808,6 +822,8 @@ def main():
                         metavar=tuple(f"{key.upper()}_{knob}" for key, knob in REFIT_KNOBS),
                         help="with --copy-search, scale the section resistors by these knob factors (R1 with R12, "
                         "R2 with R16 and R12, R12 alone) on top of the drawn predistortion; with --refit, its start")
+    parser.add_argument("--feedthrough-factor", type=float, default=1.0,
+                        help="with --copy-search, divide CCII 1's Y-to-z feedthrough by this factor before the refit")
     parser.add_argument("--wide", action="store_true",
                         help="with --copy-search, refit and print the figures on the block decks swept to 300 MHz")
     parser.add_argument("--rout-factor", type=float, default=1.0,
@@ -828,7 +844,7 @@ def main():
         try:
             copy_searches(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic,
                           arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor,
-                          arguments.refit_only, arguments.wide)
+                          arguments.refit_only, arguments.wide, arguments.feedthrough_factor)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return
