@@ -47,10 +47,16 @@ def edge(freqs, gain, level_db=EDGE_DB, reference_hz=REFERENCE_HZ):
 
 
 def _band(freqs, rel, lo_hz, hi_hz):
+    """Relative gain over lo_hz to hi_hz, with both band edges interpolated onto the sweep.
+
+    A steep skirt between two sweep points would otherwise be judged from the first point inside
+    the band (41.1 MHz on 80 points a decade, for a stopband from 40 MHz).
+    """
     inside = (freqs >= lo_hz) & (freqs <= hi_hz)
     if np.count_nonzero(inside) < 2 or freqs[0] > lo_hz or freqs[-1] < hi_hz:
         raise ValueError(f"response: the sweep does not cover {lo_hz:g} to {hi_hz:g} Hz")
-    return rel[inside]
+    edges = np.interp(np.log10([lo_hz, hi_hz]), np.log10(freqs), rel)
+    return np.concatenate(([edges[0]], rel[inside], [edges[1]]))
 
 
 def ripple(freqs, gain, hi_hz=18e6, reference_hz=REFERENCE_HZ):

@@ -197,3 +197,13 @@ def test_prototype_dc_gain_and_notch():
     notch_hz = math.sqrt(3.6676) * 19.782e6
     assert abs(measure.prototype([notch_hz])[0]) < 1e-6 * dc
     assert abs(measure.prototype([notch_hz * 1.05])[0]) > 1e-3 * dc
+
+
+def test_band_edge_between_sweep_points():
+    # 80 points a decade from 100 kHz step from 39.95 to 41.11 MHz; the skirt at 40 MHz must count
+    freqs = np.logspace(5, math.log10(400e6), int(80 * math.log10(4000)) + 1)
+    level_db = np.where(freqs < 40.5e6, 0.0, -60.0)
+    response = 10 ** (level_db / 20)
+    assert not np.any((freqs >= 40e6) & (freqs < 40.5e6))
+    assert measure.attenuation(freqs, response) < 5.0
+    assert measure.ripple(freqs, response) == pytest.approx(0.0, abs=1e-9)
