@@ -192,9 +192,15 @@ xbz1 z1 ap an gp1 gn1 p1 n1 vdda vss ccii_branch_wide
 xref px nx vbp vbn ib nb vdda vss ccii_reference_wide
 xbst1 p1 n1 gp1 gn1 vbp vbn ib nb vdda vss ccii_booster_wide
 
-* MILLER COMPENSATION
-XCC ap cz cap_cmim w=13.4u l=13.4u $ about 270 fF
-XRZ cz x vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
+* BUFFERED MILLER COMPENSATION
+* The Miller capacitor is driven from a follower of X, so its current no longer enters X and misses
+* the copy. X is coupled to the follower's gate, which is held at vdda through rhigh, because a
+* follower tied to X at DC leaves its sink out of saturation at ss, -20 C.
+XCK x xg cap_cmim w=11.55u l=11.55u $ about 200 fF
+XRK xg vdda vss rhigh w=0.5u l=110u b=0 $ about 300 kohm, corner near 2.5 MHz
+XMF vdda xg xf vss sg13_lv_nmos w=20u l=0.13u ng=4 $ follower
+XMFS xf nb vss vss sg13_lv_nmos w=24u l=0.5u ng=10 $ 100 uA from ten tail diodes
+XCC ap xf cap_cmim w=14.94u l=14.94u $ about 335 fF
 
 .ends ccii_single
 

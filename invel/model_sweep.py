@@ -560,7 +560,9 @@ def write_doc(config, results, comparator, samples, source, failures, started):
 # The same knobs as sizing/predistort.py: R1 with R12, and R2 with R16 and R12, so that the zeros stay,
 # and then R12 alone, which moves each section's zero. The cost holds the stopband and every corner's
 # edge inside EDGE_BAND, then centres the edges on the target and lowers the worst ripple, and last pulls
-# section B's own Q towards its prototype.
+# section B's own Q towards its prototype. With a ripple cap the worst ripple is held below the cap
+# instead, and section B's Q is pulled up with CAPPED_Q_WEIGHT, since a low ripple weight alone lets the
+# fit settle on a section B of Q 2.1.
 REFIT_KNOBS = [("a", "R1"), ("a", "R2"), ("b", "R1"), ("b", "R2"), ("a", "R12"), ("b", "R12")]
 KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"]}
 # The model reads the stopband to 200 MHz only with --wide, else to its sweep's 60 MHz end. At 40.0 MHz
@@ -572,6 +574,8 @@ RIPPLE_WEIGHT = 10.0        # per dB of the worst corner's ripple
 CENTRE_WEIGHT = 30.0        # per unit of log between the extreme corners' centre and the target
 B_Q = 3.038
 Q_WEIGHT = 0.5
+CAPPED_RIPPLE_WEIGHT = 0.5
+CAPPED_Q_WEIGHT = 20.0
 REFIT_ITERATIONS = 250
 REFIT_RESTARTS = 3
 WIDE_BLOCK_SWEEP = "ac dec 40 1meg 300meg"
@@ -614,17 +618,20 @@ def stopband(freqs, gain):
     return min(-at_edge, measure.attenuation(freqs, gain, 40e6, min(200e6, freqs[-1])))
 
 
-def refit_cost(filters, codes, p):
+def refit_cost(filters, codes, p, ripple_cap=None, atten_db=REFIT_ATTEN_DB):
     figures = [nominal_figures(refitted(filt, p), code) for filt, code in zip(filters, codes)]
     edges = np.array([f["edge_mhz"] * 1e6 for f in figures])
     if not np.all(np.isfinite(edges)):
         return 1e3
     centre = 0.5 * (edges.max() + edges.min())
-    cost = 100 * max(0.0, REFIT_ATTEN_DB - min(f["atten_db"] for f in figures))
+    cost = 100 * max(0.0, atten_db - min(f["atten_db"] for f in figures))
     cost += 100 * (max(0.0, EDGE_BAND[0] - edges.min() / 1e6) + max(0.0, edges.max() / 1e6 - EDGE_BAND[1]))
     cost += CENTRE_WEIGHT * abs(math.log(centre / TARGET_HZ))
-    cost += RIPPLE_WEIGHT * max(f["ripple_db"] for f in figures)
-    return cost + Q_WEIGHT * np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
+    ripple = max(f["ripple_db"] for f in figures)
+    q_error = np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
+    if ripple_cap is None:
+        return cost + RIPPLE_WEIGHT * ripple + Q_WEIGHT * q_error
+    return cost + 100 * max(0.0, ripple - ripple_cap) + CAPPED_RIPPLE_WEIGHT * ripple + CAPPED_Q_WEIGHT * q_error
 
 
 def nelder_mead(cost, start, step=0.05, iterations=300):
@@ -654,12 +661,12 @@ def nelder_mead(cost, start, step=0.05, iterations=300):
     return points[best], values[best]
 
 
-def model_refit(filters, codes, start=None):
+def model_refit(filters, codes, start=None, ripple_cap=None, atten_db=REFIT_ATTEN_DB):
     """Common resistor knobs over the corners, by a simplex search on the model alone."""
     p = np.zeros(len(REFIT_KNOBS)) if start is None else np.array(start, dtype=float)
     # a fresh simplex around the best point, since the cost has shallow valleys that one simplex stalls in
     for restart in range(REFIT_RESTARTS):
-        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q), p, step=0.1, iterations=REFIT_ITERATIONS)
+        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q, ripple_cap, atten_db), p, step=0.1, iterations=REFIT_ITERATIONS)
         say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(p))
     return p
 
@@ -762,7 +769,8 @@ def copy_search(context, comparator, schematic=False, knobs=None):
 
 
 def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, reuse=False, factors=None,
-                  rout_factor=1.0, refit_only=False, wide=False, feedthrough_factor=1.0):
+                  rout_factor=1.0, refit_only=False, wide=False, feedthrough_factor=1.0, ripple_cap=None,
+                  atten_db=REFIT_ATTEN_DB):
     """The copy search at each corner, on the section resistors as built, refitted on the model, or with
     the knob factors given (on top of size_biquad's predistortion)."""
     if refit_only:
@@ -794,7 +802,7 @@ def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, 
         knobs = np.log(factors)
         say("knobs as given: " + knob_text(knobs))
     if refit:
-        knobs = model_refit(filters, codes, knobs)
+        knobs = model_refit(filters, codes, knobs, ripple_cap, atten_db)
     if knobs is not None:
         for context, filt, code in zip(contexts, filters, codes):
             say(f"{context['corner']} with the knobs: " + figure_text(nominal_figures(refitted(filt, knobs), code)))
@@ -824,6 +832,10 @@ def main():
                         "R2 with R16 and R12, R12 alone) on top of the drawn predistortion; with --refit, its start")
     parser.add_argument("--feedthrough-factor", type=float, default=1.0,
                         help="with --copy-search, divide CCII 1's Y-to-z feedthrough by this factor before the refit")
+    parser.add_argument("--ripple-cap", type=float,
+                        help="with --refit, hold every corner's ripple below this (dB) and pull section B's Q up")
+    parser.add_argument("--atten-db", type=float, default=REFIT_ATTEN_DB,
+                        help="with --refit, the stopband to hold from 40.0 MHz on the model (dB)")
     parser.add_argument("--wide", action="store_true",
                         help="with --copy-search, refit and print the figures on the block decks swept to 300 MHz")
     parser.add_argument("--rout-factor", type=float, default=1.0,
@@ -844,7 +856,8 @@ def main():
         try:
             copy_searches(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic,
                           arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor,
-                          arguments.refit_only, arguments.wide, arguments.feedthrough_factor)
+                          arguments.refit_only, arguments.wide, arguments.feedthrough_factor,
+                          arguments.ripple_cap, arguments.atten_db)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return

@@ -16,12 +16,13 @@ PROTOTYPE = {
 # replica does not see. The knobs (R1 with R12, R2 with R16 and R12, and R12 alone) come from a simplex
 # search on the model over typical, slow and fast at the codes their searches found, with the model's
 # block decks swept to 300 MHz so that the stopband is held from 40.0 to 200 MHz, then checked on the
-# transistors with sizing/predistort.py. CCII 1's feedthrough holds section B's Q near 1.2 at this
-# stopband, so section A carries most of the peak. RT of section B keeps the 0.983 scale of the drawn
-# core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# transistors with sizing/predistort.py. The search holds every corner's ripple below 0.23 dB on the
+# model and pulls section B's Q up as far as that allows, about 2.6 on the transistors, since a higher Q
+# lifts the ripple past 0.3 dB. RT of section B keeps the 0.983 scale of the drawn core. The replica puts
+# every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 1.3325, "R2": 0.3268, "R16": 0.3268, "RT": 1.0, "R12": 0.5486},
-    "B": {"R1": 0.2848, "R2": 3.7558, "R16": 3.7558, "RT": 0.9909, "R12": 1.4026},
+    "A": {"R1": 0.9666, "R2": 0.9823, "R16": 0.9823, "RT": 1.0, "R12": 0.8752},
+    "B": {"R1": 0.8911, "R2": 1.1987, "R16": 1.1987, "RT": 0.9909, "R12": 1.1378},
 }
 
 

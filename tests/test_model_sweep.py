@@ -95,3 +95,13 @@ def test_model_refit_takes_back_a_detuned_section_a():
     figures = model_sweep.nominal_figures(model_sweep.refitted(detuned, knobs), 0)
     assert abs(figures["edge_mhz"] / 20.6 - 1) < 0.005
     assert figures["ripple_db"] < 0.3
+
+
+def test_ripple_cap_costs_only_ripple_above_it():
+    from test_model import ideal_filter
+    filt = model_sweep.refitted(ideal_filter(), np.log([1.03, 1.0, 1.0, 1.0]))
+    p = np.zeros(len(model_sweep.REFIT_KNOBS))
+    ripple = model_sweep.nominal_figures(filt, 0)["ripple_db"]
+    loose = model_sweep.refit_cost([filt], [0], p, ripple_cap=ripple + 0.1)
+    tight = model_sweep.refit_cost([filt], [0], p, ripple_cap=ripple - 0.1)
+    assert tight - loose == pytest.approx(10.0, rel=1e-6)
