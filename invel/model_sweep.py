@@ -568,9 +568,16 @@ KNOB_RESISTORS = {"R1": ["r1", "r12"], "R2": ["r2", "r16", "r12"], "R12": ["r12"
 # The model reads the stopband to 200 MHz only with --wide, else to its sweep's 60 MHz end. At 40.0 MHz
 # it is interpolated, because the filter bench's grid has no point between 39.95 and 41.11 MHz and the
 # response falls about 2.5 dB a MHz there.
-REFIT_ATTEN_DB = 35.3
+# The model read the stopband at slow 0.35 dB above the transistors at 40.0 MHz with the schematic core
+# and 0.6 dB above at 53 MHz with the drawn one.
+REFIT_ATTEN_DB = 36.0
 EDGE_BAND = (19.95, 21.25)  # MHz, inside the 4% window
 RIPPLE_WEIGHT = 10.0        # per dB of the worst corner's ripple
+# The conveyors are sized for 70 uA at the filter bench's 40 uA input peak. The model's estimate reads
+# up to 2 uA below the bench's, so it is held 5 uA below.
+X_INPUT_PEAK_A = 40e-6
+X_CURRENT_UA = 65.0
+X_CURRENT_WEIGHT = 1.0      # per uA over
 CENTRE_WEIGHT = 30.0        # per unit of log between the extreme corners' centre and the target
 B_Q = 3.038
 Q_WEIGHT = 0.5
@@ -608,7 +615,25 @@ def nominal_figures(filt, code):
     except ValueError:
         edge = float("nan")
     return {"edge_mhz": edge, "ripple_db": measure.ripple(filt.freqs, gain), "dip_db": measure.dip(filt.freqs, gain),
-            "atten_db": stopband(filt.freqs, gain), "b_q": section_q(filt, code)}
+            "atten_db": stopband(filt.freqs, gain), "b_q": section_q(filt, code), "ix_ua": peak_x_current(filt, code)}
+
+
+def peak_x_current(filt, code):
+    """Largest current through a section resistor up to 100 MHz, in uA at the filter bench's input peak.
+
+    The summing node and the next section's input are taken as virtual ground.
+    """
+    omega = 2 * math.pi * filt.freqs
+    a = model.section_response(filt.a, omega, code, 1 / bench.SOURCE_OHM)
+    b = model.section_response(filt.b, omega, code, a["y_out"] + 1j * omega * filt.wire["sab"], {"s": a["out"]})
+    i_in = 1 - a["v_s"] / bench.SOURCE_OHM
+    peaks = []
+    for part, state in ((filt.a, a), (filt.b, b)):
+        into_s = state["v_s"]
+        for across, resistor in ((state["v1"] - into_s, part.r1), (state["v2"] - into_s, part.r2),
+                                 (state["v2"], part.r16), (state["t"], part.rt)):
+            peaks.append(np.max(np.abs(across / resistor.ohms / i_in)[filt.freqs <= 100e6]))
+    return 1e6 * X_INPUT_PEAK_A * max(peaks)
 
 
 def stopband(freqs, gain):
@@ -628,6 +653,7 @@ def refit_cost(filters, codes, p, ripple_cap=None, atten_db=REFIT_ATTEN_DB):
     cost += 100 * (max(0.0, EDGE_BAND[0] - edges.min() / 1e6) + max(0.0, edges.max() / 1e6 - EDGE_BAND[1]))
     cost += CENTRE_WEIGHT * abs(math.log(centre / TARGET_HZ))
     ripple = max(f["ripple_db"] for f in figures)
+    cost += X_CURRENT_WEIGHT * max(0.0, max(f["ix_ua"] for f in figures) - X_CURRENT_UA)
     q_error = np.mean([abs(math.log(f["b_q"] / B_Q)) for f in figures])
     if ripple_cap is None:
         return cost + RIPPLE_WEIGHT * ripple + Q_WEIGHT * q_error
@@ -661,13 +687,24 @@ def nelder_mead(cost, start, step=0.05, iterations=300):
     return points[best], values[best]
 
 
-def model_refit(filters, codes, start=None, ripple_cap=None, atten_db=REFIT_ATTEN_DB):
-    """Common resistor knobs over the corners, by a simplex search on the model alone."""
+def model_refit(filters, codes, start=None, sections="ab", ripple_cap=None, atten_db=REFIT_ATTEN_DB):
+    """Common resistor knobs over the corners, by a simplex search on the model alone.
+
+    Only the knobs of the sections given move; the others stay at start.
+    """
     p = np.zeros(len(REFIT_KNOBS)) if start is None else np.array(start, dtype=float)
+    free = np.array([key in sections for key, _ in REFIT_KNOBS])
+
+    def cost(q):
+        full = p.copy()
+        full[free] = q
+        return refit_cost(filters, codes, full, ripple_cap, atten_db)
+
     # a fresh simplex around the best point, since the cost has shallow valleys that one simplex stalls in
     for restart in range(REFIT_RESTARTS):
-        p, cost = nelder_mead(lambda q: refit_cost(filters, codes, q, ripple_cap, atten_db), p, step=0.1, iterations=REFIT_ITERATIONS)
-        say(f"refit {restart}: cost {cost:.4f}, knobs " + knob_text(p))
+        q, value = nelder_mead(cost, p[free], step=0.1, iterations=REFIT_ITERATIONS)
+        p[free] = q
+        say(f"refit {restart}: cost {value:.4f}, knobs " + knob_text(p))
     return p
 
 
@@ -678,14 +715,12 @@ def knob_text(p):
 def wide_model(run, corner):
     """The corner's model from its block decks swept again to 300 MHz, for the stopband."""
     rc = RunCorner(run["folder"], corner, run["vdd"], WORK / f"wide_{corner}")
-    files = {group: rc.dir / f"model_blocks_{group}.txt" for group in ("conveyors", "resistors", "arrays")}
     sweep = model_blocks.SWEEP
     model_blocks.SWEEP = WIDE_BLOCK_SWEEP
     try:
-        deck, groups = model_blocks.block_deck(rc, files)
+        files, groups = model_blocks.run_blocks(rc)
     finally:
         model_blocks.SWEEP = sweep
-    bench.run(rc, deck, "model_blocks", minutes=6)
     return model_blocks.read_blocks(rc, files, groups)[0]
 
 
@@ -769,8 +804,8 @@ def copy_search(context, comparator, schematic=False, knobs=None):
 
 
 def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, reuse=False, factors=None,
-                  rout_factor=1.0, refit_only=False, wide=False, feedthrough_factor=1.0, ripple_cap=None,
-                  atten_db=REFIT_ATTEN_DB):
+                  rout_factor=1.0, refit_only=False, wide=False, feedthrough_factor=1.0, sections="ab",
+                  ripple_cap=None, atten_db=REFIT_ATTEN_DB):
     """The copy search at each corner, on the section resistors as built, refitted on the model, or with
     the knob factors given (on top of size_biquad's predistortion)."""
     if refit_only:
@@ -802,7 +837,7 @@ def copy_searches(config, corners, comparator_mv, schematic=False, refit=False, 
         knobs = np.log(factors)
         say("knobs as given: " + knob_text(knobs))
     if refit:
-        knobs = model_refit(filters, codes, knobs, ripple_cap, atten_db)
+        knobs = model_refit(filters, codes, knobs, sections, ripple_cap, atten_db)
     if knobs is not None:
         for context, filt, code in zip(contexts, filters, codes):
             say(f"{context['corner']} with the knobs: " + figure_text(nominal_figures(refitted(filt, knobs), code)))
@@ -832,6 +867,8 @@ def main():
                         "R2 with R16 and R12, R12 alone) on top of the drawn predistortion; with --refit, its start")
     parser.add_argument("--feedthrough-factor", type=float, default=1.0,
                         help="with --copy-search, divide CCII 1's Y-to-z feedthrough by this factor before the refit")
+    parser.add_argument("--sections", choices=["a", "b", "ab"], default="ab",
+                        help="with --refit, the sections whose knobs move (a drawn section B keeps its own)")
     parser.add_argument("--ripple-cap", type=float,
                         help="with --refit, hold every corner's ripple below this (dB) and pull section B's Q up")
     parser.add_argument("--atten-db", type=float, default=REFIT_ATTEN_DB,
@@ -857,7 +894,7 @@ def main():
             copy_searches(config, arguments.copy_search, arguments.comparator_mv, arguments.schematic,
                           arguments.refit, arguments.reuse, arguments.knobs, arguments.rout_factor,
                           arguments.refit_only, arguments.wide, arguments.feedthrough_factor,
-                          arguments.ripple_cap, arguments.atten_db)
+                          arguments.sections, arguments.ripple_cap, arguments.atten_db)
         except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
             sys.exit(f"model sweep: {error}")
         return

@@ -16,13 +16,14 @@ PROTOTYPE = {
 # replica does not see. The knobs (R1 with R12, R2 with R16 and R12, and R12 alone) come from a simplex
 # search on the model over typical, slow and fast at the codes their searches found, with the model's
 # block decks swept to 300 MHz so that the stopband is held from 40.0 to 200 MHz, then checked on the
-# transistors with sizing/predistort.py. The search holds every corner's ripple below 0.23 dB on the
-# model and pulls section B's Q up as far as that allows, about 2.6 on the transistors, since a higher Q
-# lifts the ripple past 0.3 dB. RT of section B keeps the 0.983 scale of the drawn core. The replica puts
-# every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# transistors. The search ran with the extracted section B in the model, because the drawn core's wiring
+# on v1 and v2 puts section B's f0 about 10% below the schematic's. It holds every corner's ripple below
+# 0.23 dB and the model's stopband at 36.8 dB, which is about 0.6 to 1.1 dB above the transistors with
+# the drawn core, and pulls section B's Q up as far as that allows. RT of section B keeps the 0.983 scale
+# of the drawn core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 0.9666, "R2": 0.9823, "R16": 0.9823, "RT": 1.0, "R12": 0.8752},
-    "B": {"R1": 0.8911, "R2": 1.1987, "R16": 1.1987, "RT": 0.9909, "R12": 1.1378},
+    "A": {"R1": 0.9836, "R2": 0.9782, "R16": 0.9782, "RT": 1.0, "R12": 1.1293},
+    "B": {"R1": 0.8726, "R2": 0.9572, "R16": 0.9572, "RT": 0.9909, "R12": 1.0106},
 }
 
 
