@@ -14,16 +14,16 @@ PROTOTYPE = {
 # PREDISTORTION OVER THE CORNERS
 # The conveyors' Y-to-z feedthrough, R_X and the node parasitics shift both sections in ways that the
 # replica does not see. The knobs (R1 with R12, R2 with R16 and R12, and R12 alone) come from a simplex
-# search on the model over typical, slow and fast at the codes their searches found, with the drawn
-# section B's extracted arrays and wiring, the block decks swept to 300 MHz so that the stopband is held
-# from 40.0 to 200 MHz, and every X current under 65 uA at the bench's input. The drawn core's v1 and v2
-# carry 12% and 14% more capacitance than the schematic's, so section B's R1 and R2 sit about 9% below
-# a schematic fit. CCII 1's feedthrough holds section B's Q near 0.8 at this stopband, and section A
-# carries most of the peak. RT of section B keeps the 0.983 scale of the drawn core. The replica puts
-# every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# search on the model over typical, slow and fast at the codes their searches found, with the model's
+# block decks swept to 300 MHz so that the stopband is held from 40.0 to 200 MHz, then checked on the
+# transistors. The search ran with the extracted section B in the model, because the drawn core's wiring
+# on v1 and v2 puts section B's f0 about 10% below the schematic's. It holds every corner's ripple below
+# 0.23 dB and the model's stopband at 36.8 dB, which is about 0.6 to 1.1 dB above the transistors with
+# the drawn core, and pulls section B's Q up as far as that allows. RT of section B keeps the 0.983 scale
+# of the drawn core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
-    "A": {"R1": 1.4507, "R2": 0.3116, "R16": 0.3116, "RT": 1.0, "R12": 0.5273},
-    "B": {"R1": 0.2652, "R2": 3.4372, "R16": 3.4372, "RT": 0.9909, "R12": 1.5431},
+    "A": {"R1": 0.9836, "R2": 0.9782, "R16": 0.9782, "RT": 1.0, "R12": 1.1293},
+    "B": {"R1": 0.8726, "R2": 0.9572, "R16": 0.9572, "RT": 0.9909, "R12": 1.0106},
 }
 
 

@@ -97,10 +97,11 @@ def test_model_refit_takes_back_a_detuned_section_a():
     assert figures["ripple_db"] < 0.3
 
 
-def test_model_refit_holds_the_sections_left_out():
+def test_ripple_cap_costs_only_ripple_above_it():
     from test_model import ideal_filter
-    filt = ideal_filter()
-    detuned = model_sweep.refitted(filt, np.log([1.03, 1.0, 1.02, 1.0]))
-    knobs = model_sweep.model_refit([detuned], [0], sections=("a",))
-    assert knobs[2] == 0.0 and knobs[3] == 0.0
-    assert np.any(knobs[:2] != 0.0)
+    filt = model_sweep.refitted(ideal_filter(), np.log([1.03, 1.0, 1.0, 1.0]))
+    p = np.zeros(len(model_sweep.REFIT_KNOBS))
+    ripple = model_sweep.nominal_figures(filt, 0)["ripple_db"]
+    loose = model_sweep.refit_cost([filt], [0], p, ripple_cap=ripple + 0.1)
+    tight = model_sweep.refit_cost([filt], [0], p, ripple_cap=ripple - 0.1)
+    assert tight - loose == pytest.approx(10.0, rel=1e-6)
