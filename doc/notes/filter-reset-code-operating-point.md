@@ -23,3 +23,8 @@ Each on the reset-code deck alone, at fast, one ngspice thread:
 The top-level decks shunt every node by 1 Gohm (`.option rshunt=1e9` in invel/bench.py), and the
 reset code runs as a deck of its own. The shunt draws about 1 nA a node, which is 0.1% of a coefficient
 copy's 1 Mohm and shifts section B's Q by well under 0.01%.
+
+The same operating point costs time at slow as well. The model bench at slow (`signoff sim
+signoff/invel.toml model --corner slow`, main at 48ef3a0) wrote its .ac three minutes after its top
+deck started and then ran past the bench's 6 minutes in its .noise. The model and noise benches now
+have 12 minutes.
