@@ -18,8 +18,8 @@ PROTOTYPE = {
 # block decks swept to 300 MHz so that the stopband is held from 40.0 to 200 MHz, then checked on the
 # transistors. The search ran with the extracted section B in the model, because the drawn core's wiring
 # on v1 and v2 puts section B's f0 about 10% below the schematic's. It holds every corner's ripple below
-# 0.23 dB and the model's stopband at 36.8 dB, which is about 0.6 to 1.1 dB above the transistors with
-# the drawn core, and pulls section B's Q up as far as that allows. RT of section B keeps the 0.983 scale
+# 0.23 dB and the model's stopband at 36.8 dB, since the model read it up to 1.1 dB above the
+# transistors with the drawn core, and pulls section B's Q up as far as that allows. RT of section B keeps the 0.983 scale
 # of the drawn core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 PREDISTORTION = {
     "A": {"R1": 0.9836, "R2": 0.9782, "R16": 0.9782, "RT": 1.0, "R12": 1.1293},
