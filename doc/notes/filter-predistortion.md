@@ -184,7 +184,9 @@ bench was stopped in the sweep at the reset code after the calibrated sweep was 
 figures at fast come from that sweep (same measure functions) and section B's Q in the cascade was not
 read there. The largest X current on the bench is CCII S of section A, 81.7 / 71.1 uA (typical /
 slow) at the bench's 40 uA input peak, the same for every fit here, against the 70 uA the conveyors
-are sized for. The model's estimate, which leaves out the summing conveyor, reads 55 to 58 uA.
+are sized for. The model's estimate, which leaves out the summing conveyor, reads 55 to 58 uA. The core
+drawn on the layout branch from fit 7 (layout-ccii7 at 6951702), extracted with our section A, gave
+the same calibrated sweeps as our scratch copy at all three corners on our measure functions.
 
 ## Section A around the drawn section B
 Fit 7 leaves the nominal edges' centre at 20.43 MHz, 0.8% below 20.6 MHz, because the model reads the
