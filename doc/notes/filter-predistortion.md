@@ -257,9 +257,9 @@ wide_model and model_refit on the three folders' block decks and searches, in pl
 The fix lies in the conveyor. CCII 1's Y-to-z feedthrough must come down to half of today's 48 uS at
 20 MHz, or section B's C1 must grow by about half, for all the targets to hold together.
 
-# Predistortion on the conveyor with a buffered Miller capacitor
+## Refits on the conveyor with a buffered Miller capacitor
 
-## What we saw
+### What we saw
 Attempt 7 of the conveyor (ccii-loop2 at 71684b3) drives CCII 1's Miller capacitor from a follower
 of X. With it, CCII 1's Y-to-z feedthrough at 20 MHz fell from 48 / 54 / 47 uS to 16.0 / 19.6 /
 18.2 uS (typical / slow / fast, the model's block decks), about 125 to 145 fF. On the resistors of
@@ -270,7 +270,7 @@ to make up for the old feedthrough.
 The filter bench now reads every band from its interpolated edges (stopband from exactly 40.0 MHz,
 ripple to exactly 18 MHz), as on the main line.
 
-## Cause
+### Cause
 With the feedthrough at a third of its old value the refit is no longer held at section B's Q of
 about 1.6. The refits below trade section B's Q against the worst ripple. On the model with the
 extracted section B, a ripple of 0.23 dB holds section B at Q 2.86 to 2.90 (2.71 to 2.79 alone on the
@@ -285,7 +285,7 @@ extracted section B in place. On the extracted core the model's stopband differe
 transistors' by -0.5 to +1.1 dB (fits 5 to 7, the transistors' least attenuation near 42 MHz), and the
 model read the edge 0.5 to 1.1% high.
 
-## Fits
+### Fits
 The refit is the sweep's simplex with a ripple cap (--ripple-cap), which holds every corner's ripple
 below the cap and then pulls section B's Q towards 3.038, and a stopband target (--atten-db) held from
 40.0 MHz on the block decks swept to 300 MHz. Fits 3 and 4 are on the schematic section B, fits 5 to
@@ -320,7 +320,7 @@ are sized for. The model's estimate, which leaves out the summing conveyor, read
 drawn on the layout branch from fit 7 (layout-ccii7 at 6951702), extracted with our section A, gave
 the same calibrated sweeps as our scratch copy at all three corners on our measure functions.
 
-## Section A around the drawn section B
+### Section A around the drawn section B
 Fit 7 leaves the nominal edges' centre at 20.43 MHz, 0.8% below 20.6 MHz, because the model reads the
 edge 0.5 to 1.0% high with the drawn section B. We tried two ways of moving it with section A alone,
 each checked with sizing/predistort.py on fit 7's filter bench runs (section B extracted and held).
@@ -341,7 +341,7 @@ stopband on the transistors. Neither was kept, so section A stays on fit 7. The 
 with fit 7's drawn section B ran past the bench's 6 minutes, so that refit used the model of fit 4's
 drawn section B with fit 7's knobs on top, the model that fit 7 itself came from.
 
-## Not met
+### Not met
 - Section B's own Q with the drawn core, 2.79 / 2.71 / 2.78 (section_b, codes 14 / 6 / 25) against
   2.886 to 3.190. The model's budget: at a ripple cap of 0.23 dB the model holds B at 2.86 to 2.90, and
   the transistors read 0.07 to 0.15 below the model. On the model a Q of 2.98 to 3.04 came with ripple
@@ -349,7 +349,7 @@ drawn section B with fit 7's knobs on top, the model that fit 7 itself came from
 - The edge's centre, 20.43 MHz at the nominal corners, 0.8% below 20.6 MHz (inside 19.776 to 21.424
   MHz at every nominal corner). Centring it with section A costs ripple (table above).
 
-## Commands
+### Commands
 Model bench and refits, in the worktree for the schematic section B and in a scratch copy with the
 drawn core (layout/ of layout-ccii7 at 4eef4b6 on our tree, `make layout`, `signoff extract
 signoff/invel.toml biquad_hq`) for the extracted one:
