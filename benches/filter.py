@@ -63,7 +63,7 @@ def main():
 
     stimulus = "iac inret iin dc 0 ac 1\n"
     deck = bench.top_deck(corner, "filter response after calibration", stimulus, control, saves, code)
-    bench.run(corner, deck, "filter")
+    bench.run_top(corner, deck, "filter")
 
     # UNCALIBRATED EDGE
     # Its row is judged at the nominal corners alone, and a mismatch sample's header loads the kit's
@@ -76,7 +76,7 @@ def main():
                    + f"wrdata {uncal_file} v(iout) v(iin)\n")
         deck = bench.top_deck(corner, "filter response at the reset code", stimulus, control,
                               ["v(iout)", "v(iin)"], RESET_CODE)
-        bench.run(corner, deck, "reset_code")
+        bench.run_top(corner, deck, "reset_code")
 
     data = bench.read_columns(ac_file, 3 * len(nodes))
     freqs = data[:, 0]

@@ -17,7 +17,7 @@ def main():
     stimulus = "iac inret iin dc 0 ac 1\n"
     deck = bench.top_deck(corner, "input noise after calibration", stimulus, control, ["v(iout)"], code,
                           quiet_bench=True)
-    text = bench.run(corner, deck, "noise")
+    text = bench.run_top(corner, deck, "noise")
     match = re.search(r"noise total\s+([-+0-9.eE]+)", text)
     if not match:
         sys.exit("noise: no integrated input noise in the ngspice output")

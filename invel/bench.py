@@ -51,6 +51,12 @@ class Corner:
         self.vcm = VCM_FRACTION * self.vdd
 
 
+# node shunts for a top deck's operating point, in the order tried, and each try's limit
+TOP_SHUNT = ".option rshunt=3e9\n"
+SHUNTS = ("3e9", "1e9", "1e10")
+TRY_MINUTES = 10
+
+
 def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False):
     """invel held at a trim code with the controller idle, bench supplies, Norton input and a 5 kohm load.
 
@@ -73,11 +79,10 @@ def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False):
             f"vload loadret 0 {corner.vcm:.4f}\n"
             f"rload loadret iout {LOAD_OHM:g}{noisy}\n"
             f"* The window flip-flop and the floating ramp have no operating point of their own, and some\n"
-            f"* slow mismatch samples found none without these. The shunt draws about 1 nA a node. At\n"
-            f"* 1e10 ohm gmin and source stepping failed at fast on the reset code with the regulated\n"
-            f"* copies, and the transient operating point ran past 14 minutes.\n"
+            f"* slow mismatch samples found none without these. The shunt draws well under 1 nA a node,\n"
+            f"* and run_top tries other values where the operating point is not found.\n"
             f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n"
-            f".option rshunt=1e9\n"
+            f"{TOP_SHUNT}"
             f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
             f"{control_section(saves, control)}")
 
@@ -101,6 +106,37 @@ def run(corner, deck, name, minutes=14, ignore=()):
                                 text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         sys.exit(f"bench: ngspice on {path} ran past {minutes} minutes")
+    return _checked_output(corner, name, path, result, ignore)
+
+
+def run_top(corner, deck, name, ignore=()):
+    """A top deck's small-signal run, tried with each node shunt in turn until its operating point is found.
+
+    With the regulated copies the operating point is found or missed depending on the shunt alone
+    (note: reset-code operating point at fast), and a miss takes up to 11 minutes before ngspice
+    gives up, so every try has its own limit.
+    """
+    path = corner.dir / f"{name}.sp"
+    tries = []
+    for shunt in SHUNTS:
+        path.write_text(deck.replace(TOP_SHUNT, f".option rshunt={shunt}\n"))
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, capture_output=True,
+                                    text=True, timeout=60 * TRY_MINUTES)
+        except subprocess.TimeoutExpired:
+            tries.append(f"rshunt {shunt}: past {TRY_MINUTES} minutes")
+            continue
+        text = result.stdout + result.stderr
+        if "Transient op failed" in text or "timestep too small" in text:
+            tries.append(f"rshunt {shunt}: no operating point")
+            continue
+        if tries:
+            print(f"bench: {name} found its operating point with rshunt {shunt} after " + "; ".join(tries))
+        return _checked_output(corner, name, path, result, ignore)
+    sys.exit(f"bench: no operating point for {path}: " + "; ".join(tries))
+
+
+def _checked_output(corner, name, path, result, ignore):
     (corner.dir / f"{name}.log").write_text(result.stdout + result.stderr)
     fatal = [line for line in (result.stdout + result.stderr).splitlines()
              if "error" in line.lower() and "warning" not in line.lower() and not line.startswith(ignore)]

@@ -464,7 +464,7 @@ def transistor_response(corner, code, name="model_filter", sweep=TRANSISTOR_SWEE
                     f"wrdata {corner.dir / (name + '_noise.txt')} inoise_spectrum\n")
     deck = bench.top_deck(corner, "filter response for the model", "iac inret iin dc 0 ac 1\n", control,
                           ["v(iout)", "v(iin)"], code, quiet_bench=noise)
-    text = bench.run(corner, deck, name)
+    text = bench.run_top(corner, deck, name)
     data = bench.read_columns(record, 6)
     if not noise:
         return data[:, 0], bench.pair_response(data)

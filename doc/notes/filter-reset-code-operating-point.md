@@ -28,3 +28,21 @@ The same operating point costs time at slow as well. The model bench at slow (`s
 signoff/invel.toml model --corner slow`, main at 48ef3a0) wrote its .ac three minutes after its top
 deck started and then ran past the bench's 6 minutes in its .noise. The model and noise benches now
 have 12 minutes.
+
+## A shunt that finds every operating point
+The 1 Gohm shunt did not hold. In the sign-off run of .ci/run on a clean clone at commit 0b5cbab the
+filter bench's calibrated deck at fast (code 25, final section resistors) failed gmin and source
+stepping and then the transient operating point ("timestep too small") after 11 minutes. The same
+deck alone, one thread each:
+
+| Shunt | Result |
+|---|---|
+| 1e9 | transient operating point, still running after 4 minutes |
+| 3e9 | found by source stepping, about 2 minutes |
+| 1e10 | found by source stepping, about 2 minutes |
+
+Whether source stepping lands depends on the shunt alone, so the top decks' small-signal runs (filter,
+reset code, noise and the model's transistor sweep) now go through `bench.run_top`, which tries
+3e9, 1e9 and 1e10 ohm in turn with 10 minutes a try and prints which one found the operating point.
+The filter, noise and model benches get 40, 25 and 30 minutes for the worst case of their tries.
+The transient benches (hd3, whole) keep one try at 3e9.
