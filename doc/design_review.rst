@@ -287,3 +287,78 @@ delays them.
        balance against its target. Nominal -0.37 / +0.96 / -1.04% against 0.5%, and 8 of 24 samples
        outside 1% (-2.51 to +3.17%), sign-off run of .ci/run on a clean clone at commit af32bfb; both listed in signoff/pending. The swap's own charge is the largest term left: holding the swap off lowers
        the swing at code 16 by 3.5 / 7.7 / 1.7%. The model bench prints the edge's budget by term.
+
+Review of the conveyor
+----------------------
+
+The ccii bench of the last landing was read against the filter, and the filter bench was run at
+crossings of process, temperature, supply and passives beyond the locked corners, among them the
+conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure now
+   * - 25
+     - The loop crossed at 80 / 54 / 116 MHz at the heaviest load (typical / slow / fast) and at
+       30 MHz at ss, 85 C, 1.08 V. The current-mode pull drive put poles at node g (0.24 mS into
+       about 110 fF, near 340 MHz) and node m (near 1.1 GHz), so no sizing inside that loop could
+       cross faster.
+     - serious
+     - A floating class-AB pair in the folded cascode's output branch drives both output gates from
+       high-impedance nodes of the first stage, on 120 uA of tail and 105 uA folding sources. The
+       compensation follows each variant's load: a tail network on the two-copy variant, a Miller
+       capacitor on the follower, and on the single variant a Miller capacitor driven from a follower
+       of X.
+     - Rows ccii_speed, ccii_speed_slow, ccii_stability and ccii_margin_light on the ccii bench:
+       FILL_SPEED
+   * - 26
+     - Section B's Q followed the conveyor's speed. At ss, 85 C, 1.08 V it fitted to 3.34 with
+       4.16 dB of ripple and CCII S and CCII 2 at 123 and 119 uA peak. At ff, -20 C, 1.32 V it fell
+       to 2.12, and the -0.5 dB point dropped into the passband dip at 12.4 MHz.
+     - serious
+     - The faster loop of entry 25, and `make crossings` runs the ccii and filter benches at both
+       speed points.
+     - FILL_CROSSINGS
+   * - 27
+     - The coefficient copies spread by 6.2 to 6.7% into X. The output devices ran at gm/ID 12 to 13
+       without degeneration, and their gates sat on the loop's non-dominant nodes, so larger gates
+       slowed the loop.
+     - serious
+     - The output gates are now the dominant node. The two-copy variant's pull fingers stand on equal
+       2 kohm rppd units (23 mV), and every copy shares its X device's centroid in the drawn core.
+     - Rows ccii_copy_sigma_s1, ccii_copy_sigma_s2 and ccii_copy_sigma_single on the ccii_copy
+       deck, 20 samples at typical: FILL_COPY
+   * - 28
+     - The z outputs had 0.15 to 0.51 Mohm, which moves section B's Q by -12 to -3.5% through
+       dQ/Q = -(R1 + Q^2 R2) / r_out. The new loop first brought them down to 0.031 to 0.30 Mohm.
+     - serious
+     - Every copy's cascodes are regulated by folded common-gate boosters, referenced to the X
+       branch through a copy of the same path.
+     - Row ccii_rout on the ccii bench: FILL_ROUT
+   * - 29
+     - Section B's CCII 1 drives R1 (4.33 kohm) from a Miller-compensated X. With X following Y the
+       Miller current and X's own capacitance enter X and not the copy, a feedthrough of 48 uS at
+       20 MHz (about 385 fF) from v1 into C2. It held section B's Q near 0.8 on the resistors that
+       kept the stopband, with 0.93 to 1.11 dB of ripple.
+     - serious
+     - The Miller capacitor is driven from an AC-coupled follower of X. The rest, 3.29 deg of copy
+       phase from X's own capacitance, is left to the predistortion.
+     - Row ccii_copy_phase_follow on the ccii bench: FILL_FOLLOW
+   * - 30
+     - The section_b bench judged section B's Q at code 16, while the filter runs near code 6 at slow
+       and 25 at fast, and the conveyors' delay acts on Q through omega0 times the delay.
+     - moderate
+     - The bench takes its code from the calibration path's search at its corner.
+     - Row core_q (biquad_hq configuration): FILL_COREQ
+   * - 31
+     - The filter bench judged the stopband from the first sweep point inside it, 41.11 MHz. On the
+       faster conveyor a fit that read 35.3 to 35.8 dB there gave 30.6 to 33.0 dB at 40.0 MHz.
+     - serious
+     - Ripple, dip and attenuation take each band's edges interpolated onto the sweep.
+     - Test case test_band_edge_between_sweep_points; row attenuation: FILL_ATTEN

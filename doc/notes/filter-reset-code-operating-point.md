@@ -37,7 +37,8 @@ deck alone, one thread each:
 
 | Shunt | Result |
 |---|---|
-| 1e9 | transient operating point, still running after 4 minutes |
+| 1e9 (the sign-off run) | transient operating point failed after 11 minutes |
+| 1e9 with gmin at 1e-10 | transient operating point, stopped after 4 minutes |
 | 3e9 | found by source stepping, about 2 minutes |
 | 1e10 | found by source stepping, about 2 minutes |
 
