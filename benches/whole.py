@@ -79,7 +79,7 @@ def main():
         saves=calibration.STROBE_SAVES)
 
     # WHOLE CIRCUIT
-    text = bench.run(corner, deck(corner, delay_ns), "whole", minutes=25, ignore=NOT_ERRORS)
+    text = bench.run(corner, deck(corner, delay_ns), "whole", minutes=40, ignore=NOT_ERRORS)
     try:
         found = figures(text)
         start_error, ramp_error = ramp16_errors_mv(text, path_text)

@@ -316,7 +316,10 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
        capacitor on the follower, and on the single variant a Miller capacitor driven from a follower
        of X.
      - Rows ccii_speed, ccii_speed_slow, ccii_stability and ccii_margin_light on the ccii bench:
-       FILL_SPEED
+       lowest crossing 355 / 283 / 301 MHz (typical / slow / fast), heaviest-load margin 60.8 /
+       62.8 / 57.4 deg and lightest-load margin 45.4 / 53.1 / 48.1 deg (sign-off run of .ci/run on a clean clone at commit 2c779bc); 249.8 MHz
+       at ss, 85 C, 1.08 V (`make crossings` at 48ef3a0). The lightest-load margin misses at three cold or
+       fast crossings (38.3 to 39.7 deg), listed in signoff/pending.
    * - 26
      - Section B's Q followed the conveyor's speed. At ss, 85 C, 1.08 V it fitted to 3.34 with
        4.16 dB of ripple and CCII S and CCII 2 at 123 and 119 uA peak. At ff, -20 C, 1.32 V it fell
@@ -324,7 +327,10 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - serious
      - The faster loop of entry 25, and `make crossings` runs the ccii and filter benches at both
        speed points.
-     - FILL_CROSSINGS
+     - At the slowest point the edge is 21.01 MHz with 0.33 dB of ripple and section B at Q
+       2.69, at the fastest 19.88 MHz, 0.26 dB and Q 2.72 (`make crossings BENCHES=ccii,filter` at
+       48ef3a0). At ss, -20 C, 1.32 V and at ss with bcs passives the filter found no operating point,
+       and ff with wcs passives puts the edge at 19.48 MHz. Listed in signoff/pending.
    * - 27
      - The coefficient copies spread by 6.2 to 6.7% into X. The output devices ran at gm/ID 12 to 13
        without degeneration, and their gates sat on the loop's non-dominant nodes, so larger gates
@@ -333,14 +339,16 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - The output gates are now the dominant node. The two-copy variant's pull fingers stand on equal
        2 kohm rppd units (23 mV), and every copy shares its X device's centroid in the drawn core.
      - Rows ccii_copy_sigma_s1, ccii_copy_sigma_s2 and ccii_copy_sigma_single on the ccii_copy
-       deck, 20 samples at typical: FILL_COPY
+       deck, 20 samples at typical: 0.99979 / 0.950 / 0.566% (sign-off run of .ci/run on a clean clone at commit 2c779bc). At slow the two-copy variant's copies
+       spread by 1.18 / 1.19% (runs on the conveyor's branch), listed in signoff/pending.
    * - 28
      - The z outputs had 0.15 to 0.51 Mohm, which moves section B's Q by -12 to -3.5% through
        dQ/Q = -(R1 + Q^2 R2) / r_out. The new loop first brought them down to 0.031 to 0.30 Mohm.
      - serious
      - Every copy's cascodes are regulated by folded common-gate boosters, referenced to the X
        branch through a copy of the same path.
-     - Row ccii_rout on the ccii bench: FILL_ROUT
+     - Row ccii_rout on the ccii bench: 1.05 / 1.01 / 0.94 Mohm (sign-off run of .ci/run on a clean clone at commit 2c779bc), and 0.28 to 0.56 Mohm at 85 C on
+       1.08 V. Listed in signoff/pending.
    * - 29
      - Section B's CCII 1 drives R1 (4.33 kohm) from a Miller-compensated X. With X following Y the
        Miller current and X's own capacitance enter X and not the copy, a feedthrough of 48 uS at
@@ -349,16 +357,20 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - serious
      - The Miller capacitor is driven from an AC-coupled follower of X. The rest, 3.29 deg of copy
        phase from X's own capacitance, is left to the predistortion.
-     - Row ccii_copy_phase_follow on the ccii bench: FILL_FOLLOW
+     - Row ccii_copy_phase_follow on the ccii bench: +3.81 / +4.85 / +3.83 deg against 0.5 deg (+12.7 / +15.0 / +11.1 before),
+       sign-off run of .ci/run on a clean clone at commit 2c779bc; listed in signoff/pending. The feedthrough fell to 16 to 20 uS.
    * - 30
      - The section_b bench judged section B's Q at code 16, while the filter runs near code 6 at slow
        and 25 at fast, and the conveyors' delay acts on Q through omega0 times the delay.
      - moderate
      - The bench takes its code from the calibration path's search at its corner.
-     - Row core_q (biquad_hq configuration): FILL_COREQ
+     - Row core_q (biquad_hq configuration): 2.79 / 2.71 / 2.78 at codes 14 / 6 / 25 against 2.886 to 3.190 (sign-off run of .ci/run on a clean clone at commit 2c779bc),
+       listed in signoff/pending. At code 16 the old conveyor gave 2.50 / 2.46 / 2.63 and at the codes
+       found 2.48 / 2.36 / 2.67.
    * - 31
      - The filter bench judged the stopband from the first sweep point inside it, 41.11 MHz. On the
        faster conveyor a fit that read 35.3 to 35.8 dB there gave 30.6 to 33.0 dB at 40.0 MHz.
      - serious
      - Ripple, dip and attenuation take each band's edges interpolated onto the sweep.
-     - Test case test_band_edge_between_sweep_points; row attenuation: FILL_ATTEN
+     - Test case test_band_edge_between_sweep_points; row attenuation: 37.64 / 37.26 / 37.03 dB
+       (sign-off run of .ci/run on a clean clone at commit 2c779bc).

@@ -40,27 +40,32 @@ The switch driver forms every phase of the replica from the clock and from flip-
 clock, never from an edge of the controller's outputs, so the controller's clock-to-output delay
 (0.40 to 0.95 ns routed) moves no phase of the integration window.
 
+The filter's conveyors (cells/ccii.spice) are a two-stage follower loop whose folded cascode drives
+both class-AB output gates through a floating pair, with z copies whose cascodes are regulated by
+boosters referenced to the X branch. The replica keeps the earlier loop in cells/replica.spice under
+its own names, so the filter's conveyor can change without moving calibration.
+
 Section B (biquad_hq) is the drawn core. `make layout` draws it with the kit's PCells from
 layout/biquad_hq.py, and its extracted netlist replaces the schematic in every bench.
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone at commit af32bfb on
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 2c779bc on
 25 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
 slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
-three nominal corners and misses over mismatch (8 of 24 samples outside the limit); it is listed in
-signoff/pending with the replica's R1 C1 rows, trial 16's ramp and the core's Q.
+three nominal corners and misses over mismatch (3 of 24 samples outside the limit, and one typical sample without an operating point); it is listed in signoff/pending with the
+replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows that are not met.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.49 MHz | filter |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.31 dB | filter |
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.54 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.22 dB | filter |
 | Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.6 dB | filter |
-| Attenuation 200 to 400 MHz | reported | 18.0 dB | filter |
-| Edge error at the reset code (code 0) | reported | +47.9% | filter |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.4 dBc | hd3 |
-| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 224 nA | noise |
+| Attenuation 200 to 400 MHz | reported | 37.6 dB | filter |
+| Edge error at the reset code (code 0) | reported | +36.2% | filter |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -51.2 dBc | hd3 |
+| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 287 nA | noise |
 | Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 47.3 dB | whole |
 | Calibration time | at most 48 cycles | 22.5 cycles | whole |
 | Supply current, idle after calibration | at most 8 mA | 4.68 mA | whole |
@@ -68,6 +73,10 @@ signoff/pending with the replica's R1 C1 rows, trial 16's ramp and the core's Q.
 | Code found by the controller | the search's on the calibration path | 14, as the search (balance 14.83) | whole, filter |
 | Trial 16's ramp, whole circuit less the search | within 1 mV | -0.51 mV | whole |
 | Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.012% | replica |
+| Conveyor loop crossing at the heaviest load, lowest variant | project's target, at least 350 MHz | 355 MHz | ccii |
+| Conveyor Y-to-X phase at 21.5 MHz, idle, worst variant | project's target, no worse than -5 deg | -3.64 deg | ccii |
+| Coefficient copy gain sigma, 20 samples, worst copy | project's target, at most 1% | 1.00% | ccii_copy |
+| Idle current of the filter's 13 conveyors | project's target, at most 7 mA | 6.94 mA | ccii |
 | Replica R1 C1 at the balance against its target | within 0.5% (1% over samples) | -0.37% | filter |
 | Replica swing at the calibrated code | at least 300 mV | 386 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |

@@ -82,20 +82,20 @@ found. Their figures at the nominal corners of the same run, beside the rows:
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
 | Trim code found (filter bench, the same as the whole circuit's) | 14 | 6 | 25 |
-| -0.5 dB edge, nominal | 20.49 MHz | 20.37 MHz | 20.80 MHz |
-| Attenuation, 200 to 400 MHz (reported, no limit) | 18.0 dB | 11.9 dB | 18.8 dB |
+| -0.5 dB edge, nominal | 20.54 MHz | 20.28 MHz | 20.56 MHz |
+| Attenuation, 200 to 400 MHz (reported, no limit) | 37.6 dB | 37.2 dB | 40.4 dB |
 | Phase of iout against iin at 5 MHz (prototype -33.2 deg) | -37.0 deg | -37.1 deg | -37.2 deg |
-| Section B's fitted f0 / Q inside the cascade | 20.93 MHz / 2.44 | 21.09 MHz / 2.33 | 20.52 MHz / 2.62 |
+| Section B's fitted f0 / Q inside the cascade | 21.37 MHz / 2.77 | 21.54 MHz / 2.69 | 21.46 MHz / 2.76 |
 
-The edge holds at the three nominal corners. Over the eight mismatch samples at each corner, five
-typical samples hold (19.96 to 21.23 MHz), three slow samples hold (20.15 to 20.54 MHz) and every fast
-sample holds (20.24 to 21.32 MHz). Four samples, one typical and three slow, fall to 14.0 to 15.2 MHz:
-their ripple of 0.68 to 0.79 dB puts the -0.5 dB point in the passband dip. One slow sample ends at
-21.55 MHz on code 5, with its replica's R1 C1 1.4% below its target, and three miss by less than 1.3%
-below the window. The row is listed as open in signoff/pending with its four attempts.
+The edge holds at the three nominal corners. Over the eight mismatch samples at each corner, seven
+typical samples hold (20.05 to 21.25 MHz) and the eighth found no operating point, five slow samples
+hold (19.90 to 20.76 MHz) and every fast sample holds (20.07 to 21.26 MHz). No sample dips into the
+passband any more. Two slow samples fall to 19.25 and 19.48 MHz and one rises to 21.49 MHz, each
+within 2.7% of the window, and the slow corner's replica and quantization are the largest terms of
+the edge budget below. The row is listed as open in signoff/pending with its five attempts.
 
-Above 200 MHz the conveyors' feedthrough takes over and the attenuation falls to 12 dB at the slow
-corner. An ADC behind the filter needs its own rejection of aliases there.
+Above 200 MHz the faster conveyors hold the attenuation at 37.2 dB or more (12 dB at the slow corner
+with the earlier conveyor), so the stopband's least attenuation sits near 40 and 200 MHz alike.
 
 ![Response at the three corners](response.png)
 
@@ -153,13 +153,13 @@ The Python model (invel/model.py) cascades both direct-form-II sections and the 
 their equations, with every term taken from block decks that its bench runs at the same corner:
 each conveyor variant as a two-port (complex Z_X, Y-to-X transfer, each copy's gain, the z output
 admittance), each section resistor, and each trim array at every code, section B's from its
-extracted netlist. Its edge stays within 0.1% of the transistors' at the code found.
+extracted netlist. Its edge stays within 2% of the transistors' at the code found.
 
 | Corner | Code | Model edge | Transistor edge | Difference (limit 2%) |
 |---|---|---|---|---|
-| typical | 14 | 20.45 MHz | 20.49 MHz | 0.15% |
-| slow | 6 | 20.35 MHz | 20.37 MHz | 0.09% |
-| fast | 25 | 20.78 MHz | 20.80 MHz | 0.09% |
+| typical | 14 | 20.78 MHz | 20.53 MHz | 1.22% |
+| slow | 6 | 20.66 MHz | 20.28 MHz | 1.90% |
+| fast | 25 | 20.81 MHz | 20.56 MHz | 1.23% |
 
 The model bench also splits the edge's deviation from 20.6 MHz at the code found into terms: the
 replica (its R1 C1 at the balance against its target), quantization (the code found against the
@@ -169,17 +169,20 @@ the sum and carries the resistors' predistortion. In % of 20.6 MHz, model bench 
 
 | Term | Typical | Slow | Fast |
 |---|---|---|---|
-| Replica | -0.51 | -2.35 | +0.11 |
-| Quantization | +1.58 | +2.80 | +0.75 |
-| Conveyors | +6.93 | +7.50 | +8.41 |
-| r_out | -1.64 | -1.89 | -1.09 |
-| Rest | -7.07 | -7.27 | -7.30 |
-| Total | -0.71 | -1.20 | +0.88 |
+| Replica | -0.60 | -1.93 | +0.06 |
+| Quantization | +1.37 | +2.37 | +0.60 |
+| Conveyors | +13.00 | +13.72 | +12.88 |
+| r_out | +0.30 | +0.04 | +0.62 |
+| Rest | -13.17 | -13.89 | -13.14 |
+| Total | +0.90 | +0.31 | +1.01 |
 
-From typical to slow and fast the replica moves the edge by -1.83 / +0.63%, quantization by
-+1.22 / -0.83% and the conveyors by +0.57 / +1.48%.
+From typical to slow and fast the replica moves the edge by -1.33 / +0.66%, quantization by
++1.00 / -0.77% and the conveyors by +0.72 / -0.12%. On the earlier conveyor the conveyors moved it by
++0.57 / +1.48%.
 
-The figures are the model bench's in the sign-off run at commit af32bfb. `make model` then swept
+The figures are the model bench's in the sign-off run at commit 2c779bc. The model reads the edge
+about 1.2 to 1.9% above the transistors with the new conveyor, against 0.1% before, and the sweep
+below was not run again on it. `make model` swept
 every code and drew 2000 samples a corner from mismatch sigmas that it measured with the kit's
 mismatch libraries (doc/model.md, run of 25 December 2026 on the benches of commit 8a9922c). The
 share of samples whose calibrated edge lies within 4% of 20.6 MHz:
@@ -198,9 +201,9 @@ small-signal gain at 1 MHz (1.2 to 2.2% sigma), narrower than the ccii bench's c
 
 The model's noise term carries each resistor's and trim array's thermal noise and each conveyor's
 Y-referred noise voltage and z-output noise currents, from .noise on the block, to iout through the
-same section equations. Integrated to 20 MHz and referred to the input, it gives 223.6 / 196.4 /
-261.3 nA against 223.8 / 196.6 / 260.7 nA from .noise on the transistors (typical / slow / fast),
-within 0.3% (model bench in the sign-off run at commit af32bfb). Section B's summing conveyor is the
+same section equations. Integrated to 20 MHz and referred to the input, it gives 284.9 / 231.9 /
+346.9 nA against 287.1 / 232.2 / 350.6 nA from .noise on the transistors (typical / slow / fast),
+within 1.1% (model bench in the sign-off run at commit 2c779bc). Section B's summing conveyor is the
 largest single source.
 
 ![Edge against the trim code](model_trim_sweep.png)
@@ -212,24 +215,27 @@ by about 2.5%.
 
 | Block | Figure | Typical | Slow | Fast |
 |---|---|---|---|---|
-| ccii | phase margin at the heaviest load, worst variant | 59.8 deg | 67.1 deg | 55.9 deg |
-| ccii | light-load margin, follower and replica | 49.6 deg | 51.6 deg | 46.2 deg |
-| ccii | Y-to-X phase at 21.5 MHz, idle / +70 / -70 uA | -11.7 / -15.3 / -14.4 deg | -13.8 / -23.3 / -20.5 deg | -10.7 / -13.2 / -10.9 deg |
-| ccii | abs(Z_X) at 21.5 MHz | 107 ohm | 135 ohm | 94 ohm |
-| ccii | idle current, two-copy variant | 407 uA | 347 uA | 464 uA |
-| ccii | coefficient copy sigma, into / out of X | 6.2 to 6.7% / 2.5 to 4.4% | | |
+| ccii | lowest loop crossing at the heaviest load | 355 MHz | 283 MHz | 301 MHz |
+| ccii | phase margin at the heaviest load, worst variant | 60.8 deg | 62.8 deg | 57.4 deg |
+| ccii | phase margin at the lightest load, worst variant | 45.4 deg | 53.1 deg | 48.1 deg |
+| ccii | Y-to-X phase at 21.5 MHz at idle, worst variant / largest move with +/-70 uA | -3.64 / 0.51 deg | -4.17 / 0.46 deg | -3.75 / 0.20 deg |
+| ccii | copy phase against a current into X, worst | 0.26 deg | 0.33 deg | 0.28 deg |
+| ccii | CCII 1's copy with X following Y into 4.33 kohm | +3.81 deg | +4.85 deg | +3.83 deg |
+| ccii | lowest z output resistance over the node window | 1.05 Mohm | 1.01 Mohm | 0.94 Mohm |
+| ccii | idle current of the filter's 13 conveyors | 6.94 mA | 5.47 mA | 8.51 mA |
+| ccii_copy | coefficient copy gain sigma, CCII S's two copies / CCII 1's, 20 samples | 1.00 / 0.95 / 0.57% | | |
 | trim_array | span, code 0 to 31 | 62.7% | 62.7% | 62.6% |
 | trim_array | LSB at code 15.5 | 2.02% | 2.02% | 2.02% |
 | replica | swing at the calibrated code | 386 mV | 350 mV | 423 mV |
 | replica | calibrated R1 C1 at the balance against its target | -0.37% | +0.96% | -1.04% |
 | replica | ramp with the controller 0.95 ns against 0.10 ns late | +0.012% | +0.017% | -0.008% |
 | replica | Y-to-X offset, nominal | 0.67 mV | -0.36 mV | 2.29 mV |
-| biquad_hq | Q of section B alone, extracted, at the code found (limit 2.886 to 3.190) | 2.48 | 2.36 | 2.67 |
-| biquad_hq | area | 94,847 um2 (786 x 121 um) | | |
+| biquad_hq | Q of section B alone, extracted, at the code found (limit 2.886 to 3.190) | 2.79 | 2.71 | 2.78 |
+| biquad_hq | area | 225,940 um2 (1510 x 150 um) | | |
 
-The block figures come from the sign-off run at commit af32bfb, except the copy sigma, which is from
-20 mismatch samples of the ccii bench at typical (`signoff sim signoff/invel.toml ccii --samples 20`),
-and the core's Q, which is from `signoff run signoff/biquad_hq.toml` in the same .ci/run.
+The block figures come from the sign-off run of .ci/run on a clean clone at commit 2c779bc, the copy
+sigma from its 20 mismatch samples of the ccii_copy deck at typical, and the core's Q from `signoff run
+signoff/biquad_hq.toml` in the same .ci/run.
 
 ## Drawn core
 
@@ -237,11 +243,14 @@ and the core's Q, which is from `signoff run signoff/biquad_hq.toml` in the same
 
 Section B is drawn by layout/biquad_hq.py with the kit's PCells. The five conveyors stand in one row
 with their resistors, under a channel of typed tracks and the thirteen trim arrays. Each array has
-its units in a common-centroid order inside a ring of dummy units, each coefficient copy is
-interleaved with its X device finger by finger, and every resistor is one straight segment between
-shorted dummies. In .ci/run at commit af32bfb the kit's DRC found no error, LVS matched, and our own
-check of LU.b and the wide-metal spacing rules passed (worst substrate-tie distance 6.45 um, worst
-Metal1 space beside a wide line 0.32 um).
+its units in a common-centroid order inside a ring of dummy units. Each coefficient copy shares its X
+device's gate bar in a finger order that puts its centroid on the X device's, and the two-copy
+variant's pull degeneration stands as 24 equal 2 kohm rppd units in the order of the fingers. The
+reference and the boosters of the regulated copies stand beside the cascodes that they serve, and
+CCII 1's follower and its 110 um rhigh resistor beside its X branch. Every section resistor is one
+straight segment between shorted dummies. In .ci/run at commit 2c779bc the kit's DRC found no error,
+LVS matched, and our own check of LU.b and the wide-metal spacing rules passed
+(worst substrate-tie distance 9.45 um, worst Metal1 space beside a wide line 0.32 um).
 
 ## Supply current
 

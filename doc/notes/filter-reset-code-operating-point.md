@@ -47,3 +47,7 @@ reset code, noise and the model's transistor sweep) now go through `bench.run_to
 3e9, 1e9 and 1e10 ohm in turn with 10 minutes a try and prints which one found the operating point.
 The filter, noise and model benches get 40, 25 and 30 minutes for the worst case of their tries.
 The transient benches (hd3, whole) keep one try at 3e9.
+
+The whole bench's transient grew with the new conveyor as well: at slow it took about 19 minutes of
+its 25 in the sign-off run at commit 2c779bc. Its deck now has 40 minutes and the bench 45, so a
+slower machine does not turn the run into a time-out.
