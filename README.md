@@ -55,7 +55,9 @@ Every figure below is from the sign-off run that .ci/run made on a clean clone a
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
 slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
 three nominal corners and misses over mismatch (3 of 24 samples outside the limit, and one typical sample without an operating point); it is listed in signoff/pending with the
-replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows that are not met.
+replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows that are not met. The
+whole bench at typical ran past its deck's 25 minutes in that run, so its rows carry the slow and fast
+figures; its deck now has 40 minutes, which no run has tried yet.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
@@ -66,12 +68,12 @@ replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows that
 | Edge error at the reset code (code 0) | reported | +36.2% | filter |
 | HD3, 40 uA peak at 5 MHz | at most -40 dBc | -51.2 dBc | hd3 |
 | Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 287 nA | noise |
-| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 47.3 dB | whole |
-| Calibration time | at most 48 cycles | 22.5 cycles | whole |
-| Supply current, idle after calibration | at most 8 mA | 4.68 mA | whole |
-| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -37.0 deg | whole |
-| Code found by the controller | the search's on the calibration path | 14, as the search (balance 14.83) | whole, filter |
-| Trial 16's ramp, whole circuit less the search | within 1 mV | -0.51 mV | whole |
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | not measured (43.8 dB at slow) | whole |
+| Calibration time | at most 48 cycles | not measured (22.5 cycles at slow and fast) | whole |
+| Supply current, idle after calibration | at most 8 mA | not measured (5.64 / 9.12 mA at slow / fast) | whole |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | not measured (-36.3 deg at slow) | whole |
+| Code found by the controller | the search's on the calibration path | not measured at typical (the search's 14, balance 14.83; equal at slow and fast) | whole, filter |
+| Trial 16's ramp, whole circuit less the search | within 1 mV | not measured (-1.19 / -0.73 mV at slow / fast) | whole |
 | Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.012% | replica |
 | Conveyor loop crossing at the heaviest load, lowest variant | project's target, at least 350 MHz | 355 MHz | ccii |
 | Conveyor Y-to-X phase at 21.5 MHz, idle, worst variant | project's target, no worse than -5 deg | -3.64 deg | ccii |
