@@ -115,7 +115,8 @@ with the earlier conveyor), so the stopband's least attenuation sits near 40 and
 The plot shows the response after calibration at the three nominal corners, with the extracted
 section B, and the reset code 0 and the prototype at typical, each relative to its gain at 1 MHz.
 The shaded band is the edge limit. It was made by doc/plots.py (`make datasheet`) from `signoff sim`
-runs of the filter bench at the three corners, with the figures of the sign-off run above.
+runs of the filter bench at the three corners at commit af32bfb, with the earlier conveyor, and was not
+made again for the class-AB conveyor.
 
 ## Calibration
 
