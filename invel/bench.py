@@ -52,8 +52,8 @@ class Corner:
 
 
 # node shunts for a top deck's operating point, in the order tried, and each try's limit
-TOP_SHUNT = ".option rshunt=3e9\n"
 SHUNTS = ("3e9", "1e9", "1e10")
+TOP_SHUNT = f".option rshunt={SHUNTS[0]}\n"
 TRY_MINUTES = 10
 
 
