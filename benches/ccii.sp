@@ -407,6 +407,17 @@ let rout_single_lo_mohm = 1e-6/mag(i(v.xzsl.vz1)[0])
 let rout_single_hi_mohm = 1e-6/mag(i(v.xzsh.vz1)[0])
 let rout_min_mohm = min(min(min(rout_z1_lo_mohm, rout_z1_hi_mohm), min(rout_z2_lo_mohm, rout_z2_hi_mohm)), min(rout_single_lo_mohm, rout_single_hi_mohm))
 
+* Z OUTPUT CONDUCTANCE
+* A booster loop near its edge shows as negative conductance at the copy's output, which a resistive
+* load of a few kohm turns into oscillation, so the real part must stay positive over the whole sweep.
+let gz_z1_lo = vecmin(real(-i(v.xzl.vz1)))
+let gz_z2_lo = vecmin(real(-i(v.xzl.vz2)))
+let gz_z1_hi = vecmin(real(-i(v.xzh.vz1)))
+let gz_z2_hi = vecmin(real(-i(v.xzh.vz2)))
+let gz_single_lo = vecmin(real(-i(v.xzsl.vz1)))
+let gz_single_hi = vecmin(real(-i(v.xzsh.vz1)))
+let zout_g_min_us = 1e6*min(min(min(gz_z1_lo, gz_z1_hi), min(gz_z2_lo, gz_z2_hi)), min(gz_single_lo, gz_single_hi))
+
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_ghz = $&ugf_ghz"
 echo "ugf_ccii_mhz = $&ugf_ccii_mhz"
@@ -458,5 +469,6 @@ echo "rout_z2_hi_mohm = $&rout_z2_hi_mohm"
 echo "rout_single_lo_mohm = $&rout_single_lo_mohm"
 echo "rout_single_hi_mohm = $&rout_single_hi_mohm"
 echo "rout_min_mohm = $&rout_min_mohm"
+echo "zout_g_min_us = $&zout_g_min_us"
 .endc
 .end

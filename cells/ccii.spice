@@ -116,6 +116,13 @@ XMDN dn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
 XMMN gn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
 XMLN gn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
 
+* BOOSTER COMPENSATION
+* Uncompensated, each booster loop crossed above its mirror pole with no margin, so the copy's output
+* conductance fell to -330 uS near 350 MHz and a z output into 2 kohm oscillated. The caps keep that
+* conductance positive at every corner and are no larger, since a slower booster costs copy phase.
+XCN gn vss cap_cmim w=8.2u l=8.2u $ about 100 fF
+XCP gp vdda cap_cmim w=11.55u l=11.55u $ about 200 fF
+
 .ends ccii_booster
 
 .subckt ccii_reference_wide p n vbp vbn ib nb vdda vss
@@ -149,6 +156,10 @@ XMBN dn vbn n vss sg13_lv_nmos w=4u l=0.5u ng=1 $ half width, keeps the single v
 XMDN dn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
 XMMN gn dn vdda vdda sg13_lv_pmos w=2.8u l=1.4u ng=1
 XMLN gn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
+
+* BOOSTER COMPENSATION
+XCN gn vss cap_cmim w=5.2u l=5.2u $ about 40 fF
+XCP gp vdda cap_cmim w=8.2u l=8.2u $ about 100 fF
 
 .ends ccii_booster_wide
 

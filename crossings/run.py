@@ -11,11 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/invel.toml"
 NAME = "crossings"
-BENCHES = ["ccii", "trim", "comparator", "replica", "filter", "whole"]
+BENCHES = ["ccii", "trim", "comparator", "replica", "filter", "settle", "whole"]
 CORNERS = ["slow_cold_high", "fast_hot_low", "fast_wcs", "slow_bcs"]
 # the conveyors' slowest and fastest points, where section B's Q moves most
 SPEED_CORNERS = ["slow_hot_low", "fast_cold_high"]
-SPEED_BENCHES = ["ccii", "filter"]
+SPEED_BENCHES = ["ccii", "filter", "settle"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -134,9 +134,9 @@ def main():
     if unknown:
         sys.exit(f"crossings: no bench {', '.join(unknown)}")
     previous = kept_sections(Path(args.out))
-    # the whole bench first, since its runs take ten times the others'
+    # the whole and settle benches first, since their runs take ten times the others'
     pairs = sorted(((bench, corner) for bench in chosen for corner in corners_of(bench)),
-                   key=lambda pair: pair[0] != "whole")
+                   key=lambda pair: pair[0] not in ("whole", "settle"))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = list(pool.map(lambda pair: run_crossing(*pair), pairs))
     results = {bench: {} for bench in chosen}

@@ -57,31 +57,38 @@ TOP_SHUNT = f".option rshunt={SHUNTS[0]}\n"
 TRY_MINUTES = 10
 
 
-def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False):
+def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, ramp_ns=None):
     """invel held at a trim code with the controller idle, bench supplies, Norton input and a 5 kohm load.
 
     quiet_bench makes the source and load resistors noiseless, since their noise is not the filter's.
+    With ramp_ns every supply, the reference current and the bench's vcm rise together from zero, for a
+    transient that starts from no operating point (uic).
     """
     noisy = " noisy=0" if quiet_bench else ""
     includes = "".join(f".include {ROOT / 'cells' / (level + '.spice')}\n" for level in LEVELS)
+    vcm = f"{corner.vcm:.4f}"
+    if ramp_ns:
+        start = ""
+    else:
+        start = (f"* The window flip-flop and the floating ramp have no operating point of their own, and some\n"
+                 f"* slow mismatch samples found none without these. The shunt draws well under 1 nA a node,\n"
+                 f"* and run_top tries other values where the operating point is not found.\n"
+                 f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n")
     return (f"{title}\n"
             f".include {corner.header}\n"
             f".include {corner.netlist}\n"
             f"{includes}"
-            f"vdda vdda 0 {{vdd}}\n"
-            f"vddd vddd 0 {{vddd}}\n"
-            f"iref vdda iref {IREF_A:g}\n"
+            f"vdda vdda 0 {trimsearch.ramped('{vdd}', ramp_ns)}\n"
+            f"vddd vddd 0 {trimsearch.ramped('{vddd}', ramp_ns)}\n"
+            f"iref vdda iref {trimsearch.ramped(f'{IREF_A:g}', ramp_ns)}\n"
             f"rref vdda iref 1meg\n"
-            f"{trimsearch.idle_sources(code)}"
-            f"vinret inret 0 {corner.vcm:.4f}\n"
+            f"{trimsearch.idle_sources(code, ramp_ns=ramp_ns)}"
+            f"vinret inret 0 {trimsearch.ramped(vcm, ramp_ns)}\n"
             f"rin inret iin {SOURCE_OHM:g}{noisy}\n"
             f"{stimulus}\n"
-            f"vload loadret 0 {corner.vcm:.4f}\n"
+            f"vload loadret 0 {trimsearch.ramped(vcm, ramp_ns)}\n"
             f"rload loadret iout {LOAD_OHM:g}{noisy}\n"
-            f"* The window flip-flop and the floating ramp have no operating point of their own, and some\n"
-            f"* slow mismatch samples found none without these. The shunt draws well under 1 nA a node,\n"
-            f"* and run_top tries other values where the operating point is not found.\n"
-            f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n"
+            f"{start}"
             f"{TOP_SHUNT}"
             f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
             f"{control_section(saves, control)}")

@@ -144,3 +144,31 @@ def worst(values, target):
     if not values:
         raise ValueError("worst: no values")
     return max(values, key=lambda v: abs(v - target))
+
+
+def swing(times, values, start, stop):
+    """Peak-to-peak of a transient record over start to stop, both inside the record."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or values.shape != times.shape or times.size < 16:
+        raise ValueError("transient: the record is missing, short or of unequal columns")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)) or np.any(np.diff(times) <= 0):
+        raise ValueError("transient: non-finite or unordered record")
+    # the simulator's last time point may fall a rounding error short of the stop time asked for
+    slack = 1e-9 * (stop - start)
+    if not (start < stop and times[0] <= start + slack and stop - slack <= times[-1]):
+        raise ValueError(f"transient: the record does not cover {start:g} to {stop:g} s")
+    start, stop = max(start, times[0]), min(stop, times[-1])
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise ValueError("transient: fewer than 16 points in the window")
+    edges = np.interp([start, stop], times, values)
+    window = np.concatenate((edges[:1], values[inside], edges[1:]))
+    return float(window.max() - window.min())
+
+
+def largest(swings):
+    """The node with the largest swing, as (name, swing), from a mapping of node to swing."""
+    if not swings:
+        raise ValueError("largest: no nodes")
+    return max(swings.items(), key=lambda item: item[1])

@@ -43,14 +43,19 @@ def _windows(name, node, windows, level):
     return f"v{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} {SOURCE_OHM}\n"
 
 
-def _level(name, node, value):
-    return f"v{name} {node}_src 0 dc {{{value}}}\nr{name} {node}_src {node} {SOURCE_OHM}\n"
+def ramped(value, ramp_ns=None):
+    """A source's value, held from the start or rising from zero over ramp_ns."""
+    return f"pwl(0 0 {ramp_ns:g}n {value})" if ramp_ns else f"dc {value}"
 
 
-def clock(level="vddd"):
+def _level(name, node, value, ramp_ns=None):
+    return f"v{name} {node}_src 0 {ramped(f'{{{value}}}', ramp_ns)}\nr{name} {node}_src {node} {SOURCE_OHM}\n"
+
+
+def clock(level="vddd", start_ns=0):
     edge = EDGE_PS * 1e-3
     high = PERIOD_NS / 2 - edge
-    return (f"vclk clk_src 0 pulse(0 {{{level}}} 0 {edge:g}n {edge:g}n {high:g}n {PERIOD_NS:g}n)\n"
+    return (f"vclk clk_src 0 pulse(0 {{{level}}} {start_ns:g}n {edge:g}n {edge:g}n {high:g}n {PERIOD_NS:g}n)\n"
             f"rclk clk_src clk {SOURCE_OHM}\n")
 
 
@@ -70,8 +75,8 @@ def _scheduled(node, level, delay_ns):
     return _windows(node, node, windows, level)
 
 
-def code_sources(code, prefix="d", level="vddd"):
-    return "".join(_level(f"{prefix}{i}", f"{prefix}{i}", level if (code >> i) & 1 else 0)
+def code_sources(code, prefix="d", level="vddd", ramp_ns=None):
+    return "".join(_level(f"{prefix}{i}", f"{prefix}{i}", level if (code >> i) & 1 else 0, ramp_ns)
                    for i in range(BITS))
 
 
@@ -110,12 +115,15 @@ def hold_code(code, prefix="d"):
                    for i in range(BITS)) + "reset\n"
 
 
-def idle_sources(code, level="vddd"):
-    """The controller's outputs once calibration is done: code held, busy low, no trial running."""
-    return (clock(level)
+def idle_sources(code, level="vddd", ramp_ns=None):
+    """The controller's outputs once calibration is done: code held, busy low, no trial running.
+
+    With ramp_ns the code lines rise with the supply and the clock starts once it is up.
+    """
+    return (clock(level, ramp_ns or 0)
             + "".join(_level(node, node, 0) for node in SCHEDULE)
             + _level("busy", "busy", 0)
-            + code_sources(code, "d", level))
+            + code_sources(code, "d", level, ramp_ns))
 
 
 # Each trial is a transient of its own (idle cycle, then the trial's cycles). The code lines step from the

@@ -632,11 +632,20 @@ def draw_conveyor(layout, kit, variant, path):
     # z outputs at the bottom of the channel and X at its top, with the other nets between
     nets = [n for n in nets if n in Z_NETS] + [n for n in nets if n not in Z_NETS + X_NETS] \
         + [n for n in X_NETS if n in nets]
-    # the plates of a MIM on neighbouring tracks, so that both reach under it
+    # the plates of a MIM on neighbouring tracks, so that both reach under it. A net that an earlier
+    # MIM has placed stays, and the other plate's net moves beside it, since the boosters' MIMs share
+    # their rail plates.
+    placed = set()
     for d in passives:
         if d.model == "cap_cmim":
-            nets.remove(d.nodes[1])
-            nets.insert(nets.index(d.nodes[0]) + 1, d.nodes[1])
+            top, bottom = d.nodes[0], d.nodes[1]
+            if bottom not in placed:
+                nets.remove(bottom)
+                nets.insert(nets.index(top) + 1, bottom)
+            elif top not in placed:
+                nets.remove(top)
+                nets.insert(nets.index(bottom) + 1, top)
+            placed.update((top, bottom))
 
     y_nmos = -nbottom
     channel = y_nmos + 1.5

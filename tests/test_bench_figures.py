@@ -1,7 +1,11 @@
 import importlib.util
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from invel import measure
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
@@ -137,3 +141,47 @@ def test_report_with_unreadable_slack_fails():
     assert "setup_slack_slow_ns" not in found
     with pytest.raises(SystemExit):
         flow.figures("antenna_nets = 0\nantenna_nets = 1\n")
+
+
+# SETTLING FIGURES
+settle = load("settle")
+
+
+class RunFolder:
+    def __init__(self, path):
+        self.dir = path
+
+
+def settle_record(path, ringing_node, stop_ns=400):
+    times = np.linspace(0, stop_ns * 1e-9, 8001)
+    columns = []
+    for node in settle.X_NODES:
+        values = 0.6 + 0.01 * np.exp(-times / 45e-9) * np.sin(2 * math.pi * 20e6 * times)
+        if node == ringing_node:
+            values = values + 0.05 * np.sin(2 * math.pi * 360e6 * times)
+        columns += [times, values]
+    np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.mark.parametrize("ringing", ["a_t", "ret_b", "a_s"])
+def test_settle_finds_the_ringing_conveyor(tmp_path, ringing):
+    settle_record(tmp_path / "pulse.txt", ringing)
+    found = settle.swings(RunFolder(tmp_path), "pulse", 400)
+    node, swing = measure.largest(found)
+    assert node == ringing
+    assert swing == pytest.approx(0.1, rel=0.02)
+    assert max(v for n, v in found.items() if n != ringing) < 1e-4
+
+
+def test_settle_record_with_a_missing_node_fails(tmp_path):
+    settle_record(tmp_path / "pulse.txt", "a_t")
+    data = np.loadtxt(tmp_path / "pulse.txt")
+    np.savetxt(tmp_path / "pulse.txt", data[:, :-2])
+    with pytest.raises(SystemExit):
+        settle.swings(RunFolder(tmp_path), "pulse", 400)
+
+
+def test_settle_record_that_stops_early_fails(tmp_path):
+    settle_record(tmp_path / "ramp.txt", "a_t", stop_ns=450)
+    with pytest.raises(ValueError):
+        settle.swings(RunFolder(tmp_path), "ramp", 600)

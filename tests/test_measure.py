@@ -207,3 +207,53 @@ def test_band_edge_between_sweep_points():
     assert not np.any((freqs >= 40e6) & (freqs < 40.5e6))
     assert measure.attenuation(freqs, response) < 5.0
     assert measure.ripple(freqs, response) == pytest.approx(0.0, abs=1e-9)
+
+
+# SETTLING
+def test_swing_of_a_sine_is_twice_its_peak():
+    times = np.linspace(0, 400e-9, 40001)
+    values = 0.6 + 0.05 * np.sin(2 * math.pi * 360e6 * times)
+    assert measure.swing(times, values, 300e-9, 400e-9) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_swing_reads_only_its_window():
+    times = np.linspace(0, 400e-9, 4001)
+    values = np.where(times < 300e-9, 0.6 + 0.1 * np.sin(2 * math.pi * 20e6 * times), 0.6)
+    values = values + 1e-3 * (times - 300e-9) / 100e-9 * (times >= 300e-9)
+    assert measure.swing(times, values, 300e-9, 400e-9) == pytest.approx(1e-3, rel=1e-3)
+    assert measure.swing(times, values, 0, 100e-9) == pytest.approx(0.2, rel=1e-2)
+
+
+def test_swing_window_may_end_on_the_last_point():
+    times = np.linspace(0, 4e-07, 4001)
+    values = 0.6 + 1e-3 * np.sin(2 * math.pi * 360e6 * times)
+    assert measure.swing(times, values, 300 * 1e-9, 400 * 1e-9) == pytest.approx(2e-3, rel=1e-2)
+
+
+def test_swing_window_must_be_covered():
+    times = np.linspace(0, 350e-9, 3501)
+    with pytest.raises(ValueError):
+        measure.swing(times, np.zeros_like(times), 300e-9, 400e-9)
+
+
+def test_swing_of_garbled_record_fails():
+    times = np.linspace(0, 400e-9, 4001)
+    values = np.zeros_like(times)
+    values[3500] = np.nan
+    with pytest.raises(ValueError):
+        measure.swing(times, values, 300e-9, 400e-9)
+    with pytest.raises(ValueError):
+        measure.swing(times[::-1], np.zeros_like(times), 300e-9, 400e-9)
+    with pytest.raises(ValueError):
+        measure.swing(times, values[:-1], 300e-9, 400e-9)
+
+
+@pytest.mark.parametrize("order", [["xa", "xb", "sbo"], ["sbo", "xb", "xa"], ["xb", "sbo", "xa"]])
+def test_largest_swing_in_any_order(order):
+    swings = {"xa": 0.104, "xb": 0.002, "sbo": 0.035}
+    assert measure.largest({name: swings[name] for name in order}) == ("xa", 0.104)
+
+
+def test_largest_needs_nodes():
+    with pytest.raises(ValueError):
+        measure.largest({})
