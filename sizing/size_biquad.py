@@ -21,9 +21,11 @@ PROTOTYPE = {
 # 0.23 dB and the model's stopband at 36.8 dB, since the model read it up to 1.1 dB above the
 # transistors with the drawn core, and pulls section B's Q up as far as that allows. RT of section B keeps the 0.983 scale
 # of the drawn core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
+# Every factor then went down by 2.7%, which moves both sections up in frequency alone, because the copies'
+# compensated boosters no longer lift the sections near 20 MHz and the calibrated edges fell 2.5 to 5.4%.
 PREDISTORTION = {
-    "A": {"R1": 0.9836, "R2": 0.9782, "R16": 0.9782, "RT": 1.0, "R12": 1.1293},
-    "B": {"R1": 0.8726, "R2": 0.9572, "R16": 0.9572, "RT": 0.9909, "R12": 1.0106},
+    "A": {"R1": 0.9570, "R2": 0.9518, "R16": 0.9518, "RT": 0.9730, "R12": 1.0988},
+    "B": {"R1": 0.8490, "R2": 0.9314, "R16": 0.9314, "RT": 0.9641, "R12": 0.9833},
 }
 
 
