@@ -377,5 +377,5 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
    * - 32
      - Copy boosters crossed above their mirror pole, so a z copy into R_T oscillated near 360 MHz.
      - serious
-     - Booster compensation capacitors; section resistors 4% lower.
+     - Booster compensation capacitors; section resistors 2.7% lower.
      - Rows settle_pulse, settle_ramp and ccii_zout_passive.

@@ -42,7 +42,8 @@ clock, never from an edge of the controller's outputs, so the controller's clock
 
 The filter's conveyors (cells/ccii.spice) are a two-stage follower loop whose folded cascode drives
 both class-AB output gates through a floating pair, with z copies whose cascodes are regulated by
-boosters referenced to the X branch. The replica keeps the earlier loop in cells/replica.spice under
+boosters referenced to the X branch. Each booster has a capacitor on its cascode gate, so that every
+copy's output conductance stays positive and no load can make a copy oscillate. The replica keeps the earlier loop in cells/replica.spice under
 its own names, so the filter's conveyor can change without moving calibration.
 
 Section B (biquad_hq) is the drawn core. `make layout` draws it with the kit's PCells from

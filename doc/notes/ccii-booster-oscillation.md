@@ -57,7 +57,17 @@ with booster loops that had no margin of their own. Tried against it on the kept
 typical: the tail network at 66 and 71 fF (43.4 and 44.4 deg, but the heavy crossing fell to 349
 and 346 MHz against 350), its resistor at 0.75 and 1.35 kohm (42.4 deg both), and the floating
 pair's tie at 340 and 660 fF (42.2 and 42.6 deg). None is kept. CCII 1's copy with X following Y
-moved from +3.8 to +4.2 deg at typical, and section B's Q alone from 2.79 to 2.70.
+moved from +3.8 to +4.2 deg at typical, and section B's Q alone from 2.79 / 2.71 / 2.78 to 2.70 /
+2.68 / 2.68 (typical / slow / fast, `signoff run signoff/biquad_hq.toml` at commit e4c0764).
+
+The old boosters' copies had a slightly negative output conductance near 20 MHz (-0.09 uS at typical),
+which the predistortion had been fitted around. The compensated copies have +0.9 uS (two-copy) and
++1.6 uS (single) there, which loads C1 and C2, and the calibrated edges fell from 20.54 / 20.28 /
+20.56 MHz to 19.67 / 20.09 / 19.49 MHz (filter bench, nominal corners, commit e4c0764), below the
+edge window at typical and fast. Every section resistor's predistortion factor was scaled by one
+factor, which moves both sections in frequency and keeps Q, the zeros' ratio and the gains. A 4%
+scale moved the edges by about 6%, to 20.83 / 21.36 / 20.66 MHz, too near the window's top at slow,
+so the factor kept is 0.973.
 
 ## Bench
 benches/settle.py runs the top cell at the code the calibration path finds, twice: a 40 uA, 20 ns
