@@ -43,7 +43,11 @@ def run_case(corner, name, stimulus, code, stop_ns, ramp_ns=None, uic=""):
                + f"wrdata {corner.dir / (name + '.txt')} {' '.join(saves)}\n")
     title = f"settling of every conveyor, {name}"
     deck = bench.top_deck(corner, title, stimulus, control, saves, code, ramp_ns=ramp_ns)
-    bench.run(corner, deck, name, minutes=25)
+    if ramp_ns:
+        bench.run(corner, deck, name, minutes=25)
+    else:
+        # the pulse starts from the idle operating point, which some corners find only with another shunt
+        bench.run_top(corner, deck, name, minutes=20)
     report(name, swings(corner, name, stop_ns))
 
 

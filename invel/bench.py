@@ -116,8 +116,8 @@ def run(corner, deck, name, minutes=14, ignore=()):
     return _checked_output(corner, name, path, result, ignore)
 
 
-def run_top(corner, deck, name, ignore=()):
-    """A top deck's small-signal run, tried with each node shunt in turn until its operating point is found.
+def run_top(corner, deck, name, ignore=(), minutes=TRY_MINUTES):
+    """A top deck's run from its operating point, tried with each node shunt in turn until that point is found.
 
     With the regulated copies the operating point is found or missed depending on the shunt alone
     (note: reset-code operating point at fast), and a miss takes up to 11 minutes before ngspice
@@ -129,9 +129,9 @@ def run_top(corner, deck, name, ignore=()):
         path.write_text(deck.replace(TOP_SHUNT, f".option rshunt={shunt}\n"))
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir, capture_output=True,
-                                    text=True, timeout=60 * TRY_MINUTES)
+                                    text=True, timeout=60 * minutes)
         except subprocess.TimeoutExpired:
-            tries.append(f"rshunt {shunt}: past {TRY_MINUTES} minutes")
+            tries.append(f"rshunt {shunt}: past {minutes} minutes")
             continue
         text = result.stdout + result.stderr
         if "Transient op failed" in text or "timestep too small" in text:
