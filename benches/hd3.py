@@ -21,7 +21,8 @@ def main():
                + f"wrdata {record} v(iout)\n")
     stimulus = f"iac inret iin dc 0 sin(0 {PEAK_A:g} {TONE_HZ:g})\n{bench.TRANSIENT_OPTIONS}\n"
     deck = bench.top_deck(corner, "hd3 at 5 MHz after calibration", stimulus, control, ["v(iout)"], code)
-    bench.run(corner, deck, "hd3")
+    # the transient starts from the idle operating point, which typical found only with another shunt
+    bench.run_top(corner, deck, "hd3", minutes=20)
     data = bench.read_columns(record, 2)
     data = data[data[:, 0] >= SETTLE_US * 1e-6]
     current = -data[:, 1] / bench.LOAD_OHM

@@ -46,7 +46,10 @@ Whether source stepping lands depends on the shunt alone, so the top decks' smal
 reset code, noise and the model's transistor sweep) now go through `bench.run_top`, which tries
 3e9, 1e9 and 1e10 ohm in turn with 10 minutes a try and prints which one found the operating point.
 The filter, noise and model benches get 40, 25 and 30 minutes for the worst case of their tries.
-The transient benches (hd3, whole) keep one try at 3e9.
+The whole bench keeps one try at 3e9. The hd3 bench kept one try as well until, on the compensated copy
+boosters, its deck at typical failed into the transient operating point at 3e9 (sign-off run of .ci/run
+on a clean clone at commit 334c7c1); hd3 and the settle bench's pulse now go through run_top with
+20 minutes a try.
 
 The whole bench's transient grew with the new conveyor as well: at slow it took about 19 minutes of
 its 25 in the sign-off run at commit 2c779bc. Its deck now has 40 minutes and the bench 45, so a
