@@ -375,7 +375,7 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - Test case test_band_edge_between_sweep_points; row attenuation: 37.64 / 37.26 / 37.03 dB
        (sign-off run of .ci/run on a clean clone at commit 2c779bc).
    * - 32
-     - Copy boosters crossed above their mirror pole, so a z copy into R_T oscillated near 360 MHz.
+     - Copy boosters had too little phase margin, so a z copy into R_T oscillated near 360 MHz.
      - serious
      - Booster compensation capacitors; section resistors 2.7% lower.
      - Rows settle_pulse, settle_ramp and ccii_zout_passive.

@@ -51,45 +51,48 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 2c779bc on
-25 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit c255d9e on
+26 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
 slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
-three nominal corners and misses over mismatch (3 of 24 samples outside the limit, and one typical sample without an operating point); it is listed in signoff/pending with the
-replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows that are not met. The
-whole bench at typical ran past its deck's 25 minutes in that run, so its rows carry the slow and fast
-figures; its deck now has 40 minutes, which no run has tried yet.
+three nominal corners and misses over mismatch (3 of 24 samples outside the limit); it is listed in
+signoff/pending with the replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows
+that are not met.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.54 MHz | filter |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.22 dB | filter |
-| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.6 dB | filter |
-| Attenuation 200 to 400 MHz | reported | 37.6 dB | filter |
-| Edge error at the reset code (code 0) | reported | +36.2% | filter |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -51.2 dBc | hd3 |
-| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 287 nA | noise |
-| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | not measured (43.8 dB at slow) | whole |
-| Calibration time | at most 48 cycles | not measured (22.5 cycles at slow and fast) | whole |
-| Supply current, idle after calibration | at most 8 mA | not measured (5.64 / 9.12 mA at slow / fast) | whole |
-| Phase of iout against iin at 5 MHz | prototype -33.2 deg | not measured (-36.3 deg at slow) | whole |
-| Code found by the controller | the search's on the calibration path | not measured at typical (the search's 14, balance 14.83; equal at slow and fast) | whole, filter |
-| Trial 16's ramp, whole circuit less the search | within 1 mV | not measured (-1.19 / -0.73 mV at slow / fast) | whole |
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.46 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.21 dB | filter |
+| Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.5 dB | filter |
+| Attenuation 200 to 400 MHz | reported | 45.6 dB | filter |
+| Edge error at the reset code (code 0) | reported | +30.4% | filter |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -47.0 dBc | hd3 |
+| Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 284 nA | noise |
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 43.2 dB | whole |
+| Calibration time | at most 48 cycles | 22.5 cycles | whole |
+| Supply current, idle after calibration | at most 8 mA | 7.28 mA | whole |
+| Phase of iout against iin at 5 MHz | prototype -33.2 deg | -35.3 deg | whole |
+| Code found by the controller | the search's on the calibration path | 14, equal to the search's (balance 14.83) | whole, filter |
+| Trial 16's ramp, whole circuit less the search | within 1 mV | -0.73 mV | whole |
 | Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.012% | replica |
-| Conveyor loop crossing at the heaviest load, lowest variant | project's target, at least 350 MHz | 355 MHz | ccii |
+| Conveyors' X nodes 300 to 400 ns after a 40 uA pulse into iin, largest swing | project's row, at most 1 mV | 0.19 mV | settle |
+| Conveyors' X nodes 500 to 600 ns after a 10 ns supply ramp from zero, largest swing | project's row, at most 5 mV | 0.66 mV | settle |
+| Conveyor loop crossing at the heaviest load, lowest variant | project's target, at least 350 MHz | 352 MHz | ccii |
+| Conveyor phase margin at the lightest load, worst variant | project's target, at least 45 deg | 42.5 deg | ccii |
 | Conveyor Y-to-X phase at 21.5 MHz, idle, worst variant | project's target, no worse than -5 deg | -3.64 deg | ccii |
+| Lowest real part of a copy's output admittance, 10 Hz to 20 GHz | project's row, above 0 | 0.49 uS | ccii |
 | Coefficient copy gain sigma, 20 samples, worst copy | project's target, at most 1% | 1.00% | ccii_copy |
 | Idle current of the filter's 13 conveyors | project's target, at most 7 mA | 6.94 mA | ccii |
 | Replica R1 C1 at the balance against its target | within 0.5% (1% over samples) | -0.37% | filter |
 | Replica swing at the calibrated code | at least 300 mV | 386 mV | replica |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
-| CCII phase margin, heaviest load, worst variant | at least 45 deg | 59.8 deg | ccii |
-| Model edge against the transistors | at most 2% | 0.15% | model |
+| CCII phase margin, heaviest load, worst variant | at least 45 deg | 60.8 deg | ccii |
+| Model edge against the transistors | at most 2% | 1.37% | model |
 | Controller testbench failures, 510 balances | 0 | 0 | logic |
 | Controller outputs unknown after reset | 0 | 0 | logic |
 | Routed controller, setup / hold slack at slow and fast, 5% derate | at least 0 ns | 10.96 / 0.13 ns | flow |
 | Routed controller, routing and DRC violations | 0 | 0 | flow |
-| Q of section B alone, extracted, at the code found | 2.886 to 3.190 | 2.48 | section_b |
+| Q of section B alone, extracted, at the code found | 2.886 to 3.190 | 2.71 | section_b |
 
 The noise figure is an estimate from .noise at the idle operating point, because ngspice has
 no periodic noise analysis. The model's figure compares its edge with the transistors' at the same
@@ -142,7 +145,8 @@ configuration in signoff/, prints signoff/pending, runs `make test` and prints i
 ## Open items
 
 Every row of the specification is built. What is not met stands in signoff/pending with its figure:
-the edge over mismatch (8 of 24 samples, four of them where ripple above 0.6 dB puts the -0.5 dB point
-in the passband dip), the replica's calibrated R1 C1 (-0.37 / +0.96 / -1.04% at the nominal corners
-against 0.5%), trial 16's ramp in the whole circuit against the search (-1.15 and -1.17 mV at slow and
-fast against 1 mV) and the drawn core's own Q. The model's edge budget by term is in the datasheet.
+the edge over mismatch (3 of 24 samples, 19.53 to 21.54 MHz), the replica's calibrated R1 C1 (-0.37 /
++0.96 / -1.04% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
+search (-1.22 mV at slow against 1 mV), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
+that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
+compensation of the copies' boosters cost. The model's edge budget by term is in the datasheet.

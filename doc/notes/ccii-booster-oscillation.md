@@ -5,8 +5,9 @@ The top cell at typical (code 14, calibration idle, section B extracted) was giv
 pulse into iin. Section A's zero-path conveyor (CCII T) and its input t then swung about 110 mV and
 103 mV peak to peak near 360 MHz, with no decay from 100 ns to 300 ns after the pulse, and section B's
 CCII T grew from 30 to 35 mV over the same time (scratch top deck at the conveyor of attempt 7, 10 ps
-step, 50 ps limit). The settle bench (`signoff sim signoff/invel.toml settle --corner typical`) on
-the same conveyor gives the figures in the table at the end.
+step, 50 ps limit). The settle bench (`signoff sim signoff/invel.toml settle --corner typical`, on
+the conveyor of attempt 7 with the bench of commit e4c0764) gives 110.25 mV after the pulse and
+110.62 mV after a supply ramp from zero, both at CCII T of section A.
 
 ## Cause
 The conveyor that drives t, not CCII T. Measured on scratch decks at typical:
@@ -19,7 +20,7 @@ The conveyor that drives t, not CCII T. Measured on scratch decks at typical:
 
 So it is a small-signal instability, which grows from the operating point and needs no pulse. Its
 seat is the regulated cascode of CCII S's z copies. Each booster loop (common-gate device, mirror,
-cascode gate) crossed above its mirror pole with no phase margin, so the copy's output conductance
+cascode gate) had no dominant pole and too little phase margin, so the copy's output conductance
 fell to -334 uS at 348 MHz (two-copy variant, z at vcm) and to -33 to -48 uS on the single variant.
 Into a capacitor (C1, C2) or a short, as every bench loaded the copies, this stays hidden; into the
 2 to 2.5 kohm of R_T it oscillates. CCII T only follows t. A 200 fF capacitor on the pull booster's
@@ -27,11 +28,12 @@ cascode gate alone stopped the oscillation, and with it on the push booster alon
 still oscillated.
 
 ## Fix
-Each booster gets a capacitor on its cascode gate to its rail, so the booster crosses well below its
-mirror pole: 100 fF (pull) and 200 fF (push) on the two-copy variant, 40 fF and 100 fF on the single
-variant. The real part of every copy's output admittance then stays positive from 10 Hz to 20 GHz
-at the three corners and at the six crossings (scratch sweeps), which is the ccii bench's new row
-ccii_zout_passive, and no passive load can make a copy oscillate.
+Each booster gets a capacitor on its cascode gate to its rail, a dominant pole that brings the
+booster's crossing down from its mirror pole: 100 fF (pull) and 200 fF (push) on the two-copy
+variant, 40 fF and 100 fF on the single variant. The real part of every copy's output admittance
+then stays positive from 10 Hz to 20 GHz at the three corners and at the six crossings (scratch
+sweeps), which is the ccii bench's new row ccii_zout_passive, and no passive load can make a copy
+oscillate.
 
 A slower booster holds the copy's cascode source less firmly at 21.5 MHz and near the X loop's
 crossing, so the caps are the smallest that keep the admittance positive everywhere. Scratch runs of
@@ -69,9 +71,22 @@ factor, which moves both sections in frequency and keeps Q, the zeros' ratio and
 scale moved the edges by about 6%, to 20.83 / 21.36 / 20.66 MHz, too near the window's top at slow,
 so the factor kept is 0.973.
 
+HD3 at 5 MHz went from -51.2 / -50.6 / -48.7 dBc to -47.0 / -47.9 / -45.0 dBc (typical / slow /
+fast), and the attenuation from 200 to 400 MHz from 18.0 / 11.9 / 18.8 dB to 45.6 / 42.8 / 44.4 dB,
+since the boosters' resonance had carried the input past both sections (sign-off runs of .ci/run on
+clean clones at commits 2c779bc and c255d9e).
+
 ## Bench
 benches/settle.py runs the top cell at the code the calibration path finds, twice: a 40 uA, 20 ns
 pulse into iin from the idle operating point, read over 300 to 400 ns, and a 10 ns ramp of vdda,
 vddd, iref and the bench's vcm from zero (uic), read over 500 to 600 ns. Each prints the largest
 peak-to-peak of the 13 conveyors' X nodes over its window, held by the rows settle_pulse and
 settle_ramp.
+
+| Run | Pulse, largest swing | Ramp, largest swing |
+|---|---|---|
+| conveyor of attempt 7, typical | 110.25 mV | 110.62 mV |
+| compensated boosters, typical / slow / fast | 0.19 / 0.26 / 0.16 mV | 0.66 / 0.20 / 1.58 mV |
+
+The second row is from the sign-off run of .ci/run on a clean clone at commit c255d9e. The crossings
+are in doc/crossings.md.
