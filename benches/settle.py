@@ -37,9 +37,10 @@ def report(case, found):
     bench.say(f"{case}_swing_mv", worst * 1e3)
 
 
-def run_case(corner, name, stimulus, code, stop_ns, ramp_ns=None, uic=""):
+def run_case(corner, name, stimulus, code, stop_ns, ramp_ns=None):
     saves = [f"v({node})" for node in X_NODES.values()]
-    control = (STEP.format(stop=stop_ns) + f" {uic}\n"
+    # a ramp from zero has no operating point to start from
+    control = (STEP.format(stop=stop_ns) + (" uic\n" if ramp_ns else "\n")
                + f"wrdata {corner.dir / (name + '.txt')} {' '.join(saves)}\n")
     title = f"settling of every conveyor, {name}"
     deck = bench.top_deck(corner, title, stimulus, control, saves, code, ramp_ns=ramp_ns)
@@ -59,7 +60,7 @@ def main():
     pulse = (f"ipulse inret iin dc 0 pulse(0 {PULSE_A:g} {start}n 0.2n 0.2n {width}n 1)\n"
              f"{bench.TRANSIENT_OPTIONS}\n")
     run_case(corner, "pulse", pulse, code, PULSE_STOP_NS)
-    run_case(corner, "ramp", f"{bench.TRANSIENT_OPTIONS}\n", code, RAMP_STOP_NS, ramp_ns=RAMP_NS, uic="uic")
+    run_case(corner, "ramp", f"{bench.TRANSIENT_OPTIONS}\n", code, RAMP_STOP_NS, ramp_ns=RAMP_NS)
 
 
 if __name__ == "__main__":

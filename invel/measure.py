@@ -81,12 +81,17 @@ def attenuation(freqs, gain, lo_hz=40e6, hi_hz=200e6, reference_hz=REFERENCE_HZ)
     return float(-_band(freqs, rel, lo_hz, hi_hz).max())
 
 
-def tone(times, values, freq_hz):
-    """Amplitude of one tone by a single-bin DFT over whole periods at the end of the record."""
+def _record(times, values):
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
-    if times.size < 16 or values.shape != times.shape or np.any(np.diff(times) <= 0):
-        raise ValueError("transient: the record is missing, short or unordered")
+    if times.ndim != 1 or times.size < 16 or values.shape != times.shape or np.any(np.diff(times) <= 0):
+        raise ValueError("transient: the record is missing, short, unordered or of unequal columns")
+    return times, values
+
+
+def tone(times, values, freq_hz):
+    """Amplitude of one tone by a single-bin DFT over whole periods at the end of the record."""
+    times, values = _record(times, values)
     return abs(_bin(times, values, freq_hz))
 
 
@@ -148,12 +153,9 @@ def worst(values, target):
 
 def swing(times, values, start, stop):
     """Peak-to-peak of a transient record over start to stop, both inside the record."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or values.shape != times.shape or times.size < 16:
-        raise ValueError("transient: the record is missing, short or of unequal columns")
-    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)) or np.any(np.diff(times) <= 0):
-        raise ValueError("transient: non-finite or unordered record")
+    times, values = _record(times, values)
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
+        raise ValueError("transient: non-finite record")
     # the simulator's last time point may fall a rounding error short of the stop time asked for
     slack = 1e-9 * (stop - start)
     if not (start < stop and times[0] <= start + slack and stop - slack <= times[-1]):
