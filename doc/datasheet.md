@@ -196,7 +196,7 @@ From typical to slow and fast the replica moves the edge by -1.15 / +0.70%, quan
 conveyors moved it by +0.72 / -0.12%.
 
 The figures are the model bench's in the sign-off run at commit c255d9e. The model reads the edge
-about 1.2 to 1.9% above the transistors with the class-AB conveyor, against 0.1% before, and the sweep
+about 1.1 to 1.9% above the transistors with the class-AB conveyor, against 0.1% before, and the sweep
 below was not run again on it. `make model` swept
 every code and drew 2000 samples a corner from mismatch sigmas that it measured with the kit's
 mismatch libraries (doc/model.md, run of 25 December 2026 on the benches of commit 8a9922c). The
