@@ -379,3 +379,8 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - serious
      - Booster compensation capacitors; section resistors 2.7% lower.
      - Rows settle_pulse, settle_ramp and ccii_zout_passive.
+   * - 33
+     - The comparator bench drove inp through 1 kohm; the held ramp shares charge with the pair gate: 1.11 mV sigma.
+     - moderate
+     - Output offset storage before the latch; 10 um2 pair.
+     - Row comparator_offset, held ramp: 0.45 mV (.ci/run at 608b7f8).

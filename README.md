@@ -36,6 +36,8 @@ controller waits 8 clock cycles for the bias, then decides five bits MSB first, 
 rst_n. The replica's conveyor has two equal output branches that swap at the middle of each window,
 one driving R1 inside the loop and the other charging C1, so the copy's gain error and offset cancel
 to first order. A trial bit is kept while the replica's ramp ends above the reference tap.
+The comparator joins its input pair to the held ramp at the strobe, and while the strobe is low it
+stores its preamplifier's output offset on two capacitors in front of the StrongARM latch's gates.
 The switch driver forms every phase of the replica from the clock and from flip-flops on its delayed
 clock, never from an edge of the controller's outputs, so the controller's clock-to-output delay
 (0.40 to 0.95 ns routed) moves no phase of the integration window.
@@ -51,7 +53,7 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone at commit c255d9e on
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 608b7f8 on
 26 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
 slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
@@ -61,20 +63,20 @@ that are not met.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.46 MHz | filter |
+| -0.5 dB edge after calibration | 19.78 to 21.42 MHz | 20.45 MHz | filter |
 | Passband ripple to 18 MHz | at most 0.6 dB | 0.21 dB | filter |
 | Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.5 dB | filter |
 | Attenuation 200 to 400 MHz | reported | 45.6 dB | filter |
-| Edge error at the reset code (code 0) | reported | +30.4% | filter |
-| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -47.0 dBc | hd3 |
+| Edge error at the reset code (code 0) | reported | +30.2% | filter |
+| HD3, 40 uA peak at 5 MHz | at most -40 dBc | -47.1 dBc | hd3 |
 | Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 284 nA | noise |
-| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 43.2 dB | whole |
+| Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 43.3 dB | whole |
 | Calibration time | at most 48 cycles | 22.5 cycles | whole |
 | Supply current, idle after calibration | at most 8 mA | 7.28 mA | whole |
 | Phase of iout against iin at 5 MHz | prototype -33.2 deg | -35.3 deg | whole |
 | Code found by the controller | the search's on the calibration path | 14, equal to the search's (balance 14.83) | whole, filter |
-| Trial 16's ramp, whole circuit less the search | within 1 mV | -0.73 mV | whole |
-| Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.012% | replica |
+| Trial 16's ramp, whole circuit less the search | within 1 mV | -0.24 mV | whole |
+| Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | -0.008% | replica |
 | Conveyors' X nodes 300 to 400 ns after a 40 uA pulse into iin, largest swing | project's row, at most 1 mV | 0.19 mV | settle |
 | Conveyors' X nodes 500 to 600 ns after a 10 ns supply ramp from zero, largest swing | project's row, at most 5 mV | 0.66 mV | settle |
 | Conveyor loop crossing at the heaviest load, lowest variant | project's target, at least 350 MHz | 352 MHz | ccii |
@@ -85,9 +87,10 @@ that are not met.
 | Idle current of the filter's 13 conveyors | project's target, at most 7 mA | 6.94 mA | ccii |
 | Replica R1 C1 at the balance against its target | within 0.5% (1% over samples) | -0.37% | filter |
 | Replica swing at the calibrated code | at least 300 mV | 386 mV | replica |
+| Comparator offset sigma, 30 samples, inp held on the replica's C1 at code 4 | at most 1 mV | 0.45 mV | comparator |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
 | CCII phase margin, heaviest load, worst variant | at least 45 deg | 60.8 deg | ccii |
-| Model edge against the transistors | at most 2% | 1.37% | model |
+| Model edge against the transistors | at most 2% | 1.43% | model |
 | Controller testbench failures, 510 balances | 0 | 0 | logic |
 | Controller outputs unknown after reset | 0 | 0 | logic |
 | Routed controller, setup / hold slack at slow and fast, 5% derate | at least 0 ns | 10.96 / 0.13 ns | flow |
@@ -146,7 +149,7 @@ configuration in signoff/, prints signoff/pending, runs `make test` and prints i
 
 Every row of the specification is built. What is not met stands in signoff/pending with its figure:
 the edge over mismatch (3 of 24 samples, 19.53 to 21.54 MHz), the replica's calibrated R1 C1 (-0.37 /
-+0.96 / -1.04% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
++1.01 / -1.07% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
 search (-1.22 mV at slow against 1 mV), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
 that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
 compensation of the copies' boosters cost. The model's edge budget by term is in the datasheet.

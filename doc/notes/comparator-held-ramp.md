@@ -69,3 +69,10 @@ balance codes 14.830 / 7.055 / 25.416, where the comparator before the change ga
 Attempt 8 gives 0.45 mV at typical, 0.22 mV at slow and 1.28 mV at fast over 30 samples. The decision
 takes 5.34 / 7.96 / 4.16 ns nominal at the three corners and 9.01 ns at ss, 85 C, 1.08 V (8.98 ns
 before). The vbl branch draws 25 uA while the controller is busy and none after.
+
+In the sign-off run of .ci/run on a clean clone at commit 608b7f8 the row comparator_offset reads
+0.449 mV. The listed misses that calibration feeds moved by less than a tenth against the run at commit
+c255d9e: the replica's R1 C1 at the balance -0.37 / +1.01 / -1.07% (typical / slow / fast) against
+-0.37 / +0.96 / -1.04%, its worst sample +3.25% against +3.17%, the edge over mismatch 3 of 24 samples
+outside (19.53 to 21.54 MHz) as before, on the same codes 14 / 6 / 25. Trial 16's ramp, whole circuit
+less the search, reads -0.24 / -1.22 / -0.20 mV against -0.73 / -1.22 / -0.74 mV.
