@@ -384,3 +384,8 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - moderate
      - Output offset storage before the latch; 10 um2 pair.
      - Row comparator_offset, held ramp: 0.45 mV (.ci/run at 608b7f8).
+   * - 34
+     - Documents did not name the input source, and gave two crossings' edges as met or not measured.
+     - minor
+     - Source named; both edges listed as missed.
+     - signoff/pending rows edge and crossings_filter.

@@ -21,7 +21,7 @@ replica integrator, a comparator and a successive-approximation controller set t
 
 | Port | Direction | Description |
 |---|---|---|
-| iin | input | signal current, into the pin, at vcm |
+| iin | input | signal current, into the pin, at vcm, from a high-impedance current source without significant capacitance (the benches use 20 kohm to vcm and no capacitance; capacitance on iin lowers the input conveyor's phase margin below 45 deg) |
 | iout | output | filtered current, into the pin, held near vcm by the load (vcm +/- 200 mV) |
 | iref | input | 20 uA reference current, into the pin |
 | clk | input | 40 MHz reference clock |
@@ -148,7 +148,10 @@ configuration in signoff/, prints signoff/pending, runs `make test` and prints i
 ## Open items
 
 Every row of the specification is built. What is not met stands in signoff/pending with its figure:
-the edge over mismatch (3 of 24 samples, 19.53 to 21.54 MHz), the replica's calibrated R1 C1 (-0.37 /
+the edge over mismatch (3 of 24 samples, 19.53 to 21.54 MHz), the nominal edge at the slowest crossing
+(ss, 85 C, 1.08 V, wcs passives), where the shipped controller ended on code 4 and the edge lies above the
+window, and at ss with bcs passives, where it lies above the window too (both seen before the
+comparator's output offset storage and not run since), the replica's calibrated R1 C1 (-0.37 /
 +1.01 / -1.07% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
 search (-1.22 mV at slow against 1 mV), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
 that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the

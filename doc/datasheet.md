@@ -10,7 +10,7 @@ transistor and estimated wire loads, the trim arrays' wiring taken from the draw
 
 | Port | Direction | Description |
 |---|---|---|
-| iin | input | signal current, into the pin, at vcm |
+| iin | input | signal current, into the pin, at vcm, from a high-impedance current source without significant capacitance (see the input source below) |
 | iout | output | filtered current, into the pin, held near vcm by the load (vcm +/- 200 mV) |
 | iref | input | 20 uA reference current, into the pin |
 | clk | input | 40 MHz reference clock |
@@ -29,6 +29,7 @@ transistor and estimated wire loads, the trim arrays' wiring taken from the draw
 | Clock | 40 MHz |
 | Input and output common mode | vcm = 0.532 vdda (0.638 V at 1.2 V) |
 | Output load | held within vcm +/- 200 mV (5 kohm to vcm in every bench) |
+| Input source | a high-impedance current source without significant capacitance into iin (the benches use 20 kohm to vcm and no capacitance); the input conveyor's stability is shown for that source only, and capacitance on iin lowers its phase margin below 45 deg |
 
 ## Results
 
