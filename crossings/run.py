@@ -11,15 +11,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/invel.toml"
 NAME = "crossings"
-BENCHES = ["ccii", "trim", "comparator", "replica", "filter", "settle", "whole"]
+BENCHES = ["ccii", "trim", "comparator", "replica", "filter", "settle", "whole", "hd3"]
 CORNERS = ["slow_cold_high", "fast_hot_low", "fast_wcs", "slow_bcs"]
 # the conveyors' slowest and fastest points, where section B's Q moves most
 SPEED_CORNERS = ["slow_hot_low", "fast_cold_high"]
 SPEED_BENCHES = ["ccii", "filter", "settle"]
+# HD3 at 85 C on the low supply with both transistor corners, where the output copies have the least
+# headroom at the top of the output window; the three locked corners take the hot one at 1.32 V only
+HOT_LOW_CORNERS = ["fast_hot_low", "slow_hot_low"]
+HOT_LOW_BENCHES = ["hd3"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def corners_of(bench):
+    if bench in HOT_LOW_BENCHES:
+        return HOT_LOW_CORNERS
     return CORNERS + (SPEED_CORNERS if bench in SPEED_BENCHES else [])
 
 
@@ -84,7 +90,8 @@ def report(results, previous):
              "| Corner | Process | Supply | Temperature | rppd, cap_cmim |", "|---|---|---|---|---|"]
     lines += [f"| {' | '.join(row)} |" for row in corner_rows()]
     lines += ["", f"The last two, the conveyors' slowest and fastest points, run the {' and '.join(SPEED_BENCHES)} "
-              "benches only.", ""]
+              "benches only. The " + " and ".join(HOT_LOW_BENCHES) + " bench runs at "
+              + " and ".join(HOT_LOW_CORNERS) + " only, 85 C on the low supply.", ""]
     failed = []
     for bench in BENCHES:
         if bench not in results:
