@@ -153,6 +153,7 @@ the edge over mismatch (3 of 24 samples, 19.53 to 21.54 MHz), the nominal edge a
 window, and at ss with bcs passives, where it lies above the window too (both seen before the
 comparator's output offset storage and not run since), the replica's calibrated R1 C1 (-0.37 /
 +1.01 / -1.07% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
-search (-1.22 mV at slow against 1 mV), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
+search (-1.22 mV at slow against 1 mV), HD3 at 85 C on the 1.08 V supply (-32.4 dBc at ff and at ss
+against -40 dBc, run of the crossings at commit 2d6f135), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
 that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
 compensation of the copies' boosters cost. The model's edge budget by term is in the datasheet.

@@ -91,6 +91,11 @@ A blank cell is a corner at which the row is not judged. The extracted layout is
 
 <!-- end of results table -->
 
+The third harmonic misses its limit at 85 C on the 1.08 V supply: -32.45 dBc at ff with bcs passives
+and -32.44 dBc at ss with wcs passives, 40 uA peak at 5 MHz into 5 kohm to vcm (doc/crossings.md,
+`python3 crossings/run.py --benches hd3` at commit 2d6f135). The locked corners take 85 C at 1.32 V only.
+It is listed in signoff/pending (crossings_hd3) and not mended yet.
+
 The filter benches calibrate on the calibration path alone and then run the top cell at the code
 found. Their figures at the nominal corners of the same run, beside the rows:
 
