@@ -18,8 +18,8 @@ SHARE = {"pair 1": 0.073, "latch pair": 0.070, "latch NMOS cross": 0.035, "latch
 def estimate():
     """Input-referred offset sigma in V on the held ramp, from threshold mismatch alone.
 
-    The offset bench's 30 samples give about twice this, from the SR latch, the strobe delay and the
-    input gates, which the decomposition in doc/notes ("Comparator offset on the held ramp") measures.
+    The offset bench's 30 samples give 0.45 mV on this sizing; the rest is not split by part here. The
+    decomposition in doc/notes ("Comparator offset on the held ramp") is of the comparator before it.
     """
     terms = {"pair 1": pair_offset(20, 0.5) * SHARE["pair 1"],
              "latch pair": pair_offset(16, 0.5) * SHARE["latch pair"],
