@@ -131,7 +131,13 @@ XCP gp vdda cap_cmim w=11.55u l=11.55u $ about 200 fF
 XMLP q ib vdda vdda sg13_lv_pmos w=8u l=2u ng=1 $ about 7 uA
 XMDP q q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
 XMMP vbp q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
-XMBP vbp vbp p vdda sg13_lv_pmos w=4u l=0.5u ng=1 $ half width, keeps the single variant's crossing
+* Each mirror's output sits well above its diode, so at the booster's width this diode carried 11%
+* (typical) to 30% (ff, 85 C, 1.32 V) more current than the booster's MBP: p1 sat 8 to 22 mV below px
+* and the copy idled 4 uA above X. At 5 um it idles 2.5 / 1.3 uA above X (typical / fast) and copies
+* it within 0.6% of the gain it had before the push sources moved. At ss on 1.08 V the pull booster's
+* MBN leaves saturation and the copy idles 5.7 to 7.3 uA high. A wider diode idles nearer X, but it costs
+* copy phase at slow and Q in section B.
+XMBP vbp vbp p vdda sg13_lv_pmos w=5u l=0.5u ng=1 $ 1.25 times the booster's MBP
 
 * PULL REFERENCE
 XMLN qn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
@@ -195,8 +201,18 @@ XRZ cz tail vss rppd w=0.5u l=1.67u b=0 $ about 1 kohm
 xbias ib nb ncp ncn vfp vfn vss vdda vss ccii_bias
 xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
+* OUTPUT CASCODE BIAS
+* The X branch's push cascode takes a gate of its own from a wider diode than MB7, so the push sources,
+* which the booster copies into the z branch, sit 0.19 to 0.20 V below vdda rather than 0.26 to 0.27 V
+* (typical; ff, 85 C, 1.08 V). The z push cascode then keeps its Vds at the top of a vcm +/- 200 mV
+* window at 85 C on 1.08 V. A wider diode takes more of the push fingers' Vds than the loop's speed and
+* the copy's phase allow.
+XMB8 ncpo nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 $ size_ccii MB8: copy of the tail diode
+XMB9 ncpo ncpo vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 $ size_ccii MB9: output cascode diode
+XCO ncpo vdda cap_cmim w=14.94u l=14.94u $ about 335 fF; without it the heavy-load crossing is 360 MHz, not 380 (typical)
+
 * OUTPUT BRANCHES
-xbx x ap an ncp ncn px nx vdda vss ccii_branch_wide
+xbx x ap an ncpo ncn px nx vdda vss ccii_branch_wide
 xbz1 z1 ap an gp1 gn1 p1 n1 vdda vss ccii_branch_wide
 
 * REGULATED COPY

@@ -459,12 +459,12 @@ def regulator(instance, kind):
 # reference stands with the X branch's cascode and each booster with its copy's. The single variant's
 # Miller follower and its sink stand right of the X branch, next to the two MIMs they drive.
 ROWS = {
-    "nmos": ["xbias/MB3", "xbias/MB6", "xbias/MB5", "xbias/MSC", "xbias/MSF", "xbias/MFW",
+    "nmos": ["xbias/MB3", "xbias/MB6", "MB8", "xbias/MB5", "xbias/MSC", "xbias/MSF", "xbias/MFW",
              "xinput/MM1", "xinput/MM2", "xinput/MK1", "xinput/MK2", "xbias/MRFN", "xinput/MFN",
              "xinput/MT", "xinput/M1", "xinput/M2", "xbias/MRNC", "xbias/MRN",
              *regulator("xref", "nmos"), "xbx/MNC", *regulator("xbst1", "nmos"), "xbz1/MNC",
              *regulator("xbst2", "nmos"), "xbz2/MNC", "xbx/MN", "MF", "MFS"],
-    "pmos": ["xbias/MB1", "xbias/MB2", "xbias/MB4", "xbias/MB7", "xbias/MSN", "xinput/MS1",
+    "pmos": ["xbias/MB1", "xbias/MB2", "xbias/MB4", "xbias/MB7", "MB9", "xbias/MSN", "xinput/MS1",
              "xinput/MS2", "xinput/MC1", "xinput/MC2", "xbias/MRFP", "xinput/MFP", "xbias/MRQC",
              "xbias/MRPC", "xbias/MRQ", "xbias/MRP",
              *regulator("xref", "pmos"), "xbx/MPC", *regulator("xbst1", "pmos"), "xbz1/MPC",

@@ -23,6 +23,8 @@ ROWS = [
     ("MB5", "nmos", 0.25, 0.5, IB, "NMOS cascode diode, narrow for one Vdsat of margin"),
     ("MB6", "nmos", 2.4, 0.5, IB, "copy of the tail diode into the PMOS cascode diode"),
     ("MB7", "pmos", 0.6, 0.5, IB, "PMOS cascode diode, narrow for one Vdsat of margin"),
+    ("MB8", "nmos", 2.4, 0.5, IB, "single variant: copy of the tail diode into the output cascode diode"),
+    ("MB9", "pmos", 1.0, 0.5, IB, "single variant: output cascode diode, push sources nearer vdda"),
     # PUSH LOOP
     ("MRP", "pmos", 4.0, 0.2, FINGER, "push replica, one finger"),
     ("MRPC", "pmos", 4.0, 0.2, FINGER, "push cascode replica, one finger"),
