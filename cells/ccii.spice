@@ -131,13 +131,13 @@ XCP gp vdda cap_cmim w=11.55u l=11.55u $ about 200 fF
 XMLP q ib vdda vdda sg13_lv_pmos w=8u l=2u ng=1 $ about 7 uA
 XMDP q q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
 XMMP vbp q vss vss sg13_lv_nmos w=2.8u l=1.4u ng=1
-* Each mirror's output sits well above its diode, so at the booster's width this diode carried 11%
-* (typical) to 30% (ff, 85 C, 1.32 V) more current than the booster's MBP: p1 sat 8 to 22 mV below px
-* and the copy idled 4 uA above X. At 5 um it idles 2.5 / 1.3 uA above X (typical / fast) and copies
-* it within 0.6% of the gain it had before the push sources moved. At ss on 1.08 V the pull booster's
-* MBN leaves saturation and the copy idles 5.7 to 7.3 uA high. A wider diode idles nearer X, but it costs
-* copy phase at slow and Q in section B.
-XMBP vbp vbp p vdda sg13_lv_pmos w=5u l=0.5u ng=1 $ 1.25 times the booster's MBP
+* Each mirror's output sits well above its diode, so at the booster's width this diode carried 8%
+* (typical) to 27% (ff, 85 C, 1.32 V) more current than the booster's MBP: p1 sat 6 to 20 mV below px
+* and the copy idled 2.6 to 3.6 uA above X. At 5.5 um it idles 1.6 / -0.5 uA from X (typical / fast),
+* and its gain is 0.6 to 0.7% below the gain it had before the push sources moved. At ss on 1.08 V the
+* pull booster's MBN leaves saturation and the copy idles 5.3 to 6.7 uA high. A wider diode idles
+* nearer X, but it lowers the copy's gain and section B's Q.
+XMBP vbp vbp p vdda sg13_lv_pmos w=5.5u l=0.5u ng=1 $ 1.375 times the booster's MBP
 
 * PULL REFERENCE
 XMLN qn nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 $ about 7 uA
@@ -203,13 +203,13 @@ xinput y xs ap an tail ib nb ncp ncn vfp vfn vdda vss ccii_input
 
 * OUTPUT CASCODE BIAS
 * The X branch's push cascode takes a gate of its own from a wider diode than MB7, so the push sources,
-* which the booster copies into the z branch, sit 0.19 to 0.20 V below vdda rather than 0.26 to 0.27 V
+* which the booster copies into the z branch, sit 0.22 to 0.23 V below vdda rather than 0.26 to 0.27 V
 * (typical; ff, 85 C, 1.08 V). The z push cascode then keeps its Vds at the top of a vcm +/- 200 mV
-* window at 85 C on 1.08 V. A wider diode takes more of the push fingers' Vds than the loop's speed and
-* the copy's phase allow.
+* window at 85 C on 1.08 V. A wider diode takes more of the push fingers' Vds than the loop's speed
+* allows: at 1 um the Y-to-X phase at ss, 85 C, 1.08 V lags 5.04 deg, against 4.98 at 0.8 um.
 XMB8 ncpo nb vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 $ size_ccii MB8: copy of the tail diode
-XMB9 ncpo ncpo vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 $ size_ccii MB9: output cascode diode
-XCO ncpo vdda cap_cmim w=14.94u l=14.94u $ about 335 fF; without it the heavy-load crossing is 360 MHz, not 380 (typical)
+XMB9 ncpo ncpo vdda vdda sg13_lv_pmos w=0.8u l=0.5u ng=1 $ size_ccii MB9: output cascode diode
+XCO ncpo vdda cap_cmim w=14.94u l=14.94u $ about 335 fF; at a 1 um diode the heavy-load crossing is 380 MHz with it, 360 without
 
 * OUTPUT BRANCHES
 xbx x ap an ncpo ncn px nx vdda vss ccii_branch_wide

@@ -24,7 +24,7 @@ ROWS = [
     ("MB6", "nmos", 2.4, 0.5, IB, "copy of the tail diode into the PMOS cascode diode"),
     ("MB7", "pmos", 0.6, 0.5, IB, "PMOS cascode diode, narrow for one Vdsat of margin"),
     ("MB8", "nmos", 2.4, 0.5, IB, "single variant: copy of the tail diode into the output cascode diode"),
-    ("MB9", "pmos", 1.0, 0.5, IB, "single variant: output cascode diode, push sources nearer vdda"),
+    ("MB9", "pmos", 0.8, 0.5, IB, "single variant: output cascode diode, push sources nearer vdda"),
     # PUSH LOOP
     ("MRP", "pmos", 4.0, 0.2, FINGER, "push replica, one finger"),
     ("MRPC", "pmos", 4.0, 0.2, FINGER, "push cascode replica, one finger"),
