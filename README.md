@@ -45,7 +45,10 @@ clock, never from an edge of the controller's outputs, so the controller's clock
 The filter's conveyors (cells/ccii.spice) are a two-stage follower loop whose folded cascode drives
 both class-AB output gates through a floating pair, with z copies whose cascodes are regulated by
 boosters referenced to the X branch. Each booster has a capacitor on its cascode gate, so that every
-copy's output conductance stays positive and no load can make a copy oscillate. The replica keeps the earlier loop in cells/replica.spice under
+copy's output conductance stays positive and no load can make a copy oscillate. In the single-copy
+variant (CCII 1 and the output stage) the X branch's push cascode takes a gate of its own, so the push
+sources sit nearer vdda and the copy keeps its headroom at the top of the output window at 85 C on
+1.08 V. The replica keeps the earlier loop in cells/replica.spice under
 its own names, so the filter's conveyor can change without moving calibration.
 
 Section B (biquad_hq) is the drawn core. `make layout` draws it with the kit's PCells from
@@ -153,7 +156,6 @@ the edge over mismatch (3 of 24 samples, 19.53 to 21.54 MHz), the nominal edge a
 window, and at ss with bcs passives, where it lies above the window too (both seen before the
 comparator's output offset storage and not run since), the replica's calibrated R1 C1 (-0.37 /
 +1.01 / -1.07% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
-search (-1.22 mV at slow against 1 mV), HD3 at 85 C on the 1.08 V supply (-32.4 dBc at ff and at ss
-against -40 dBc, run of the crossings at commit 2d6f135), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
+search (-1.22 mV at slow against 1 mV), the drawn core's own Q (2.69 to 2.71) and the conveyor's rows
 that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
 compensation of the copies' boosters cost. The model's edge budget by term is in the datasheet.

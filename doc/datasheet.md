@@ -91,10 +91,10 @@ A blank cell is a corner at which the row is not judged. The extracted layout is
 
 <!-- end of results table -->
 
-The third harmonic misses its limit at 85 C on the 1.08 V supply: -32.45 dBc at ff with bcs passives
-and -32.44 dBc at ss with wcs passives, 40 uA peak at 5 MHz into 5 kohm to vcm (doc/crossings.md,
-`python3 crossings/run.py --benches hd3` at commit 2d6f135). The locked corners take 85 C at 1.32 V only.
-It is listed in signoff/pending (crossings_hd3) and not mended yet.
+At 85 C on the 1.08 V supply the third harmonic is -42.86 dBc at ff with bcs passives and -42.77 dBc
+at ss with wcs passives, 40 uA peak at 5 MHz into 5 kohm to vcm, so iout swings over the whole output
+window (doc/crossings.md, `python3 crossings/run.py --benches ccii,hd3` at commit acb768d). The locked
+corners take 85 C at 1.32 V only.
 
 The filter benches calibrate on the calibration path alone and then run the top cell at the code
 found. Their figures at the nominal corners of the same run, beside the rows:
@@ -279,7 +279,7 @@ device's gate bar in a finger order that puts its centroid on the X device's, an
 variant's pull degeneration stands as 24 equal 2 kohm rppd units in the order of the fingers. The
 reference and the boosters of the regulated copies stand beside the cascodes that they serve, the
 boosters' compensation capacitors with the conveyor's other MIM capacitors, and
-CCII 1's follower and its 110 um rhigh resistor beside its X branch. Every section resistor is one
+CCII 1's follower and its 110 um rhigh resistor beside its X branch, its own cascode diode beside the bias diodes. Every section resistor is one
 straight segment between shorted dummies. In .ci/run at commit 608b7f8 the kit's DRC found no error,
 LVS matched, and our own check of LU.b and the wide-metal spacing rules passed
 (worst substrate-tie distance 9.45 um, worst Metal1 space beside a wide line 0.32 um).
