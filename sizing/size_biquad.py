@@ -23,9 +23,11 @@ PROTOTYPE = {
 # of the drawn core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
 # Every factor then went down by 2.7%, which moves both sections up in frequency alone, because the copies'
 # compensated boosters no longer lift the sections near 20 MHz and the calibrated edges fell 2.5 to 5.4%.
+# They went down by 2.6% again when the single conveyor's push sources moved nearer vdda, which put the
+# calibrated edges 2.2 to 2.8% lower.
 PREDISTORTION = {
-    "A": {"R1": 0.9570, "R2": 0.9518, "R16": 0.9518, "RT": 0.9730, "R12": 1.0988},
-    "B": {"R1": 0.8490, "R2": 0.9314, "R16": 0.9314, "RT": 0.9641, "R12": 0.9833},
+    "A": {"R1": 0.9321, "R2": 0.9271, "R16": 0.9271, "RT": 0.9477, "R12": 1.0702},
+    "B": {"R1": 0.8269, "R2": 0.9072, "R16": 0.9072, "RT": 0.9390, "R12": 0.9577},
 }
 
 
