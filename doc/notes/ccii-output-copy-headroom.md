@@ -82,4 +82,21 @@ At commit acb768d:
   2.71 / 2.70 / 2.69), f0 0.6 / 0.5 / 0.7% lower, a row already missed. The layout script places the
   two new devices beside MB7 and MB6. DRC, LVS, extraction and the kit-rule check pass.
 
-The filter's edge, ripple and attenuation after the change come from the sign-off run of .ci/run.
+## Effect on the filter
+The clean-clone sign-off run of .ci/run at commit 562d85a (the conveyor of attempt 5, section resistors
+as before) put the calibrated nominal edges at 20.00 / 20.35 / 19.70 MHz (from 20.45 / 20.93 /
+20.27 MHz at commit 608b7f8), so the fast corner's nominal edge fell out of the window, and 12 of 24
+mismatch samples outside (from 3). Nominal ripple rose to 0.25 / 0.29 / 0.29 dB (from 0.22 / 0.24 /
+0.22 dB). In the model bench's edge budget the conveyors' term fell by 1.8 / 1.8 / 2.1% and the r_out
+term by 0.5%; the model's edge stood 1.36 / 1.64 / 2.00% above the transistors' (row model_edge, 2%).
+The new devices add mismatch draws, so each sample's draws differ from the run before. Samples 1 and 2
+now dip below -0.5 dB inside the passband at all three corners (ripple 0.54 to 0.65 dB); in the run
+before, no sample's -0.5 dB point fell inside the passband.
+
+Every section resistor then went down by 2.6% (commit bf235bc), as when the boosters were compensated.
+In the clean-clone sign-off run of .ci/run at bf235bc the nominal edges are 20.69 / 21.24 / 20.48 MHz
+with ripple 0.23 / 0.24 / 0.23 dB, and 5 of 24 samples lie outside (19.45 to 21.70 MHz; 3 of 24 at
+608b7f8): samples 1 and 2 at typical and fast, low with ripple of 0.38 to 0.49 dB, and sample 3 at
+slow, high. No sample dips into the passband. The model's edge stands 1.58 / 1.07 / 1.71% above the
+transistors'. Section B alone gives Q 2.67 / 2.65 / 2.64, and HD3 is -58.1 / -59.1 / -55.5 dBc at the
+three corners.
