@@ -393,4 +393,4 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - At 85 C on 1.08 V the output copy's push cascode ran out of Vds: HD3 -32.4 dBc.
      - serious
      - X cascode on its own gate; wider reference push diode.
-     - Crossings hd3: -42.9 / -42.8 dBc (run at acb768d).
+     - Crossings hd3: -42.9 / -42.8 dBc (run at 3b7ccde).

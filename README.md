@@ -151,11 +151,10 @@ configuration in signoff/, prints signoff/pending, runs `make test` and prints i
 ## Open items
 
 Every row of the specification is built. What is not met stands in signoff/pending with its figure:
-the edge over mismatch (5 of 24 samples, 19.45 to 21.70 MHz), the nominal edge at the slowest crossing
-(ss, 85 C, 1.08 V, wcs passives), where the shipped controller ended on code 4 and the edge lies above the
-window, and at ss with bcs passives, where it lies above the window too (both seen before the
-comparator's output offset storage and not run since, nor since the single conveyor's push sources
-moved), the replica's calibrated R1 C1 (-0.37 /
+the edge over mismatch (5 of 24 samples, 19.45 to 21.70 MHz), the nominal edge at four of the six
+crossings (18.39 MHz at ff with wcs passives, 21.89 MHz at ss with bcs passives, 19.66 MHz at ss, -20 C,
+1.32 V and 21.76 MHz at the slowest point, ss, 85 C, 1.08 V; crossings run at commit 3b7ccde), the
+replica's calibrated R1 C1 (-0.37 /
 +1.01 / -1.07% at the nominal corners against 0.5%), trial 16's ramp in the whole circuit against the
 search (-1.23 mV at slow against 1 mV), the drawn core's own Q (2.64 to 2.67) and the conveyor's rows
 that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the

@@ -91,10 +91,13 @@ A blank cell is a corner at which the row is not judged. The extracted layout is
 
 <!-- end of results table -->
 
-At 85 C on the 1.08 V supply the third harmonic is -42.86 dBc at ff with bcs passives and -42.77 dBc
+At 85 C on the 1.08 V supply the third harmonic is -42.90 dBc at ff with bcs passives and -42.85 dBc
 at ss with wcs passives, 40 uA peak at 5 MHz into 5 kohm to vcm, so iout swings over the whole output
-window (doc/crossings.md, `python3 crossings/run.py --benches ccii,hd3` at commit acb768d). The locked
+window (doc/crossings.md, `python3 crossings/run.py --benches filter,hd3` at commit 3b7ccde). The locked
 corners take 85 C at 1.32 V only.
+In the same run the calibrated edge at the crossings spreads from 18.39 MHz (ff with wcs passives) to
+21.89 MHz (ss with bcs passives) and lies outside the 4% window at four of the six, among them the
+slowest point (ss, 85 C, 1.08 V, wcs, 21.76 MHz); it is listed in signoff/pending (crossings_filter).
 
 The filter benches calibrate on the calibration path alone and then run the top cell at the code
 found. Their figures at the nominal corners of the same run, beside the rows:

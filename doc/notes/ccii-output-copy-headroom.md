@@ -100,3 +100,9 @@ with ripple 0.23 / 0.24 / 0.23 dB, and 5 of 24 samples lie outside (19.45 to 21.
 slow, high. No sample dips into the passband. The model's edge stands 1.58 / 1.07 / 1.71% above the
 transistors'. Section B alone gives Q 2.67 / 2.65 / 2.64, and HD3 is -58.1 / -59.1 / -55.5 dBc at the
 three corners.
+
+At the crossings on that tree (`python3 crossings/run.py --benches filter,hd3` at commit 3b7ccde) HD3 is
+-42.90 dBc at ff, 85 C, 1.08 V and -42.85 dBc at ss, 85 C, 1.08 V. The filter's edge there spreads from
+18.39 MHz (ff with wcs passives) to 21.89 MHz (ss with bcs passives), and at the slowest point (ss,
+85 C, 1.08 V, wcs) it is 21.76 MHz on code 5, above the window, where it was 21.01 MHz on the same code
+at commit 48ef3a0 (signoff/pending, crossings_filter).
