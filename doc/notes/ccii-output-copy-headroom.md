@@ -17,10 +17,10 @@ the cascode gate from 0.34 V down to 0.22 V and recovered late, so the copy lost
 and overshot by 4.4 uA about 30 ns later. Without the booster's capacitors the deck still gave
 -34.5 dBc, so the compensation was not the main term.
 
-The copy's idle offset adds to the swing. The reference's push diode carried 11% (typical) to 30%
-(ff, 85 C, 1.32 V) more current than the booster's sensing device, because each mirror's output sits
-well above its diode. So p1 sat 8 to 22 mV below px and the copy idled about 4 uA above X, 20 mV of
-the window at 5 kohm. In the scratch deck with the cascode gate of attempt 2 at 1.6 um, an ideal source
+The copy's idle offset adds to the swing. With the cascode gate of attempt 2 at 1 um, the reference's
+push diode carried 11% (typical) to 30% (ff, 85 C, 1.32 V) more current than the booster's sensing
+device, because each mirror's output sits well above its diode. So p1 sat 8 to 22 mV below px and the
+copy idled about 4 uA above X, 20 mV of the window at 5 kohm. In the scratch deck with the cascode gate of attempt 2 at 1.6 um, an ideal source
 that cancels the idle offset moved HD3 from -43.5 to -48.0 dBc at ff, 85 C, 1.08 V.
 
 ## Attempts
@@ -33,7 +33,7 @@ typical,slow,fast` on copies of the working tree.
    -44.2 dBc, and at 10 um the idle offset reached 17 uA at fast: the narrow cascode's Vsg grows with
    the push current, so px falls at the push peak. Not kept.
 2. The X branch's push cascode on a gate of its own, from a diode wider than MB7. At 1.2, 1.6, 2.4 and
-   4.8 um: -42.6, -43.5, -40.0 and -24.2 dBc (at 2.4 um the push fingers leave saturation). At 1.6 um,
+   4.8 um: -42.6, -43.5, -40.0 and -24.2 dBc. At 1.6 um,
    with the reference diode of attempt 3 at 6 um, the single variant's heavy-load crossing fell from
    384 to 332 MHz at typical (row ccii_speed, 350 MHz) and the copy phase at slow rose from 0.48 to
    0.56 deg (row ccii_copy_phase, 0.5 deg). A 335 fF cap from the new gate to vdda took back most of
