@@ -78,6 +78,22 @@ def main():
                               ["v(iout)", "v(iin)"], RESET_CODE)
         bench.run_top(corner, deck, "reset_code")
 
+    # OTHER LOADS
+    # The datasheet allows any load that holds iout within vcm +/- 200 mV. A low-impedance return takes away
+    # the pole of the output's own capacitance into 5 kohm, which lowers the edge; it is run at the nominal
+    # corners, at vcm and at both ends of the window.
+    returns = {}
+    if nominal:
+        for name, offset in bench.RETURN_OFFSETS_V.items():
+            path = corner.dir / f"filter_return_{name}.txt"
+            control = ("ac dec 80 100k 200meg\n"
+                       + f"wrdata {path} v(iout) v(iin)\n")
+            deck = bench.top_deck(corner, f"filter response into a low-impedance return ({name})", stimulus,
+                                  control, ["v(iout)", "v(iin)"], code,
+                                  load_ohm=bench.RETURN_OHM, load_offset_v=offset)
+            bench.run_top(corner, deck, f"return_{name}")
+            returns[name] = bench.read_columns(path, 6)
+
     data = bench.read_columns(ac_file, 3 * len(nodes))
     freqs = data[:, 0]
     v = {n: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, n in enumerate(nodes)}
@@ -102,6 +118,11 @@ def main():
         uncal = bench.read_columns(uncal_file, 6)
         uncal_edge = measure.edge(uncal[:, 0], bench.pair_response(uncal))
         bench.say("edge_uncal_pct", 100 * (uncal_edge / NOMINAL_EDGE_HZ - 1))
+    for name, record in returns.items():
+        returned = bench.pair_response(record, bench.RETURN_OHM)
+        bench.say(f"edge_return_{name}_mhz", measure.edge(record[:, 0], returned) / 1e6)
+        bench.say(f"ripple_return_{name}_db", measure.ripple(record[:, 0], returned))
+        bench.say(f"atten_return_{name}_db", measure.attenuation(record[:, 0], returned))
 
     # currents out of each section into the next summing node
     out = {}

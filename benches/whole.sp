@@ -18,8 +18,8 @@ Vbench vbench 0 pwl(0 0 100n {vdd})
 Vhold hold 0 pwl(0 0 100n {vcm})
 
 * REFERENCE CURRENT
+* The datasheet's 20 uA, with no resistor beside the source to add current at the pin.
 Iref vbench iref 20u
-Rref vbench iref 1Meg
 
 * CLOCK AND RESET
 Vclk clk_src 0 pulse(0 {vddd} {period/2} 50p 50p {period/2 - 50p} {period})

@@ -13,9 +13,13 @@ LEVELS = ["replica", "biquad_lq", "invel"]    # cells above the leaf cells; biqu
 VCM_FRACTION = 12.5 / 23.5     # the bias ladder's vcm tap (sizing/size_bias.py)
 VREF_FRACTION = 14.5 / 23.5    # and its reference tap
 VRST_FRACTION = 7 / 23.5       # and its reset tap
-IREF_A = 20e-6
+IREF_A = 20e-6           # the datasheet's reference current, from a source with nothing beside it at the pin
 SOURCE_OHM = 20e3        # input Norton source
 LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
+# The datasheet allows any load that holds iout within vcm +/- 200 mV; the low-impedance return is the other
+# end from 5 kohm, since the output's own capacitance into 5 kohm makes a pole near 130 MHz.
+RETURN_OHM = 1.0
+RETURN_OFFSETS_V = {"vcm": 0.0, "up": 0.2, "down": -0.2}
 # Gear at the sign-off's reltol of 1e-4 damps the switched ramp, which it read 4 mV low at the slow
 # corner, over half a code. Trapezoidal integration agrees with gear at 1e-6 within 0.5 mV, in less
 # time. Gear stays for every other run, since it was what cured the kit's timestep failures.
@@ -57,8 +61,11 @@ TOP_SHUNT = f".option rshunt={SHUNTS[0]}\n"
 TRY_MINUTES = 10
 
 
-def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, ramp_ns=None):
+def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, ramp_ns=None,
+             load_ohm=LOAD_OHM, load_offset_v=0.0):
     """invel held at a trim code with the controller idle, bench supplies, Norton input and a 5 kohm load.
+
+    load_ohm and load_offset_v put another load on iout: its resistance and its return's offset from vcm.
 
     quiet_bench makes the source and load resistors noiseless, since their noise is not the filter's.
     With ramp_ns every supply, the reference current and the bench's vcm rise together from zero, for a
@@ -81,13 +88,12 @@ def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, r
             f"vdda vdda 0 {trimsearch.ramped('{vdd}', ramp_ns)}\n"
             f"vddd vddd 0 {trimsearch.ramped('{vddd}', ramp_ns)}\n"
             f"iref vdda iref {trimsearch.ramped(f'{IREF_A:g}', ramp_ns)}\n"
-            f"rref vdda iref 1meg\n"
             f"{trimsearch.idle_sources(code, ramp_ns=ramp_ns)}"
             f"vinret inret 0 {trimsearch.ramped(vcm, ramp_ns)}\n"
             f"rin inret iin {SOURCE_OHM:g}{noisy}\n"
             f"{stimulus}\n"
-            f"vload loadret 0 {trimsearch.ramped(vcm, ramp_ns)}\n"
-            f"rload loadret iout {LOAD_OHM:g}{noisy}\n"
+            f"vload loadret 0 {trimsearch.ramped(f'{corner.vcm + load_offset_v:.4f}', ramp_ns)}\n"
+            f"rload loadret iout {load_ohm:g}{noisy}\n"
             f"{start}"
             f"{TOP_SHUNT}"
             f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
@@ -152,14 +158,14 @@ def _checked_output(corner, name, path, result, ignore):
     return result.stdout
 
 
-def terminal_response(v_out, v_in):
+def terminal_response(v_out, v_in, load_ohm=LOAD_OHM):
     """iout over the current into iin, from the voltages across the load and the source resistor."""
-    return -(v_out / LOAD_OHM) / (1 - v_in / SOURCE_OHM)
+    return -(v_out / load_ohm) / (1 - v_in / SOURCE_OHM)
 
 
-def pair_response(data):
+def pair_response(data, load_ohm=LOAD_OHM):
     """terminal_response of a wrdata record of v(iout) and v(iin)."""
-    return terminal_response(data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
+    return terminal_response(data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], load_ohm)
 
 
 def read_columns(path, columns):

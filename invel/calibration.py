@@ -44,7 +44,6 @@ def path_deck(corner, control, extra="", saves=("v(cmp)", "v(ramp)"), delay_ns=N
             f"vdda vdda 0 {{vdd}}\n"
             f"vddd vddd 0 {{vddd}}\n"
             f"iref vdda iref {bench.IREF_A:g}\n"
-            f"rref vdda iref 1meg\n"
             f"{trimsearch.controller_sources(delay_ns)}"
             f"\n* BIAS AND CALIBRATION PATH\n"
             f"* The conveyors' bias outputs sink into vdda, since the conveyors are not in this deck.\n"
