@@ -8,11 +8,11 @@ x0 v2 x0 x0 ib_0 vdda vss ccii_follower     ; DC path through R16
 xt t xt xt ib_t vdda vss ccii_follower      ; zero path through R12
 
 * RESISTORS
-xr1 x1 s vss rppd w=1u l=16.43u b=0      ; size_biquad B R1, 4291 ohm, predistorted
-xr2 x2 s vss rppd w=1u l=4.19u b=0      ; size_biquad B R2, 1146 ohm, predistorted
-xr16 x0 out vss rppd w=1u l=4.30u b=0  ; size_biquad B R16, 1174 ohm, predistorted
-xrt t vret vss rppd w=1u l=7.04u b=0    ; size_biquad B RT, 1878 ohm, predistorted
-xr12 xt out vss rppd w=1u l=23.51u b=0  ; size_biquad B R12, 6110 ohm, predistorted
+xr1 x1 s vss rppd w=1u l=16.53u b=0      ; size_biquad B R1, 4317 ohm, predistorted
+xr2 x2 s vss rppd w=1u l=4.21u b=0      ; size_biquad B R2, 1152 ohm, predistorted
+xr16 x0 out vss rppd w=1u l=4.33u b=0  ; size_biquad B R16, 1181 ohm, predistorted
+xrt t vret vss rppd w=1u l=7.08u b=0    ; size_biquad B RT, 1889 ohm, predistorted
+xr12 xt out vss rppd w=1u l=23.66u b=0  ; size_biquad B R12, 6147 ohm, predistorted
 
 * C1, 9 TRIM ARRAYS
 xc1_0 v1 c0 c1 c2 c3 c4 vss trim_array

@@ -8,11 +8,11 @@ x0 v2 x0 x0 ib_0 vdda vss ccii_follower     ; DC path through R16
 xt t xt xt ib_t vdda vss ccii_follower      ; zero path through R12
 
 * RESISTORS
-xr1 x1 s vss rppd w=1u l=8.47u b=0      ; size_biquad A R1, 2247 ohm, predistorted
-xr2 x2 s vss rppd w=1u l=8.62u b=0      ; size_biquad A R2, 2285 ohm, predistorted
-xr16 x0 out vss rppd w=1u l=8.62u b=0  ; size_biquad A R16, 2285 ohm, predistorted
-xrt t vret vss rppd w=1u l=8.95u b=0    ; size_biquad A RT, 2369 ohm, predistorted
-xr12 xt out vss rppd w=1u l=326.33u b=0  ; size_biquad A R12, 83904 ohm, predistorted
+xr1 x1 s vss rppd w=1u l=8.53u b=0      ; size_biquad A R1, 2260 ohm, predistorted
+xr2 x2 s vss rppd w=1u l=8.67u b=0      ; size_biquad A R2, 2298 ohm, predistorted
+xr16 x0 out vss rppd w=1u l=8.67u b=0  ; size_biquad A R16, 2298 ohm, predistorted
+xrt t vret vss rppd w=1u l=9.01u b=0    ; size_biquad A RT, 2384 ohm, predistorted
+xr12 xt out vss rppd w=1u l=328.30u b=0  ; size_biquad A R12, 84411 ohm, predistorted
 
 * C1, 6 TRIM ARRAYS
 xc1_0 v1 c0 c1 c2 c3 c4 vss trim_array

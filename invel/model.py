@@ -335,7 +335,7 @@ def fit_replica(trials, array_c, arrays, c_wire, start, reference):
 # prototype resistor against the transistor filter at three corners. An ideal conveyor is therefore only a
 # design point with the resistors back on their prototype values, so the conveyor term takes the model as
 # built against the model with ideal conveyors and every section resistor divided by its factor (the
-# factors of sizing/size_biquad.PREDISTORTION, divided out of the resistors as measured so that the corner's
+# factors of sizing/size_biquad.factor, divided out of the resistors as measured so that the corner's
 # sheet resistance stays). The conveyor is made ideal from Y to X (Z_X, and beta in gain and phase), from
 # X to Z (copies and the Y-to-Z feedthrough gammas) and at Y (y_in), all at once. Z_X, phase and copies
 # are not split: in the model at typical (model bench, extracted section B), each of Z_X, beta, copies and

@@ -525,7 +525,7 @@ def replica_codes(model_filter, replica_ohms, c_wire, trials, target):
 def predistortion_factors():
     """The factor that each section resistor carries over its prototype value, by section key and name.
 
-    The factors are sizing/size_biquad.PREDISTORTION's; each resistor's drawn length in its cell must
+    The factors are sizing/size_biquad.factor's; each resistor's drawn length in its cell must
     be the one size_biquad gives for its predistorted value, or the factors are not the ones drawn.
     """
     sys.path.insert(0, str(bench.ROOT / "sizing"))
@@ -543,5 +543,5 @@ def predistortion_factors():
             if abs(float(match.group(1)) - size_biquad.rppd_length(values[label])) > 0.006:
                 raise ValueError(f"model: cells/{cell}.spice x{name} is {match.group(1)} um long, not the "
                                  f"{size_biquad.rppd_length(values[label]):.3f} um of size_biquad's predistorted value")
-            factors[key][name] = size_biquad.PREDISTORTION[keys[key]][label]
+            factors[key][name] = size_biquad.factor(keys[key], label)
     return factors

@@ -188,7 +188,9 @@ def main():
         step = np.linalg.solve(jacobian.T @ jacobian + damping * np.eye(len(knobs)), -jacobian.T @ errors[0])
         p = p + step * min(1.0, 0.1 / np.max(np.abs(step)))
     fitted = scaled(drawn, p, knobs)
-    factors = {key: {n: round(fitted[key][n] / prototype[key][n], 4) for n in prototype[key]} for key in CELLS}
+    # the table's factors, without the common centring factor
+    factors = {key: {n: round(fitted[key][n] / prototype[key][n] / size_biquad.CENTRING, 4) for n in prototype[key]}
+               for key in CELLS}
     print(json.dumps(factors))
     for key, cell in CELLS.items():
         for name, ohms in fitted[key].items():

@@ -21,14 +21,20 @@ PROTOTYPE = {
 # 0.23 dB and the model's stopband at 36.8 dB, since the model read it up to 1.1 dB above the
 # transistors with the drawn core, and pulls section B's Q up as far as that allows. RT of section B keeps the 0.983 scale
 # of the drawn core. The replica puts every array 2% above the prototype C (size_replica EDGE_CENTRE).
-# Every factor then went down by 2.7%, which moves both sections up in frequency alone, because the copies'
-# compensated boosters no longer lift the sections near 20 MHz and the calibrated edges fell 2.5 to 5.4%.
-# They went down by 2.6% again when the single conveyor's push sources moved nearer vdda, which put the
-# calibrated edges 2.2 to 2.8% lower.
 PREDISTORTION = {
-    "A": {"R1": 0.9321, "R2": 0.9271, "R16": 0.9271, "RT": 0.9477, "R12": 1.0702},
-    "B": {"R1": 0.8269, "R2": 0.9072, "R16": 0.9072, "RT": 0.9390, "R12": 0.9577},
+    "A": {"R1": 0.9836, "R2": 0.9782, "R16": 0.9782, "RT": 1.0, "R12": 1.1293},
+    "B": {"R1": 0.8726, "R2": 0.9572, "R16": 0.9572, "RT": 0.9909, "R12": 1.0106},
 }
+# CENTRING
+# One factor on every section resistor moves both sections in frequency alone, and centres the calibrated
+# edge over the corners and over the loads the datasheet allows, at its 20 uA reference. The conveyors
+# as they are now lift the sections near 20 MHz less than when the fit ran.
+CENTRING = 0.9534
+
+
+def factor(name, key):
+    """The factor that resistor key of section name carries over its prototype value."""
+    return PREDISTORTION[name][key] * CENTRING
 
 
 def section(name, predistorted=True):
@@ -44,7 +50,7 @@ def section(name, predistorted=True):
               "RT": p["RT"],
               "R12": p["R12"]}
     if predistorted:
-        values = {key: ohms * PREDISTORTION[name][key] for key, ohms in values.items()}
+        values = {key: ohms * factor(name, key) for key, ohms in values.items()}
     return n1, n2, values
 
 

@@ -570,7 +570,7 @@ def test_budget_refuses_missing_or_garbled_factors(garble):
 def test_predistortion_factors_are_the_drawn_ones(monkeypatch):
     factors = model_blocks.predistortion_factors()
     assert set(factors) == {"a", "b"} and all(set(section) == set(model.RESISTOR_NAMES) for section in factors.values())
-    assert factors["b"]["r1"] == pytest.approx(0.8269) and factors["b"]["r2"] == pytest.approx(0.9072)
+    assert factors["b"]["r1"] == pytest.approx(0.8726 * 0.9534) and factors["b"]["r2"] == pytest.approx(0.9572 * 0.9534)
     # a resistor drawn at another length than size_biquad's predistorted value refuses the factors
     monkeypatch.setattr(bench, "geometry", lambda cell, name: "w=1u l=3.00u")
     with pytest.raises(ValueError):
