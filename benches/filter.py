@@ -58,7 +58,13 @@ def main():
                                       saves=calibration.READING_SAVES)
     replica = calibration.balance_rc(corner, search)
     ohms = resistances(corner)
-    control = ("ac dec 80 100k 400meg\n"
+    # the rows of the reset code and of the other loads are judged at the nominal corners alone, and a
+    # mismatch sample's header loads the kit's mismatch libraries
+    nominal = "_mismatch" not in Path(corner.header).read_text()
+    # at the nominal corners the operating point is printed whole, to seed the other loads' decks
+    op_file = corner.dir / "filter_op.txt"
+    control = ((f"save all\nop\nprint all > {op_file}\n" if nominal else "")
+               + "ac dec 80 100k 400meg\n"
                + f"wrdata {ac_file} {' '.join(saves)}\n")
 
     stimulus = "iac inret iin dc 0 ac 1\n"
@@ -66,11 +72,9 @@ def main():
     bench.run_top(corner, deck, "filter")
 
     # UNCALIBRATED EDGE
-    # Its row is judged at the nominal corners alone, and a mismatch sample's header loads the kit's
-    # mismatch libraries. The reset code runs as a deck of its own: an alter of the code sources after
-    # the first .ac left the regulated copies' operating point unsolved at fast for over 14 minutes.
-    # Its edge stays below 100 MHz over the whole span.
-    nominal = "_mismatch" not in Path(corner.header).read_text()
+    # The reset code runs as a deck of its own: an alter of the code sources after the first .ac left
+    # the regulated copies' operating point unsolved at fast for over 14 minutes. Its edge stays below
+    # 100 MHz over the whole span.
     if nominal:
         control = ("ac dec 80 1meg 100meg\n"
                    + f"wrdata {uncal_file} v(iout) v(iin)\n")
@@ -81,16 +85,19 @@ def main():
     # OTHER LOADS
     # The datasheet allows any load that holds iout within vcm +/- 200 mV. A low-impedance return takes away
     # the pole of the output's own capacitance into 5 kohm, which lowers the edge; it is run at the nominal
-    # corners, at vcm and at both ends of the window.
+    # corners, at vcm and at both ends of the window. Each deck starts from the 5 kohm deck's operating
+    # point as a nodeset: from no guess, a 1 ohm return at ff with wcs passives found no operating point
+    # with any node shunt in 30 minutes, and from the nodeset it took 13 s.
     returns = {}
     if nominal:
+        seed = bench.nodeset_of(op_file)
         for name, offset in bench.RETURN_OFFSETS_V.items():
             path = corner.dir / f"filter_return_{name}.txt"
             control = ("ac dec 80 100k 200meg\n"
                        + f"wrdata {path} v(iout) v(iin)\n")
             deck = bench.top_deck(corner, f"filter response into a low-impedance return ({name})", stimulus,
                                   control, ["v(iout)", "v(iin)"], code,
-                                  load_ohm=bench.RETURN_OHM, load_offset_v=offset)
+                                  load_ohm=bench.RETURN_OHM, load_offset_v=offset, nodeset=seed)
             bench.run_top(corner, deck, f"return_{name}")
             returns[name] = bench.read_columns(path, 6)
 

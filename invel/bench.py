@@ -57,15 +57,17 @@ class Corner:
 
 # node shunts for a top deck's operating point, in the order tried, and each try's limit
 SHUNTS = ("3e9", "1e9", "1e10")
+OWN_NODESET = ("xdut.xcal.xdrv.window", "xdut.ramp")
 TOP_SHUNT = f".option rshunt={SHUNTS[0]}\n"
 TRY_MINUTES = 10
 
 
 def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, ramp_ns=None,
-             load_ohm=LOAD_OHM, load_offset_v=0.0):
+             load_ohm=LOAD_OHM, load_offset_v=0.0, nodeset=""):
     """invel held at a trim code with the controller idle, bench supplies, Norton input and a 5 kohm load.
 
     load_ohm and load_offset_v put another load on iout: its resistance and its return's offset from vcm.
+    nodeset holds .nodeset lines from another deck's operating point (nodeset_of).
 
     quiet_bench makes the source and load resistors noiseless, since their noise is not the filter's.
     With ramp_ns every supply, the reference current and the bench's vcm rise together from zero, for a
@@ -95,9 +97,29 @@ def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, r
             f"vload loadret 0 {trimsearch.ramped(f'{corner.vcm + load_offset_v:.4f}', ramp_ns)}\n"
             f"rload loadret iout {load_ohm:g}{noisy}\n"
             f"{start}"
+            f"{nodeset}"
             f"{TOP_SHUNT}"
             f"xdut iin iout iref clk rst_cyc dec_cyc busy d0 d1 d2 d3 d4 cmp vdda vddd 0 invel\n"
             f"{control_section(saves, control)}")
+
+
+def nodeset_of(path):
+    """.nodeset lines for every node voltage of an operating point that 'print all' wrote to path.
+
+    Branch currents and devices' internal nodes (names with #) are left out, and so are the two nodes
+    that top_deck's own nodeset holds.
+    """
+    path = Path(path)
+    if not path.exists():
+        sys.exit(f"bench: {path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)\s*$", line)
+        if match and "#" not in match.group(1) and match.group(1) not in OWN_NODESET:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}\n")
+    if len(lines) < 100:
+        sys.exit(f"bench: {path} holds {len(lines)} node voltages, too few for the top cell")
+    return "".join(lines)
 
 
 def control_section(saves, control):
