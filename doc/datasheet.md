@@ -25,10 +25,10 @@ transistor and estimated wire loads, the trim arrays' wiring taken from the draw
 |---|---|
 | Supplies vdda, vddd | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
-| Reference current iref | 20 uA into the pin |
+| Reference current iref | 20 uA into the pin (the benches drive exactly 20 uA, with nothing beside the source) |
 | Clock | 40 MHz |
 | Input and output common mode | vcm = 0.532 vdda (0.638 V at 1.2 V) |
-| Output load | held within vcm +/- 200 mV (5 kohm to vcm in every bench) |
+| Output load | any load that holds iout within vcm +/- 200 mV; every bench loads iout with 5 kohm to vcm, and the filter bench also with a 1 ohm return at vcm and at vcm +/- 200 mV |
 | Input source | a high-impedance current source without significant capacitance into iin (the benches use 20 kohm to vcm and no capacitance); the input conveyor's stability is shown for that source only, and capacitance on iin lowers its phase margin below 45 deg |
 
 ## Results
