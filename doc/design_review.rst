@@ -394,3 +394,8 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - serious
      - X cascode on its own gate; wider reference push diode.
      - Crossings hd3: -42.9 / -42.8 dBc (run at 3b7ccde).
+   * - 36
+     - Into a 1 ohm return, with exactly 20 uA into iref, the slow edge was 21.47 MHz.
+     - moderate
+     - Benches drive exactly 20 uA; section resistors 0.6% longer.
+     - Rows edge_return_vcm, _up and _down.

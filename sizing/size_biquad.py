@@ -26,9 +26,11 @@ PREDISTORTION = {
     "B": {"R1": 0.8726, "R2": 0.9572, "R16": 0.9572, "RT": 0.9909, "R12": 1.0106},
 }
 # CENTRING
-# One factor on every section resistor moves both sections in frequency alone, and centres the calibrated
-# edge over the corners and over the loads the datasheet allows, at its 20 uA reference. The conveyors
-# as they are now lift the sections near 20 MHz less than when the fit ran.
+# One factor on every section resistor moves both sections in frequency alone; the conveyors as they are
+# now lift the sections near 20 MHz less than when the fit ran. It puts the nominal calibrated edges at the
+# datasheet's 20 uA reference, into 5 kohm and into a low-impedance return, inside the window and no lower
+# than they must be, since the mismatch samples spread wider than the window and most of those outside fall
+# below it (note: Edge above the window at slow into a low-impedance load).
 CENTRING = 0.9534
 
 

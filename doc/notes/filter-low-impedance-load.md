@@ -53,3 +53,49 @@ The factor is not the one that centres the six nominal figures (20.67 to 21.47 M
 (19.45 to 21.70 MHz in the run at bf235bc), four of the five outside below it, so a 2% shift would put
 those 2% further out. The 0.6% takes back what the reference source had hidden, so the samples sit
 where they were within about 0.3%, and leaves the slow corner's low-impedance edge 0.6% inside.
+
+The returns' decks at first solved their operating point from no guess. At ff with wcs passives the
+1 ohm return at vcm found none with any of the three node shunts in 30 minutes (crossings run of the
+filter bench at commit e3ab2b8), and three other returns' decks, two in that run and one at fast in
+the run at 493495b, found theirs on the second shunt after 10 minutes on the first. The filter bench now prints
+the 5 kohm deck's operating point whole at the nominal corners and hands it to the returns' decks as a
+nodeset; the same deck at ff with wcs passives then took 13 s.
+
+## Sign-off run
+The clean-clone .ci/run at commit 00b25db (SIGNOFF OPEN, every failure on the pending list) gives the
+nominal edges 20.68 / 21.16 / 20.51 MHz into 5 kohm and 20.86 / 21.29 / 20.71 MHz into the return at
+vcm (rows edge_return_vcm, _up and _down met; the typical 5 kohm deck found its operating point on the
+second node shunt, 1 Gohm, and read 20.68 MHz where the run at 265dab7 on the first, 3 Gohm, read 20.73 MHz). Over mismatch 2 of 24 samples lie outside
+the window, 18.92 to 21.31 MHz, against 5 of 24, 19.45 to 21.70 MHz, at bf235bc. The redrawn core gives
+section B's mismatch samples new draws, so the two runs' samples differ by more than the change. On
+the same draws, this run's sample netlists with the resistors of commit ff63119 put back (one ngspice
+run each):
+
+| Sample | Resistors of ff63119 | 0.6% longer (this run) |
+|---|---|---|
+| typical 1 | 19.21 MHz, ripple 0.50 dB | 18.96 MHz, ripple 0.53 dB |
+| fast 1 | 19.12 MHz, ripple 0.48 dB | 18.92 MHz, ripple 0.50 dB |
+| slow 2 | 21.40 MHz | 21.25 MHz |
+| slow 4 | 21.39 MHz | 21.24 MHz |
+| slow 5 | 21.48 MHz | 21.31 MHz |
+
+So on the same draws the change takes the count outside from 3 to 2 of 24 and the spread from 19.12 to
+21.48 MHz to 18.92 to 21.31 MHz. The two samples below the window dip to the -0.5 dB level in the
+passband; the 0.6% moved them 1.3 and 1.0% lower, against 0.8% at the nominal corners, since their
+ripple grew by 0.02 dB.
+
+## Crossings
+`python3 crossings/run.py --benches filter` at commit 752dbb0 (5 kohm / 1 ohm return at vcm; the
+returns at vcm +/- 200 mV are within 0.01 MHz of it):
+
+| Crossing | Code | 5 kohm | 1 ohm return | Before, 5 kohm (run at 3b7ccde) |
+|---|---|---|---|---|
+| ss, -20 C, 1.32 V, wcs | 6 | 19.68 MHz | 19.97 MHz | 19.66 MHz |
+| ff, 85 C, 1.08 V, bcs | 25 | 20.81 MHz | 20.97 MHz | 20.83 MHz |
+| ff, 27 C, 1.2 V, wcs | 6 | 18.53 MHz | 19.09 MHz | 18.39 MHz |
+| ss, 27 C, 1.2 V, bcs | 25 | 21.85 MHz | 21.91 MHz | 21.89 MHz |
+| ss, 85 C, 1.08 V, wcs (slowest) | 5 | 21.65 MHz | 21.86 MHz | 21.76 MHz |
+| ff, -20 C, 1.32 V, bcs (fastest) | 26 | 20.08 MHz | 20.30 MHz | 20.06 MHz |
+
+The two crossings where the edge held still hold into both loads. At the slowest point the 5 kohm
+edge came down by 0.5%, and the low-impedance return reads 1.0% above it there.
