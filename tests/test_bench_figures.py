@@ -185,3 +185,40 @@ def test_settle_record_that_stops_early_fails(tmp_path):
     settle_record(tmp_path / "ramp.txt", "a_t", stop_ns=450)
     with pytest.raises(ValueError):
         settle.swings(RunFolder(tmp_path), "ramp", 600)
+
+
+def _print_all(tmp_path, count, extra=""):
+    lines = [f"xdut.xb.n{i} = {0.1 * i:.6e}" for i in range(count)]
+    path = tmp_path / "op.txt"
+    path.write_text(extra + "\n".join(lines) + "\n")
+    return path
+
+
+def test_nodeset_takes_node_voltages_only(tmp_path):
+    from invel import bench
+    extra = ("vdda#branch = -7.1e-03\n"
+             "n.xdut.xb.x1.nsg13_lv_nmos#gp = 3.0e-01\n"
+             "xdut.ramp = 7.4e-01\n"
+             "iout = 6.383000e-01\n")
+    seed = bench.nodeset_of(_print_all(tmp_path, 120, extra))
+    assert ".nodeset v(iout)=6.383000e-01\n" in seed
+    assert ".nodeset v(xdut.xb.n119)=1.190000e+01\n" in seed
+    assert "#" not in seed and "xdut.ramp" not in seed
+    assert seed.count(".nodeset") == 121
+
+
+@pytest.mark.parametrize("count", [0, 20])
+def test_nodeset_of_a_short_or_missing_record_fails(tmp_path, count):
+    from invel import bench
+    with pytest.raises(SystemExit):
+        bench.nodeset_of(_print_all(tmp_path, count))
+    with pytest.raises(SystemExit):
+        bench.nodeset_of(tmp_path / "none.txt")
+
+
+def test_low_impedance_response_takes_its_own_load():
+    from invel import bench
+    # the bench's 1 A AC source into iin, none of it lost in the source resistor: all of it out of iout,
+    # read across 1 ohm or across 5 kohm
+    assert bench.terminal_response(np.array([-1.0]), np.array([0.0]), bench.RETURN_OHM)[0] == pytest.approx(1.0)
+    assert bench.terminal_response(np.array([-5e3]), np.array([0.0]))[0] == pytest.approx(1.0)
