@@ -17,7 +17,7 @@ IREF_A = 20e-6           # the datasheet's reference current, from a source with
 SOURCE_OHM = 20e3        # input Norton source
 LOAD_OHM = 5e3           # 40 uA peak swings iout by 200 mV
 # The datasheet allows any load that holds iout within vcm +/- 200 mV; the low-impedance return is the other
-# end from 5 kohm, since the output's own capacitance into 5 kohm makes a pole near 130 MHz.
+# end from 5 kohm, since the output's own capacitance (160 to 220 fF) into 5 kohm makes a pole at 150 to 200 MHz.
 RETURN_OHM = 1.0
 RETURN_OFFSETS_V = {"vcm": 0.0, "up": 0.2, "down": -0.2}
 # Gear at the sign-off's reltol of 1e-4 damps the switched ramp, which it read 4 mV low at the slow

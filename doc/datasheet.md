@@ -119,8 +119,9 @@ found. Their figures at the nominal corners of the same run, beside the rows:
 | Section B's fitted f0 / Q inside the cascade | 22.15 MHz / 2.66 | 22.32 MHz / 2.65 | 22.25 MHz / 2.65 |
 
 The edge holds at the three nominal corners, into 5 kohm and into a 1 ohm return anywhere in the
-output window; the output's own capacitance into 5 kohm makes a pole near 130 MHz, which puts the
-5 kohm edge 0.6 to 1.0% below the low-impedance one. Over the eight mismatch samples at each corner
+output window. The output's own capacitance into 5 kohm makes a pole at 179 / 197 / 146 MHz (typical /
+slow / fast, the ratio of the two responses in `signoff sim` of the filter bench at commit 265dab7),
+which puts the 5 kohm edge 0.6 to 1.0% below the low-impedance one. Over the eight mismatch samples at each corner
 (5 kohm), seven typical samples hold (20.27 to 20.80 MHz), all eight slow samples hold (19.90 to
 21.31 MHz) and seven fast samples hold (20.08 to 20.62 MHz). Sample 1 falls to 18.96 MHz at typical
 and to 18.92 MHz at fast: its passband ripple is 0.53 and 0.50 dB, so the response dips to the

@@ -24,8 +24,9 @@ Two terms, each measured on the same circuit (section resistors of commit bf235b
   21.34 / 20.67 MHz (run above) against 20.69 / 21.24 / 20.48 MHz in the clean-clone sign-off run at
   commit bf235bc, +0.9 / +0.5 / +0.9%. The section resistors had been centred (2.6% lower at bf235bc)
   on the edges from that source.
-- The load. The output's own capacitance into 5 kohm makes a pole near 130 MHz that lowers the edge.
-  A low-impedance return takes it away: +0.8 / +0.6 / +1.0% against 5 kohm in the run above. Where the
+- The load. The output's own capacitance into 5 kohm makes a pole that lowers the edge: the ratio of
+  the two responses in the run at commit 265dab7 is one pole at 179 / 197 / 146 MHz (typical / slow /
+  fast), 176 to 218 fF at iout. A low-impedance return takes it away: +0.8 / +0.6 / +1.0% against 5 kohm in the run above. Where the
   return sits in the window moves the edge by 0.25% at most.
 
 ## Fix
@@ -51,8 +52,9 @@ as before. Section B's Q alone, extracted (`signoff run signoff/biquad_hq.toml`)
 The factor is not the one that centres the six nominal figures (20.67 to 21.47 MHz before) on
 20.6 MHz, which would lower every edge about 2%. The mismatch samples spread wider than the window
 (19.45 to 21.70 MHz in the run at bf235bc), four of the five outside below it, so a 2% shift would put
-those 2% further out. The 0.6% takes back what the reference source had hidden, so the samples sit
-where they were within about 0.3%, and leaves the slow corner's low-impedance edge 0.6% inside.
+those at least 2% further out. The 0.6% takes back about what the reference source had hidden at the
+nominal corners (0.5 to 0.9%) and leaves the slow corner's low-impedance edge 0.6% inside; what it did
+to the mismatch samples is in the sign-off run below.
 
 The returns' decks at first solved their operating point from no guess. At ff with wcs passives the
 1 ohm return at vcm found none with any of the three node shunts in 30 minutes (crossings run of the
