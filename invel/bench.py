@@ -57,7 +57,8 @@ class Corner:
 
 # node shunts for a top deck's operating point, in the order tried, and each try's limit
 SHUNTS = ("3e9", "1e9", "1e10")
-OWN_NODESET = ("xdut.xcal.xdrv.window", "xdut.ramp")
+# top_deck's own nodeset: the window flip-flop and the floating ramp
+OWN_NODESET = {"xdut.xcal.xdrv.window": "0", "xdut.ramp": f"{{{VREF_FRACTION:.5f}*vdd}}"}
 TOP_SHUNT = f".option rshunt={SHUNTS[0]}\n"
 TRY_MINUTES = 10
 
@@ -82,7 +83,7 @@ def top_deck(corner, title, stimulus, control, saves, code, quiet_bench=False, r
         start = (f"* The window flip-flop and the floating ramp have no operating point of their own, and some\n"
                  f"* slow mismatch samples found none without these. The shunt draws well under 1 nA a node,\n"
                  f"* and run_top tries other values where the operating point is not found.\n"
-                 f".nodeset v(xdut.xcal.xdrv.window)=0 v(xdut.ramp)={{{VREF_FRACTION:.5f}*vdd}}\n")
+                 ".nodeset " + " ".join(f"v({node})={value}" for node, value in OWN_NODESET.items()) + "\n")
     return (f"{title}\n"
             f".include {corner.header}\n"
             f".include {corner.netlist}\n"
