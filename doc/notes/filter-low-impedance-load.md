@@ -101,3 +101,14 @@ returns at vcm +/- 200 mV are within 0.01 MHz of it):
 
 The two crossings where the edge held still hold into both loads. At the slowest point the 5 kohm
 edge came down by 0.5%, and the low-impedance return reads 1.0% above it there.
+
+## Not mended
+The seed costs the 5 kohm deck a second operating point at the nominal corners: an explicit `op`
+before the `.ac`, whose own operating point ngspice solves again (1 min 52 s for the pair against 51 s
+for one, scratch decks at ff with wcs passives). With it the typical 5 kohm deck found its operating
+point only on the second node shunt after 10 minutes, in the `signoff sim` run at commit 752dbb0 and
+in the sign-off run at 00b25db, where the run at 265dab7 without it found it on the first; the 1 Gohm
+shunt reads that edge 0.2% lower (20.68 against 20.73 MHz). Two runs are all the evidence that the
+explicit `op` is the cause. Taking the seed from a deck of its own would leave the 5 kohm deck as it
+was, at the cost of one more operating point per nominal corner; not done, since it moves the
+typical figure and needs another sign-off run.
