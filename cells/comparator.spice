@@ -73,8 +73,8 @@ XL1 dn lp sl vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872
 XL2 dp ln sl vss sg13_lv_nmos w=16u l=0.5u ng=8 as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05 $ size_comparator L1
 XL3 outn outp dn vss sg13_lv_nmos w=4u l=0.5u ng=2 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_comparator L3: cross-coupled NMOS, 2 um2; at L 1 um the offset sigma is 1.29 mV
 XL4 outp outn dp vss sg13_lv_nmos w=4u l=0.5u ng=2 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_comparator L3
-XL5 outn outp vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_comparator L5: cross-coupled PMOS
-XL6 outp outn vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_comparator L5
+XL5 outn outp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_comparator L5: cross-coupled PMOS, L 0.5 um; at L 0.13 um its mismatch alone gave 1.18 mV of offset at fast
+XL6 outp outn vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 $ size_comparator L5
 XL7 outn clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XL8 outp clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XL9 dn clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06

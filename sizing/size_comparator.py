@@ -9,22 +9,29 @@ def pair_offset(w, l, avt=AVT_NMOS):
     return math.sqrt(2) * avt / math.sqrt(w * l)
 
 
-# Share of a step at each gate that reaches the threshold on the ramp: the offset bench at typical,
-# nominal, with 10 mV in series with one gate of each pair (benches/comparator.sp on this sizing).
-# The output offset storage leaves 0.073 of the first pair's offset and none of the second's.
-SHARE = {"pair 1": 0.073, "latch pair": 0.070, "latch NMOS cross": 0.035, "latch PMOS cross": 0.029}
+# Share of a step at each gate that reaches the threshold on the ramp: the offset bench, nominal, with
+# 10 mV in series with one gate of each latch pair and 5 mV with the first pair's (benches/comparator.sp
+# on this sizing). The output offset storage should leave none of the first pair's offset; what passes is
+# the latch's kick, which reaches the second stage's outputs through the coupling capacitors and takes both
+# second-stage transistors to 0.03 to 0.05 V across them at fast, where the stored difference sets their
+# currents. That share grows with the step (0.20 at 2 mV, 0.24 at 10 mV at fast on the sizing with a
+# 4u/0.5u cross PMOS).
+SHARE = {"typical": {"pair 1": 0.061, "latch pair": 0.072, "latch NMOS cross": 0.052, "latch PMOS cross": 0.0036},
+         "fast": {"pair 1": 0.179, "latch pair": 0.116, "latch NMOS cross": 0.110, "latch PMOS cross": 0.0115}}
 
 
-def estimate():
+def estimate(corner="typical"):
     """Input-referred offset sigma in V on the held ramp, from threshold mismatch alone.
 
-    The offset bench's 30 samples give 0.45 mV on this sizing; the rest is not split by part here. The
-    decomposition in doc/notes ("Comparator offset on the held ramp") is of the comparator before it.
+    The offset bench's 30 samples give 0.38 / 0.21 / 0.78 mV (typical / slow / fast) on this sizing, with
+    every term of the kit's mismatch; the split by part at fast is in doc/notes ("Comparator offset at the
+    fast corner").
     """
-    terms = {"pair 1": pair_offset(20, 0.5) * SHARE["pair 1"],
-             "latch pair": pair_offset(16, 0.5) * SHARE["latch pair"],
-             "latch NMOS cross": pair_offset(4, 0.5) * SHARE["latch NMOS cross"],
-             "latch PMOS cross": pair_offset(2, 0.13, AVT_PMOS) * SHARE["latch PMOS cross"]}
+    share = SHARE[corner]
+    terms = {"pair 1": pair_offset(20, 0.5) * share["pair 1"],
+             "latch pair": pair_offset(16, 0.5) * share["latch pair"],
+             "latch NMOS cross": pair_offset(4, 0.5) * share["latch NMOS cross"],
+             "latch PMOS cross": pair_offset(2, 0.5, AVT_PMOS) * share["latch PMOS cross"]}
     return terms, math.sqrt(sum(v * v for v in terms.values()))
 
 
@@ -46,6 +53,7 @@ def devices():
         ("CD", "cmim", 8, 8, None, None, "96 fF delay load"),
         ("L1", "nmos", 16, 0.5, None, None, "StrongARM input pair, 8 um2"),
         ("L3", "nmos", 4, 0.5, None, None, "StrongARM cross-coupled NMOS, 2 um2"),
+        ("L5", "pmos", 2, 0.5, None, None, "StrongARM cross-coupled PMOS, L 0.5 um against the length mismatch of L 0.13 um"),
         ("MS1", "nmos", 4, 0.13, None, None, "input gate to inp, with a 16 um PMOS; its junctions load the ramp"),
         ("MS3", "nmos", 0.5, 0.13, None, None, "input gate to inn, with a 2 um PMOS"),
         ("MD1", "nmos", 4, 0.13, None, None, "dummy on g1 for the inp gate, with a 16 um PMOS"),
@@ -54,7 +62,9 @@ def devices():
 
 
 if __name__ == "__main__":
-    terms, total = estimate()
-    for name, value in terms.items():
-        print(f"{name:8s} {value * 1e3:.3f} mV")
-    print(f"total    {total * 1e3:.3f} mV")
+    for corner in SHARE:
+        terms, total = estimate(corner)
+        print(corner)
+        for name, value in terms.items():
+            print(f"  {name:16s} {value * 1e3:.3f} mV")
+        print(f"  {'total':16s} {total * 1e3:.3f} mV")
