@@ -399,3 +399,8 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - moderate
      - Benches drive exactly 20 uA; section resistors 0.6% longer.
      - Rows edge_return_vcm, _up and _down.
+   * - 37
+     - At fast the latch's 2u/0.13u cross-coupled PMOS alone gave 1.18 mV offset sigma: 1.28 mV in all.
+     - moderate
+     - Cross-coupled PMOS at L 0.5 um.
+     - Row comparator_offset at typical, slow and fast.
