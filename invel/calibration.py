@@ -83,6 +83,9 @@ def search(corner, name="calibration", extra="", after_trial=None, after_search=
     code = trimsearch.final_code(trials, threshold)
     if bench.code_of(text) != code:
         sys.exit(f"calibration: ngspice kept code {bench.code_of(text)}, the trials give {code}")
+    for line in text.splitlines():
+        if line.startswith("search: stopped at"):
+            print(f"calibration: a trial's transient {line[len('search: '):]}")
     for trial, volts, ramp in trials:
         print(f"calibration: trial {trial:2d} comparator {volts:.3f} V ramp {ramp:.4f} V")
     print(f"calibration: code {code}")

@@ -126,6 +126,23 @@ def idle_sources(code, level="vddd", ramp_ns=None):
             + code_sources(code, "d", level, ramp_ns))
 
 
+# A transient that stops short (ngspice's "timestep too small") leaves its last point as the decision.
+# Such a trial runs once more at half the largest step; if that stops short too, the trial echoes where
+# it stopped, which parse_trials refuses.
+SHORT_S = END_NS * (1 - 1e-6) * 1e-9
+
+
+def retry(step_ps):
+    """Control lines that run a trial's transient again at half the step if it stopped short."""
+    return ["let reached = time[length(time) - 1]",
+            "if reached < " + f"{SHORT_S:.6e}",
+            f'  echo "search: stopped at $&reached s, run again at {step_ps / 2:g} ps"',
+            "  reset",
+            f"  tran {step_ps / 2:g}p {END_NS:g}n",
+            "  let reached = time[length(time) - 1]",
+            "end"]
+
+
 # Each trial is a transient of its own (idle cycle, then the trial's cycles). The code lines step from the
 # last trial's code to this one's as rst_cyc rises, as the controller's do, and the step's two codes are set
 # by alterparam, which takes a reset. One paused transient was not used, because after an alter ngspice 45
@@ -156,7 +173,11 @@ def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=
                       f"alterparam {name}_to = $&level"]
         lines += ["reset",
                   f"tran {step_ps}p {END_NS:g}n",
+                  *retry(step_ps),
                   f"let trial = $code + {weight}",
+                  "if reached < " + f"{SHORT_S:.6e}",
+                  '  echo "search: trial $&trial stopped at $&reached s"',
+                  "end",
                   f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]"]
         echo = "search: trial $&trial comparator $&decision"
         if ramp_node:
@@ -188,7 +209,7 @@ def parse_trials(text):
         try:
             code = int(round(float(words[2])))
             cmp = float(words[4])
-            ramp = float(words[6]) if len(words) > 6 else None
+            ramp = float(words[6]) if len(words) > 5 else None
         except (IndexError, ValueError):
             raise ValueError(f"trim search: unreadable line {line!r}")
         if cmp != cmp or (ramp is not None and ramp != ramp):

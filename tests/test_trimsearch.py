@@ -192,3 +192,36 @@ def test_search_starts_each_trial_where_the_last_ended(tmp_path):
 def test_search_start_needs_the_ramp_node():
     with pytest.raises(ValueError):
         trimsearch.search("cmp", 0.6, 1.2, start=("ramp_ic", 0.357))
+
+
+def test_trial_without_its_ramp_fails():
+    # a transient that stopped short left the ramp's measure empty (fast sample 8 of the filter bench)
+    with pytest.raises(ValueError):
+        trimsearch.parse_trials(TRIALS.replace("comparator 1.2 ramp 0.58", "comparator 6.2e-06 ramp "))
+
+
+def test_trial_that_stopped_short_fails():
+    stopped = "search: trial 12 stopped at 4.46148e-09 s\n"
+    with pytest.raises(ValueError):
+        trimsearch.parse_trials(TRIALS.replace("search: trial 12 ", stopped + "search: trial 12 ", 1))
+
+
+def test_every_trial_runs_again_at_half_the_step_when_short():
+    text = trimsearch.search("cmp", 0.6, 1.2, ramp_node="ramp", step_ps=200)
+    assert text.count(f"\ntran 200p {trimsearch.END_NS:g}n\n") == trimsearch.BITS
+    assert text.count(f"  tran 100p {trimsearch.END_NS:g}n\n") == trimsearch.BITS
+    assert text.count("stopped at $&reached s, run again at 100 ps") == trimsearch.BITS
+    assert text.count("trial $&trial stopped at $&reached s\"") == trimsearch.BITS
+
+
+def test_short_transient_runs_again_to_the_trials_end_in_ngspice(tmp_path):
+    # the first transient stops at half the trial by construction; the retry must reach its end
+    deck = ("retry test\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.control\n"
+            + f"tran 200p {trimsearch.END_NS / 2:g}n\n" + "\n".join(trimsearch.retry(200))
+            + '\necho "reached $&reached"\n.endc\n.end\n')
+    (tmp_path / "retry.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "retry.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "search: stopped at" in result.stdout
+    reached = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("reached ")]
+    assert reached == [pytest.approx(trimsearch.END_NS * 1e-9, rel=1e-6)]
