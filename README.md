@@ -56,23 +56,23 @@ layout/biquad_hq.py, and its extracted netlist replaces the schematic in every b
 
 ## Results
 
-Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 00b25db on
-26 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
+Every figure below is from the sign-off run that .ci/run made on a clean clone at commit 6290b3c on
+27 December 2026 (`signoff run signoff/invel.toml`), at the typical corner (tt, 1.2 V, 27 C). Section B
 is the extracted drawn core; the rest is schematic with junction areas and estimated wire loads. The
 slow and fast corners of the same run are in the datasheet (doc/datasheet.md). The edge holds at the
 three nominal corners, into 5 kohm and into a 1 ohm return anywhere in the output window, and misses
 over mismatch (2 of 24 samples outside the limit); it is listed in
-signoff/pending with the replica's R1 C1 rows, trial 16's ramp, the comparator's offset at fast, the
-core's Q and the conveyor's rows that are not met.
+signoff/pending with the replica's R1 C1 rows, trial 16's ramp, the core's Q and the conveyor's rows
+that are not met.
 
 | Figure | Specification | Typical | Bench |
 |---|---|---|---|
-| -0.5 dB edge after calibration, into 5 kohm | 19.78 to 21.42 MHz | 20.68 MHz | filter |
-| -0.5 dB edge after calibration, into 1 ohm at vcm and at vcm +/- 200 mV | 19.78 to 21.42 MHz | 20.86 MHz | filter |
-| Passband ripple to 18 MHz | at most 0.6 dB | 0.22 dB | filter |
+| -0.5 dB edge after calibration, into 5 kohm | 19.78 to 21.42 MHz | 20.72 MHz | filter |
+| -0.5 dB edge after calibration, into 1 ohm at vcm and at vcm +/- 200 mV | 19.78 to 21.42 MHz | 20.82 to 20.88 MHz | filter |
+| Passband ripple to 18 MHz | at most 0.6 dB | 0.21 dB | filter |
 | Attenuation 40 to 200 MHz | at least 35 dB (stretch 38) | 37.4 dB | filter |
 | Attenuation 200 to 400 MHz | reported | 45.6 dB | filter |
-| Edge error at the reset code (code 0) | reported | +31.4% | filter |
+| Edge error at the reset code (code 0) | reported | +31.3% | filter |
 | HD3, 40 uA peak at 5 MHz | at most -40 dBc | -58.6 dBc | hd3 |
 | Input noise to 20 MHz, from .noise | stretch, at most 50 nA | 282 nA | noise |
 | Rejection of 60 MHz against 5 MHz, whole circuit | at least 34 dB | 42.8 dB | whole |
@@ -81,7 +81,7 @@ core's Q and the conveyor's rows that are not met.
 | Phase of iout against iin at 5 MHz | prototype -33.2 deg | -35.0 deg | whole |
 | Code found by the controller | the search's on the calibration path | 14, equal to the search's (balance 14.82) | whole, filter |
 | Trial 16's ramp, whole circuit less the search | within 1 mV | -0.27 mV | whole |
-| Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.013% | replica |
+| Replica ramp, controller 0.95 ns against 0.10 ns late | within 0.2% | +0.002% | replica |
 | Conveyors' X nodes 300 to 400 ns after a 40 uA pulse into iin, largest swing | project's row, at most 1 mV | 0.19 mV | settle |
 | Conveyors' X nodes 500 to 600 ns after a 10 ns supply ramp from zero, largest swing | project's row, at most 5 mV | 0.65 mV | settle |
 | Conveyor loop crossing at the heaviest load, lowest variant | project's target, at least 350 MHz | 352 MHz | ccii |
@@ -90,12 +90,12 @@ core's Q and the conveyor's rows that are not met.
 | Lowest real part of a copy's output admittance, 10 Hz to 20 GHz | project's row, above 0 | 0.49 uS | ccii |
 | Coefficient copy gain sigma, 20 samples, worst copy | project's target, at most 1% | 1.00% | ccii_copy |
 | Idle current of the filter's 13 conveyors | project's target, at most 7 mA | 6.96 mA | ccii |
-| Replica R1 C1 at the balance against its target | within 0.5% (1% over samples) | -0.39% | filter |
+| Replica R1 C1 at the balance against its target | within 0.5% (1% over samples) | -0.38% | filter |
 | Replica swing at the calibrated code | at least 300 mV | 386 mV | replica |
-| Comparator offset sigma, 30 samples, inp held on the replica's C1 at code 4 | at most 1 mV | 0.45 mV (1.28 mV at fast, missed) | comparator |
+| Comparator offset sigma, 30 samples, inp held on the replica's C1 at code 4 | at most 1 mV | 0.38 mV (0.21 / 0.78 mV at slow / fast) | comparator |
 | Trim span, code 0 to 31 | at least 40% | 62.7% | trim |
 | CCII phase margin, heaviest load, worst variant | at least 45 deg | 60.8 deg | ccii |
-| Model edge against the transistors | at most 2% | 1.52% | model |
+| Model edge against the transistors | at most 2% | 1.31% | model |
 | Controller testbench failures, 510 balances | 0 | 0 | logic |
 | Controller outputs unknown after reset | 0 | 0 | logic |
 | Routed controller, setup / hold slack at slow and fast, 5% derate | at least 0 ns | 10.96 / 0.13 ns | flow |
@@ -156,8 +156,7 @@ Every row of the specification is built. What is not met stands in signoff/pendi
 the edge over mismatch (2 of 24 samples, 18.92 to 21.31 MHz), the nominal edge into 5 kohm at four of
 the six crossings (18.53 MHz at ff with wcs passives, 21.85 MHz at ss with bcs passives, 19.68 MHz at
 ss, -20 C, 1.32 V and 21.65 MHz at the slowest point, ss, 85 C, 1.08 V; crossings run at commit
-752dbb0), the comparator's offset sigma at fast (1.28 mV against 1 mV), the replica's calibrated
-R1 C1 (-0.39 / +0.56 / -1.09% at the nominal corners against 0.5%), trial 16's ramp in the whole
-circuit against the search (-1.32 mV at slow against 1 mV), the drawn core's own Q (2.64 to 2.67) and the conveyor's rows
-that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
+752dbb0), the replica's calibrated R1 C1 (-0.38 / +0.54 / -1.08% at the nominal corners against
+0.5%), trial 16's ramp in the whole circuit against the search (-1.32 mV at slow against 1 mV), the
+drawn core's own Q (2.64 to 2.67) and the conveyor's rows that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
 compensation of the copies' boosters cost. The model's edge budget by term is in the datasheet.

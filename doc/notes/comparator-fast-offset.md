@@ -75,3 +75,29 @@ The nominal offset is unchanged to the bench's 31 uV step: -0.75 / -0.31 / -0.71
 Not attempted: keeping the latch's kick off the second stage's outputs (a buffer or an isolating
 switch before the coupling capacitors), which would take the first pair's term. That term is now the
 third largest at fast.
+
+## In the sign-off run
+In the sign-off run of .ci/run on a clean clone at commit 6290b3c, the row comparator_offset reads
+0.376 / 0.208 / 0.784 mV and is met at the three corners. The listed misses that calibration feeds
+stay where they were against the run at commit 00b25db:
+- Edge over mismatch: 2 of 24 samples outside, 18.92 to 21.31 MHz, as before. Fast samples 3, 4 and 7
+  now end on codes 24, 25 and 25, where they ended on 25, 24 and 24 (20.33, 20.48 and 20.08 MHz,
+  now 20.62, 20.22 and 19.85 MHz).
+- Nominal codes: 14 / 6 / 25, as before.
+- Replica R1 C1, nominal: -0.38 / +0.54 / -1.08% (was -0.39 / +0.56 / -1.09%).
+- Replica R1 C1 over samples: 7 of 24 outside, as before.
+- Trial 16's ramp: -0.27 / -1.32 / -0.26 mV (was -0.27 / -1.32 / -0.24 mV).
+
+The nominal crossings were not run again. The comparator's nominal threshold did not move at the
+three corners, and at ss, 85 C, 1.08 V it moved from -0.06 to -0.15 mV.
+
+## A trial that stopped short
+The first clean-clone run of the change (commit 89a704b) lost fast sample 8 of the filter bench. Its
+trial 24 stopped at 4.46 ns, as the comparator's latch clock rose: ngspice reported a timestep too
+small at node iref. The search read that last point as a low decision and kept code 23, where the
+trials give 25. The sample then gave no edge and no R1 C1, since the ramp's measure failed. The same
+transient at half the largest step (100 ps) runs through. So the search now runs a trial that stopped
+short once more at half the step. A trial that stops short again echoes where it stopped, and the
+search refuses it, as it now also refuses a trial without its ramp. In the run at commit 6290b3c that
+sample's trial 24 ran again at 100 ps. The sample ended on code 25, at 20.62 MHz and -0.72%, the same
+as at commit 00b25db.
