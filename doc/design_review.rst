@@ -403,4 +403,4 @@ conveyors' slowest point (ss, 85 C, 1.08 V) and fastest point (ff, -20 C, 1.32 V
      - At fast the latch's 2u/0.13u cross-coupled PMOS alone gave 1.18 mV offset sigma: 1.28 mV in all.
      - moderate
      - Cross-coupled PMOS at L 0.5 um.
-     - Row comparator_offset at typical, slow and fast.
+     - Row comparator_offset: 0.38 / 0.21 / 0.78 mV (.ci/run at 6290b3c).
