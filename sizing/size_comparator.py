@@ -53,7 +53,7 @@ def devices():
         ("CD", "cmim", 8, 8, None, None, "96 fF delay load"),
         ("L1", "nmos", 16, 0.5, None, None, "StrongARM input pair, 8 um2"),
         ("L3", "nmos", 4, 0.5, None, None, "StrongARM cross-coupled NMOS, 2 um2"),
-        ("L5", "pmos", 2, 0.5, None, None, "StrongARM cross-coupled PMOS, L 0.5 um against the length mismatch of L 0.13 um"),
+        ("L5", "pmos", 2, 0.5, None, None, "StrongARM cross-coupled PMOS; at L 0.13 um its mismatch gave 1.18 mV at fast"),
         ("MS1", "nmos", 4, 0.13, None, None, "input gate to inp, with a 16 um PMOS; its junctions load the ramp"),
         ("MS3", "nmos", 0.5, 0.13, None, None, "input gate to inn, with a 2 um PMOS"),
         ("MD1", "nmos", 4, 0.13, None, None, "dummy on g1 for the inp gate, with a 16 um PMOS"),
