@@ -88,8 +88,11 @@ stay where they were against the run at commit 00b25db:
 - Replica R1 C1 over samples: 7 of 24 outside, as before.
 - Trial 16's ramp: -0.27 / -1.32 / -0.26 mV (was -0.27 / -1.32 / -0.24 mV).
 
-The nominal crossings were not run again. The comparator's nominal threshold did not move at the
-three corners, and at ss, 85 C, 1.08 V it moved from -0.06 to -0.15 mV.
+The comparator's nominal threshold did not move at the three corners, and at ss, 85 C, 1.08 V it
+moved from -0.06 to -0.15 mV. At the four crossings of the comparator bench (`python3 crossings/run.py
+--benches comparator` at commit f606359) it reads -1.38 / -0.32 / -0.90 / -0.51 mV, as in the run at
+commit 608b7f8 but for ff, 85 C, 1.08 V (-0.28 mV there). The filter bench's crossings were not run
+again.
 
 ## A trial that stopped short
 The first clean-clone run of the change (commit 89a704b) lost fast sample 8 of the filter bench. Its
