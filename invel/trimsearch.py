@@ -130,12 +130,13 @@ def idle_sources(code, level="vddd", ramp_ns=None):
 # Such a trial runs once more at half the largest step; if that stops short too, the trial echoes where
 # it stopped, which parse_trials refuses.
 SHORT_S = END_NS * (1 - 1e-6) * 1e-9
+IF_SHORT = f"if reached < {SHORT_S:.6e}"
 
 
 def retry(step_ps):
     """Control lines that run a trial's transient again at half the step if it stopped short."""
     return ["let reached = time[length(time) - 1]",
-            "if reached < " + f"{SHORT_S:.6e}",
+            IF_SHORT,
             f'  echo "search: stopped at $&reached s, run again at {step_ps / 2:g} ps"',
             "  reset",
             f"  tran {step_ps / 2:g}p {END_NS:g}n",
@@ -175,7 +176,7 @@ def search(cmp_node, threshold, level, code_prefix="d", ramp_node=None, step_ps=
                   f"tran {step_ps}p {END_NS:g}n",
                   *retry(step_ps),
                   f"let trial = $code + {weight}",
-                  "if reached < " + f"{SHORT_S:.6e}",
+                  IF_SHORT,
                   '  echo "search: trial $&trial stopped at $&reached s"',
                   "end",
                   f"let decision = v({cmp_node})[length(v({cmp_node})) - 1]"]
