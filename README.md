@@ -158,5 +158,6 @@ the six crossings (18.53 MHz at ff with wcs passives, 21.85 MHz at ss with bcs p
 ss, -20 C, 1.32 V and 21.65 MHz at the slowest point, ss, 85 C, 1.08 V; crossings run at commit
 752dbb0), the replica's calibrated R1 C1 (-0.38 / +0.54 / -1.08% at the nominal corners against
 0.5%), trial 16's ramp in the whole circuit against the search (-1.32 mV at slow against 1 mV), the
-drawn core's own Q (2.64 to 2.67) and the conveyor's rows that are not met, among them the lightest-load margin at typical (42.5 deg against 45), which the
-compensation of the copies' boosters cost. The model's edge budget by term is in the datasheet.
+drawn core's own Q (2.64 to 2.67) and the conveyor's rows that are not met, among them the
+lightest-load margin at typical (42.5 deg against 45), which the compensation of the copies' boosters
+cost. The model's edge budget by term is in the datasheet.
